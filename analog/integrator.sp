@@ -1,0 +1,59 @@
+* Coeta averaging integrator
+
+* Transmission gate, minimum width, L for low leakage on the held nodes
+.subckt integ_tgate A B EN EN_N VDD VSS
+xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp A EN_N B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* NMOS switch for nodes at or below VCM
+.subckt integ_nsw A B EN VSS
+xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt integrator VDD VSS VCORE VCM REF SUM OTAOUT OUT P1R P1R_N P1L P1L_N P2A P2A_N P2B P2B_N RST RST_N VZ VZ_N HOLD HOLD_N PRE PRE_N CLR CLR_N
+* Cs, 110 units (1.02 pF), left plate CL, right plate CR on the summing side
+xcs0 CR CL mim_u64
+xcs1 CR CL mim_u32
+xcs2 CR CL mim_u8
+xcs3 CR CL mim_u4
+xcs4 CR CL mim_u2
+
+* Fixed part of Ci, 1978 units (18.3 pF), top plates on SUM
+* With the CDAC at mid-code, Ci is 2233 units and G = 16*110/2233 = 0.788,
+* which takes the core level of 0.761 V at tt to 0.600 V.
+xci0 SUM OTAOUT mim_u1024
+xci1 SUM OTAOUT mim_u512
+xci2 SUM OTAOUT mim_u256
+xci3 SUM OTAOUT mim_u128
+xci4 SUM OTAOUT mim_u32
+xci5 SUM OTAOUT mim_u16
+xci6 SUM OTAOUT mim_u8
+xci7 SUM OTAOUT mim_u2
+
+* Sampling, phase 1
+* The right plate opens first, at the falling edge, so the sample does not
+* depend on the left switch's charge.
+xs1r CR VSS P1R VSS integ_nsw
+xs1l CL VCORE P1L P1L_N VDD VSS integ_tgate
+
+* Integration, phase 2
+* The right plate joins SUM before the left plate moves to VCM.
+xs2a CR SUM P2A VSS integ_nsw
+xs2b CL VCM P2B VSS integ_nsw
+
+* Ci reset
+xsrst OTAOUT SUM RST RST_N VDD VSS integ_tgate
+
+* REF step, VCM or VSS
+xsrv REF VCM VZ_N VSS integ_nsw
+xsrz REF VSS VZ VSS integ_nsw
+
+* Hold, precharge and clear
+xshold OTAOUT OUT HOLD HOLD_N VDD VSS integ_tgate
+xspre VCORE OUT PRE PRE_N VDD VSS integ_tgate
+xsclr OUT VSS CLR VSS integ_nsw
+
+* Ch, 2.0 pF
+xch OUT VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+.ends

@@ -1,0 +1,136 @@
+* Sequencer stand-in for the trim bench, written by scripts/gen_trim_sequencer.py
+
+* The logic's outputs in steady operation, so that one conversion runs from an
+* active operating point without the 32-cycle wake-up. Each output has the
+* 2 kOhm and few-ns edges of the d_cosim view.
+.subckt sequencer VDD VSS CLK RST_N PD DEM_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 RA_N0 RA_N1 RA_N2 RA_N3 RA_N4 RA_N5 RA_N6 RA_N7 RA_N8 RA_N9 RA_N10 RA_N11 RA_N12 RA_N13 RA_N14 RA_N15 RB_N0 RB_N1 RB_N2 RB_N3 RB_N4 RB_N5 RB_N6 RB_N7 RB_N8 RB_N9 RB_N10 RB_N11 RB_N12 RB_N13 RB_N14 RB_N15 RC_N0 RC_N1 RC_N2 RC_N3 RC_N4 RC_N5 RC_N6 RC_N7 RC_N8 RC_N9 RC_N10 RC_N11 RC_N12 RC_N13 RC_N14 RC_N15 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 TQ8 SMP_EN RST_EN VCMZ_EN HOLD_EN PRE_EN SUQ PDQ READYQ
+.param period=30.5176u
+
+* Rotation, one state a period, 16 periods a turn
+vra0 ra0 VSS pulse(1.8 0 {(0-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra0 ra0 RA_N0 2k
+vra1 ra1 VSS pulse(1.8 0 {(1-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra1 ra1 RA_N1 2k
+vra2 ra2 VSS pulse(1.8 0 {(2-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra2 ra2 RA_N2 2k
+vra3 ra3 VSS pulse(1.8 0 {(3-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra3 ra3 RA_N3 2k
+vra4 ra4 VSS pulse(1.8 0 {(4-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra4 ra4 RA_N4 2k
+vra5 ra5 VSS pulse(1.8 0 {(5-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra5 ra5 RA_N5 2k
+vra6 ra6 VSS pulse(1.8 0 {(6-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra6 ra6 RA_N6 2k
+vra7 ra7 VSS pulse(1.8 0 {(7-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra7 ra7 RA_N7 2k
+vra8 ra8 VSS pulse(1.8 0 {(8-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra8 ra8 RA_N8 2k
+vra9 ra9 VSS pulse(1.8 0 {(9-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra9 ra9 RA_N9 2k
+vra10 ra10 VSS pulse(1.8 0 {(10-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra10 ra10 RA_N10 2k
+vra11 ra11 VSS pulse(1.8 0 {(11-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra11 ra11 RA_N11 2k
+vra12 ra12 VSS pulse(1.8 0 {(12-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra12 ra12 RA_N12 2k
+vra13 ra13 VSS pulse(1.8 0 {(13-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra13 ra13 RA_N13 2k
+vra14 ra14 VSS pulse(1.8 0 {(14-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra14 ra14 RA_N14 2k
+vra15 ra15 VSS pulse(1.8 0 {(15-16)*period+5n} 2n 2n {1*period-2n} {16*period})
+rra15 ra15 RA_N15 2k
+vrb0 rb0 VSS pulse(1.8 0 {(6-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb0 rb0 RB_N0 2k
+vrb1 rb1 VSS pulse(1.8 0 {(7-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb1 rb1 RB_N1 2k
+vrb2 rb2 VSS pulse(1.8 0 {(8-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb2 rb2 RB_N2 2k
+vrb3 rb3 VSS pulse(1.8 0 {(9-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb3 rb3 RB_N3 2k
+vrb4 rb4 VSS pulse(1.8 0 {(10-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb4 rb4 RB_N4 2k
+vrb5 rb5 VSS pulse(1.8 0 {(11-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb5 rb5 RB_N5 2k
+vrb6 rb6 VSS pulse(1.8 0 {(12-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb6 rb6 RB_N6 2k
+vrb7 rb7 VSS pulse(1.8 0 {(13-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb7 rb7 RB_N7 2k
+vrb8 rb8 VSS pulse(1.8 0 {(14-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb8 rb8 RB_N8 2k
+vrb9 rb9 VSS pulse(1.8 0 {(15-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb9 rb9 RB_N9 2k
+vrb10 rb10 VSS pulse(1.8 0 {(0-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb10 rb10 RB_N10 2k
+vrb11 rb11 VSS pulse(1.8 0 {(1-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb11 rb11 RB_N11 2k
+vrb12 rb12 VSS pulse(1.8 0 {(2-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb12 rb12 RB_N12 2k
+vrb13 rb13 VSS pulse(1.8 0 {(3-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb13 rb13 RB_N13 2k
+vrb14 rb14 VSS pulse(1.8 0 {(4-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb14 rb14 RB_N14 2k
+vrb15 rb15 VSS pulse(1.8 0 {(5-16)*period+5n} 2n 2n {10*period-2n} {16*period})
+rrb15 rb15 RB_N15 2k
+vrc0 rc0 VSS pulse(1.8 0 {(1-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc0 rc0 RC_N0 2k
+vrc1 rc1 VSS pulse(1.8 0 {(2-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc1 rc1 RC_N1 2k
+vrc2 rc2 VSS pulse(1.8 0 {(3-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc2 rc2 RC_N2 2k
+vrc3 rc3 VSS pulse(1.8 0 {(4-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc3 rc3 RC_N3 2k
+vrc4 rc4 VSS pulse(1.8 0 {(5-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc4 rc4 RC_N4 2k
+vrc5 rc5 VSS pulse(1.8 0 {(6-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc5 rc5 RC_N5 2k
+vrc6 rc6 VSS pulse(1.8 0 {(7-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc6 rc6 RC_N6 2k
+vrc7 rc7 VSS pulse(1.8 0 {(8-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc7 rc7 RC_N7 2k
+vrc8 rc8 VSS pulse(1.8 0 {(9-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc8 rc8 RC_N8 2k
+vrc9 rc9 VSS pulse(1.8 0 {(10-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc9 rc9 RC_N9 2k
+vrc10 rc10 VSS pulse(1.8 0 {(11-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc10 rc10 RC_N10 2k
+vrc11 rc11 VSS pulse(1.8 0 {(12-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc11 rc11 RC_N11 2k
+vrc12 rc12 VSS pulse(1.8 0 {(13-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc12 rc12 RC_N12 2k
+vrc13 rc13 VSS pulse(1.8 0 {(14-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc13 rc13 RC_N13 2k
+vrc14 rc14 VSS pulse(1.8 0 {(15-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc14 rc14 RC_N14 2k
+vrc15 rc15 VSS pulse(1.8 0 {(0-16)*period+5n} 2n 2n {5*period-2n} {16*period})
+rrc15 rc15 RC_N15 2k
+
+* Conversion enables, 17 periods a conversion
+vrst_en rst_en VSS pulse(0 1.8 {0*period+5n} 2n 2n {1*period-2n} {17*period})
+rrst_en rst_en RST_EN 2k
+vsmp_en smp_en VSS pulse(0 1.8 {0*period+5n} 2n 2n {16*period-2n} {17*period})
+rsmp_en smp_en SMP_EN 2k
+vvcmz_en vcmz_en VSS pulse(0 1.8 {16*period+5n} 2n 2n {1*period-2n} {17*period})
+rvcmz_en vcmz_en VCMZ_EN 2k
+vhold_en hold_en VSS pulse(0 1.8 {16*period+5n} 2n 2n {1*period-2n} {17*period})
+rhold_en hold_en HOLD_EN 2k
+
+* Precharge of OUT in the first conversion only
+vpre_en pre_en VSS pwl(0 1.8 {14*period} 1.8 {14*period+2n} 0)
+rpre_en pre_en PRE_EN 2k
+
+* Active, no start-up pulse
+rsu SUQ VSS 2k
+rpdq PDQ VSS 2k
+rready READYQ VSS 2k
+
+* Trim code straight from the pins, which the bench sets before each run
+rtq0 TRIM0 TQ0 2k
+rtq1 TRIM1 TQ1 2k
+rtq2 TRIM2 TQ2 2k
+rtq3 TRIM3 TQ3 2k
+rtq4 TRIM4 TQ4 2k
+rtq5 TRIM5 TQ5 2k
+rtq6 TRIM6 TQ6 2k
+rtq7 TRIM7 TQ7 2k
+rtq8 TRIM8 TQ8 2k
+.ends

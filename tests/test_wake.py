@@ -1,0 +1,102 @@
+"""Tests of the wake-up figures on synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from measure.wake import NAMES, wake_figures
+from measure.waveform import MeasureError, crossings, read_wrdata, settle_time
+
+VDD = 1.8
+PERIOD = 30.5e-6
+
+
+def synthetic(ready_cycle=32, conversions=4, out_first=0.598, out_final=0.600, droop=0.0, idd=2.5e-6):
+    """A wake-up with PD released at 3.3 periods and READY at the given cycle."""
+    time = np.arange(0, (3.3 + 1 + 15 + 17 * conversions + 1) * PERIOD, PERIOD / 200)
+    phase = (time / PERIOD) % 1
+    clk = np.where(phase < 0.5, VDD, 0.0)
+    release = 3.3 * PERIOD
+    pd = np.where(time < release, VDD, 0.0)
+    edge0 = 4 * PERIOD
+    t_ready = edge0 + ready_cycle * PERIOD + 5e-9
+    ready = np.where(time > t_ready, VDD, 0.0)
+    out = np.where(time > t_ready - PERIOD / 2, out_first, 0.0)
+    out = np.where(time > t_ready + 16.5 * PERIOD, out_final, out)
+    out = out - droop * ((time - t_ready) % (17 * PERIOD)) / (17 * PERIOD) * (time > t_ready)
+    signal = {"out": out, "ready": ready, "clk": clk, "pd": pd, "idd": np.full_like(time, -idd),
+              "sum": np.full_like(time, 0.3) - 0.05 * (np.abs(time - 50 * PERIOD) < PERIOD)}
+    return time, signal
+
+
+def test_ready_cycle_counted_from_sampling_edge():
+    print("READY at cycle 32 and at 40")
+    assert wake_figures(*synthetic(32), VDD)["cycles"] == 32
+    assert wake_figures(*synthetic(40), VDD)["cycles"] == 40
+
+
+def test_settled_output_and_error():
+    print("first result 0.598 V, settled 0.600 V")
+    figures = wake_figures(*synthetic(out_first=0.598, out_final=0.600), VDD)
+    assert figures["vout_v"] == pytest.approx(0.600, abs=1e-6)
+    assert figures["error_pct"] == pytest.approx(0.2 / 0.6, rel=1e-3)
+    print("the error takes its magnitude when the first result is high")
+    figures = wake_figures(*synthetic(out_first=0.602, out_final=0.600), VDD)
+    assert figures["error_pct"] == pytest.approx(0.2 / 0.6, rel=1e-3)
+
+
+def test_ripple_from_droop():
+    print("0.4 mV of droop a conversion")
+    figures = wake_figures(*synthetic(droop=0.4e-3), VDD)
+    assert figures["ripple_mv"] == pytest.approx(0.4, rel=0.02)
+
+
+def test_current_and_summing_node():
+    print("2.5 uA drawn, SUM dips to 0.25 V")
+    figures = wake_figures(*synthetic(idd=2.5e-6), VDD)
+    assert figures["idd_ua"] == pytest.approx(2.5, rel=1e-6)
+    assert figures["sum_min_v"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_no_ready_fails():
+    print("READY never rises")
+    time, signal = synthetic()
+    signal["ready"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        wake_figures(time, signal, VDD)
+
+
+def test_short_run_fails():
+    print("a run that ends after one conversion")
+    with pytest.raises(MeasureError):
+        wake_figures(*synthetic(conversions=1), VDD)
+
+
+def test_crossing_direction():
+    print("a rising and a falling crossing of a triangle")
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 1.0, 0.0])
+    assert crossings(time, value, 0.25, rising=True) == pytest.approx([0.25])
+    assert crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_settle_time_of_exponential():
+    print("an exponential of 10 us settles to 0.1% in 69 us")
+    time = np.linspace(0, 200e-6, 20001)
+    value = 1 - np.exp(-time / 10e-6)
+    assert settle_time(time, value, 1.0, 1e-3, 0.0) == pytest.approx(10e-6 * np.log(1000), rel=1e-3)
+    with pytest.raises(MeasureError):
+        settle_time(time, value, 2.0, 1e-3, 0.0)
+
+
+def test_missing_and_garbled_files(tmp_path):
+    print("a missing file, a garbled one and one with too few columns")
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.dat", NAMES)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 x 2\n1 2 3 4\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(garbled, ["a", "b"])
+    narrow = tmp_path / "narrow.dat"
+    narrow.write_text("0 1\n1 2\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(narrow, ["a", "b"])
