@@ -1,50 +1,42 @@
 * Coeta trim CDAC
 
 * Unit cell, 2 um by 2 um MIM (9.25 fF), top plate first
-.subckt mim_u1 top bot
+.subckt cdac_u1 top bot
 xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends
 
-* Binary groups of unit cells, shared with the integrator
-.subckt mim_u2 top bot
-x0 top bot mim_u1
-x1 top bot mim_u1
+* Binary groups of unit cells
+.subckt cdac_u2 top bot
+x0 top bot cdac_u1
+x1 top bot cdac_u1
 .ends
-.subckt mim_u4 top bot
-x0 top bot mim_u2
-x1 top bot mim_u2
+.subckt cdac_u4 top bot
+x0 top bot cdac_u2
+x1 top bot cdac_u2
 .ends
-.subckt mim_u8 top bot
-x0 top bot mim_u4
-x1 top bot mim_u4
+.subckt cdac_u8 top bot
+x0 top bot cdac_u4
+x1 top bot cdac_u4
 .ends
-.subckt mim_u16 top bot
-x0 top bot mim_u8
-x1 top bot mim_u8
+.subckt cdac_u16 top bot
+x0 top bot cdac_u8
+x1 top bot cdac_u8
 .ends
-.subckt mim_u32 top bot
-x0 top bot mim_u16
-x1 top bot mim_u16
+.subckt cdac_u32 top bot
+x0 top bot cdac_u16
+x1 top bot cdac_u16
 .ends
-.subckt mim_u64 top bot
-x0 top bot mim_u32
-x1 top bot mim_u32
+.subckt cdac_u64 top bot
+x0 top bot cdac_u32
+x1 top bot cdac_u32
 .ends
-.subckt mim_u128 top bot
-x0 top bot mim_u64
-x1 top bot mim_u64
+.subckt cdac_u128 top bot
+x0 top bot cdac_u64
+x1 top bot cdac_u64
 .ends
-.subckt mim_u256 top bot
-x0 top bot mim_u128
-x1 top bot mim_u128
-.ends
-.subckt mim_u512 top bot
-x0 top bot mim_u256
-x1 top bot mim_u256
-.ends
-.subckt mim_u1024 top bot
-x0 top bot mim_u512
-x1 top bot mim_u512
+.subckt cdac_u256 top bot
+x0 top bot cdac_u128
+x1 top bot cdac_u128
 .ends
 
 * Bit switch pair
@@ -61,15 +53,15 @@ xn2 BOT B REF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.
 
 .subckt cdac SUM OTAOUT REF B0 B1 B2 B3 B4 B5 B6 B7 B8 B0_N B1_N B2_N B3_N B4_N B5_N B6_N B7_N B8_N VDD VSS
 * Bits, top plates on SUM
-xc0 SUM bot0 mim_u1
-xc1 SUM bot1 mim_u2
-xc2 SUM bot2 mim_u4
-xc3 SUM bot3 mim_u8
-xc4 SUM bot4 mim_u16
-xc5 SUM bot5 mim_u32
-xc6 SUM bot6 mim_u64
-xc7 SUM bot7 mim_u128
-xc8 SUM bot8 mim_u256
+xc0 SUM bot0 cdac_u1
+xc1 SUM bot1 cdac_u2
+xc2 SUM bot2 cdac_u4
+xc3 SUM bot3 cdac_u8
+xc4 SUM bot4 cdac_u16
+xc5 SUM bot5 cdac_u32
+xc6 SUM bot6 cdac_u64
+xc7 SUM bot7 cdac_u128
+xc8 SUM bot8 cdac_u256
 
 * Switches
 xs0 bot0 OTAOUT REF B0 B0_N VDD VSS cdac_switch

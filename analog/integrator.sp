@@ -1,5 +1,40 @@
 * Coeta averaging integrator
 
+* Unit cell, 2 um by 2 um MIM (9.25 fF), the CDAC's own cell, top plate first
+.subckt integ_u1 top bot
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends
+
+* Groups of unit cells
+.subckt integ_u2 top bot
+x0 top bot integ_u1
+x1 top bot integ_u1
+.ends
+.subckt integ_u8 top bot
+x0 top bot integ_u2
+x1 top bot integ_u2
+x2 top bot integ_u2
+x3 top bot integ_u2
+.ends
+.subckt integ_u32 top bot
+x0 top bot integ_u8
+x1 top bot integ_u8
+x2 top bot integ_u8
+x3 top bot integ_u8
+.ends
+.subckt integ_u128 top bot
+x0 top bot integ_u32
+x1 top bot integ_u32
+x2 top bot integ_u32
+x3 top bot integ_u32
+.ends
+.subckt integ_u512 top bot
+x0 top bot integ_u128
+x1 top bot integ_u128
+x2 top bot integ_u128
+x3 top bot integ_u128
+.ends
+
 * Transmission gate, minimum width, L for low leakage on the held nodes
 .subckt integ_tgate A B EN EN_N VDD VSS
 xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -13,23 +48,28 @@ xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 p
 
 .subckt integrator VDD VSS VCORE VCM REF SUM OTAOUT OUT P1R P1R_N P1L P1L_N P2A P2A_N P2B P2B_N RST RST_N VZ VZ_N HOLD HOLD_N PRE PRE_N CLR CLR_N
 * Cs, 110 units (1.02 pF), left plate CL, right plate CR on the summing side
-xcs0 CR CL mim_u64
-xcs1 CR CL mim_u32
-xcs2 CR CL mim_u8
-xcs3 CR CL mim_u4
-xcs4 CR CL mim_u2
+xcs0 CR CL integ_u32
+xcs1 CR CL integ_u32
+xcs2 CR CL integ_u32
+xcs3 CR CL integ_u8
+xcs4 CR CL integ_u2
+xcs5 CR CL integ_u2
+xcs6 CR CL integ_u2
 
 * Fixed part of Ci, 1978 units (18.3 pF), top plates on SUM
 * With the CDAC at mid-code, Ci is 2233 units and G = 16*110/2233 = 0.788,
 * which takes the core level of 0.761 V at tt to 0.600 V.
-xci0 SUM OTAOUT mim_u1024
-xci1 SUM OTAOUT mim_u512
-xci2 SUM OTAOUT mim_u256
-xci3 SUM OTAOUT mim_u128
-xci4 SUM OTAOUT mim_u32
-xci5 SUM OTAOUT mim_u16
-xci6 SUM OTAOUT mim_u8
-xci7 SUM OTAOUT mim_u2
+xci0 SUM OTAOUT integ_u512
+xci1 SUM OTAOUT integ_u512
+xci2 SUM OTAOUT integ_u512
+xci3 SUM OTAOUT integ_u128
+xci4 SUM OTAOUT integ_u128
+xci5 SUM OTAOUT integ_u128
+xci6 SUM OTAOUT integ_u32
+xci7 SUM OTAOUT integ_u8
+xci8 SUM OTAOUT integ_u8
+xci9 SUM OTAOUT integ_u8
+xci10 SUM OTAOUT integ_u2
 
 * Sampling, phase 1
 * The right plate opens first, at the falling edge, so the sample does not

@@ -311,7 +311,10 @@ xs2 y VCORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 xs3 VDD y sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xs4 PGATE y sk VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * Start-up pulse
-xs5 PGATE SU sk VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* SU pulls PGATE only while Y says the core is below its threshold. Alone it held PGATE
+* low for two whole cycles, drove VCORE to 1.7 V and delayed settling past 300 us.
+xs5 PGATE SU su_y VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xs5y su_y y sk VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xs6 sk PD_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * Preset Y high in power-down, so the injector fires as soon as PD falls
 xs7 y PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1

@@ -1,5 +1,9 @@
 * Coeta macro with its bench pins
 
+* KLU takes a third off the transient time of the whole macro; no deck that includes
+* this file runs .noise, which KLU breaks.
+.option klu
+
 .include ../analog/refgen.sp
 .include ../analog/biasgen.sp
 .include ../analog/ota.sp

@@ -2,6 +2,7 @@ Coeta OTA loop gain in its integrator configurations
 
 .include ../analog/ota.sp
 .include ../analog/biasgen.sp
+.include ../analog/refgen.sp
 
 .param vac=1 iac=0
 
@@ -12,7 +13,7 @@ xp a en_n b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 .ends tg
 
 * Integrator around the OTA
-* Capacitors are counted in 9.245 fF unit cells: Cs 110, fixed Ci 1944, CDAC 511 split into bits
+* Capacitors are counted in 9.245 fF unit cells: Cs 110, fixed Ci 1978, CDAC 511 split into bits
 * inside Ci (non) and bits parked on REF (noff).
 .subckt intnet vdd vss otaout sum ref vcm vcore hold p1 p1_n p2 p2_n rst rst_n vz vz_n hd hd_n vset
 + params: non=511 noff=0
@@ -25,7 +26,7 @@ xp2a csr sum p2 p2_n vdd vss tg
 xp2b csl vcm p2 p2_n vdd vss tg
 
 * Integration capacitor and CDAC
-xcif sum otaout sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1944
+xcif sum otaout sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1978
 xcon sum bon sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={non}
 xson bon otaout vdd vss vdd vss tg
 xcoff sum boff sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={noff}
@@ -55,11 +56,15 @@ rfb otaout sum 10g
 rset sum vset 10g
 .ends intnet
 
-* OTA with its bias, the core unit stood in by a PTAT 100 nA into one PMOS unit
-.subckt otaloop vdd vdd_ota vss pd pd_n oo otaout vset vcore p1 p1_n p2 p2_n rst rst_n vz vz_n hd hd_n
+* OTA with its bias and the core that biases it
+.subckt otaloop vdd vdd_ota vss pd pd_n oo otaout vset p1 p1_n p2 p2_n rst rst_n vz vz_n hd hd_n
 + params: non=511 noff=0
-bunit pgate vss i={100n*(temper+273.15)/300.15}
-xunit pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* Core in rotation state 0, for PGATE and VCORE
+rlo lo vss 1k
+rhi hi vdd 1k
+xref vdd vss pd pd_n lo lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
++ hi lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi
++ hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo vcore pgate refgen
 xbias vdd vss pd pd_n pgate nbias vcm biasgen
 xota vdd_ota vss pd pd_n ref sum oo nbias ota
 xnet vdd vss otaout sum ref vcm vcore hold p1 p1_n p2 p2_n rst rst_n vz vz_n hd hd_n vset intnet
@@ -73,7 +78,6 @@ vpd pd_src 0 0
 rpd pd_src pd 1k
 vpdn pd_n_src 0 {vdd}
 rpdn pd_n_src pd_n 1k
-vcore vcore 0 0.75
 
 * DC levels of Ci
 vsetr vset_r 0 0.3
@@ -81,22 +85,22 @@ vseti vset_i 0 -0.4
 vseth vset_h 0 -0.6
 
 * Reset at codes 0 and 511
-xr0 vdd vdd_ota 0 pd pd_n oo_r0 ot_r0 vset_r vcore vdd 0 0 vdd vdd 0 0 vdd 0 vdd otaloop non=511 noff=0
-xr511 vdd vdd 0 pd pd_n oo_r511 ot_r511 vset_r vcore vdd 0 0 vdd vdd 0 0 vdd 0 vdd otaloop non=0 noff=511
+xr0 vdd vdd_ota 0 pd pd_n oo_r0 ot_r0 vset_r vdd 0 0 vdd vdd 0 0 vdd 0 vdd otaloop non=511 noff=0
+xr511 vdd vdd 0 pd pd_n oo_r511 ot_r511 vset_r vdd 0 0 vdd vdd 0 0 vdd 0 vdd otaloop non=0 noff=511
 
 * Integrate
-xi0 vdd vdd 0 pd pd_n oo_i0 ot_i0 vset_i vcore 0 vdd vdd 0 0 vdd 0 vdd 0 vdd otaloop non=511 noff=0
-xi511 vdd vdd 0 pd pd_n oo_i511 ot_i511 vset_i vcore 0 vdd vdd 0 0 vdd 0 vdd 0 vdd otaloop non=0 noff=511
+xi0 vdd vdd 0 pd pd_n oo_i0 ot_i0 vset_i 0 vdd vdd 0 0 vdd 0 vdd 0 vdd otaloop non=511 noff=0
+xi511 vdd vdd 0 pd pd_n oo_i511 ot_i511 vset_i 0 vdd vdd 0 0 vdd 0 vdd 0 vdd otaloop non=0 noff=511
 
 * Step
-xs0 vdd vdd 0 pd pd_n oo_s0 ot_s0 vset_h vcore vdd 0 0 vdd 0 vdd vdd 0 0 vdd otaloop non=511 noff=0
-xs511 vdd vdd 0 pd pd_n oo_s511 ot_s511 vset_h vcore vdd 0 0 vdd 0 vdd vdd 0 0 vdd otaloop non=0 noff=511
+xs0 vdd vdd 0 pd pd_n oo_s0 ot_s0 vset_h vdd 0 0 vdd 0 vdd vdd 0 0 vdd otaloop non=511 noff=0
+xs511 vdd vdd 0 pd pd_n oo_s511 ot_s511 vset_h vdd 0 0 vdd 0 vdd vdd 0 0 vdd otaloop non=0 noff=511
 
 * Hold
 * Cs stays on its sampling switches here, which only keeps its plates at a defined DC level,
 * since it is off the summing node either way.
-xh0 vdd vdd 0 pd pd_n oo_h0 ot_h0 vset_h vcore vdd 0 0 vdd 0 vdd vdd 0 vdd 0 otaloop non=511 noff=0
-xh511 vdd vdd 0 pd pd_n oo_h511 ot_h511 vset_h vcore vdd 0 0 vdd 0 vdd vdd 0 vdd 0 otaloop non=0 noff=511
+xh0 vdd vdd 0 pd pd_n oo_h0 ot_h0 vset_h vdd 0 0 vdd 0 vdd vdd 0 vdd 0 otaloop non=511 noff=0
+xh511 vdd vdd 0 pd pd_n oo_h511 ot_h511 vset_h vdd 0 0 vdd 0 vdd vdd 0 vdd 0 otaloop non=0 noff=511
 
 * Loop breaks at the OTA output
 vinj_r0 ot_r0 oo_r0 dc 0 ac {vac}

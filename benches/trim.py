@@ -1,4 +1,8 @@
-"""Trim bench: one mismatch sample, trimmed at 27 C, then read at 0 C and 70 C, with DEM on and off."""
+"""Trim bench: one mismatch sample, trimmed at 27 C, then read at 0 C and 70 C, with DEM on and off.
+
+With DEM off the output is the core's static level in rotation state 0 scaled by the integrator,
+so after a trim at 27 C its error at 70 C is the core's own change between the two temperatures.
+"""
 
 import os
 import re
@@ -8,19 +12,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.trimcode import MID_CODE, predicted_output, trim_code  # noqa: E402
+from measure.trimcode import MID_CODE, trim_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = 0.600
 PERIOD = 30.5176e-6
-STOP = 17.02 * PERIOD
-READ_AT = 16.95 * PERIOD
+# Two periods of reset, then one conversion whose result is held from 18.5 periods
+STOP = 19.02 * PERIOD
+READ_AT = 18.95 * PERIOD
 
 DECK = """* Coeta trim sample
 .include {header}
 .include {netlist}
 .include {root}/benches/trim_sequencer.inc
 .include {root}/analog/coeta.sp
+.option klu
 
 * Supply, clock and pins
 vdd vdd 0 {{vdd}}
@@ -106,6 +112,15 @@ def freeze_rotation(session):
             session.send(f"alter @v.xdut.xseq.v{bus}{unit}[pulse] = [ {level} {level} 0 2n 2n 1 2 ]")
 
 
+def static_core(session, temp):
+    """Core level at an operating point with the rotation frozen."""
+    session.send(f"option temp={temp}")
+    session.send("op")
+    vcore = session.value("v(xdut.vcore)")
+    print(f"VCORE, state 0, at {temp} C: {vcore:.6f} V")
+    return vcore
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
@@ -128,12 +143,10 @@ def main():
         out_cold = conversion(session, 0)
         out_hot = conversion(session, 70)
 
-        # Rotation frozen, trimmed at 27 C by the ratio of Ci
+        # Rotation frozen: the core alone, trimmed at 27 C, so the output follows its ratio
         freeze_rotation(session)
-        off_room = conversion(session, temp)
-        off_hot = conversion(session, 70)
-        code_off, _ = trim_code(off_room, TARGET, code)
-        off_hot_trimmed = predicted_output(off_hot, code, code_off)
+        off_room = static_core(session, temp)
+        off_hot = static_core(session, 70)
     finally:
         session.close()
 
@@ -145,7 +158,7 @@ def main():
     print(f"check_v = {out_check:.6g}")
     print(f"error_0c_pct = {error(out_cold):.6g}")
     print(f"error_70c_pct = {error(out_hot):.6g}")
-    print(f"dem_off_pct = {error(off_hot_trimmed):.6g}")
+    print(f"dem_off_pct = {(off_hot / off_room - 1) * 100:.6g}")
 
 
 if __name__ == "__main__":

@@ -4,28 +4,13 @@ import argparse
 
 import numpy as np
 
-from measure.waveform import MeasureError, report, run
+from measure.waveform import MeasureError, load_table, report, run, split_sweeps
 
 
 def read_states(path):
     """Split a wrdata file of (temp, vcore, temp, supply current) into one block a state."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    except ValueError as error:
-        raise MeasureError(f"{path} is not numeric wrdata: {error}") from None
-    if data.shape[1] != 4 or data.shape[0] < 2:
-        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
-                           "expected 4 columns: temp, vcore, temp, supply current")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    if not np.array_equal(data[:, 0], data[:, 2]):
-        raise MeasureError(f"{path} has two temperature columns that differ")
-
-    # Start a new state wherever the temperature steps back
-    starts = np.concatenate(([0], np.nonzero(np.diff(data[:, 0]) < 0)[0] + 1, [len(data)]))
-    blocks = [data[a:b] for a, b in zip(starts[:-1], starts[1:])]
+    data = load_table(path, ["vcore", "supply current"])
+    blocks = split_sweeps(data)
     grid = blocks[0][:, 0]
     for index, block in enumerate(blocks):
         if len(block) != len(grid) or not np.allclose(block[:, 0], grid):

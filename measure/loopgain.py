@@ -4,29 +4,14 @@ import argparse
 
 import numpy as np
 
-from measure.waveform import MeasureError, report, run
+from measure.waveform import MeasureError, load_table, report, run, split_sweeps
 
 
 def read_loops(path):
     """Split a wrdata file of (f, gain dB, f, phase deg, f, supply current) into one block a state."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    except ValueError as error:
-        raise MeasureError(f"{path} is not numeric wrdata: {error}") from None
-    if data.shape[1] != 6 or data.shape[0] < 4:
-        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
-                           "expected 6 columns: f, gain_db, f, phase_deg, f, supply current")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    if not (np.array_equal(data[:, 0], data[:, 2]) and np.array_equal(data[:, 0], data[:, 4])):
-        raise MeasureError(f"{path} has frequency columns that differ")
-
-    # Start a new state wherever the frequency steps back
-    starts = np.concatenate(([0], np.nonzero(np.diff(data[:, 0]) < 0)[0] + 1, [len(data)]))
+    data = load_table(path, ["gain_db", "phase_deg", "supply current"], min_rows=4)
     return [(block[:, 0], block[:, 1], block[:, 3], float(np.abs(block[0, 5])))
-            for block in (data[a:b] for a, b in zip(starts[:-1], starts[1:]))]
+            for block in split_sweeps(data)]
 
 
 def margin(freq, gain_db, phase_deg):

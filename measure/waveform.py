@@ -9,19 +9,34 @@ class MeasureError(Exception):
     """A figure that cannot be computed from the data given."""
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file of len(names) vectors (scale, value pairs)."""
+def load_table(path, names, min_rows=2):
+    """Read an ngspice wrdata file of len(names) vectors as (scale, value) pairs with one shared scale."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
     except ValueError as error:
         raise MeasureError(f"{path} is not numeric wrdata: {error}") from None
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+    if data.shape[1] != 2 * len(names) or data.shape[0] < min_rows:
         raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
                            f"expected {2 * len(names)} columns for {', '.join(names)}")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
+    for index in range(1, len(names)):
+        if not np.array_equal(data[:, 0], data[:, 2 * index]):
+            raise MeasureError(f"{path} has scale columns that differ")
+    return data
+
+
+def split_sweeps(data):
+    """Blocks of rows, a new one wherever the scale steps back (one sweep a block)."""
+    starts = np.concatenate(([0], np.nonzero(np.diff(data[:, 0]) < 0)[0] + 1, [len(data)]))
+    return [data[a:b] for a, b in zip(starts[:-1], starts[1:])]
+
+
+def read_wrdata(path, names):
+    """The scale and a dict of named vectors from one transient's wrdata file."""
+    data = load_table(path, names)
     scale = data[:, 0]
     if np.any(np.diff(scale) < 0):
         raise MeasureError(f"{path} has a scale that runs backwards")

@@ -8,7 +8,11 @@ PORTS = (["VDD", "VSS", "CLK", "RST_N", "PD", "DEM_EN"] + [f"TRIM{i}" for i in r
 
 # Branch of each rotation bus: state of its first low period relative to the unit, and its length
 ROTATION = (("ra", 0, 1), ("rb", -10, 10), ("rc", 1, 5))
-ENABLES = (("rst_en", 0, 1), ("smp_en", 0, 16), ("vcmz_en", 16, 1), ("hold_en", 16, 1))
+# One conversion after two periods of reset, in which the OTA recovers from the operating
+# point's saturated state: enable, first period, last period (exclusive)
+WARMUP = 2
+ENABLES = (("rst_en", 0, WARMUP + 1), ("smp_en", WARMUP, WARMUP + 16), ("vcmz_en", WARMUP + 16, WARMUP + 17),
+           ("hold_en", WARMUP + 16, WARMUP + 17))
 
 
 def deck():
@@ -21,15 +25,17 @@ def deck():
     for name, first, length in ROTATION:
         for unit in range(16):
             start = (unit + first) % 16
-            lines.append(f"v{name}{unit} {name}{unit} VSS pulse(1.8 0 {{({start}-16)*period+5n}} 2n 2n "
+            lines.append(f"v{name}{unit} drive_{name}{unit} VSS pulse(1.8 0 {{({start}-16)*period+5n}} 2n 2n "
                          f"{{{length}*period-2n}} {{16*period}})")
-            lines.append(f"r{name}{unit} {name}{unit} {name.upper()}_N{unit} 2k")
-    lines += ["", "* Conversion enables, 17 periods a conversion"]
-    for name, first, length in ENABLES:
-        lines.append(f"v{name} {name} VSS pulse(0 1.8 {{{first}*period+5n}} 2n 2n {{{length}*period-2n}} {{17*period}})")
-        lines.append(f"r{name} {name} {name.upper()} 2k")
-    lines += ["", "* Precharge of OUT in the first conversion only",
-              "vpre_en pre_en VSS pwl(0 1.8 {14*period} 1.8 {14*period+2n} 0)", "rpre_en pre_en PRE_EN 2k", "",
+            lines.append(f"r{name}{unit} drive_{name}{unit} {name.upper()}_N{unit} 2k")
+    lines += ["", f"* One conversion from period {WARMUP}, after {WARMUP} periods of Ci reset"]
+    for name, first, last in ENABLES:
+        rise, fall = f"{{{first}*period+5n}}", f"{{{last}*period+5n}}"
+        start = "0 1.8" if first == 0 else f"0 0 {rise} 0 {{{first}*period+7n}} 1.8"
+        lines.append(f"v{name} drive_{name} VSS pwl({start} {fall} 1.8 {{{last}*period+7n}} 0)")
+        lines.append(f"r{name} drive_{name} {name.upper()} 2k")
+    lines += ["", "* Precharge of OUT until the conversion's last sample",
+              f"vpre_en drive_pre_en VSS pwl(0 1.8 {{{WARMUP + 14}*period}} 1.8 {{{WARMUP + 14}*period+2n}} 0)", "rpre_en drive_pre_en PRE_EN 2k", "",
               "* Active, no start-up pulse", "rsu SUQ VSS 2k", "rpdq PDQ VSS 2k", "rready READYQ VSS 2k", "",
               "* Trim code straight from the pins, which the bench sets before each run"]
     lines += [f"rtq{i} TRIM{i} TQ{i} 2k" for i in range(9)]

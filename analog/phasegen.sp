@@ -1,0 +1,117 @@
+* Coeta phase generator
+
+* Every device is L >= 1 um so that the block leaks picoamps in power-down.
+* Narrow devices (W = 0.42) stay at L <= 7.9 um, because the kit's narrow long bin
+* (W < 0.55, L >= 8) has a negative pclm at ss and stops the simulator.
+
+* Inverter
+.subckt pg_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends
+
+* Reader of a slow node
+* L = 4 on both devices keeps the crowbar current small while the input ramps.
+.subckt pg_reader a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends
+
+* Two-input NAND
+.subckt pg_nand2 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xna y a m vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends
+
+* Three-input NAND
+.subckt pg_nand3 a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends
+
+* Slow-rise inverter
+* The output falls at once and rises through a stack of four long PMOS held on by VSS,
+* charging the MIM load. The switch sits at the output end of the stack so that the
+* stack stays at VDD between edges and costs no charge of its own.
+.subckt pg_ramp a y vdd vss
+xs1 k1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xs2 k2 vss k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xs3 k3 vss k2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xs4 k4 vss k3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xsw y a k4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xpd y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* delay load, about 190 fF
+xc y vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+.ends
+
+.subckt phasegen VDD VSS CLK PD SMP_EN RST_EN VCMZ_EN HOLD_EN PRE_EN
++ P1R P1R_N P1L P1L_N P2A P2A_N P2B P2B_N RST RST_N VZ VZ_N HOLD HOLD_N
++ PRE PRE_N CLR CLR_N LAT LAT_N
+
+* Clear and clock gate
+xclrn PD CLR_N VDD VSS pg_inv
+xclr CLR_N CLR VDD VSS pg_inv
+xgate CLK CLR_N clkg_n VDD VSS pg_nand2
+xclkg clkg_n clkg VDD VSS pg_inv
+
+* First delay, both edges
+* ramp1 rises after CLK falls, ramp2 rises after CLK rises; ramp2 is read directly
+* by its own ramp stage, whose starved pull-up limits the crowbar current.
+xr1 clkg ramp1 VDD VSS pg_ramp
+xr2 ramp1 ramp2 VDD VSS pg_ramp
+xrd1 ramp2 ckd1_n VDD VSS pg_reader
+xck1 ckd1_n ckd1 VDD VSS pg_inv
+
+* Second delay, from the first
+xr3 ckd1 ramp3 VDD VSS pg_ramp
+xr4 ramp3 ramp4 VDD VSS pg_ramp
+xrd2 ramp4 ckd2_n VDD VSS pg_reader
+xck2 ckd2_n ckd2 VDD VSS pg_inv
+
+* Third delay, rising edge only
+* It runs only in period 0, because RST_EN gates its input.
+xg3 ckd2 RST_EN g3_n VDD VSS pg_nand2
+xr5 g3_n ramp5 VDD VSS pg_ramp
+xrd3 ramp5 ckd3_n VDD VSS pg_reader
+xck3 ckd3_n ckd3 VDD VSS pg_inv
+
+* Sampling phases
+xp1r clkg ckd1 P1R_N VDD VSS pg_nand2
+xp1rb P1R_N P1R VDD VSS pg_inv
+xp1l ckd1 ckd2 P1L_N VDD VSS pg_nand2
+xp1lb P1L_N P1L VDD VSS pg_inv
+xp2a SMP_EN clkg_n ckd1_n P2A_N VDD VSS pg_nand3
+xp2ab P2A_N P2A VDD VSS pg_inv
+xp2b SMP_EN clkg_n ckd2_n P2B_N VDD VSS pg_nand3
+xp2bb P2B_N P2B VDD VSS pg_inv
+
+* Hold, trim latch and reset
+xhold HOLD_EN clkg_n ckd1_n HOLD_N VDD VSS pg_nand3
+xholdb HOLD_N HOLD VDD VSS pg_inv
+xlat RST_EN clkg ckd2 LAT_N VDD VSS pg_nand3
+xlatb LAT_N LAT VDD VSS pg_inv
+xrst RST_EN clkg ckd3 RST_N VDD VSS pg_nand3
+xrstb RST_N RST VDD VSS pg_inv
+
+* Precharge
+xpren PRE_EN PRE_N VDD VSS pg_inv
+xpre PRE_N PRE VDD VSS pg_inv
+
+* REF step latch
+* VCMZ_EN is taken while P1R is high, so VZ follows it one delay after the clock edge
+* and falls before LAT opens. PD clears it.
+xvzn VCMZ_EN vcmz_n VDD VSS pg_inv
+xvzs P1R VCMZ_EN vz_set_n VDD VSS pg_nand2
+xvzr P1R vcmz_n vz_clr_n VDD VSS pg_nand2
+xvzq vz_set_n vz_qb vz_q VDD VSS pg_nand2
+xvzqb vz_clr_n vz_q CLR_N vz_qb VDD VSS pg_nand3
+xvzb vz_q VZ_N VDD VSS pg_inv
+xvz VZ_N VZ VDD VSS pg_inv
+
+.ends phasegen

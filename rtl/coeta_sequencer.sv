@@ -1,0 +1,171 @@
+// Coeta sequencer
+
+`timescale 1ns / 1ps
+
+module coeta_sequencer #(
+    parameter int SU_FIRST     = 1,
+    parameter int SU_LAST      = 2,
+    parameter int PRE_FIRST    = 2,
+    parameter int PRE_LAST     = 14,
+    parameter int CONV_FIRST   = 15,
+    parameter int CONV_PERIODS = 17,
+    parameter int READY_CYCLE  = CONV_FIRST + CONV_PERIODS,
+    parameter int READY_LIMIT  = 48,
+    parameter logic [8:0] TRIM_RESET = 9'd256
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic        dem_en,
+    input  logic [8:0]  trim,
+    output logic [15:0] ra_n,
+    output logic [15:0] rb_n,
+    output logic [15:0] rc_n,
+    output logic [8:0]  tq,
+    output logic        smp_en,
+    output logic        rst_en,
+    output logic        vcmz_en,
+    output logic        hold_en,
+    output logic        pre_en,
+    output logic        su,
+    output logic        pdq,
+    output logic        ready
+);
+
+  localparam int LAST_PERIOD = CONV_PERIODS - 1;
+  localparam int CW = $clog2(READY_CYCLE + 1);
+  localparam int PW = $clog2(CONV_PERIODS);
+
+  // Check the counts at elaboration
+  if (READY_CYCLE > READY_LIMIT) begin : g_ready_too_late
+    $error("READY_CYCLE %0d exceeds %0d", READY_CYCLE, READY_LIMIT);
+  end
+  if (CONV_FIRST + CONV_PERIODS != READY_CYCLE) begin : g_ready_misaligned
+    $error("READY_CYCLE must end the first conversion");
+  end
+
+  // Reset synchroniser
+  logic [1:0] rst_sync;
+  logic       arst_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+  end
+
+  assign arst_n = rst_sync[1];
+
+  // Trim synchroniser and agreement filter
+  logic [8:0] trim_s1, trim_s2, trim_s3, trim_ok;
+
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) begin
+      trim_s1 <= TRIM_RESET;
+      trim_s2 <= TRIM_RESET;
+      trim_s3 <= TRIM_RESET;
+      trim_ok <= TRIM_RESET;
+    end else begin
+      trim_s1 <= trim;
+      trim_s2 <= trim_s1;
+      trim_s3 <= trim_s2;
+      if (trim_s2 == trim_s3) trim_ok <= trim_s2;
+    end
+  end
+
+  // Wake-up, conversion and rotation counters
+  logic [CW-1:0] cycle, cycle_next;
+  logic [PW-1:0] period, period_next;
+  logic [3:0]    state, state_next;
+  logic          converting, converting_next;
+
+  always_comb begin
+    if (pdq) cycle_next = '0;
+    else if (cycle == CW'(READY_CYCLE)) cycle_next = cycle;
+    else cycle_next = cycle + 1'b1;
+
+    converting_next = !pdq && (converting || cycle_next == CW'(CONV_FIRST));
+
+    if (!converting || pdq) period_next = '0;
+    else if (period == PW'(LAST_PERIOD)) period_next = '0;
+    else period_next = period + 1'b1;
+
+    if (pdq || !dem_en) state_next = '0;
+    else state_next = state + 1'b1;
+  end
+
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) begin
+      pdq        <= 1'b1;
+      cycle      <= '0;
+      period     <= '0;
+      state      <= '0;
+      converting <= 1'b0;
+    end else if (pd) begin
+      pdq        <= 1'b1;
+      cycle      <= '0;
+      period     <= '0;
+      state      <= '0;
+      converting <= 1'b0;
+    end else begin
+      pdq        <= 1'b0;
+      cycle      <= cycle_next;
+      period     <= period_next;
+      state      <= state_next;
+      converting <= converting_next;
+    end
+  end
+
+  // Rotation decode of the next state
+  logic [15:0] ra_next, rb_next, rc_next;
+
+  for (genvar u = 0; u < 16; u++) begin : g_rotation
+    wire [3:0] offset = 4'(u) - state_next;
+    assign ra_next[u] = !(offset == 4'd0);
+    assign rb_next[u] = !(offset >= 4'd1 && offset <= 4'd10);
+    assign rc_next[u] = !(offset >= 4'd11);
+  end
+
+  // Registered outputs
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) begin
+      ra_n    <= '1;
+      rb_n    <= '1;
+      rc_n    <= '1;
+      tq      <= TRIM_RESET;
+      smp_en  <= 1'b0;
+      rst_en  <= 1'b0;
+      vcmz_en <= 1'b0;
+      hold_en <= 1'b0;
+      pre_en  <= 1'b0;
+      su      <= 1'b0;
+      ready   <= 1'b0;
+    end else if (pd) begin
+      ra_n    <= '1;
+      rb_n    <= '1;
+      rc_n    <= '1;
+      smp_en  <= 1'b0;
+      rst_en  <= 1'b0;
+      vcmz_en <= 1'b0;
+      hold_en <= 1'b0;
+      pre_en  <= 1'b0;
+      su      <= 1'b0;
+      ready   <= 1'b0;
+    end else begin
+      ra_n    <= ra_next;
+      rb_n    <= rb_next;
+      rc_n    <= rc_next;
+      smp_en  <= converting_next && period_next != PW'(LAST_PERIOD);
+      // Ci reset also spans the precharge cycles, since the OTA leaves power-down saturated
+      // and needs more than one reset phase to settle in unity gain
+      rst_en  <= (converting_next && period_next == '0) ||
+                 (cycle_next >= CW'(PRE_FIRST) && cycle_next <= CW'(PRE_LAST));
+      vcmz_en <= converting_next && period_next == PW'(LAST_PERIOD);
+      hold_en <= converting_next && period_next == PW'(LAST_PERIOD);
+      pre_en  <= cycle_next >= CW'(PRE_FIRST) && cycle_next <= CW'(PRE_LAST);
+      su      <= cycle_next >= CW'(SU_FIRST) && cycle_next <= CW'(SU_LAST);
+      ready   <= cycle_next == CW'(READY_CYCLE);
+      if (converting_next && period_next == '0) tq <= trim_ok;
+    end
+  end
+
+endmodule

@@ -1,0 +1,193 @@
+// Sequencer self-checking testbench
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam int HALF = 50;
+  localparam int READY_CYCLE = 32;
+  localparam int CONV_FIRST = 15;
+  localparam int CONV_PERIODS = 17;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        pd = 1'b1;
+  logic        dem_en = 1'b1;
+  logic [8:0]  trim = 9'd256;
+  logic [15:0] ra_n, rb_n, rc_n;
+  logic [8:0]  tq;
+  logic        smp_en, rst_en, vcmz_en, hold_en, pre_en, su, pdq, ready;
+
+  coeta_sequencer dut (.*);
+
+  int failures = 0;
+  int checks = 0;
+
+  always #HALF clk = ~clk;
+
+  // Report a failed check, printing the first few
+  task automatic check(bit ok, string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 20) $display("  FAIL at %0t: %s", $time, what);
+    end
+  endtask
+
+  // Rotation lines expected in state s
+  function automatic logic [47:0] rotation(int s, bit active);
+    logic [15:0] a, b, c;
+    for (int u = 0; u < 16; u++) begin
+      int offset = (u - s + 16) % 16;
+      a[u] = !(active && offset == 0);
+      b[u] = !(active && offset >= 1 && offset <= 10);
+      c[u] = !(active && offset >= 11);
+    end
+    return {c, b, a};
+  endfunction
+
+  // Outputs expected in wake-up cycle n
+  task automatic expect_cycle(int n, int state, string tag);
+    int  p;
+    bit  conv;
+    conv = n >= CONV_FIRST;
+    p = conv ? (n - CONV_FIRST) % CONV_PERIODS : 0;
+    check(pdq === 1'b0, $sformatf("%s cycle %0d pdq=%b", tag, n, pdq));
+    check(su === (n == 1 || n == 2), $sformatf("%s cycle %0d su=%b", tag, n, su));
+    check(pre_en === (n >= 2 && n <= 14), $sformatf("%s cycle %0d pre_en=%b", tag, n, pre_en));
+    check(ready === (n >= READY_CYCLE), $sformatf("%s cycle %0d ready=%b", tag, n, ready));
+    check(smp_en === (conv && p <= 15), $sformatf("%s cycle %0d smp_en=%b", tag, n, smp_en));
+    check(rst_en === ((conv && p == 0) || (n >= 2 && n <= 14)), $sformatf("%s cycle %0d rst_en=%b", tag, n, rst_en));
+    check(vcmz_en === (conv && p == 16), $sformatf("%s cycle %0d vcmz_en=%b", tag, n, vcmz_en));
+    check(hold_en === (conv && p == 16), $sformatf("%s cycle %0d hold_en=%b", tag, n, hold_en));
+    check({rc_n, rb_n, ra_n} === rotation(state, 1'b1),
+          $sformatf("%s cycle %0d rotation state %0d: ra_n=%h rb_n=%h rc_n=%h",
+                    tag, n, state, ra_n, rb_n, rc_n));
+  endtask
+
+  // Everything off in power-down
+  task automatic expect_off(string tag);
+    check(pdq === 1'b1, $sformatf("%s pdq=%b", tag, pdq));
+    check(ready === 1'b0, $sformatf("%s ready=%b", tag, ready));
+    check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su} === 6'b0,
+          $sformatf("%s enables=%b", tag, {smp_en, rst_en, vcmz_en, hold_en, pre_en, su}));
+    check({rc_n, rb_n, ra_n} === '1, $sformatf("%s rotation lines not all high", tag));
+  endtask
+
+  // Release power-down and check each cycle, with DEM_EN low in cycles dem_from to dem_to
+  task automatic wake(int cycles, string tag, int dem_from = -1, int dem_to = -1);
+    int state;
+    bit frozen;
+    @(negedge clk) pd = 1'b0;
+    state = 0;
+    for (int n = 0; n < cycles; n++) begin
+      frozen = n >= dem_from && n <= dem_to;
+      dem_en = !frozen;
+      @(posedge clk) #1;
+      if (n > 0) state = frozen ? 0 : (state + 1) % 16;
+      expect_cycle(n, state, tag);
+      @(negedge clk);
+    end
+    dem_en = 1'b1;
+  endtask
+
+  // Count the wake-up cycles to READY
+  task automatic cycles_to_ready(output int count);
+    @(negedge clk) pd = 1'b0;
+    count = -1;
+    for (int n = 0; n < 60 && count < 0; n++) begin
+      @(posedge clk) #1;
+      if (ready === 1'b1) count = n;
+    end
+  endtask
+
+  int     count;
+  logic [8:0] tq_before, code;
+  int     n_wake;
+
+  initial begin
+    $display("sequencer_tb: reset");
+    #5 rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk);
+    @(posedge clk) #1 expect_off("power-down after reset");
+
+    // Wake-up, conversions and rotation
+    $display("sequencer_tb: wake-up and three conversions");
+    wake(READY_CYCLE + 2 * CONV_PERIODS + 3, "wake");
+
+    // Power-down entry in the middle of a conversion
+    $display("sequencer_tb: power-down entry");
+    @(negedge clk) pd = 1'b1;
+    @(posedge clk) #1 expect_off("power-down entry");
+    repeat (3) @(posedge clk) #1 expect_off("power-down");
+
+    // Second wake-up with rotation frozen in cycles 5 to 20
+    $display("sequencer_tb: wake-up with DEM_EN low in cycles 5 to 20");
+    @(negedge clk);
+    wake(READY_CYCLE + 4, "dem off", 5, 20);
+    @(negedge clk) pd = 1'b1;
+    repeat (2) @(negedge clk);
+
+    // READY count
+    $display("sequencer_tb: cycles to READY");
+    cycles_to_ready(count);
+    $display("  READY at cycle %0d", count);
+    check(count == READY_CYCLE, $sformatf("READY at cycle %0d", count));
+
+    // Trim changed at every cycle of a conversion
+    $display("sequencer_tb: trim changed at every cycle");
+    while (rst_en !== 1'b1) @(posedge clk) #1;
+    tq_before = tq;
+    code = tq + 9'd100;
+    for (int n = 1; n <= 3 * CONV_PERIODS; n++) begin
+      @(negedge clk) trim = code;
+      code = code + 9'd37;
+      @(posedge clk) #1;
+      check(tq === tq_before, $sformatf("tq moved to %0d on an unstable trim", tq));
+    end
+
+    // One-cycle glitches between steady values
+    $display("sequencer_tb: one-cycle trim glitches");
+    @(negedge clk) trim = 9'd300;
+    for (int n = 1; n <= 3 * CONV_PERIODS; n++) begin
+      logic [8:0] tq_last;
+      tq_last = tq;
+      @(negedge clk) trim = (n % 3 == 0) ? 9'd5 : 9'd300;
+      @(posedge clk) #1;
+      check(tq !== 9'd5, "tq took a one-cycle glitch");
+      if (tq !== tq_last)
+        check(rst_en === 1'b1, $sformatf("tq changed to %0d outside period 0", tq));
+    end
+
+    // Steady trim taken at the next period 0 only
+    $display("sequencer_tb: steady trim");
+    @(negedge clk) trim = 9'd123;
+    tq_before = tq;
+    for (int n = 0; n < 5; n++) begin
+      @(posedge clk) #1;
+      if (rst_en !== 1'b1)
+        check(tq === tq_before, $sformatf("tq changed to %0d outside period 0", tq));
+      tq_before = tq;
+    end
+    while (rst_en !== 1'b1) begin
+      @(posedge clk) #1;
+      if (rst_en !== 1'b1)
+        check(tq === tq_before, $sformatf("tq changed to %0d outside period 0", tq));
+    end
+    check(tq === 9'd123, $sformatf("tq=%0d after a steady trim of 123", tq));
+
+    // Asynchronous reset while active
+    $display("sequencer_tb: asynchronous reset while active");
+    @(negedge clk) #7 rst_n = 1'b0;
+    #1 expect_off("asynchronous reset");
+    check(tq === 9'd256, $sformatf("tq=%0d after reset", tq));
+    @(negedge clk) rst_n = 1'b1;
+
+    $display("sequencer_tb: %0d checks", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
