@@ -31,9 +31,10 @@ step named there.
      - high
      - OUT and Ch are precharged to VCORE in cycles 2 to 14. In phase 2 the
        right plate of Cs joins the summing node before its left plate moves.
-     - ``summing.sum_min_v`` at codes 0 and 511 and ``wake.sum_min_v`` at mid
-       code, each at three corners, against the project row ``summing_node``
-       (no lower than -0.2 V)
+     - ``codes.sum_min_0_v`` and ``codes.sum_min_511_v`` (the first hold
+       after wake-up at each end of the code range) and ``wake.sum_min_v`` at
+       mid-code, each at three corners, against the project rows
+       ``summing_node_*`` (no lower than -0.2 V)
    * - R3
      - REF returning to VCM while the hold is closed moves OUT by about 58 mV
        for a whole conversion with READY high.
@@ -41,8 +42,9 @@ step named there.
      - phasegen orders the boundary from delayed copies of CLK: the hold opens
        at the rising edge, REF returns d later, the trim latch opens at 2d and
        the reset closes at 3d. VZ is one level that covers the whole hold.
-     - ``phases`` bench (order and gaps at three corners); ``wake.ripple_mv``
-       over four conversions at tt
+     - ``phases.order_ok`` and ``phases.trim_latch_ok`` at three corners,
+       against the project rows ``phase_order`` and ``trim_latch_order``;
+       ``wake.ripple_mv`` over the settled conversions at tt
    * - R4
      - TRIM captured without synchronisation can reach the CDAC half-changed,
        or during the hold.
@@ -50,8 +52,8 @@ step named there.
      - Two-flop synchroniser in the sequencer, a new code only after two
        agreeing samples, released at the start of a conversion, and latched
        into the CDAC inside the reset phase.
-     - sequencer self-checking bench (TRIM changed at every cycle of a
-       conversion); ``trimstep`` bench (256 to 255 with READY high)
+     - the sequencer's self-checking bench in ``make test`` (TRIM changed at
+       every cycle of a conversion, and one-cycle glitches); ``codes.glitch_mv``
    * - R5
      - A one-shot start-up pulse leaves the zero-current state reachable
        after a supply ramp or dip, and DC decks can converge to it.
@@ -61,13 +63,16 @@ step named there.
        and loop benches print the core current and give no figure at zero
        current.
      - ``startup.settle_us`` from a ramp, a dip and PD release at three
-       corners; ``tc.icore_ua`` and ``loop.icore_ua``
+       corners, with the sequencer running so that SU is over before the
+       ramp; ``tc.icore_ua`` and ``loop.icore_ua``
    * - R6
      - The OTA stability bench checked the most stable configuration (reset),
        while the hold with 4 pF to 7 pF is the least stable.
      - high
-     - The OTA is sized for the hold load, and its bench runs reset,
-       integrate, step and hold at codes 0 and 511.
+     - The OTA is sized for the heaviest configuration, and its bench runs
+       reset, integrate, step and hold at codes 0 and 511. Simulation showed
+       that the least stable case is reset at code 511 (about 6.5 pF with
+       unity feedback), not the hold, which the bench covers as well.
      - ``ota.pm_deg``, the minimum of eight cases, at three corners
    * - R7
      - A 0.3 mV step needs a CDAC unit below the kit's smallest MIM cell.
@@ -92,5 +97,6 @@ step named there.
      - The trim bits pass a latch in swdrv that is transparent only in the
        LAT phase (period 0, from 2d to half a period), after the hold has
        opened and REF is back at VCM.
-     - ``trimstep`` bench: the code changed in the middle of a conversion,
-       ``trimstep.glitch_mv`` against the project row ``trim_change``
+     - ``codes`` bench: TRIM moves from 0 to 511, every bit, in the middle of
+       a conversion with READY high; ``codes.glitch_mv`` against the project
+       row ``trim_change``, at three corners

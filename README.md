@@ -54,7 +54,47 @@ Wake-up counts from the rising edge that samples PD low. The start-up pulse SU i
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no block is drawn yet) and were made by one `signoff run signoff/coeta.toml` on 2026-12-22, whose verdict was SIGNOFF OPEN. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5970 V | 0.6055 V | 0.5913 V |
+| READY after PD release (wake) | 48 cycles or fewer | 32 | 32 | 32 |
+| OUT at READY against settled (wake) | 0.5% or less | 0.041% | 0.011% | 0.036% |
+| Supply current, one conversion (wake) | 4 uA or less at tt | 2.94 uA | 2.48 uA | 3.71 uA |
+| Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.34 mV | 1.64 mV | 0.72 mV |
+| Box TC, mean of 16 states, 0 C to 70 C (tc) | 150 ppm/C or less (stretch 60) | 30.0 ppm/C | 17.2 ppm/C | 52.7 ppm/C |
+| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 1.01 mV/V | 0.63 mV/V | 0.71 mV/V |
+| Power-down current, CLK running (powerdown) | 100 nA or less at fast_hot | | | 1.25 nA |
+| Core start-up, worst of ramp, dip and PD release (startup) | 300 us or less | 250 us | 342 us (missed) | 143 us |
+| Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 62.8 | 70.7 | 53.6 |
+| OTA phase margin, worst of 8 configurations (ota) | 60 degrees or more | 73.5 | 73.4 | 72.9 |
+| 0.1 Hz to 10 Hz noise, estimate from .noise (noise) | 15 uVrms or less, stretch | 28.7 uVrms (missed) | | |
+
+The trim bench ran 20 seeded mismatch samples at tt. Each sample was converted at code 256 from an active operating point, trimmed at 27 C by the ratio of Ci, checked once at 27 C, and converted again at 0 C and 70 C. The DEM-off figure is the core's own change from 27 C to 70 C in rotation state 0.
+
+| Figure (trim) | Limit | Judged figure (mean and 3 sigma, worse side) | Mean | 3 sigma | Largest of 20 |
+|---|---|---|---|---|---|
+| Error at 0 C after trim | within 1.0% | -0.17% | -0.016% | 0.15% | 0.14% |
+| Error at 70 C after trim | within 1.0% | 0.32% | 0.198% | 0.12% | 0.28% |
+| Untrimmed error at 27 C | reported only | -2.00% | -0.35% | 1.65% | 1.18% |
+| Error at 70 C with DEM off | reported only | 0.17% | 0.193% | 0.03% | 0.21% |
+
+The project adds rows of its own for the summing node, the trim range and the phase order.
+
+| Project row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Lowest summing node, code 256, whole wake bench (wake) | -0.2 V or higher | -0.018 V | -0.013 V | -0.021 V |
+| Lowest summing node at the first hold, code 0 (codes) | -0.2 V or higher | -0.093 V | -0.090 V | -0.102 V |
+| Lowest summing node at the first hold, code 511 (codes) | -0.2 V or higher | -0.006 V | -0.003 V | -0.007 V |
+| OUT at code 0 (codes) | 0.58 V or less | 0.5356 V | 0.5431 V | 0.5307 V |
+| OUT at code 511 (codes) | 0.62 V or more | 0.6760 V | 0.6699 V | 0.6680 V |
+| OUT p-p while TRIM moves from 0 to 511 with READY high (codes) | 1 mV or less | 0.40 mV | 1.44 mV (missed) | 1.01 mV (missed) |
+| Boundary order and trim latch order (phases) | both 1 | 1, 1 | 1, 1 | 1, 1 |
+| Phase delay d (phases), for information | | 438 ns | 880 ns | 268 ns |
+
+![OUT and READY at wake-up, tt, schematic](doc/wake_tt.png)
+
 
 ## Use
 
@@ -70,7 +110,20 @@ You need the SKY130 kit in $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, P
 
 ## Bench times
 
-BENCH_TIMES
+Each bench's wall time in that run, with eight simulations sharing the eight cores, and the CPU minutes of all its runs. The whole `signoff run` took 61 minutes of wall time and 367 CPU minutes, twice the 30-minute aim, so the heavy benches are the first place to look for time.
+
+| Bench | Runs | Wall time a run | CPU minutes |
+|---|---|---|---|
+| trim | 20 samples at tt | 6.3 to 8.1 min | 146 |
+| wake | 3 corners | 19 to 21 min | 61 |
+| codes | 3 corners | 19 to 23 min | 63 |
+| line | 3 corners | 19 to 21 min | 58 |
+| startup | 3 corners | 10 to 11 min | 30 |
+| powerdown | fast_hot | 4.7 min | 5 |
+| phases | 3 corners | 1.1 min | 3 |
+| tc, loop, ota, noise | 10 runs | under 1 min | 3 |
+| sequencer (Icarus) | 1 | seconds | 0 |
+| fault refgen_ratio (tc at 3 corners) | 3 | under 1 min | 1 |
 
 ## Open items
 

@@ -13,6 +13,8 @@ Each entry is a failure met while the first complete Coeta was built, with its c
 | Phase margin of the core loop was 48 degrees at tt | The loop amplifier's tail was too strong for its Cc | Tail halved (W = 0.6 um), 63 degrees at tt, 54 at fast_hot |
 | The first start-up sensor injected current in normal operation at ff | Its threshold followed absolute Vth, from about 0 at tt and ss to above nominal at ff | The sensor compares a 0.42/16 copy of the unit current with a small replica of M6 driven from VCORE |
 | PD release took 241 us to settle | DA rose to 1.6 V in power-down and the amplifier slewed it back at 6 mV/us | An lvt diode clamp from DA to VG; 155 us |
+| PD release in the whole macro took 311 us at tt (startup bench) | The SU pulse held PGATE low for two whole cycles and drove VCORE to 1.7 V, which then slewed back | SU acts only through the start-up sensor, so it stops once the core passes a fifth of its current: 250 us at tt |
+| PD release still takes 342 us at slow_cold (startup bench), against 300 us | After SU and the injector the core reaches 0.750 V within 190 us and then creeps its last 21 mV over about 150 us; the cause is not yet found | Open, one attempt so far (the SU gating above); listed in signoff/pending |
 | The noise stretch row is missed, 28.7 uVrms against 15 | The flicker noise of the unit PMOS gives 35 uV at VCORE | Open: the units need about four times their gate area, which changes the loop compensation |
 
 ## Bias and OTA
