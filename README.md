@@ -54,7 +54,7 @@ Wake-up counts from the rising edge that samples PD low. The start-up pulse SU i
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet) and were made by one `signoff run signoff/coeta.toml` on 2026-12-22, whose verdict was SIGNOFF OPEN. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
+All figures below are from the schematic (no block is drawn yet) and were made by the `signoff run signoff/coeta.toml` of `.ci/run` on a clean clone on 2026-12-22, whose verdict was SIGNOFF OPEN. An earlier run of the same benches in the work tree gave the same figures. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ You need the SKY130 kit in $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, P
 
 ## Bench times
 
-Each bench's wall time in that run, with eight simulations sharing the eight cores, and the CPU minutes of all its runs. The whole `signoff run` took 61 minutes of wall time and 367 CPU minutes, twice the 30-minute aim, so the heavy benches are the first place to look for time.
+Each bench's wall time in the work-tree run, with eight simulations sharing the eight cores, and the CPU minutes of all its runs. The whole `signoff run` took 61 minutes of wall time and 367 CPU minutes, twice the 30-minute aim, so the heavy benches are the first place to look for time.
 
 | Bench | Runs | Wall time a run | CPU minutes |
 |---|---|---|---|
