@@ -1,27 +1,52 @@
 # Coeta build, tests and sign-off
 
 CONFIG := signoff/coeta.toml
-PYTHON ?= python3
 
-.PHONY: all rtl test wake signoff clean
+# Python environment
+# The venv is made from whatever python3 comes first on PATH, and its bin then goes first
+# on PATH, so signoff's post scripts run with the same numpy.
+HOST_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export TMPDIR ?= /tmp
 
-all: rtl
+.PHONY: all setup tools rtl test wake signoff reference crossings clean
+
+all: setup rtl
 
 include mk/rtl.mk
+include mk/sweeps.mk
+
+# Venv with the project's own imports
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	@test -n "$(HOST_PYTHON)" || { echo "setup: no python3 on PATH"; exit 1; }
+	@echo "setup: making $(VENV) from $(HOST_PYTHON)"
+	$(HOST_PYTHON) -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	$(PYTHON) -c "import numpy, pytest, matplotlib; print('setup: numpy', numpy.__version__, 'pytest', pytest.__version__, 'matplotlib', matplotlib.__version__)"
+	@touch $@
+
+# Tools the benches need, checked before any long run
+tools: setup
+	@bash scripts/check_tools.sh
 
 # Unit tests of the measurement code and the sequencer
-test: rtl
+test: setup rtl
 	$(PYTHON) -m pytest -q tests
 	bash tests/rtl/run_reset.sh
 	bash tests/rtl/run_sequencer.sh
 
 # Wake-up of the whole macro at typical, with a plot
-wake: rtl
+wake: tools rtl
 	signoff sim $(CONFIG) wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/coeta.sim.wake/spec/wake/tt/wake.dat build/wake.png
 
 # Every check of the sign-off
-signoff: rtl
+signoff: tools rtl
 	signoff run $(CONFIG)
 
 clean:
