@@ -24,188 +24,190 @@ xm2_9 da vg sp VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=
 
 * Rptat, 129 segments
 * Rptat and Rout use one segment (w=0.35 l=10, about 10.9 kOhm), so the layout draws them alike.
+* The segments are res_high_po_0p35, the device that Magic's generator draws and extracts for a
+* 0.35 um body; netgen keeps it apart from res_high_po, so LVS needs this name.
 * The segment count of Rout sets the slope: one segment moves the tc by about 20 ppm/C.
-xrp0 sp rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp1 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp2 rp2 rp3 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp3 rp3 rp4 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp4 rp4 rp5 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp5 rp5 rp6 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp6 rp6 rp7 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp7 rp7 rp8 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp8 rp8 rp9 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp9 rp9 rp10 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp10 rp10 rp11 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp11 rp11 rp12 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp12 rp12 rp13 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp13 rp13 rp14 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp14 rp14 rp15 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp15 rp15 rp16 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp16 rp16 rp17 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp17 rp17 rp18 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp18 rp18 rp19 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp19 rp19 rp20 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp20 rp20 rp21 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp21 rp21 rp22 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp22 rp22 rp23 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp23 rp23 rp24 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp24 rp24 rp25 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp25 rp25 rp26 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp26 rp26 rp27 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp27 rp27 rp28 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp28 rp28 rp29 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp29 rp29 rp30 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp30 rp30 rp31 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp31 rp31 rp32 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp32 rp32 rp33 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp33 rp33 rp34 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp34 rp34 rp35 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp35 rp35 rp36 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp36 rp36 rp37 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp37 rp37 rp38 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp38 rp38 rp39 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp39 rp39 rp40 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp40 rp40 rp41 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp41 rp41 rp42 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp42 rp42 rp43 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp43 rp43 rp44 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp44 rp44 rp45 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp45 rp45 rp46 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp46 rp46 rp47 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp47 rp47 rp48 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp48 rp48 rp49 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp49 rp49 rp50 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp50 rp50 rp51 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp51 rp51 rp52 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp52 rp52 rp53 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp53 rp53 rp54 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp54 rp54 rp55 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp55 rp55 rp56 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp56 rp56 rp57 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp57 rp57 rp58 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp58 rp58 rp59 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp59 rp59 rp60 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp60 rp60 rp61 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp61 rp61 rp62 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp62 rp62 rp63 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp63 rp63 rp64 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp64 rp64 rp65 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp65 rp65 rp66 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp66 rp66 rp67 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp67 rp67 rp68 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp68 rp68 rp69 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp69 rp69 rp70 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp70 rp70 rp71 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp71 rp71 rp72 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp72 rp72 rp73 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp73 rp73 rp74 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp74 rp74 rp75 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp75 rp75 rp76 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp76 rp76 rp77 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp77 rp77 rp78 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp78 rp78 rp79 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp79 rp79 rp80 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp80 rp80 rp81 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp81 rp81 rp82 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp82 rp82 rp83 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp83 rp83 rp84 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp84 rp84 rp85 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp85 rp85 rp86 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp86 rp86 rp87 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp87 rp87 rp88 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp88 rp88 rp89 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp89 rp89 rp90 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp90 rp90 rp91 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp91 rp91 rp92 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp92 rp92 rp93 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp93 rp93 rp94 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp94 rp94 rp95 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp95 rp95 rp96 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp96 rp96 rp97 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp97 rp97 rp98 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp98 rp98 rp99 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp99 rp99 rp100 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp100 rp100 rp101 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp101 rp101 rp102 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp102 rp102 rp103 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp103 rp103 rp104 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp104 rp104 rp105 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp105 rp105 rp106 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp106 rp106 rp107 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp107 rp107 rp108 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp108 rp108 rp109 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp109 rp109 rp110 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp110 rp110 rp111 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp111 rp111 rp112 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp112 rp112 rp113 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp113 rp113 rp114 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp114 rp114 rp115 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp115 rp115 rp116 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp116 rp116 rp117 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp117 rp117 rp118 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp118 rp118 rp119 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp119 rp119 rp120 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp120 rp120 rp121 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp121 rp121 rp122 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp122 rp122 rp123 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp123 rp123 rp124 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp124 rp124 rp125 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp125 rp125 rp126 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp126 rp126 rp127 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp127 rp127 rp128 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xrp128 rp128 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xrp0 sp rp1 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp1 rp1 rp2 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp2 rp2 rp3 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp3 rp3 rp4 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp4 rp4 rp5 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp5 rp5 rp6 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp6 rp6 rp7 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp7 rp7 rp8 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp8 rp8 rp9 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp9 rp9 rp10 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp10 rp10 rp11 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp11 rp11 rp12 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp12 rp12 rp13 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp13 rp13 rp14 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp14 rp14 rp15 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp15 rp15 rp16 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp16 rp16 rp17 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp17 rp17 rp18 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp18 rp18 rp19 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp19 rp19 rp20 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp20 rp20 rp21 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp21 rp21 rp22 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp22 rp22 rp23 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp23 rp23 rp24 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp24 rp24 rp25 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp25 rp25 rp26 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp26 rp26 rp27 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp27 rp27 rp28 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp28 rp28 rp29 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp29 rp29 rp30 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp30 rp30 rp31 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp31 rp31 rp32 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp32 rp32 rp33 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp33 rp33 rp34 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp34 rp34 rp35 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp35 rp35 rp36 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp36 rp36 rp37 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp37 rp37 rp38 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp38 rp38 rp39 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp39 rp39 rp40 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp40 rp40 rp41 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp41 rp41 rp42 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp42 rp42 rp43 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp43 rp43 rp44 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp44 rp44 rp45 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp45 rp45 rp46 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp46 rp46 rp47 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp47 rp47 rp48 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp48 rp48 rp49 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp49 rp49 rp50 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp50 rp50 rp51 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp51 rp51 rp52 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp52 rp52 rp53 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp53 rp53 rp54 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp54 rp54 rp55 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp55 rp55 rp56 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp56 rp56 rp57 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp57 rp57 rp58 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp58 rp58 rp59 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp59 rp59 rp60 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp60 rp60 rp61 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp61 rp61 rp62 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp62 rp62 rp63 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp63 rp63 rp64 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp64 rp64 rp65 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp65 rp65 rp66 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp66 rp66 rp67 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp67 rp67 rp68 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp68 rp68 rp69 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp69 rp69 rp70 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp70 rp70 rp71 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp71 rp71 rp72 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp72 rp72 rp73 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp73 rp73 rp74 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp74 rp74 rp75 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp75 rp75 rp76 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp76 rp76 rp77 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp77 rp77 rp78 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp78 rp78 rp79 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp79 rp79 rp80 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp80 rp80 rp81 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp81 rp81 rp82 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp82 rp82 rp83 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp83 rp83 rp84 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp84 rp84 rp85 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp85 rp85 rp86 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp86 rp86 rp87 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp87 rp87 rp88 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp88 rp88 rp89 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp89 rp89 rp90 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp90 rp90 rp91 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp91 rp91 rp92 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp92 rp92 rp93 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp93 rp93 rp94 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp94 rp94 rp95 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp95 rp95 rp96 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp96 rp96 rp97 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp97 rp97 rp98 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp98 rp98 rp99 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp99 rp99 rp100 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp100 rp100 rp101 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp101 rp101 rp102 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp102 rp102 rp103 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp103 rp103 rp104 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp104 rp104 rp105 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp105 rp105 rp106 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp106 rp106 rp107 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp107 rp107 rp108 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp108 rp108 rp109 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp109 rp109 rp110 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp110 rp110 rp111 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp111 rp111 rp112 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp112 rp112 rp113 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp113 rp113 rp114 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp114 rp114 rp115 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp115 rp115 rp116 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp116 rp116 rp117 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp117 rp117 rp118 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp118 rp118 rp119 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp119 rp119 rp120 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp120 rp120 rp121 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp121 rp121 rp122 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp122 rp122 rp123 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp123 rp123 rp124 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp124 rp124 rp125 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp125 rp125 rp126 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp126 rp126 rp127 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp127 rp127 rp128 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrp128 rp128 VSS VSS sky130_fd_pr__res_high_po_0p35 l=10
 
 * Output branch, Rout of 50 segments
-xro0 VCORE ro1 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro1 ro1 ro2 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro2 ro2 ro3 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro3 ro3 ro4 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro4 ro4 ro5 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro5 ro5 ro6 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro6 ro6 ro7 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro7 ro7 ro8 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro8 ro8 ro9 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro9 ro9 ro10 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro10 ro10 ro11 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro11 ro11 ro12 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro12 ro12 ro13 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro13 ro13 ro14 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro14 ro14 ro15 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro15 ro15 ro16 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro16 ro16 ro17 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro17 ro17 ro18 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro18 ro18 ro19 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro19 ro19 ro20 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro20 ro20 ro21 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro21 ro21 ro22 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro22 ro22 ro23 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro23 ro23 ro24 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro24 ro24 ro25 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro25 ro25 ro26 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro26 ro26 ro27 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro27 ro27 ro28 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro28 ro28 ro29 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro29 ro29 ro30 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro30 ro30 ro31 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro31 ro31 ro32 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro32 ro32 ro33 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro33 ro33 ro34 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro34 ro34 ro35 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro35 ro35 ro36 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro36 ro36 ro37 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro37 ro37 ro38 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro38 ro38 ro39 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro39 ro39 ro40 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro40 ro40 ro41 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro41 ro41 ro42 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro42 ro42 ro43 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro43 ro43 ro44 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro44 ro44 ro45 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro45 ro45 ro46 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro46 ro46 ro47 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro47 ro47 ro48 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro48 ro48 ro49 VSS sky130_fd_pr__res_high_po w=0.35 l=10
-xro49 ro49 g6 VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xro0 VCORE ro1 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro1 ro1 ro2 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro2 ro2 ro3 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro3 ro3 ro4 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro4 ro4 ro5 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro5 ro5 ro6 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro6 ro6 ro7 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro7 ro7 ro8 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro8 ro8 ro9 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro9 ro9 ro10 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro10 ro10 ro11 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro11 ro11 ro12 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro12 ro12 ro13 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro13 ro13 ro14 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro14 ro14 ro15 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro15 ro15 ro16 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro16 ro16 ro17 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro17 ro17 ro18 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro18 ro18 ro19 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro19 ro19 ro20 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro20 ro20 ro21 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro21 ro21 ro22 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro22 ro22 ro23 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro23 ro23 ro24 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro24 ro24 ro25 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro25 ro25 ro26 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro26 ro26 ro27 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro27 ro27 ro28 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro28 ro28 ro29 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro29 ro29 ro30 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro30 ro30 ro31 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro31 ro31 ro32 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro32 ro32 ro33 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro33 ro33 ro34 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro34 ro34 ro35 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro35 ro35 ro36 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro36 ro36 ro37 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro37 ro37 ro38 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro38 ro38 ro39 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro39 ro39 ro40 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro40 ro40 ro41 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro41 ro41 ro42 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro42 ro42 ro43 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro43 ro43 ro44 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro44 ro44 ro45 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro45 ro45 ro46 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro46 ro46 ro47 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro47 ro47 ro48 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro48 ro48 ro49 VSS sky130_fd_pr__res_high_po_0p35 l=10
+xro49 ro49 g6 VSS sky130_fd_pr__res_high_po_0p35 l=10
 * M6 at 500 nA, W/L = 10; its Vgs is the CTAT term
 xm6 g6 g6 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
@@ -290,7 +292,7 @@ xa3 am am VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xa4 ao am VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * The amplifier reaches PGATE through one resistor segment. It carries no DC current, and the
 * loop bench breaks the loop across it.
-xrao ao PGATE VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xrao ao PGATE VSS sky130_fd_pr__res_high_po_0p35 l=10
 * Miller capacitor, about 1 pF, from PGATE to the branch A drain
 xcc PGATE da sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Clamp the branch A drain to about 0.35 V above VG. At start-up the units overshoot, DA

@@ -1,6 +1,7 @@
 Coeta refgen: 0.1 Hz to 10 Hz output noise, an estimate from .noise
 
 .include ../analog/refgen.sp
+.include ../analog/biasgen.sp
 
 * Rotation state 0; the state moves units, not noise sources
 .param state=0
@@ -76,28 +77,40 @@ xdut VDD 0 PD PD_N SU
 + SC_N0 SC_N1 SC_N2 SC_N3 SC_N4 SC_N5 SC_N6 SC_N7 SC_N8 SC_N9 SC_N10 SC_N11 SC_N12 SC_N13 SC_N14 SC_N15
 + VCORE PGATE refgen
 
-* Loads: Cs on VCORE, biasgen mirror gates on PGATE
+* PGATE load, biasgen itself
+* biasgen draws through vsense, so i(vdd) + i(vsense) is the core's own current
+vsense VDD VDDB 0
+xbias VDDB 0 PD PD_N PGATE NBIAS VCM biasgen
+
+* VCORE load, Cs in its sampling phase
 xcs VCORE 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xpg0 VDD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-xpg1 VDD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+
+* Wire loads, as in analog/coeta.sp
+cw_pgate PGATE 0 100f
+cw_vcore VCORE 0 200f
 
 .control
 set numdgt=7
 op
 let vcore = v(VCORE)
 let gain = 0.6 / vcore
-let icore_ua = -i(vdd) / 16 * 1e6
+let icore_ua = -(i(vdd) + i(vsense)) / 16 * 1e6
 echo "icore_ua = $&icore_ua"
 echo "vcore_v = $&vcore"
 
 * Integrate the core noise over 0.1 Hz to 10 Hz, one summary a run
-noise v(VCORE) vdd dec 20 0.1 10 161
-setplot noise2
-let vn_core_uv = onoise_total * 1e6
-let vn_uv = vn_core_uv * op1.gain
-echo "noise: an estimate from .noise of refgen, scaled to OUT by G = 0.600 / VCORE"
-echo "vn_core_uv = $&vn_core_uv"
-echo "vn_uv = $&vn_uv"
+* Give no figure below a fifth of the nominal unit current, since that is the zero-current state
+if icore_ua < 0.02
+  echo "noise: the core sits at $&icore_ua uA a unit; no figure"
+else
+  noise v(VCORE) vdd dec 20 0.1 10 161
+  setplot noise2
+  let vn_core_uv = onoise_total * 1e6
+  let vn_uv = vn_core_uv * op1.gain
+  echo "noise: an estimate from .noise of refgen, scaled to OUT by G = 0.600 / VCORE"
+  echo "vn_core_uv = $&vn_core_uv"
+  echo "vn_uv = $&vn_uv"
+end
 .endc
 
 .end

@@ -1,6 +1,7 @@
 Coeta refgen: temperature coefficient over the 16 rotation states
 
 .include ../analog/refgen.sp
+.include ../analog/biasgen.sp
 
 * Rotation state, changed by alterparam below
 .param state=0
@@ -76,10 +77,17 @@ xdut VDD 0 PD PD_N SU
 + SC_N0 SC_N1 SC_N2 SC_N3 SC_N4 SC_N5 SC_N6 SC_N7 SC_N8 SC_N9 SC_N10 SC_N11 SC_N12 SC_N13 SC_N14 SC_N15
 + VCORE PGATE refgen
 
-* Loads: Cs on VCORE, biasgen mirror gates on PGATE
+* PGATE load, biasgen itself
+* biasgen draws through vsense, so i(vdd) + i(vsense) is the core's own current
+vsense VDD VDDB 0
+xbias VDDB 0 PD PD_N PGATE NBIAS VCM biasgen
+
+* VCORE load, Cs in its sampling phase
 xcs VCORE 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xpg0 VDD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-xpg1 VDD PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+
+* Wire loads, as in analog/coeta.sp
+cw_pgate PGATE 0 100f
+cw_vcore VCORE 0 200f
 
 .control
 set numdgt=7
@@ -104,11 +112,12 @@ foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let const.vcore_sum = const.vcore_sum + vcore
   if $state = 0
     * Take the unit current from the supply; it includes the amplifier and sensing share (3% at tt)
-    let icore_ua = -i(vdd) / 16 * 1e6
+    let icore_ua = -(i(vdd) + i(vsense)) / 16 * 1e6
     echo "icore_ua = $&icore_ua"
   end
   dc temp 0 70 2.5
-  wrdata tc.dat v(VCORE) i(vdd)
+  let icore = i(vdd) + i(vsense)
+  wrdata tc.dat v(VCORE) icore
   set appendwrite
 end
 

@@ -16,6 +16,8 @@ Each entry is a failure met while the first complete Coeta was built, with its c
 | PD release in the whole macro took 311 us at tt (startup bench) | The SU pulse held PGATE low for two whole cycles and drove VCORE to 1.7 V, which then slewed back | SU acts only through the start-up sensor, so it stops once the core passes a fifth of its current: 250 us at tt |
 | PD release still takes 342 us at slow_cold (startup bench), against 300 us | After SU and the injector the core reaches 0.750 V within 190 us and then creeps its last 21 mV over about 150 us; the cause is not yet found | Open, one attempt so far (the SU gating above); listed in signoff/pending |
 | The noise stretch row is missed, 28.7 uVrms against 15 | The flicker noise of the unit PMOS gives 35 uV at VCORE | Open: the units need about four times their gate area, which changes the loop compensation |
+| LVS could not match the resistor segments (found on a one-segment layout drawn by Magic's generator, w = 0.35, l = 10) | Magic draws and extracts a 0.35 um body as sky130_fd_pr__res_high_po_0p35, which netgen keeps apart from sky130_fd_pr__res_high_po | Rptat, Rout and the amplifier's segment are netlisted as res_high_po_0p35 with l = 10. In the model set that signoff loads, that device is res_high_po at w = 0.35, so VCORE0 stays at 0.76127 V and tc at 30.0 ppm/C (tc bench, schematic, tt) and no segment count changed. The kit's separate 0p35 model, about 7% higher at l = 10 um, is not the one simulated |
+| The tc, loop and noise benches loaded PGATE with two gates | They stood in for biasgen | The benches instantiate biasgen (PD low, fed through a 0 V sense source so that the printed core current stays the core's own) with the wire loads of analog/coeta.sp, 100 fF on PGATE and 200 fF on VCORE beside Cs. Loop phase margin 61.5, 69.7 and 52.0 degrees at tt, slow_cold and fast_hot (loop bench, schematic), against 53.6 at fast_hot before |
 
 ## Bias and OTA
 
