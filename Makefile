@@ -8,6 +8,7 @@ PYTHON ?= python3
 all: rtl
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # Unit tests of the measurement code and the sequencer
 test: rtl
