@@ -329,19 +329,27 @@ foreach net [lsort -unique [lmap p $pins {lindex $p 0}]] {
     if {[llength [lsearch -all -index 0 $pins $net]] < 2 && [lsearch $ports $net] < 0} { error "net $net has one pin" }
 }
 foreach net $ports { if {[lsearch $spine_nets $net] < 0} { error "port $net has no pin" } }
+# Order the spines from the core outwards: the core's own nets, then VDD, VCORE and VSS so
+# that the rails shield VCORE, then the logic inputs and the 48 rotation lines outermost.
 set spine_x0 [u -3.0]
-set k 0
-foreach net $ports { set spine_x($net) [expr {$spine_x0 - $k * $spine_pitch}]; incr k }
-foreach net $spine_nets {
-    if {![info exists spine_x($net)]} { set spine_x($net) [expr {$spine_x0 - $k * $spine_pitch}]; incr k }
+set inner [list sp vg PGATE da]
+foreach net [lsort $spine_nets] {
+    if {[lsearch $ports $net] < 0 && [lsearch $inner $net] < 0} { lappend inner $net }
 }
+set order [concat $inner [list VDD VCORE VSS PD PD_N SU] [lrange $ports 5 52]]
+set k 0
+foreach net $order { set spine_x($net) [expr {$spine_x0 - $k * $spine_pitch}]; incr k }
 set left_edge [expr {$spine_x0 - $k * $spine_pitch - [u 1.0]}]
 
 # Assign tracks by left edge, separately for the up and down groups of a channel
+# Rails go first, so a rail takes the lowest track of its group and shields the rotation lines
 proc assign_tracks {intervals} {
     set ends {}
     set result {}
-    foreach iv [lsort -integer -index 1 $intervals] {
+    set sorted [lsort -integer -index 1 $intervals]
+    set rails [lsearch -all -inline -regexp -index 0 $sorted {^(VDD|VSS)$}]
+    set others [lsearch -all -inline -not -regexp -index 0 $sorted {^(VDD|VSS)$}]
+    foreach iv [concat $rails $others] {
         lassign $iv net x1 x2
         set t 0
         while {$t < [llength $ends] && [lindex $ends $t] + [u 0.7] > $x1} { incr t }
