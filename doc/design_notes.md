@@ -19,6 +19,53 @@ Each entry is a failure met while the first complete Coeta was built, with its c
 | LVS could not match the resistor segments (found on a one-segment layout drawn by Magic's generator, w = 0.35, l = 10) | Magic draws and extracts a 0.35 um body as sky130_fd_pr__res_high_po_0p35, which netgen keeps apart from sky130_fd_pr__res_high_po | Rptat, Rout and the amplifier's segment are netlisted as res_high_po_0p35 with l = 10. In the model set that signoff loads, that device is res_high_po at w = 0.35, so VCORE0 stays at 0.76127 V and tc at 30.0 ppm/C (tc bench, schematic, tt) and no segment count changed. The kit's separate 0p35 model, about 7% higher at l = 10 um, is not the one simulated |
 | The tc, loop and noise benches loaded PGATE with two gates | They stood in for biasgen | The benches instantiate biasgen (PD low, fed through a 0 V sense source so that the printed core current stays the core's own) with the wire loads of analog/coeta.sp, 100 fF on PGATE and 200 fF on VCORE beside Cs. Loop phase margin 61.5, 69.7 and 52.0 degrees at tt, slow_cold and fast_hot (loop bench, schematic), against 53.6 at fast_hot before |
 
+## Layout
+
+refgen is drawn by layout/refgen.tcl, which Magic runs in batch from build/layout (`make layout`). The script places the kit's own device generators and draws the straps between them. It writes build/gds/refgen.gds and the .mag cells beside it, and neither is committed. `make layout-png` redraws doc/refgen_layout.png from the GDS.
+
+![refgen layout](refgen_layout.png)
+
+The devices sit in rows. Every contact that carries a net is a pin, which drops on metal2 to its net's metal3 track in the channel below its row (the switch gates drop up to the channel above). Tracks are assigned by left edge within each channel, and the rails take the track next to the rotation lines. A net that reaches more than one channel, and every port, also has a vertical metal2 spine on the left of the block. The generator rings of one row abut, so one tap serves the row, while the small devices keep rings of their own.
+
+| Group | Arrangement |
+|---|---|
+| 16 units and their 48 switches | 4 by 4, each 1.5/12 unit with its A, B and C switches (4/0.5) to its right, in the pattern 0 8 4 12 / 10 2 14 6 / 5 13 1 9 / 15 7 11 3 from the bottom row, inside a ring of 20 dummy groups |
+| M1 and M2 | one row of eleven 80/2 devices, each two fingers of 40 um, M1 at the centre and a dummy at each end |
+| Rptat, Rout and the amplifier's segment | one array of 184 res_high_po_0p35 segments (w = 0.35 um, l = 10 um), the amplifier's segment next to the left dummies, Rout's 50 spread evenly through Rptat's 129, two dummies at each end |
+| M6, amplifier, clamp, start-up and power-down devices | one row of nfets and one of pfets, each device in its own ring |
+| Cc (22 by 22 um) and the start-up capacitor (10 by 10 um) | MIM at the right of the nfet row, beside the amplifier, with the 42 um tall core pair between them and the resistor array |
+
+| Layer | Use |
+|---|---|
+| li, metal1 | the generators' own contacts and rings |
+| metal2 | drops from pins to tracks, and the spines |
+| metal3 | channel tracks, and the bottom plates |
+| metal4 | the top plates' straps |
+
+All 55 ports are labelled on their spines at the lower left edge of the block, and their index follows the `.subckt` line of analog/refgen.sp. Their order along the edge differs, since the spines are ordered to shield the core: the core's own nets lie nearest the devices, then VDD, VCORE and VSS, then PD, PD_N and SU, and the 48 rotation lines lie outermost. Every dummy has all its terminals on its rail. Magic's extraction reports each of them as a device missing a terminal (88 warnings), and LVS drops them.
+
+The results below come from `signoff run signoff/refgen.toml` and from the macro benches with refgen's `layout` key in signoff/coeta.toml (`signoff sim`), on the layout of this commit.
+
+| Figure | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| DRC errors, KLayout and Magic | 0 | | | refgen.toml drc |
+| LVS | match, 142 devices and 81 nets after merging | | | refgen.toml lvs |
+| Area | 40,295 um2 | | | refgen.toml |
+| Wiring capacitance | 3.2 pF in all; VCORE 157 fF, PGATE 302 fF, DA 307 fF, VG 304 fF | | | build/extracted/refgen.spice |
+| tc (ppm/C) | 25.5 | 12.4 | 48.7 | tc bench, extracted, refgen.toml and coeta.toml alike |
+| VCORE at the corner's own temperature, mean of the 16 states | 0.76130 V | 0.77183 V | 0.75448 V | tc bench, extracted |
+| Core loop phase margin | 60.4 deg at 11.5 kHz | 68.5 deg at 7.3 kHz | 51.4 deg at 17.5 kHz | loop bench, extracted |
+| Noise, 0.1 Hz to 10 Hz at OUT (an estimate from .noise) | 28.7 uVrms | | | noise bench, extracted |
+
+Against the schematic, the extracted tc is lower by about 4.5 ppm/C at every corner (30.0, 17.2 and 52.7 ppm/C in the schematic). The device sizes agree exactly. A scratch run of the schematic with M1 and M2 split into two fingers of 40 um, as drawn, gave 51.7 ppm/C at fast_hot, so the split accounts for 1 ppm/C of the difference and the rest is not traced.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 120 via2 spacing and 720 metal2 spacing errors in both decks | Each dummy switch drops its gate and its source to VDD 0.395 um apart, and their two via2s on one track were too close | Pins of one net closer than 0.6 um on a track share one long via2 |
+| Metal3 area errors at the two capacitor top-plate pins | The metal3 of the via3 and via2 stack was 0.42 by 0.33 um, under the 0.24 um2 minimum | That metal3 pad is 0.52 by 0.52 um |
+| VCORE coupled 17.8 fF to SC_N15 and 65 fF to PGATE, VG 32 fF to rotation lines, and the loop phase margin fell to 48.7 degrees at fast_hot (loop bench, extracted) | The spines stood in port order, so VCORE lay between SC_N15 and PGATE and the core's nets beside the rotation lines | Spines ordered to shield the core, rails first on each track group; VCORE now sees 5.8 fF of rotation lines and the margin is 51.4 degrees |
+| Magic's interactive DRC flags the abutted rings of a unit row ("can't abut or partially overlap between subcells") | The rings of neighbouring generator cells overlap exactly | None needed: the sign-off runs Magic's rules on the flattened GDS, which is clean; listed so that you are not surprised by it |
+
 ## Bias and OTA
 
 | Failure | Cause | Fix |
