@@ -42,6 +42,17 @@ The devices sit in rows. Every contact that carries a net is a pin, which drops 
 | metal3 | channel tracks, and the bottom plates |
 | metal4 | the top plates' straps |
 
+| Port | Index | Description |
+|---|---|---|
+| VDD, VSS | 1, 2 | supply and ground; VSS is the substrate |
+| PD, PD_N | 3, 4 | power-down and its complement |
+| SU | 5 | start-up pulse |
+| SA_N0 to SA_N15 | 6 to 21 | rotation switches to branch A (DA), active low |
+| SB_N0 to SB_N15 | 22 to 37 | rotation switches to branch B (VG), active low |
+| SC_N0 to SC_N15 | 38 to 53 | rotation switches to branch C (VCORE), active low |
+| VCORE | 54 | core output |
+| PGATE | 55 | gate line of the units, for biasgen |
+
 All 55 ports are labelled on their spines at the lower left edge of the block, and their index follows the `.subckt` line of analog/refgen.sp. Their order along the edge differs, since the spines are ordered to shield the core: the core's own nets lie nearest the devices, then VDD, VCORE and VSS, then PD, PD_N and SU, and the 48 rotation lines lie outermost. Every dummy has all its terminals on its rail. Magic's extraction reports each of them as a device missing a terminal (88 warnings), and LVS drops them.
 
 The results below come from `signoff run signoff/refgen.toml` and from the macro benches with refgen's `layout` key in signoff/coeta.toml (`signoff sim`), on the layout of this commit.
@@ -56,8 +67,9 @@ The results below come from `signoff run signoff/refgen.toml` and from the macro
 | VCORE at the corner's own temperature, mean of the 16 states | 0.76130 V | 0.77183 V | 0.75448 V | tc bench, extracted |
 | Core loop phase margin | 60.4 deg at 11.5 kHz | 68.5 deg at 7.3 kHz | 51.4 deg at 17.5 kHz | loop bench, extracted |
 | Noise, 0.1 Hz to 10 Hz at OUT (an estimate from .noise) | 28.7 uVrms | | | noise bench, extracted |
+| fast_hot at 1.62 V (the crossing of fast and hot with low supply) | | | tc 48.7 ppm/C, phase margin 51.4 deg | tc and loop benches, extracted, `--at vdd=1.62` |
 
-Against the schematic, the extracted tc is lower by about 4.5 ppm/C at every corner (30.0, 17.2 and 52.7 ppm/C in the schematic). The device sizes agree exactly. A scratch run of the schematic with M1 and M2 split into two fingers of 40 um, as drawn, gave 51.7 ppm/C at fast_hot, so the split accounts for 1 ppm/C of the difference and the rest is not traced.
+Against the schematic, the extracted tc is lower by about 4.5 ppm/C at every corner (30.0, 17.2 and 52.7 ppm/C in the schematic). The device sizes agree exactly. A scratch run of the schematic with M1 and M2 split into two fingers of 40 um, as drawn, gave 51.7 ppm/C at fast_hot, so the split accounts for 1 ppm/C of the difference. Operating points at fast_hot (state 0) agree within 35 uV at 0 C, while at 70 C the drop on Rout is 0.05% lower in the extracted netlist and VCORE 0.19 mV lower; the cause of that is not traced.
 
 | Failure | Cause | Fix |
 |---|---|---|
