@@ -147,7 +147,8 @@ proc row_extent {row y1 y2} {
 
 # Unit array
 # 16 units, each a 1.5/12 pfet with its three 4/0.5 switches beside it, common-centroid
-# 4 by 4 with a ring of dummy groups. Rings of one row abut, so one tap serves the row.
+# 4 by 4 with a ring of dummy units. Rings of one row abut, so one tap serves the row.
+# The dummies are units alone, since every dummy device is simulated in the extracted netlist.
 set unit_map {
     {0 8 4 12}
     {10 2 14 6}
@@ -160,9 +161,7 @@ proc unit_group {row x index} {
         set d {S VDD D VDD G VDD}
         set ring [expr {$x == 0 ? {viagl 100} : {}}]
         set nets [expr {$x == 0 ? [dict merge $d {RING VDD}] : $d}]
-        set x [mos $row $x sky130_fd_pr__pfet_01v8 1.5 12 1 $nets {*}$ring]
-        foreach s {A B C} { set x [mos $row $x sky130_fd_pr__pfet_01v8 4 0.5 1 $d] }
-        return $x
+        return [mos $row $x sky130_fd_pr__pfet_01v8 1.5 12 1 $nets {*}$ring]
     }
     set x [mos $row $x sky130_fd_pr__pfet_01v8 1.5 12 1 [list S VDD D u$index G PGATE]]
     set x [mos $row $x sky130_fd_pr__pfet_01v8 4 0.5 1 [list S u$index D da GT SA_N$index]]
@@ -294,7 +293,8 @@ set x [expr {[mos prow $x sky130_fd_pr__pfet_01v8 1 2 1 {S VDD D PGATE G PD_N RI
 # Unit array rows, dummies all round
 for {set r 0} {$r < 6} {incr r} {
     set x 0
-    for {set c 0} {$c < 6} {incr c} {
+    set columns [expr {$r == 0 || $r == 5 ? 8 : 6}]
+    for {set c 0} {$c < $columns} {incr c} {
         if {$r == 0 || $r == 5 || $c == 0 || $c == 5} {
             set index -1
         } else {

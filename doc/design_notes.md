@@ -29,7 +29,7 @@ The devices sit in rows. Every contact that carries a net is a pin, which drops 
 
 | Group | Arrangement |
 |---|---|
-| 16 units and their 48 switches | 4 by 4, each 1.5/12 unit with its A, B and C switches (4/0.5) to its right, in the pattern 0 8 4 12 / 10 2 14 6 / 5 13 1 9 / 15 7 11 3 from the bottom row, inside a ring of 20 dummy groups |
+| 16 units and their 48 switches | 4 by 4, each 1.5/12 unit with its A, B and C switches (4/0.5) to its right, in the pattern 0 8 4 12 / 10 2 14 6 / 5 13 1 9 / 15 7 11 3 from the bottom row, inside a ring of 24 dummy units (units alone, since each dummy is simulated in the extracted netlist) |
 | M1 and M2 | one row of eleven 80/2 devices, each two fingers of 40 um, M1 at the centre and a dummy at each end |
 | Rptat, Rout and the amplifier's segment | one array of 184 res_high_po_0p35 segments (w = 0.35 um, l = 10 um), the amplifier's segment next to the left dummies, Rout's 50 spread evenly through Rptat's 129, two dummies at each end |
 | M6, amplifier, clamp, start-up and power-down devices | one row of nfets and one of pfets, each device in its own ring |
@@ -53,7 +53,7 @@ The devices sit in rows. Every contact that carries a net is a pin, which drops 
 | VCORE | 54 | core output |
 | PGATE | 55 | gate line of the units, for biasgen |
 
-All 55 ports are labelled on their spines at the lower left edge of the block, and their index follows the `.subckt` line of analog/refgen.sp. Their order along the edge differs, since the spines are ordered to shield the core: the core's own nets lie nearest the devices, then VDD, VCORE and VSS, then PD, PD_N and SU, and the 48 rotation lines lie outermost. Every dummy has all its terminals on its rail. Magic's extraction reports each of them as a device missing a terminal (88 warnings), and LVS drops them.
+All 55 ports are labelled on their spines at the lower left edge of the block, and their index follows the `.subckt` line of analog/refgen.sp. Their order along the edge differs, since the spines are ordered to shield the core: the core's own nets lie nearest the devices, then VDD, VCORE and VSS, then PD, PD_N and SU, and the 48 rotation lines lie outermost. Every dummy has all its terminals on its rail. Magic's extraction reports each of them as a device missing a terminal (28 warnings), and LVS drops them.
 
 The results below come from `signoff run signoff/refgen.toml` and from the macro benches with refgen's `layout` key in signoff/coeta.toml (`signoff sim`), on the layout of this commit.
 
@@ -61,11 +61,11 @@ The results below come from `signoff run signoff/refgen.toml` and from the macro
 |---|---|---|---|---|
 | DRC errors, KLayout and Magic | 0 | | | refgen.toml drc |
 | LVS | match, 142 devices and 81 nets after merging | | | refgen.toml lvs |
-| Area | 40,295 um2 | | | refgen.toml |
-| Wiring capacitance | 3.2 pF in all; VCORE 157 fF, PGATE 302 fF, DA 307 fF, VG 304 fF | | | build/extracted/refgen.spice |
+| Area | 39,374 um2 | | | refgen.toml |
+| Wiring capacitance | 2.99 pF in all; VCORE 151 fF, PGATE 296 fF, DA 301 fF, VG 299 fF | | | build/extracted/refgen.spice |
 | tc (ppm/C) | 25.5 | 12.4 | 48.7 | tc bench, extracted, refgen.toml and coeta.toml alike |
 | VCORE at the corner's own temperature, mean of the 16 states | 0.76130 V | 0.77183 V | 0.75448 V | tc bench, extracted |
-| Core loop phase margin | 60.4 deg at 11.5 kHz | 68.5 deg at 7.3 kHz | 51.4 deg at 17.5 kHz | loop bench, extracted |
+| Core loop phase margin | 60.4 deg at 11.5 kHz | 68.5 deg at 7.3 kHz | 51.3 deg at 17.6 kHz | loop bench, extracted |
 | Noise, 0.1 Hz to 10 Hz at OUT (an estimate from .noise) | 28.7 uVrms | | | noise bench, extracted |
 | fast_hot at 1.62 V (the crossing of fast and hot with low supply) | | | tc 48.7 ppm/C, phase margin 51.4 deg | tc and loop benches, extracted, `--at vdd=1.62` |
 
@@ -75,7 +75,7 @@ Against the schematic, the extracted tc is lower by about 4.5 ppm/C at every cor
 |---|---|---|
 | 120 via2 spacing and 720 metal2 spacing errors in both decks | Each dummy switch drops its gate and its source to VDD 0.395 um apart, and their two via2s on one track were too close | Pins of one net closer than 0.6 um on a track share one long via2 |
 | Metal3 area errors at the two capacitor top-plate pins | The metal3 of the via3 and via2 stack was 0.42 by 0.33 um, under the 0.24 um2 minimum | That metal3 pad is 0.52 by 0.52 um |
-| VCORE coupled 17.8 fF to SC_N15 and 65 fF to PGATE, VG 32 fF to rotation lines, and the loop phase margin fell to 48.7 degrees at fast_hot (loop bench, extracted) | The spines stood in port order, so VCORE lay between SC_N15 and PGATE and the core's nets beside the rotation lines | Spines ordered to shield the core, rails first on each track group; VCORE now sees 5.8 fF of rotation lines and the margin is 51.4 degrees |
+| VCORE coupled 17.8 fF to SC_N15 and 65 fF to PGATE, VG 32 fF to rotation lines, and the loop phase margin fell to 48.7 degrees at fast_hot (loop bench, extracted) | The spines stood in port order, so VCORE lay between SC_N15 and PGATE and the core's nets beside the rotation lines | Spines ordered to shield the core, rails first on each track group; VCORE now sees 5.7 fF of rotation lines and the margin is 51.3 degrees |
 | Magic's interactive DRC flags the abutted rings of a unit row ("can't abut or partially overlap between subcells") | The rings of neighbouring generator cells overlap exactly | None needed: the sign-off runs Magic's rules on the flattened GDS, which is clean; listed so that you are not surprised by it |
 
 ## Bias and OTA
