@@ -17,6 +17,7 @@ export TMPDIR ?= /tmp
 all: setup rtl
 
 include mk/rtl.mk
+include mk/layout.mk
 include mk/sweeps.mk
 
 # Venv with the project's own imports
