@@ -8,7 +8,8 @@ module coeta_sequencer #(
     parameter int PRE_FIRST    = 2,
     parameter int PRE_LAST     = 14,
     parameter int CONV_FIRST   = 15,
-    parameter int CONV_PERIODS = 17,
+    parameter int SAMPLES      = 16,
+    parameter int CONV_PERIODS = SAMPLES + 2,
     parameter int READY_CYCLE  = CONV_FIRST + CONV_PERIODS,
     parameter int READY_LIMIT  = 48,
     parameter logic [8:0] TRIM_RESET = 9'd256
@@ -43,6 +44,9 @@ module coeta_sequencer #(
   if (CONV_FIRST + CONV_PERIODS != READY_CYCLE) begin : g_ready_misaligned
     $error("READY_CYCLE must end the first conversion");
   end
+  if (CONV_PERIODS != SAMPLES + 2) begin : g_conversion_length
+    $error("a conversion is SAMPLES periods, one REF step period and one hold period");
+  end
 
   // Reset synchroniser
   logic [1:0] rst_sync;
@@ -73,41 +77,58 @@ module coeta_sequencer #(
   end
 
   // Wake-up, conversion and rotation counters
+  // PD taken while active starts one clearing period, in which Ci is reset with the OTA
+  // still powered; pdq follows at the next edge. Cutting the OTA with charge on Ci would
+  // pull the summing node below VSS.
   logic [CW-1:0] cycle, cycle_next;
   logic [PW-1:0] period, period_next;
   logic [3:0]    state, state_next;
   logic          converting, converting_next;
+  logic          clearing, idle, entering;
+
+  assign idle     = pdq || clearing;
+  assign entering = pd && !idle;
 
   always_comb begin
-    if (pdq) cycle_next = '0;
+    if (idle) cycle_next = '0;
     else if (cycle == CW'(READY_CYCLE)) cycle_next = cycle;
     else cycle_next = cycle + 1'b1;
 
-    converting_next = !pdq && (converting || cycle_next == CW'(CONV_FIRST));
+    converting_next = !idle && (converting || cycle_next == CW'(CONV_FIRST));
 
-    if (!converting || pdq) period_next = '0;
+    if (!converting || idle) period_next = '0;
     else if (period == PW'(LAST_PERIOD)) period_next = '0;
     else period_next = period + 1'b1;
 
-    if (pdq || !dem_en) state_next = '0;
+    if (idle || !dem_en) state_next = '0;
     else state_next = state + 1'b1;
   end
 
   always_ff @(posedge clk or negedge arst_n) begin
     if (!arst_n) begin
       pdq        <= 1'b1;
+      clearing   <= 1'b0;
       cycle      <= '0;
       period     <= '0;
       state      <= '0;
       converting <= 1'b0;
+    end else if (entering) begin
+      pdq        <= 1'b0;
+      clearing   <= 1'b1;
+      cycle      <= '0;
+      period     <= '0;
+      state      <= state_next;
+      converting <= 1'b0;
     end else if (pd) begin
       pdq        <= 1'b1;
+      clearing   <= 1'b0;
       cycle      <= '0;
       period     <= '0;
       state      <= '0;
       converting <= 1'b0;
     end else begin
       pdq        <= 1'b0;
+      clearing   <= 1'b0;
       cycle      <= cycle_next;
       period     <= period_next;
       state      <= state_next;
@@ -139,6 +160,18 @@ module coeta_sequencer #(
       pre_en  <= 1'b0;
       su      <= 1'b0;
       ready   <= 1'b0;
+    end else if (entering) begin
+      // Clearing period: the core keeps rotating, Ci is reset
+      ra_n    <= ra_next;
+      rb_n    <= rb_next;
+      rc_n    <= rc_next;
+      smp_en  <= 1'b0;
+      rst_en  <= 1'b1;
+      vcmz_en <= 1'b0;
+      hold_en <= 1'b0;
+      pre_en  <= 1'b0;
+      su      <= 1'b0;
+      ready   <= 1'b0;
     end else if (pd) begin
       ra_n    <= '1;
       rb_n    <= '1;
@@ -154,12 +187,14 @@ module coeta_sequencer #(
       ra_n    <= ra_next;
       rb_n    <= rb_next;
       rc_n    <= rc_next;
-      smp_en  <= converting_next && period_next != PW'(LAST_PERIOD);
+      smp_en  <= converting_next && period_next < PW'(SAMPLES);
       // Ci reset also spans the precharge cycles, since the OTA leaves power-down saturated
       // and needs more than one reset phase to settle in unity gain
       rst_en  <= (converting_next && period_next == '0) ||
                  (cycle_next >= CW'(PRE_FIRST) && cycle_next <= CW'(PRE_LAST));
-      vcmz_en <= converting_next && period_next == PW'(LAST_PERIOD);
+      // REF sits at VSS for the last two periods, so the OTA settles for a period and a
+      // half before the hold closes in the low half of the last one
+      vcmz_en <= converting_next && period_next >= PW'(SAMPLES);
       hold_en <= converting_next && period_next == PW'(LAST_PERIOD);
       pre_en  <= cycle_next >= CW'(PRE_FIRST) && cycle_next <= CW'(PRE_LAST);
       su      <= cycle_next >= CW'(SU_FIRST) && cycle_next <= CW'(SU_LAST);

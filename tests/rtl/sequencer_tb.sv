@@ -5,9 +5,10 @@
 module sequencer_tb;
 
   localparam int HALF = 50;
-  localparam int READY_CYCLE = 32;
+  localparam int READY_CYCLE = 33;
   localparam int CONV_FIRST = 15;
-  localparam int CONV_PERIODS = 17;
+  localparam int CONV_PERIODS = 18;
+  localparam int SAMPLES = 16;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -56,10 +57,10 @@ module sequencer_tb;
     check(su === (n == 1 || n == 2), $sformatf("%s cycle %0d su=%b", tag, n, su));
     check(pre_en === (n >= 2 && n <= 14), $sformatf("%s cycle %0d pre_en=%b", tag, n, pre_en));
     check(ready === (n >= READY_CYCLE), $sformatf("%s cycle %0d ready=%b", tag, n, ready));
-    check(smp_en === (conv && p <= 15), $sformatf("%s cycle %0d smp_en=%b", tag, n, smp_en));
+    check(smp_en === (conv && p < SAMPLES), $sformatf("%s cycle %0d smp_en=%b", tag, n, smp_en));
     check(rst_en === ((conv && p == 0) || (n >= 2 && n <= 14)), $sformatf("%s cycle %0d rst_en=%b", tag, n, rst_en));
-    check(vcmz_en === (conv && p == 16), $sformatf("%s cycle %0d vcmz_en=%b", tag, n, vcmz_en));
-    check(hold_en === (conv && p == 16), $sformatf("%s cycle %0d hold_en=%b", tag, n, hold_en));
+    check(vcmz_en === (conv && p >= SAMPLES), $sformatf("%s cycle %0d vcmz_en=%b", tag, n, vcmz_en));
+    check(hold_en === (conv && p == CONV_PERIODS - 1), $sformatf("%s cycle %0d hold_en=%b", tag, n, hold_en));
     check({rc_n, rb_n, ra_n} === rotation(state, 1'b1),
           $sformatf("%s cycle %0d rotation state %0d: ra_n=%h rb_n=%h rc_n=%h",
                     tag, n, state, ra_n, rb_n, rc_n));
@@ -72,6 +73,32 @@ module sequencer_tb;
     check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su} === 6'b0,
           $sformatf("%s enables=%b", tag, {smp_en, rst_en, vcmz_en, hold_en, pre_en, su}));
     check({rc_n, rb_n, ra_n} === '1, $sformatf("%s rotation lines not all high", tag));
+  endtask
+
+  // Clearing period after PD while active: Ci reset, everything else off, core still rotating
+  task automatic expect_clearing(int state, string tag);
+    check(pdq === 1'b0, $sformatf("%s pdq=%b", tag, pdq));
+    check(ready === 1'b0, $sformatf("%s ready=%b", tag, ready));
+    check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su} === 6'b010000,
+          $sformatf("%s enables=%b", tag, {smp_en, rst_en, vcmz_en, hold_en, pre_en, su}));
+    check({rc_n, rb_n, ra_n} === rotation(state, 1'b1),
+          $sformatf("%s rotation state %0d: ra_n=%h rb_n=%h rc_n=%h", tag, state, ra_n, rb_n, rc_n));
+  endtask
+
+  // Count the samples of one whole conversion from period 0
+  task automatic count_samples(output int samples, output int states);
+    logic [15:0] seen;
+    samples = 0;
+    seen = '0;
+    while (!(rst_en === 1'b1 && pre_en === 1'b0)) @(posedge clk) #1;
+    for (int n = 0; n < CONV_PERIODS; n++) begin
+      if (smp_en === 1'b1) begin
+        samples++;
+        for (int u = 0; u < 16; u++) if (ra_n[u] === 1'b0) seen[u] = 1'b1;
+      end
+      @(posedge clk) #1;
+    end
+    states = $countones(seen);
   endtask
 
   // Release power-down and check each cycle, with DEM_EN low in cycles dem_from to dem_to
@@ -119,7 +146,8 @@ module sequencer_tb;
 
     // Power-down entry in the middle of a conversion
     $display("sequencer_tb: power-down entry");
-    @(negedge clk) pd = 1'b1;
+    pd = 1'b1;
+    @(posedge clk) #1 expect_clearing(((READY_CYCLE + 2 * CONV_PERIODS + 3) % 16), "clearing period");
     @(posedge clk) #1 expect_off("power-down entry");
     repeat (3) @(posedge clk) #1 expect_off("power-down");
 
@@ -135,6 +163,57 @@ module sequencer_tb;
     cycles_to_ready(count);
     $display("  READY at cycle %0d", count);
     check(count == READY_CYCLE, $sformatf("READY at cycle %0d", count));
+
+    // Exactly 16 samples a conversion, one in each rotation state
+    $display("sequencer_tb: samples of one conversion");
+    begin
+      int samples, states;
+      count_samples(samples, states);
+      $display("  %0d samples over %0d rotation states", samples, states);
+      check(samples == SAMPLES, $sformatf("%0d samples in a conversion", samples));
+      check(states == 16, $sformatf("samples cover %0d rotation states", states));
+    end
+
+    // Power-down entry at every cycle of the wake-up and of two conversions
+    $display("sequencer_tb: power-down entry at every cycle");
+    for (int at = 0; at < READY_CYCLE + 2 * CONV_PERIODS; at++) begin
+      @(negedge clk) pd = 1'b1;
+      repeat (3) @(negedge clk);
+      wake(at + 1, $sformatf("entry at %0d", at));
+      pd = 1'b1;
+      @(posedge clk) #1 expect_clearing((at + 1) % 16, $sformatf("entry at %0d, clearing", at));
+      @(posedge clk) #1 expect_off($sformatf("entry at %0d, off", at));
+    end
+    @(negedge clk);
+
+    // One-period PD pulse: clearing, then a new wake-up from cycle 0
+    $display("sequencer_tb: one-period PD pulse while active");
+    pd = 1'b0;
+    repeat (40) @(negedge clk);
+    pd = 1'b1;
+    @(posedge clk) #1;
+    check(rst_en === 1'b1 && ready === 1'b0 && pdq === 1'b0, "PD pulse: no clearing period");
+    @(negedge clk) pd = 1'b0;
+    count = -1;
+    for (int n = 0; n < 60 && count < 0; n++) begin
+      @(posedge clk) #1;
+      check(pdq === 1'b0, "PD pulse: pdq rose");
+      if (ready === 1'b1) count = n;
+    end
+    $display("  READY at cycle %0d after the pulse", count);
+    check(count == READY_CYCLE, $sformatf("READY at cycle %0d after a PD pulse", count));
+
+    // Rising edges from RST_N release to READY, with PD low throughout
+    $display("sequencer_tb: rising edges from RST_N release to READY");
+    @(negedge clk) #7 rst_n = 1'b0;
+    @(negedge clk) #3 rst_n = 1'b1;
+    count = 0;
+    while (ready !== 1'b1 && count < 60) begin
+      @(posedge clk) #1;
+      count++;
+    end
+    $display("  READY at rising edge %0d after RST_N release", count);
+    check(count == READY_CYCLE + 3, $sformatf("READY %0d edges after RST_N release", count));
 
     // Trim changed at every cycle of a conversion
     $display("sequencer_tb: trim changed at every cycle");
