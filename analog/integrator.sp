@@ -41,6 +41,18 @@ xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 p
 xp A EN_N B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
+* Precharge resistor, eight segments of 56.8 kOhm
+.subckt integ_r8 a b vss
+xr0 a m1 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
+xr1 m1 m2 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
+xr2 m2 m3 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
+xr3 m3 m4 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
+xr4 m4 m5 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
+xr5 m5 m6 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
+xr6 m6 m7 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
+xr7 m7 b vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
+.ends
+
 * NMOS switch for nodes at or below VCM
 .subckt integ_nsw A B EN VSS
 xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,10 +101,23 @@ xsrst OTAOUT SUM RST RST_N VDD VSS integ_tgate
 xsrv REF VCM VZ_N VSS integ_nsw
 xsrz REF VSS VZ VSS integ_nsw
 
-* Hold, precharge and clear
+* Hold and clear
 xshold OTAOUT OUT HOLD HOLD_N VDD VSS integ_tgate
-xspre VCORE OUT PRE PRE_N VDD VSS integ_tgate
 xsclr OUT VSS CLR VSS integ_nsw
+
+* Precharge through 3.6 MOhm
+* With OUT, Ch and the load (3.2 pF) at 0 V, a plain switch pulls VCORE down to about
+* 0.06 V and trips the start-up sensor. The string limits the current to about 0.2 uA
+* (tau about 12 us), and the precharge window of 13 periods still spans over 30 tau.
+xrpre0 VCORE pre1 VSS integ_r8
+xrpre1 pre1 pre2 VSS integ_r8
+xrpre2 pre2 pre3 VSS integ_r8
+xrpre3 pre3 pre4 VSS integ_r8
+xrpre4 pre4 pre5 VSS integ_r8
+xrpre5 pre5 pre6 VSS integ_r8
+xrpre6 pre6 pre7 VSS integ_r8
+xrpre7 pre7 pre8 VSS integ_r8
+xspre pre8 OUT PRE PRE_N VDD VSS integ_tgate
 
 * Ch, 2.0 pF
 xch OUT VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -4,9 +4,9 @@
 * budget is the digital domain's, from the flow's power report, and is not drawn from the
 * macro's VDD: the bridges below are ideal and their supply current is not counted.
 *
-* The logic domain is modelled at 1.8 V, since dac_bridge cannot follow {vdd}. That is
-* harmless for swdrv and phasegen, whose first inverters threshold every input near
-* VDD/2 at each corner's supply.
+* The bridges work at the macro's own supply: the outputs swing to {vdd} and the inputs
+* switch at {vdd}/2. A bridge model inside a subcircuit takes the corner's vdd, so a bench
+* that moves the supply keeps the corner's levels on these nets.
 *
 * The deck must define the model, because signoff substitutes $ROOT only there:
 * .model coeta_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coeta_sequencer.vvp"]
@@ -21,10 +21,10 @@
 + TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 TQ8
 + SMP_EN RST_EN VCMZ_EN HOLD_EN PRE_EN SUQ PDQ READYQ
 
-* Input thresholds at half of 1.8 V
+* Input thresholds at half the supply
 ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(PD VSS) %vd(DEM_EN VSS) %vd(TRIM0 VSS) %vd(TRIM1 VSS) %vd(TRIM2 VSS) %vd(TRIM3 VSS) %vd(TRIM4 VSS) %vd(TRIM5 VSS) %vd(TRIM6 VSS) %vd(TRIM7 VSS) %vd(TRIM8 VSS)]
 + [d_clk d_rst_n d_pd d_dem_en d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_trim6 d_trim7 d_trim8] seq_in
-.model seq_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
+.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * Logic
 alogic [d_trim8 d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_dem_en d_pd d_rst_n d_clk]
@@ -34,7 +34,7 @@ alogic [d_trim8 d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 
 * Edges of a standard-cell output; the 2 kOhm stands for its drive and the wire.
 aout [q_ra_n0 q_ra_n1 q_ra_n2 q_ra_n3 q_ra_n4 q_ra_n5 q_ra_n6 q_ra_n7 q_ra_n8 q_ra_n9 q_ra_n10 q_ra_n11 q_ra_n12 q_ra_n13 q_ra_n14 q_ra_n15 q_rb_n0 q_rb_n1 q_rb_n2 q_rb_n3 q_rb_n4 q_rb_n5 q_rb_n6 q_rb_n7 q_rb_n8 q_rb_n9 q_rb_n10 q_rb_n11 q_rb_n12 q_rb_n13 q_rb_n14 q_rb_n15 q_rc_n0 q_rc_n1 q_rc_n2 q_rc_n3 q_rc_n4 q_rc_n5 q_rc_n6 q_rc_n7 q_rc_n8 q_rc_n9 q_rc_n10 q_rc_n11 q_rc_n12 q_rc_n13 q_rc_n14 q_rc_n15 q_tq0 q_tq1 q_tq2 q_tq3 q_tq4 q_tq5 q_tq6 q_tq7 q_tq8 q_smp_en q_rst_en q_vcmz_en q_hold_en q_pre_en q_suq q_pdq q_readyq]
 + [v_ra_n0 v_ra_n1 v_ra_n2 v_ra_n3 v_ra_n4 v_ra_n5 v_ra_n6 v_ra_n7 v_ra_n8 v_ra_n9 v_ra_n10 v_ra_n11 v_ra_n12 v_ra_n13 v_ra_n14 v_ra_n15 v_rb_n0 v_rb_n1 v_rb_n2 v_rb_n3 v_rb_n4 v_rb_n5 v_rb_n6 v_rb_n7 v_rb_n8 v_rb_n9 v_rb_n10 v_rb_n11 v_rb_n12 v_rb_n13 v_rb_n14 v_rb_n15 v_rc_n0 v_rc_n1 v_rc_n2 v_rc_n3 v_rc_n4 v_rc_n5 v_rc_n6 v_rc_n7 v_rc_n8 v_rc_n9 v_rc_n10 v_rc_n11 v_rc_n12 v_rc_n13 v_rc_n14 v_rc_n15 v_tq0 v_tq1 v_tq2 v_tq3 v_tq4 v_tq5 v_tq6 v_tq7 v_tq8 v_smp_en v_rst_en v_vcmz_en v_hold_en v_pre_en v_suq v_pdq v_readyq] seq_out
-.model seq_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1.5n t_fall=1.5n
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1.5n t_fall=1.5n
 r_ra_n0 v_ra_n0 RA_N0 2k
 r_ra_n1 v_ra_n1 RA_N1 2k
 r_ra_n2 v_ra_n2 RA_N2 2k

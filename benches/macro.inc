@@ -16,20 +16,31 @@
 .model coeta_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coeta_sequencer.vvp"]
 
 * DEM on, each pin through 1 kOhm
-vdem dem_src 0 1.8
+* Every pin source is a 0/1 waveform scaled by the bench's supply node, so the pins
+* follow the supply wherever a bench moves it.
+bdem dem_src 0 v=v(vdd)
 rdem dem_src dem_en 1k
 
 * Trim code: code_first until t_code, then code_next (the deck sets all three)
-.func trimbit(code, bit) {1.8*(floor(code/2**bit) - 2*floor(code/2**(bit+1)))}
-vt0 t0_src 0 pwl(0 {trimbit(code_first,0)} {t_code} {trimbit(code_first,0)} {t_code+3n} {trimbit(code_next,0)})
-vt1 t1_src 0 pwl(0 {trimbit(code_first,1)} {t_code} {trimbit(code_first,1)} {t_code+3n} {trimbit(code_next,1)})
-vt2 t2_src 0 pwl(0 {trimbit(code_first,2)} {t_code} {trimbit(code_first,2)} {t_code+3n} {trimbit(code_next,2)})
-vt3 t3_src 0 pwl(0 {trimbit(code_first,3)} {t_code} {trimbit(code_first,3)} {t_code+3n} {trimbit(code_next,3)})
-vt4 t4_src 0 pwl(0 {trimbit(code_first,4)} {t_code} {trimbit(code_first,4)} {t_code+3n} {trimbit(code_next,4)})
-vt5 t5_src 0 pwl(0 {trimbit(code_first,5)} {t_code} {trimbit(code_first,5)} {t_code+3n} {trimbit(code_next,5)})
-vt6 t6_src 0 pwl(0 {trimbit(code_first,6)} {t_code} {trimbit(code_first,6)} {t_code+3n} {trimbit(code_next,6)})
-vt7 t7_src 0 pwl(0 {trimbit(code_first,7)} {t_code} {trimbit(code_first,7)} {t_code+3n} {trimbit(code_next,7)})
-vt8 t8_src 0 pwl(0 {trimbit(code_first,8)} {t_code} {trimbit(code_first,8)} {t_code+3n} {trimbit(code_next,8)})
+.func trimbit(code, bit) {floor(code/2**bit) - 2*floor(code/2**(bit+1))}
+vt0n t0_n 0 pwl(0 {trimbit(code_first,0)} {t_code} {trimbit(code_first,0)} {t_code+3n} {trimbit(code_next,0)})
+vt1n t1_n 0 pwl(0 {trimbit(code_first,1)} {t_code} {trimbit(code_first,1)} {t_code+3n} {trimbit(code_next,1)})
+vt2n t2_n 0 pwl(0 {trimbit(code_first,2)} {t_code} {trimbit(code_first,2)} {t_code+3n} {trimbit(code_next,2)})
+vt3n t3_n 0 pwl(0 {trimbit(code_first,3)} {t_code} {trimbit(code_first,3)} {t_code+3n} {trimbit(code_next,3)})
+vt4n t4_n 0 pwl(0 {trimbit(code_first,4)} {t_code} {trimbit(code_first,4)} {t_code+3n} {trimbit(code_next,4)})
+vt5n t5_n 0 pwl(0 {trimbit(code_first,5)} {t_code} {trimbit(code_first,5)} {t_code+3n} {trimbit(code_next,5)})
+vt6n t6_n 0 pwl(0 {trimbit(code_first,6)} {t_code} {trimbit(code_first,6)} {t_code+3n} {trimbit(code_next,6)})
+vt7n t7_n 0 pwl(0 {trimbit(code_first,7)} {t_code} {trimbit(code_first,7)} {t_code+3n} {trimbit(code_next,7)})
+vt8n t8_n 0 pwl(0 {trimbit(code_first,8)} {t_code} {trimbit(code_first,8)} {t_code+3n} {trimbit(code_next,8)})
+bt0 t0_src 0 v=v(vdd)*v(t0_n)
+bt1 t1_src 0 v=v(vdd)*v(t1_n)
+bt2 t2_src 0 v=v(vdd)*v(t2_n)
+bt3 t3_src 0 v=v(vdd)*v(t3_n)
+bt4 t4_src 0 v=v(vdd)*v(t4_n)
+bt5 t5_src 0 v=v(vdd)*v(t5_n)
+bt6 t6_src 0 v=v(vdd)*v(t6_n)
+bt7 t7_src 0 v=v(vdd)*v(t7_n)
+bt8 t8_src 0 v=v(vdd)*v(t8_n)
 rt0 t0_src trim0 1k
 rt1 t1_src trim1 1k
 rt2 t2_src trim2 1k

@@ -1,27 +1,52 @@
-Coeta power-down current with the clock running
+Coeta power-down entry and power-down current with the clock running
 
 * Mid trim code throughout
 .param code_first=256 code_next=256 t_code=1
 .include macro.inc
+.include macro_settings.inc
 
-* Active from 3.3 to 10.3 periods, then power-down
+* Supply and clock
 .param period=30.5176u
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 3n 3n {period/2-3n} {period})
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {1.2*period} 0 {1.2*period+3n} {vdd})
 rrst rst_src rst_n 1k
-vpd pd_src 0 pwl(0 {vdd} {3.3*period} {vdd} {3.3*period+3n} 0 {10.3*period} 0 {10.3*period+3n} {vdd})
+
+* Two entries, each taken at the rising edge that starts the named period
+* Wake at 3.3 periods (cycle 0 at edge 4, READY at edge 37). PD rises at 51.3 and is taken
+* at edge 52, period 15 of the second conversion, with 15 samples on Ci. It falls at 56.3,
+* so the second wake-up has cycle 0 at edge 57 and its first conversion's period 17 at
+* edge 89, which takes PD from 88.3 with REF at VSS and Ci charged to OUT.
+vpd pd_src 0 pwl(0 {vdd} {3.3*period} {vdd} {3.3*period+3n} 0
++ {51.3*period} 0 {51.3*period+3n} {vdd} {56.3*period} {vdd} {56.3*period+3n} 0
++ {88.3*period} 0 {88.3*period+3n} {vdd})
 rpd pd_src pd 1k
 
-* Average over periods 20 to 28, after the entry transient
+* Summing node around each entry, current over periods 100 to 110
 .control
-save i(vdd) v(out) v(ready)
-tran 20n 0.8545m
-meas tran idd avg i(vdd) from=0.61035m to=0.85449m
-meas tran out_max max v(out) from=0.61035m to=0.85449m
+save i(vdd) v(out) v(ready) v(xdut.sum) v(xdut.otaout) v(xdut.vcm)
+tran $&tran_step 3.357m
+let period = 30.5176e-6
+let t1 = 51 * period
+let t2 = 57 * period
+let t3 = 88 * period
+let t4 = 110 * period
+let t5 = 100 * period
+meas tran sum_p15 min v(xdut.sum) from=$&t1 to=$&t2
+meas tran sum_p17 min v(xdut.sum) from=$&t3 to=$&t4
+meas tran sum_end find v(xdut.sum) at=$&t4
+meas tran idd avg i(vdd) from=$&t5 to=$&t4
+meas tran out_max max v(out) from=$&t5 to=$&t4
+meas tran ready_max max v(ready) from=$&t5 to=$&t4
+let sum_min = min(sum_p15, sum_p17)
 let idd_na = abs(idd) * 1e9
+echo "sum_min_p15_v = $&sum_p15"
+echo "sum_min_p17_v = $&sum_p17"
+echo "sum_min_v = $&sum_min"
+echo "sum_pd_v = $&sum_end"
 echo "idd_na = $&idd_na"
 echo "out_pd_v = $&out_max"
+echo "ready_pd_v = $&ready_max"
 .endc
 .end

@@ -3,6 +3,7 @@ Coeta wake-up from power-down at mid trim code
 * Mid trim code throughout
 .param code_first=256 code_next=256 t_code=1
 .include macro.inc
+.include macro_settings.inc
 
 * Supply and clock
 .param period=30.5176u
@@ -16,10 +17,17 @@ rrst rst_src rst_n 1k
 vpd pd_src 0 pwl(0 {vdd} {3.3*period} {vdd} {3.3*period+3n} 0)
 rpd pd_src pd 1k
 
-* Wake-up and four conversions, 88 periods
+* Injector replica for the start-up sensor margin
+* A copy of xs4 with its gate ramped slowly over the run, so the run carries a DC sweep
+* of the injector at the corner. Its drain sits near PGATE.
+vrepg rep_g 0 pwl(0 0 2.77m 0.8)
+vrepd rep_d 0 {vdd-0.75}
+xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* Wake-up and four conversions, 91.2 periods
 .control
-save v(out) v(ready) v(clk) v(pd) i(vdd) v(xdut.sum)
-tran 20n 2.686m
-wrdata wake.dat v(out) v(ready) v(clk) v(pd) i(vdd) v(xdut.sum)
+save v(out) v(ready) v(clk) v(pd) i(vdd) v(xdut.sum) v(xdut.xref.y) v(xdut.vcore) i(vrepd) v(rep_g)
+tran $&tran_step 2.783m
+wrdata wake.dat v(out) v(ready) v(clk) v(pd) i(vdd) v(xdut.sum) v(xdut.xref.y) v(xdut.vcore) -i(vrepd) v(rep_g)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Core start-up time after a supply ramp, a supply dip and power-down release."""
+"""Core start-up time after supply ramps, a supply dip and power-down release."""
 
 import argparse
 
@@ -6,12 +6,19 @@ import numpy as np
 
 from measure.waveform import MeasureError, crossings, read_wrdata, report, run
 
-NAMES = ["vcore", "clk", "supply", "pd"]
+NAMES = ["vcore", "clk", "supply", "pd", "y"]
+
+# Fraction of the supply at which a slow ramp counts as finished
+RAMP_END = 0.99
 
 
 def sampled_settle(instants, samples, start, stop, tolerance):
-    """Time from start until the samples (taken at instants) stay within tolerance of the last ones."""
-    keep = (instants > start) & (instants < stop)
+    """Time from start until the samples (taken at instants) stay within tolerance of the last ones.
+
+    A supply that falls also drops CLK, which makes one last sampling instant at the end
+    of the window; the microsecond before stop is left out to drop it.
+    """
+    keep = (instants > start) & (instants < stop - 1e-6)
     t, v = instants[keep], samples[keep]
     if t.size < 6:
         raise MeasureError(f"fewer than six samples between {start:.6g} s and {stop:.6g} s")
@@ -26,24 +33,41 @@ def sampled_settle(instants, samples, start, stop, tolerance):
 
 
 def startup_figures(time, signal, vdd, tolerance=1e-3):
-    """settle_us: the worst of the three events; each event's own time too."""
+    """settle_us, the worst event; each event's own time, and the supply at which a slow ramp starts the core."""
     half = vdd / 2
     rises = crossings(time, signal["supply"], half, rising=True)
     falls = crossings(time, signal["supply"], half, rising=False)
     releases = crossings(time, signal["pd"], half, rising=False)
     entries = crossings(time, signal["pd"], half, rising=True)
-    if rises.size < 2 or falls.size < 1 or releases.size < 1:
-        raise MeasureError("the run needs a supply ramp, a dip and a PD release")
+    if rises.size < 3 or falls.size < 3 or releases.size < 1 or entries.size < 1:
+        raise MeasureError("the run needs a fast ramp, a dip, a slow ramp and a PD release")
+    if not falls[0] < rises[0] < falls[1] < rises[1] < falls[2] < rises[2] < entries[-1] < releases[-1]:
+        raise MeasureError("the supply and PD events are out of order")
+
+    # Slow ramp counts from its end
+    ends = crossings(time, signal["supply"], RAMP_END * vdd, rising=True)
+    ends = ends[ends > rises[2]]
+    if ends.size == 0:
+        raise MeasureError("the slow ramp never reaches its final supply")
+
     instants = crossings(time, signal["clk"], half, rising=False) - 50e-9
     samples = np.interp(instants, time, signal["vcore"])
-    events = {"ramp": (rises[0], falls[0]), "dip": (rises[1], entries[entries > rises[1]][0] if np.any(entries > rises[1]) else time[-1]),
-              "release": (releases[-1], time[-1])}
+    events = {"ramp": (rises[0], falls[1]), "dip": (rises[1], falls[2]),
+              "slow_ramp": (ends[0], entries[-1]), "release": (releases[-1], time[-1])}
     figures = {}
     for name, (start, stop) in events.items():
         settle, final = sampled_settle(instants, samples, start, stop, tolerance)
         figures[f"settle_{name}_us"] = settle * 1e6
         figures[f"vcore_{name}_v"] = final
     figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in events)
+
+    # Supply at which the core reaches 90% of its level on the slow ramp
+    keep = (time > falls[2]) & (time < ends[0])
+    up = np.nonzero(signal["vcore"][keep] > 0.9 * figures["vcore_slow_ramp_v"])[0]
+    if up.size == 0:
+        raise MeasureError("the core stays below 90% of its level over the whole slow ramp")
+    figures["slow_ramp_core_on_supply_v"] = float(signal["supply"][keep][up[0]])
+    figures["slow_ramp_y_max_v"] = float(signal["y"][keep].max())
     return figures
 
 
@@ -54,6 +78,7 @@ def main(argv):
     args = parser.parse_args(argv)
     print(f"reading {args.data}")
     time, signal = read_wrdata(args.data, NAMES)
+    print(f"{time.size} time points to {time[-1] * 1e3:.4g} ms")
     report(startup_figures(time, signal, args.vdd))
 
 

@@ -10,27 +10,44 @@ VDD = 1.8
 PERIOD = 30.5e-6
 
 
-def synthetic(ready_cycle=32, conversions=4, out_first=0.598, out_final=0.600, droop=0.0, idd=2.5e-6):
-    """A wake-up with PD released at 3.3 periods and READY at the given cycle."""
-    time = np.arange(0, (3.3 + 1 + 15 + 17 * conversions + 1) * PERIOD, PERIOD / 200)
+def synthetic(ready_cycle=33, conversions=4, out_first=0.598, out_final=0.600, droop=0.0, idd=2.5e-6,
+              hold_step=0.0, y_peak=0.20, trip_current_gate=0.38):
+    """A wake-up with PD released at 3.3 periods and READY at the given cycle.
+
+    Each hold after READY moves OUT by hold_step, the sensor node peaks at y_peak once a
+    period, and the injector replica passes 1 nA at trip_current_gate on its gate ramp.
+    """
+    conv = 18
+    time = np.arange(0, (3.3 + 1 + 15 + conv * conversions + 1) * PERIOD, PERIOD / 200)
     phase = (time / PERIOD) % 1
     clk = np.where(phase < 0.5, VDD, 0.0)
     release = 3.3 * PERIOD
     pd = np.where(time < release, VDD, 0.0)
     edge0 = 4 * PERIOD
-    t_ready = edge0 + ready_cycle * PERIOD + 5e-9
+    t_edge = edge0 + ready_cycle * PERIOD
+    t_ready = t_edge + 5e-9
     ready = np.where(time > t_ready, VDD, 0.0)
     out = np.where(time > t_ready - PERIOD / 2, out_first, 0.0)
-    out = np.where(time > t_ready + 16.5 * PERIOD, out_final, out)
-    out = out - droop * ((time - t_ready) % (17 * PERIOD)) / (17 * PERIOD) * (time > t_ready)
+    out = np.where(time > t_ready + (conv - 0.5) * PERIOD, out_final, out)
+    out = out - droop * ((time - t_ready) % (conv * PERIOD)) / (conv * PERIOD) * (time > t_ready)
+
+    # OTA settling inside each later hold: OUT falls by hold_step over the low half
+    since = (time - t_edge) % (conv * PERIOD)
+    in_hold = (since > (conv - 0.5) * PERIOD) & (time > t_edge + PERIOD)
+    out = out + np.where(in_hold, hold_step * (1 - (since - (conv - 0.5) * PERIOD) / (0.5 * PERIOD)), 0.0)
+
+    y = np.where(phase < 0.1, y_peak, 0.01)
+    gate = time / time[-1] * 0.8
+    inj = 1e-9 * np.exp((gate - trip_current_gate) / 0.04)
     signal = {"out": out, "ready": ready, "clk": clk, "pd": pd, "idd": np.full_like(time, -idd),
-              "sum": np.full_like(time, 0.3) - 0.05 * (np.abs(time - 50 * PERIOD) < PERIOD)}
+              "sum": np.full_like(time, 0.3) - 0.05 * (np.abs(time - 50 * PERIOD) < PERIOD),
+              "y": y, "vcore": np.full_like(time, 0.76), "inj": inj, "inj_gate": gate}
     return time, signal
 
 
 def test_ready_cycle_counted_from_sampling_edge():
-    print("READY at cycle 32 and at 40")
-    assert wake_figures(*synthetic(32), VDD)["cycles"] == 32
+    print("READY at cycle 33 and at 40")
+    assert wake_figures(*synthetic(33), VDD)["cycles"] == 33
     assert wake_figures(*synthetic(40), VDD)["cycles"] == 40
 
 
@@ -55,6 +72,37 @@ def test_current_and_summing_node():
     figures = wake_figures(*synthetic(idd=2.5e-6), VDD)
     assert figures["idd_ua"] == pytest.approx(2.5, rel=1e-6)
     assert figures["sum_min_v"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_hold_movement():
+    print("OUT moves by 0.5 mV in each hold, then by -0.8 mV")
+    figures = wake_figures(*synthetic(hold_step=0.5e-3), VDD)
+    assert figures["holds"] == 3
+    # The first 2 us and the last 0.2 us of the 15.25 us hold are left out
+    assert figures["hold_move_mv"] == pytest.approx(0.5 * (15.25 - 2.2) / 15.25, rel=0.02)
+    figures = wake_figures(*synthetic(hold_step=-0.8e-3), VDD)
+    assert figures["hold_move_mv"] == pytest.approx(0.8 * (15.25 - 2.2) / 15.25, rel=0.02)
+    print("a still output gives no movement")
+    assert wake_figures(*synthetic(), VDD)["hold_move_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sensor_margin():
+    print("sensor node at 0.20 V, injector at 1 nA from 0.38 V")
+    figures = wake_figures(*synthetic(y_peak=0.20, trip_current_gate=0.38), VDD)
+    assert figures["sensor_y_v"] == pytest.approx(0.20, abs=1e-9)
+    assert figures["sensor_trip_v"] == pytest.approx(0.38, abs=2e-3)
+    assert figures["sensor_margin_v"] == pytest.approx(0.18, abs=2e-3)
+    print("a sensor node above the trip level gives a negative margin")
+    figures = wake_figures(*synthetic(y_peak=0.45, trip_current_gate=0.30), VDD)
+    assert figures["sensor_margin_v"] == pytest.approx(-0.15, abs=2e-3)
+
+
+def test_injector_that_never_conducts_fails():
+    print("an injector replica that stays below 1 nA")
+    time, signal = synthetic()
+    signal["inj"] = np.full_like(time, 1e-12)
+    with pytest.raises(MeasureError):
+        wake_figures(time, signal, VDD)
 
 
 def test_no_ready_fails():
