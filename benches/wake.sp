@@ -28,6 +28,7 @@ xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 .control
 save v(out) v(ready) v(clk) v(pd) i(vdd) v(xdut.sum) v(xdut.xref.y) v(xdut.vcore) i(vrepd) v(rep_g)
 tran $&tran_step 2.783m
-wrdata wake.dat v(out) v(ready) v(clk) v(pd) i(vdd) v(xdut.sum) v(xdut.xref.y) v(xdut.vcore) -i(vrepd) v(rep_g)
+let inj = -i(vrepd)
+wrdata wake.dat v(out) v(ready) v(clk) v(pd) i(vdd) v(xdut.sum) v(xdut.xref.y) v(xdut.vcore) inj v(rep_g)
 .endc
 .end
