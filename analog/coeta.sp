@@ -22,7 +22,7 @@ xswdrv VDD VSS PDQ SUQ READYQ RA_N0 RA_N1 RA_N2 RA_N3 RA_N4 RA_N5 RA_N6 RA_N7 RA
 
 * Phases
 xphase VDD VSS CLK PDI SMP_EN RST_EN VCMZ_EN HOLD_EN PRE_EN P1R P1R_N P1L P1L_N P2A P2A_N P2B P2B_N
-+ CIRST CIRST_N VZ VZ_N HOLD HOLD_N PRE PRE_N CLR CLR_N LAT LAT_N phasegen
++ CIRST CIRST_N VZ VZ_N HOLD HOLD_N PRE PRE_N CLR CLR_N LAT LAT_N PDD PDD_N phasegen
 
 * Core
 xref VDD VSS PDI PDI_N SU SA_N0 SA_N1 SA_N2 SA_N3 SA_N4 SA_N5 SA_N6 SA_N7 SA_N8 SA_N9 SA_N10 SA_N11
@@ -30,11 +30,11 @@ xref VDD VSS PDI PDI_N SU SA_N0 SA_N1 SA_N2 SA_N3 SA_N4 SA_N5 SA_N6 SA_N7 SA_N8 
 + SB_N11 SB_N12 SB_N13 SB_N14 SB_N15 SC_N0 SC_N1 SC_N2 SC_N3 SC_N4 SC_N5 SC_N6 SC_N7 SC_N8 SC_N9
 + SC_N10 SC_N11 SC_N12 SC_N13 SC_N14 SC_N15 VCORE PGATE refgen
 
-* Bias and VCM
-xbias VDD VSS PDI PDI_N PGATE NBIAS VCM biasgen
+* Bias and VCM, cut one phase delay after the Ci reset closes
+xbias VDD VSS PDD PDD_N PGATE NBIAS VCM biasgen
 
 * Integrator OTA
-xota VDD VSS PDI PDI_N REF SUM OTAOUT NBIAS ota
+xota VDD VSS PDD PDD_N REF SUM OTAOUT NBIAS ota
 
 * Trim CDAC
 xcdac SUM OTAOUT REF B0 B1 B2 B3 B4 B5 B6 B7 B8 B0_N B1_N B2_N B3_N B4_N B5_N B6_N B7_N B8_N VDD VSS

@@ -52,7 +52,7 @@ xc y vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 .subckt phasegen VDD VSS CLK PD SMP_EN RST_EN VCMZ_EN HOLD_EN PRE_EN
 + P1R P1R_N P1L P1L_N P2A P2A_N P2B P2B_N RST RST_N VZ VZ_N HOLD HOLD_N
-+ PRE PRE_N CLR CLR_N LAT LAT_N
++ PRE PRE_N CLR CLR_N LAT LAT_N PDD PDD_N
 
 * Clear and clock gate
 xclrn PD CLR_N VDD VSS pg_inv
@@ -92,11 +92,15 @@ xp2b SMP_EN clkg_n ckd2_n P2B_N VDD VSS pg_nand3
 xp2bb P2B_N P2B VDD VSS pg_inv
 
 * Hold, trim latch and reset
+* The reset also closes whenever PD is high, so Ci is emptied at any entry, RST_N's
+* included, and the summing node sits with OTAOUT at VSS through power-down.
 xhold HOLD_EN clkg_n ckd1_n HOLD_N VDD VSS pg_nand3
 xholdb HOLD_N HOLD VDD VSS pg_inv
 xlat RST_EN clkg ckd2 LAT_N VDD VSS pg_nand3
 xlatb LAT_N LAT VDD VSS pg_inv
-xrst RST_EN clkg ckd3 RST_N VDD VSS pg_nand3
+xrst RST_EN clkg ckd3 rst_a_n VDD VSS pg_nand3
+xrstc rst_a_n CLR_N rst_b VDD VSS pg_nand2
+xrstn rst_b RST_N VDD VSS pg_inv
 xrstb RST_N RST VDD VSS pg_inv
 
 * Precharge
@@ -113,5 +117,13 @@ xvzq vz_set_n vz_qb vz_q VDD VSS pg_nand2
 xvzqb vz_clr_n vz_q CLR_N vz_qb VDD VSS pg_nand3
 xvzb vz_q VZ_N VDD VSS pg_inv
 xvz VZ_N VZ VDD VSS pg_inv
+
+* Delayed power-down for the OTA and biasgen
+* PDD rises one ramp delay after PD and falls with it. The OTA's pull-down empties
+* OTAOUT in about 15 ns, while the reset needs about 0.4 us to empty Ci, so cutting the
+* OTA together with the reset would leave Ci's charge on the summing node below VSS.
+xpdr CLR_N pdd_ramp VDD VSS pg_ramp
+xpdrd pdd_ramp PDD_N VDD VSS pg_reader
+xpdd PDD_N PDD VDD VSS pg_inv
 
 .ends phasegen

@@ -188,10 +188,9 @@ module coeta_sequencer #(
       rb_n    <= rb_next;
       rc_n    <= rc_next;
       smp_en  <= converting_next && period_next < PW'(SAMPLES);
-      // Ci reset also spans the precharge cycles, since the OTA leaves power-down saturated
-      // and needs more than one reset phase to settle in unity gain
-      rst_en  <= (converting_next && period_next == '0) ||
-                 (cycle_next >= CW'(PRE_FIRST) && cycle_next <= CW'(PRE_LAST));
+      // Ci reset also spans the wake-up up to the last precharge cycle, since the OTA
+      // leaves power-down saturated and needs more than one reset phase to settle
+      rst_en  <= (converting_next && period_next == '0) || cycle_next <= CW'(PRE_LAST);
       // REF sits at VSS for the last two periods, so the OTA settles for a period and a
       // half before the hold closes in the low half of the last one
       vcmz_en <= converting_next && period_next >= PW'(SAMPLES);

@@ -58,7 +58,7 @@ module sequencer_tb;
     check(pre_en === (n >= 2 && n <= 14), $sformatf("%s cycle %0d pre_en=%b", tag, n, pre_en));
     check(ready === (n >= READY_CYCLE), $sformatf("%s cycle %0d ready=%b", tag, n, ready));
     check(smp_en === (conv && p < SAMPLES), $sformatf("%s cycle %0d smp_en=%b", tag, n, smp_en));
-    check(rst_en === ((conv && p == 0) || (n >= 2 && n <= 14)), $sformatf("%s cycle %0d rst_en=%b", tag, n, rst_en));
+    check(rst_en === ((conv && p == 0) || n <= 14), $sformatf("%s cycle %0d rst_en=%b", tag, n, rst_en));
     check(vcmz_en === (conv && p >= SAMPLES), $sformatf("%s cycle %0d vcmz_en=%b", tag, n, vcmz_en));
     check(hold_en === (conv && p == CONV_PERIODS - 1), $sformatf("%s cycle %0d hold_en=%b", tag, n, hold_en));
     check({rc_n, rb_n, ra_n} === rotation(state, 1'b1),
