@@ -1,13 +1,11 @@
-"""Trim bench: one mismatch sample, trimmed at 27 C, then read at 0 C and 70 C, with DEM on and off.
-
-With DEM off the output is the core's static level in rotation state 0 scaled by the integrator,
-so after a trim at 27 C its error at 70 C is the core's own change between the two temperatures.
-"""
+"""Trim bench for one mismatch sample."""
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -15,22 +13,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.trimcode import MID_CODE, trim_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+SETTINGS = Path(os.environ.get("TRIM_SETTINGS", ROOT / "benches" / "trim_settings.inc")).resolve()
 TARGET = 0.600
 PERIOD = 30.5176e-6
-# Two periods of reset, then one conversion whose result is held from 18.5 periods
-STOP = 19.02 * PERIOD
-READ_AT = 18.95 * PERIOD
+
+# The hold opens at the rising edge that ends period 17; OUT is read 2 us later, after the
+# hold switch's injection and REF's return to VCM.
+CONVERSION = 18 * PERIOD
+READ_AT = CONVERSION + 2e-6
+STOP = CONVERSION + 2.5e-6
+LAST_SAMPLE = 16 * PERIOD
+SAVED = "save v(out) v(xdut.hold) v(xdut.vz)"
 
 DECK = """* Coeta trim sample
 .include {header}
 .include {netlist}
 .include {root}/benches/trim_sequencer.inc
 .include {root}/analog/coeta.sp
-.option klu
+.include {settings}
+.param dem=1
 
-* Supply, clock and pins
+* Supply and pins
+* CLK starts high, so the operating point is taken inside period 0 with Ci in reset.
 vdd vdd 0 {{vdd}}
-vclk clk_src 0 pulse(0 {{vdd}} 0 3n 3n {half} {period})
+vclk clk_src 0 pulse({{vdd}} 0 {half} 3n 3n {low} {period})
 rclk clk_src clk 1k
 rrst vdd rst_n 1k
 rpd pd 0 1k
@@ -80,7 +86,10 @@ class Session:
         found = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", printed)
         if not found:
             raise RuntimeError(f"no value of {name}: {printed.strip()[:200]}")
-        return float(found[1])
+        number = float(found[1])
+        if number != number:
+            raise RuntimeError(f"{name} is not a number")
+        return number
 
     def close(self):
         self.process.stdin.write("quit\n")
@@ -89,81 +98,99 @@ class Session:
         self.log.close()
 
 
-def set_code(session, code):
+def tran_step():
+    """The transient step of benches/trim_settings.inc."""
+    found = re.search(r"(?m)^\.param\s+tran_step\s*=\s*(\S+)", SETTINGS.read_text())
+    if not found:
+        raise RuntimeError(f"{SETTINGS} sets no tran_step")
+    return found[1]
+
+
+def set_code(session, code, vdd):
     for bit in range(9):
-        session.send(f"alter vtrim{bit} dc = {1.8 if code >> bit & 1 else 0}")
-    print(f"trim code {code}")
+        session.send(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}")
+    print(f"trim code {code}", flush=True)
 
 
-def conversion(session, temp):
+def conversion(session, temp, step, label):
+    """One conversion from an active operating point; OUT after the hold has opened."""
+    start = time.monotonic()
     session.send(f"option temp={temp}")
-    session.send(f"tran 50n {STOP:.6e}")
+    session.send(f"tran {step} {STOP:.6e}")
     session.send(f"meas tran vout find v(out) at={READ_AT:.6e}")
+    session.send("meas tran vhold max v(xdut.hold)")
+    session.send(f"meas tran vz_early max v(xdut.vz) from=0 to={LAST_SAMPLE:.6e}")
     vout = session.value("vout")
-    print(f"OUT at {temp} C: {vout:.6f} V")
+
+    # Check that the hold closed, and that REF stayed at VCM through the samples
+    # A VZ latch that flips in a sampling period costs Cs*VCM of charge, about 2.5% of OUT.
+    half = 0.5 * float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if session.value("vhold") < half:
+        raise RuntimeError(f"the hold never closed in the conversion at {temp} C ({label})")
+    if session.value("vz_early") > half:
+        raise RuntimeError(f"VZ rose before the REF step in the conversion at {temp} C ({label})")
+    print(f"OUT at {temp} C, {label}: {vout:.6f} V ({time.monotonic() - start:.0f} s)", flush=True)
     return vout
 
 
-def freeze_rotation(session):
-    """Static state 0: unit 0 on branch A, 1 to 10 on B, 11 to 15 on C."""
-    for unit in range(16):
-        for bus, low in (("ra", unit == 0), ("rb", 1 <= unit <= 10), ("rc", unit >= 11)):
-            level = 0 if low else 1.8
-            session.send(f"alter @v.xdut.xseq.v{bus}{unit}[pulse] = [ {level} {level} 0 2n 2n 1 2 ]")
+def error(vout):
+    return (vout - TARGET) / TARGET * 100
 
 
-def static_core(session, temp):
-    """Core level at an operating point with the rotation frozen."""
-    session.send(f"option temp={temp}")
-    session.send("op")
-    vcore = session.value("v(xdut.vcore)")
-    print(f"VCORE, state 0, at {temp} C: {vcore:.6f} V")
-    return vcore
+def trimmed_path(session, temp, step, vdd, label):
+    """Untrimmed at mid-code and room temperature, then trimmed at 0 C and 70 C."""
+    set_code(session, MID_CODE, vdd)
+    out_mid = conversion(session, temp, step, f"{label}, code {MID_CODE}")
+    code, _ = trim_code(out_mid, TARGET, MID_CODE)
+    set_code(session, code, vdd)
+    out_cold = conversion(session, 0, step, f"{label}, code {code}")
+    out_hot = conversion(session, 70, step, f"{label}, code {code}")
+    return out_mid, code, out_cold, out_hot
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    trim_lines = "\n".join(f"vtrim{bit} trim{bit}_src 0 {1.8 if MID_CODE >> bit & 1 else 0}\nrtrim{bit} trim{bit}_src trim{bit} 1k"
-                           for bit in range(9))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    step = tran_step()
+    trim_lines = "\n".join(f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 1k" for bit in range(9))
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       half=f"{PERIOD / 2 - 3e-9:.6e}", period=f"{PERIOD:.6e}", trim=trim_lines,
-                       pins=" ".join(f"trim{bit}" for bit in range(9)))
+                       settings=SETTINGS, half=f"{PERIOD / 2:.6e}", low=f"{PERIOD / 2 - 3e-9:.6e}",
+                       period=f"{PERIOD:.6e}", trim=trim_lines, pins=" ".join(f"trim{bit}" for bit in range(9)))
     (folder / "trim.sp").write_text(deck)
-    print(f"sample seed {os.environ.get('SIGNOFF_SEED', '')} in {folder}")
+    print(f"sample seed {os.environ.get('SIGNOFF_SEED', '')} in {folder}, tran step {step}", flush=True)
+
     session = Session(folder, folder / "trim.log")
     try:
         session.send("source trim.sp")
+        session.send(SAVED)
 
-        # Untrimmed at mid-code, then the code and its check
-        out_mid = conversion(session, temp)
-        code, _ = trim_code(out_mid, TARGET, MID_CODE)
-        set_code(session, code)
-        out_check = conversion(session, temp)
-        out_cold = conversion(session, 0)
-        out_hot = conversion(session, 70)
+        # DEM on
+        on_mid, on_code, on_cold, on_hot = trimmed_path(session, temp, step, vdd, "DEM on")
 
-        # Rotation frozen: the core alone, trimmed at 27 C, so the output follows its ratio
-        freeze_rotation(session)
-        off_room = static_core(session, temp)
-        off_hot = static_core(session, 70)
+        # Rotation frozen in state 0, as with DEM_EN low
+        session.send("alterparam dem=0")
+        session.send("reset")
+        session.send(SAVED)
+        off_mid, off_code, off_cold, off_hot = trimmed_path(session, temp, step, vdd, "DEM off")
     finally:
         session.close()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.2f} min for six conversions")
 
-    def error(vout):
-        return (vout - TARGET) / TARGET * 100
-
-    print(f"untrimmed_pct = {error(out_mid):.6g}")
-    print(f"trim_code = {code}")
-    print(f"check_v = {out_check:.6g}")
-    print(f"error_0c_pct = {error(out_cold):.6g}")
-    print(f"error_70c_pct = {error(out_hot):.6g}")
-    print(f"dem_off_pct = {(off_hot / off_room - 1) * 100:.6g}")
+    print(f"untrimmed_pct = {error(on_mid):.6g}")
+    print(f"trim_code = {on_code}")
+    print(f"error_0c_pct = {error(on_cold):.6g}")
+    print(f"error_70c_pct = {error(on_hot):.6g}")
+    print(f"dem_off_untrimmed_pct = {error(off_mid):.6g}")
+    print(f"dem_off_code = {off_code}")
+    print(f"dem_off_0c_pct = {error(off_cold):.6g}")
+    print(f"dem_off_pct = {error(off_hot):.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, KeyError) as problem:
+    except (RuntimeError, KeyError, OSError) as problem:
         print(f"trim bench failed: {problem}", file=sys.stderr)
         sys.exit(1)
