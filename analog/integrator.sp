@@ -35,6 +35,14 @@ x2 top bot integ_u128
 x3 top bot integ_u128
 .ends
 
+* Tuning group of Ci's fixed part, 26 units
+.subckt integ_tune top bot
+x0 top bot integ_u8
+x1 top bot integ_u8
+x2 top bot integ_u8
+x3 top bot integ_u2
+.ends
+
 * Transmission gate, minimum width, L for low leakage on the held nodes
 .subckt integ_tgate A B EN EN_N VDD VSS
 xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -47,29 +55,26 @@ xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 p
 .ends
 
 .subckt integrator VDD VSS VCORE VCM REF SUM OTAOUT OUT P1R P1R_N P1L P1L_N P2A P2A_N P2B P2B_N RST RST_N VZ VZ_N HOLD HOLD_N PRE PRE_N CLR CLR_N
-* Cs, 110 units (1.02 pF), left plate CL, right plate CR on the summing side
+* Cs, 99 units (0.915 pF), left plate CL, right plate CR on the summing side
+* 99 units put Ci(mid) inside the 2000 to 2038 units that both the 0.3 mV step and
+* the 150 mV range allow. That needs Cs between 75.0/VCORE0 and 76.4/VCORE0 units.
 xcs0 CR CL integ_u32
 xcs1 CR CL integ_u32
 xcs2 CR CL integ_u32
-xcs3 CR CL integ_u8
-xcs4 CR CL integ_u2
-xcs5 CR CL integ_u2
-xcs6 CR CL integ_u2
+xcs3 CR CL integ_u2
+xcs4 CR CL integ_u1
 
-* Fixed part of Ci, 1978 units (18.3 pF), top plates on SUM
-* With the CDAC at mid-code, Ci is 2233 units and G = 16*110/2233 = 0.788,
-* which takes the core level of 0.761 V at tt to 0.600 V.
+* Fixed part of Ci, 1754 units (16.2 pF), top plates on SUM
+* With the CDAC at mid-code Ci is 2009 units and G = 16*99/2009 = 0.7885, which takes
+* the core level VCORE0 = 0.761 V at tt to 0.600 V. Ci(mid) = 2640 units per volt of
+* VCORE0, so a retune changes only the tuning group below (13 units for 5 mV).
 xci0 SUM OTAOUT integ_u512
 xci1 SUM OTAOUT integ_u512
 xci2 SUM OTAOUT integ_u512
 xci3 SUM OTAOUT integ_u128
-xci4 SUM OTAOUT integ_u128
-xci5 SUM OTAOUT integ_u128
-xci6 SUM OTAOUT integ_u32
-xci7 SUM OTAOUT integ_u8
-xci8 SUM OTAOUT integ_u8
-xci9 SUM OTAOUT integ_u8
-xci10 SUM OTAOUT integ_u2
+xci4 SUM OTAOUT integ_u32
+xci5 SUM OTAOUT integ_u32
+xci6 SUM OTAOUT integ_tune
 
 * Sampling, phase 1
 * The right plate opens first, at the falling edge, so the sample does not

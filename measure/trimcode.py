@@ -5,9 +5,49 @@ import argparse
 from measure.waveform import MeasureError, report, run
 
 # Ci(code) = FIXED_UNITS + (CODES - 1 - code) unit cells; OUT is inversely proportional to Ci
-FIXED_UNITS = 1978
+FIXED_UNITS = 1754
 CODES = 512
 MID_CODE = 256
+UNIT_CELL = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
+
+
+def capacitor_units(text, cell, top, bottom):
+    """Unit cells of cell's netlist that sit between nets top and bottom, groups expanded."""
+    bodies, name = {}, None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name, bodies[words[1]] = words[1], []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            bodies[name].append(words)
+    if cell not in bodies:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+
+    def units(group, seen=()):
+        if group in seen or group not in bodies:
+            raise MeasureError(f"capacitor group {group} is undefined or recursive")
+        count = 0
+        for words in bodies[group]:
+            if words[3:6] == UNIT_CELL.split():
+                count += 1
+            elif len(words) == 4 and words[0].lower().startswith("x") and words[3] in bodies:
+                count += units(words[3], seen + (group,))
+        return count
+
+    total = 0
+    for words in bodies[cell]:
+        if words[0].lower().startswith("x") and [net.upper() for net in words[1:3]] == [top.upper(), bottom.upper()]:
+            if words[3:6] == UNIT_CELL.split():
+                total += 1
+            elif len(words) == 4:
+                total += units(words[3])
+    if total == 0:
+        raise MeasureError(f"{cell} has no unit cells between {top} and {bottom}")
+    return total
 
 
 def integration_units(code):

@@ -2,7 +2,10 @@
 
 import pytest
 
-from measure.trimcode import CODES, FIXED_UNITS, MID_CODE, integration_units, predicted_output, trim_code
+from pathlib import Path
+
+from measure.trimcode import (CODES, FIXED_UNITS, MID_CODE, capacitor_units, integration_units, predicted_output,
+                              trim_code)
 from measure.waveform import MeasureError
 
 
@@ -27,11 +30,11 @@ def test_code_brings_output_within_half_a_step():
 
 
 def test_known_code():
-    print("an output 1% low, by the ratio of Ci")
+    print("an output 1% low needs 1% less Ci, 20 of the 2009 units at mid-code")
     wanted = integration_units(MID_CODE) * 0.594 / 0.600
     expected = round(CODES - 1 - (wanted - FIXED_UNITS))
     assert trim_code(0.594, 0.600)[0] == expected
-    assert expected - MID_CODE == pytest.approx(22, abs=1)
+    assert expected - MID_CODE == 20
 
 
 def test_code_from_another_start():
@@ -55,3 +58,58 @@ def test_bad_input_fails():
             trim_code(bad, 0.600)
     with pytest.raises(MeasureError):
         integration_units(512)
+
+
+ROOT = Path(__file__).resolve().parents[1]
+SMALL = """* two groups
+.subckt g1 top bot
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends
+.subckt g3 top bot
+x0 top bot g1
+x1 top bot g1
+x2 top bot g1
+.ends
+.subckt block A B C
+xa A B g3
+xb A B g1
+xc B A g3
+xd A C g3
+xe A B sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xf A B sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends
+"""
+
+
+def test_units_of_a_small_netlist():
+    print("groups of 3 and 1 and a bare cell between A and B make 5; B to A and A to C are not counted")
+    assert capacitor_units(SMALL, "block", "A", "B") == 5
+    assert capacitor_units(SMALL, "block", "B", "A") == 3
+    assert capacitor_units(SMALL, "block", "a", "c") == 3
+
+
+def test_units_follow_a_doubled_group():
+    print("doubling a group doubles its share of the count")
+    doubled = SMALL.replace("x2 top bot g1\n", "x2 top bot g1\nx3 top bot g1\nx4 top bot g1\nx5 top bot g1\n")
+    assert capacitor_units(doubled, "block", "A", "B") == 8
+
+
+def test_integrator_matches_fixed_units():
+    print(f"analog/integrator.sp holds {FIXED_UNITS} fixed Ci units and the CDAC 511")
+    integrator = (ROOT / "analog" / "integrator.sp").read_text()
+    assert capacitor_units(integrator, "integrator", "SUM", "OTAOUT") == FIXED_UNITS
+    cdac = (ROOT / "analog" / "cdac.sp").read_text()
+    bits = sum(capacitor_units(cdac, f"cdac_u{2 ** bit}", "top", "bot") for bit in range(9))
+    assert bits == CODES - 1
+
+
+@pytest.mark.parametrize("text, cell", [
+    (SMALL, "missing"),
+    (SMALL.replace("xa A B g3", "xa A B g9"), "block"),
+    (SMALL, "g1"),
+    ("", "block"),
+])
+def test_bad_netlist_fails(text, cell):
+    print(f"an absent cell or group, or no cells between the nets, fails: {cell}")
+    with pytest.raises(MeasureError):
+        capacitor_units(text, cell, "A", "B")
