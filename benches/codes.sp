@@ -1,8 +1,11 @@
-Coeta trim range ends, a code change with READY high, and the summing node at both ends
+Coeta trim range at codes 0, 256 and 511
 
-* Code 0 from the start, 511 from the middle of the second conversion
+* Code 0 from the start, 256 from the third conversion, 511 from the fourth
 .param period=30.5176u
-.param code_first=0 code_next=511 t_code={44.3*period}
+.param code_first=0 code_next=511 t_code={58.3*period}
+.param t_mid={40.3*period}
+.csparam vdd_level={vdd}
+.csparam t_mid={t_mid}
 .include macro.inc
 
 vdd vdd 0 {vdd}
@@ -11,25 +14,46 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 {1.2*period} 0 {1.2*period+3n} {vdd})
 rrst rst_src rst_n 1k
 
-* Wake at 3.3 periods, power-down from 71.3 to 74.3, wake again at code 511
-vpd pd_src 0 pwl(0 {vdd} {3.3*period} {vdd} {3.3*period+3n} 0
-+ {71.3*period} 0 {71.3*period+3n} {vdd} {74.3*period} {vdd} {74.3*period+3n} 0)
+* Wake at 3.3 periods
+vpd pd_src 0 pwl(0 {vdd} {3.3*period} {vdd} {3.3*period+3n} 0)
 rpd pd_src pd 1k
 
-* Periods: first hold at 35.5, code 511 from the conversion at 53, its result at 69.5,
-* second wake's first hold at 106.5
+* Periods: conversions start at 19, 37, 55 and 73, each result is held from 0.5 before
+* the next start. TRIM8 rises at 40.3 (code 256 from 55), the other bits at 58.3 (511 from 73).
 .control
-save v(out) v(xdut.sum) v(ready)
-tran 20n 3.296m
-meas tran sum_min_0_v min v(xdut.sum) from=0.9155m to=1.2207m
-meas tran sum_min_511_v min v(xdut.sum) from=3.0518m to=3.296m
-meas tran glitch pp v(out) from=1.1047m to=2.1179m
-meas tran out0_v avg v(out) from=1.8311m to=2.1057m
-meas tran out511_v avg v(out) from=2.1362m to=2.1668m
-meas tran ready_hold min v(ready) from=1.1047m to=2.1668m
-let glitch_mv = glitch * 1000
-let range_mv = (out511_v - out0_v) * 1000
-echo "glitch_mv = $&glitch_mv"
-echo "range_mv = $&range_mv"
+save v(out) v(ready) v(trim8)
+
+* Move TRIM8 alone at t_mid, since macro.inc moves every bit at t_code
+let t_mid_end = t_mid + 3e-9
+alter @vt8[pwl] = [ 0 0 $&t_mid 0 $&t_mid_end $&vdd_level ]
+tran 0.1u 2.8076m
+echo "reading OUT after the holds of the conversions at codes 0, 256 and 511"
+meas tran read0 avg v(out) from=1.6846m to=1.7090m
+meas tran read256 avg v(out) from=2.2339m to=2.2583m
+meas tran read511 avg v(out) from=2.7832m to=2.8076m
+meas tran ready_low min v(ready) from=1.6846m to=2.8076m
+meas tran trim8_early find v(trim8) at=1.5m
+
+* Range, ratios and step, scaled to a 0.600 V output at mid-code
+* The step at mid-code follows from the 1/Ci slope between codes 256 and 511.
+let ratio0 = read0 / read256
+let ratio511 = read511 / read256
+let range_mv = 600 * (read511 - read0) / read256
+let step_mv = 600 * (1 - read256 / read511) / 255
+let step511_mv = step_mv * ratio511 * ratio511
+
+* Print nothing if READY fell or TRIM8 did not move on its own
+if ready_low < vdd_level / 2 | trim8_early < vdd_level / 2
+  echo "READY fell or TRIM8 stayed low: no figures"
+else
+  echo "out0_v = $&read0"
+  echo "out256_v = $&read256"
+  echo "out511_v = $&read511"
+  echo "ratio0 = $&ratio0"
+  echo "ratio511 = $&ratio511"
+  echo "range_mv = $&range_mv"
+  echo "step_mv = $&step_mv"
+  echo "step511_mv = $&step511_mv"
+end
 .endc
 .end
