@@ -67,7 +67,10 @@ The results below come from `signoff run signoff/refgen.toml` and from the macro
 | VCORE at the corner's own temperature, mean of the 16 states | 0.76130 V | 0.77183 V | 0.75448 V | tc bench, extracted |
 | Core loop phase margin | 60.4 deg at 11.5 kHz | 68.5 deg at 7.3 kHz | 51.3 deg at 17.6 kHz | loop bench, extracted |
 | Noise, 0.1 Hz to 10 Hz at OUT (an estimate from .noise) | 28.7 uVrms | | | noise bench, extracted |
+| Whole macro from power-down release (wake bench as committed, `tran 20n`) | READY at cycle 32, OUT 0.59615 V, 0.016% from settled at READY, ripple 0.337 mV, 2.95 uA, lowest SUM -0.018 V | | | wake bench, extracted refgen |
 | fast_hot at 1.62 V (the crossing of fast and hot with low supply) | | | tc 48.7 ppm/C, phase margin 51.4 deg | tc and loop benches, extracted, `--at vdd=1.62` |
+
+The extracted refgen costs no simulation time in the macro. The first 0.3 ms of the wake deck at tt took 113 s with it and 118 s with the schematic refgen, run one after the other on the same machine.
 
 Against the schematic, the extracted tc is lower by about 4.5 ppm/C at every corner (30.0, 17.2 and 52.7 ppm/C in the schematic). The device sizes agree exactly. A scratch run of the schematic with M1 and M2 split into two fingers of 40 um, as drawn, gave 51.7 ppm/C at fast_hot, so the split accounts for 1 ppm/C of the difference. Operating points at fast_hot (state 0) agree within 35 uV at 0 C, while at 70 C the drop on Rout is 0.05% lower in the extracted netlist and VCORE 0.19 mV lower; the cause of that is not traced.
 
