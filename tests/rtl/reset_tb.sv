@@ -49,6 +49,12 @@ module reset_tb;
     pd = 1'b0;
     repeat (40) @(negedge clk) sample("while active");
 
+    $display("reset_tb: power-down entry through the clearing period");
+    pd = 1'b1;
+    repeat (3) @(negedge clk) sample("power-down entry");
+    pd = 1'b0;
+    repeat (5) @(negedge clk) sample("after a second release");
+
     $display("reset_tb: reset asserted while active");
     #7 rst_n = 1'b0;
     #1 sample("after asynchronous reset");

@@ -14,7 +14,7 @@ Each entry is a failure met while the first complete Coeta was built, with its c
 | The first start-up sensor injected current in normal operation at ff | Its threshold followed absolute Vth, from about 0 at tt and ss to above nominal at ff | The sensor compares a 0.42/16 copy of the unit current with a small replica of M6 driven from VCORE |
 | PD release took 241 us to settle | DA rose to 1.6 V in power-down and the amplifier slewed it back at 6 mV/us | An lvt diode clamp from DA to VG; 155 us |
 | PD release in the whole macro took 311 us at tt (startup bench) | The SU pulse held PGATE low for two whole cycles and drove VCORE to 1.7 V, which then slewed back | SU acts only through the start-up sensor, so it stops once the core passes a fifth of its current: 250 us at tt |
-| PD release still takes 342 us at slow_cold (startup bench), against 300 us | After SU and the injector the core reaches 0.750 V within 190 us and then creeps its last 21 mV over about 150 us; the cause is not yet found | Open, one attempt so far (the SU gating above); listed in signoff/pending |
+| PD release took 342 us at slow_cold (startup bench), against 300 us | The plain precharge switch pulled VCORE to 0.06 V at cycle 2, the injector and SU drove DA into its clamp, and VCORE sat 21 mV low until DA left the clamp, when it snapped back; it did not creep | A current-limited precharge (Logic, phases and drivers) |
 | The noise stretch row is missed, 28.7 uVrms against 15 | The flicker noise of the unit PMOS gives 35 uV at VCORE | Open: the units need about four times their gate area, which changes the loop compensation |
 
 ## Bias and OTA
@@ -32,14 +32,65 @@ The least stable OTA configuration is reset at code 511 (about 6.5 pF on the out
 
 ## Logic, phases and drivers
 
+A conversion takes 18 clock periods and exactly 16 samples, one in each rotation state. The rotation pointer steps at every rising edge, Cs samples VCORE in the high half and is emptied into Ci in the low half of periods 0 to 15. REF steps to VSS one phase delay d after the edge that starts period 16 and stays there through period 17, and the hold closes only in the low half of period 17, so the OTA has about a period and a half (45.8 us at tt, phases bench) to settle from the step. Period 16 samples too, but its sample is never integrated. The table gives the timing that a stand-in of the sequencer must copy.
+
+| Period of a conversion | CLK high | CLK low |
+|---|---|---|
+| boundary (edge that starts period 0) | hold opens at the edge, REF returns to VCM at d, trim latch opens at 2d, Ci reset closes at 3d | |
+| 0 | Ci reset and trim latch closed until the falling edge, Cs samples | Cs into Ci (sample 1) |
+| 1 to 15 | Cs samples | Cs into Ci (samples 2 to 16) |
+| 16 | REF at VSS from d, Cs samples (not used) | nothing |
+| 17 | REF at VSS | hold closed from d after the falling edge to the next rising edge |
+
+The phase delay d is 0.44 us at tt (phases bench, schematic) and spans about 0.27 us to 0.9 us over the corners.
+
+Wake-up counts from the rising edge that samples PD low (cycle 0). SU is high in cycles 1 and 2, the precharge runs in cycles 2 to 14, Ci is held in reset from cycle 0 to cycle 14, the first conversion runs in cycles 15 to 32 and READY rises at cycle 33. After RST_N is released with PD low, the reset synchroniser takes two edges and the next edge is cycle 0, so READY rises at the 36th rising edge after the release. Both counts are checked by the sequencer's self-checking bench.
+
+| Event | READY |
+|---|---|
+| PD sampled low | cycle 33 |
+| RST_N released, PD low | 36 rising edges after the release |
+| PD high for one period while active | clearing period, then cycle 0 at the edge that samples PD low, READY at cycle 33 |
+
+Power-down entry is ordered so that the summing node never goes far below VSS. PD sampled high while active starts one clearing period: READY falls, sampling, the REF step, the hold and the precharge stop, and the Ci reset closes in the high half while the OTA is still powered and the core keeps rotating. The sequencer raises PDQ at the next edge. In phasegen the Ci reset also closes whenever PD is high, and the OTA and biasgen are powered down by PDD, which follows PD one ramp delay later on its rising edge and at once on its falling edge (484 ns after the reset closes at tt, phases bench). RST_N low skips the clearing period and powers down at once, and the phasegen order still empties Ci before the OTA is cut. Through power-down the summing node sits with OTAOUT at VSS instead of floating.
+
+The d_cosim bridges work at the macro's own supply. The sequencer's outputs swing from VSS to {vdd} and its inputs switch at {vdd}/2, where {vdd} is the corner's supply, and every bench drives CLK, RST_N, PD, DEM_EN and TRIM at its supply. A bench that moves the supply (line, startup) scales its pin sources by the supply node, but the bridge levels stay at the corner's {vdd}.
+
 | Failure | Cause | Fix |
 |---|---|---|
 | d_cosim hung at the first time step | ngspice's Icarus link carries one 32-bit word a port | The wrapper's output is three ports of 32 bits or less |
 | A long starved stack gave almost no delay | Its channel charge dumped into the output when the switch closed | Four devices of 0.42/7.9 with the switch at the output end and an MIM load of about 190 fF |
 | Slow edges drew crowbar current | Ordinary inverters read slow nodes | Each slow node feeds a starved stage or a reader with L = 4 um |
 | Ci was never reset in the whole macro | The top level named the reset phase's complement RST_N, which ngspice, blind to case, joined to the macro's RST_N pin | The phase nets are CIRST and CIRST_N at the top level |
-| The first result after wake-up was 3.1% high at tt (wake bench) | The OTA leaves power-down saturated, with its second-stage gate near 1.1 V, and needs about 20 us to recover, more than one reset phase | The sequencer holds Ci in reset through the precharge cycles 2 to 14 as well as in period 0 |
+| The first result after wake-up was 3.1% high at tt (wake bench) | The OTA leaves power-down saturated, with its second-stage gate near 1.1 V, and needs about 20 us to recover, more than one reset phase | The sequencer holds Ci in reset from cycle 0 to cycle 14 as well as in period 0 |
 | The phase delay d spans 0.24 us (fast_hot) to 0.97 us (slow_cold) | MIM and MOS corners move the ramp stages together | Accepted: every gap stays above 240 ns and 3d under 5 us |
+| The logic ran at 1.8 V at every corner, so at 1.98 V every PMOS that read a high sat at 0.18 V of Vsg | The bridges had fixed levels and the benches drove their pins at 1.8 V | Bridges at {vdd} and {vdd}/2, pins at the bench's supply |
+| OUT overshot by 0.86 mV at the hold and the ripple was 1.64 mV at slow_cold (first build, wake bench at 20 ns) | The hold closed 14.4 us after the REF step, with OTAOUT still 1.13 mV away | 18-period conversion, REF at VSS through periods 16 and 17; see the results below |
+| The precharge pulled VCORE to 0.06 V at cycle 2, the start-up sensor fired and PD release took 342 us at slow_cold (first build, startup bench) | A plain switch tied OUT, Ch and the load (3.2 pF at 0 V) to VCORE | A 3.6 MOhm res_high_po string in series (64 segments of 0.35/50, tau about 12 us); VCORE now dips to 0.62 V at cycle 2 and Y stays below 0.03 V (startup bench, tt) |
+| PD for one period at cycle 40 left the summing node at -0.26 V through power-down (first build, tt); from the hold it would reach about -0.53 V | Nothing emptied Ci at entry, so OTAOUT and VCM fell with Ci still charged | Clearing period in the sequencer, Ci reset closed in power-down and the OTA cut one ramp delay later; see the results below |
+| The wake bench's summing node went to -0.88 V at slow_cold, before PD release | The operating point at t = 0 came out active (the sequencer's outputs are undefined there) with OTAOUT at 1.62 V, and RST_N then powered the macro down with Ci charged | The Ci reset closes whenever PD is high and PDD cuts the OTA later, so an entry by RST_N is ordered too; -0.014 V at slow_cold |
+| The held OUT drifted by -37 uV a period at slow_cold and +5 uV a period at tt (wake bench, 0.1 us, reltol=1e-3) | ngspice's gmin (1e-12 S) across every junction, not leakage; see the drift note below | gmin=1e-15 in benches/macro_settings.inc |
+| wrdata wrote no column for `-i(vrepd)` | wrdata takes a leading minus as something other than a vector | The bench forms `let inj = -i(vrepd)` first |
+
+### Drift of the held output
+
+The first build showed OUT falling by 37 uV a period at slow_cold between holds, which alone took 0.6 mV of the ripple budget. The drift was traced on benches/droop.sp, which holds the integrator's own hold, clear and precharge switches, Ch and the 1 pF gate load, with a stand-in for OTAOUT and a kicked VCORE. It runs each case three times in one deck.
+
+| Run (droop bench, slow_cold, schematic) | Drift of OUT |
+|---|---|
+| reltol=1e-3, 0.1 us, gmin 1e-12 S | +2.51 uV a period |
+| reltol=1e-4, 20 ns, gmin 1e-12 S | +2.51 uV a period |
+| reltol=1e-3, 0.1 us, gmin 1e-15 S | -0.056 uV a period |
+
+The charge check puts the junctions' gmin current into OUT at 0.24 pA (two PMOS junctions at VDD - OUT, three NMOS junctions at OUT), against 0.26 pA taken from the 3.2 pF on OUT by the drift, so the drift on the reduced deck is gmin and no tighter tolerance changes it. The junctions' own leakage is 6 fA. In the whole macro the same setting removes the larger drift: the wake bench at slow_cold gave -36.7 uV a period with gmin at 1e-12 S (its operating point needed source stepping) and -0.053 uV a period with gmin at 1e-15 S, and the ripple fell from 0.82 mV to 0.19 mV. The drift is numerical, so gmin=1e-15 is a setting of every whole-macro deck. It also keeps gmin's current out of the power-down current.
+
+### Start-up sensor margin
+
+The wake bench prints the margin between the start-up sensor node Y (xref.y) and the injector's trip level in settled operation. Y is taken as its highest value under the Cs kick over the settled conversions. The trip level is the gate voltage at which a copy of the injector xs4 (nfet_01v8, 1/4) sinks 1 nA with its drain near PGATE (VDD - 0.75 V), found from a slow ramp of that copy's gate through the same run, so it follows the corner. 1 nA is a sixth of the loop amplifier's 6 nA tail; below it the loop absorbs the injection. The project row asks for 0.05 V, about a factor of five in the injector's current at 0 C.
+
+### Results
+
+RESULTS_PLACEHOLDER
 
 ## Integrator and benches
 
