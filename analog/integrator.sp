@@ -41,6 +41,14 @@ xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 p
 xp A EN_N B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
+* Clear switch, two NMOS of 0.42/4 in series
+* OUT holds its level for 17 periods with this switch off. A single 0.42/0.3 device leaked
+* about 4 pA at fast_hot (OUT fell 39 uV a period); the long stack leaks about 0.3 pA.
+.subckt integ_clr A B EN VSS
+xn1 A EN m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 m EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
 * Precharge resistor, eight segments of 56.8 kOhm
 .subckt integ_r8 a b vss
 xr0 a m1 vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=50
@@ -103,7 +111,7 @@ xsrz REF VSS VZ VSS integ_nsw
 
 * Hold and clear
 xshold OTAOUT OUT HOLD HOLD_N VDD VSS integ_tgate
-xsclr OUT VSS CLR VSS integ_nsw
+xsclr OUT VSS CLR VSS integ_clr
 
 * Precharge through 3.6 MOhm
 * With OUT, Ch and the load (3.2 pF) at 0 V, a plain switch pulls VCORE down to about

@@ -30,7 +30,7 @@ vclr CLR 0 0
 
 * Hold node
 xshold OTAOUT OUT HOLD HOLD_N VDD VSS integ_tgate
-xsclr OUT VSS CLR VSS integ_nsw
+xsclr OUT VSS CLR VSS integ_clr
 xrpre0 VCORE pre1 VSS integ_r8
 xrpre1 pre1 pre2 VSS integ_r8
 xrpre2 pre2 pre3 VSS integ_r8

@@ -51,7 +51,12 @@ def hold_movement(time, out, clk, half, first_end, conversion, stop):
 
 
 def wake_figures(time, signal, vdd):
-    """cycles, vout_v, error_pct, ripple_mv, idd_ua, sum_min_v, the hold movement and the sensor margin."""
+    """cycles, vout_v, error_pct, ripple_mv, idd_ua, sum_min_v, the hold movement and the sensor margin.
+
+    sum_min_v counts from PD release. Before it the run starts from an operating point in
+    which the sequencer's outputs are still undefined, so the summing node there says
+    nothing about the design; power-down entries are judged by the powerdown bench.
+    """
     half = vdd / 2
     releases = crossings(time, signal["pd"], half, rising=False)
     if releases.size == 0:
@@ -92,7 +97,7 @@ def wake_figures(time, signal, vdd):
     y_peak = float(signal["y"][keep].max())
     trip = trip_level(signal["inj_gate"], signal["inj"])
     return {"cycles": cycles, "vout_v": vout, "error_pct": error, "ripple_mv": ripple,
-            "idd_ua": idd, "sum_min_v": float(signal["sum"].min()), "period_us": period * 1e6,
+            "idd_ua": idd, "sum_min_v": float(signal["sum"][time >= releases[0]].min()), "period_us": period * 1e6,
             "hold_move_mv": hold_mv, "holds": holds, "vcore_min_v": float(signal["vcore"][keep].min()),
             "sensor_y_v": y_peak, "sensor_trip_v": trip, "sensor_margin_v": trip - y_peak}
 

@@ -105,6 +105,15 @@ def test_injector_that_never_conducts_fails():
         wake_figures(time, signal, VDD)
 
 
+def test_summing_node_counts_from_release():
+    print("a dip to -0.6 V before PD release is left out, one after it is not")
+    time, signal = synthetic()
+    signal["sum"] = np.where(time < 2 * PERIOD, -0.6, signal["sum"])
+    assert wake_figures(time, signal, VDD)["sum_min_v"] == pytest.approx(0.25, abs=1e-9)
+    signal["sum"] = np.where((time > 5 * PERIOD) & (time < 6 * PERIOD), -0.3, signal["sum"])
+    assert wake_figures(time, signal, VDD)["sum_min_v"] == pytest.approx(-0.3, abs=1e-9)
+
+
 def test_no_ready_fails():
     print("READY never rises")
     time, signal = synthetic()
