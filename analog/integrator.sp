@@ -35,12 +35,16 @@ x2 top bot integ_u128
 x3 top bot integ_u128
 .ends
 
-* Tuning group of Ci's fixed part, 26 units
+* Tuning group of Ci's fixed part, 46 units
 .subckt integ_tune top bot
 x0 top bot integ_u8
 x1 top bot integ_u8
 x2 top bot integ_u8
-x3 top bot integ_u2
+x3 top bot integ_u8
+x4 top bot integ_u8
+x5 top bot integ_u2
+x6 top bot integ_u2
+x7 top bot integ_u2
 .ends
 
 * Transmission gate, minimum width, L for low leakage on the held nodes
@@ -55,19 +59,19 @@ xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 p
 .ends
 
 .subckt integrator VDD VSS VCORE VCM REF SUM OTAOUT OUT P1R P1R_N P1L P1L_N P2A P2A_N P2B P2B_N RST RST_N VZ VZ_N HOLD HOLD_N PRE PRE_N CLR CLR_N
-* Cs, 99 units (0.915 pF), left plate CL, right plate CR on the summing side
-* 99 units put Ci(mid) inside the 2000 to 2038 units that both the 0.3 mV step and
-* the 150 mV range allow. That needs Cs between 75.0/VCORE0 and 76.4/VCORE0 units.
+* Cs, 100 units (0.925 pF), left plate CL, right plate CR on the summing side
+* 100 units put Ci(mid) near the middle of the 2000 to 2038 units that both the 0.3 mV
+* step and the 150 mV range allow. That needs Cs between 75.0/VCORE0 and 76.4/VCORE0 units.
 xcs0 CR CL integ_u32
 xcs1 CR CL integ_u32
 xcs2 CR CL integ_u32
 xcs3 CR CL integ_u2
-xcs4 CR CL integ_u1
+xcs4 CR CL integ_u2
 
-* Fixed part of Ci, 1754 units (16.2 pF), top plates on SUM
-* With the CDAC at mid-code Ci is 2009 units and G = 16*99/2009 = 0.7885, which takes
-* the core level VCORE0 = 0.761 V at tt to 0.600 V. Ci(mid) = 2640 units per volt of
-* VCORE0, so a retune changes only the tuning group below (13 units for 5 mV).
+* Fixed part of Ci, 1774 units (16.4 pF), top plates on SUM
+* With the CDAC at mid-code Ci is 2029 units and G = 16*100/2029 = 0.7886, which takes
+* the core level VCORE0 = 0.761 V at tt to 0.600 V. Ci(mid) = 2667 units per volt of
+* VCORE0, so a retune changes only the tuning group (13 units for 5 mV).
 xci0 SUM OTAOUT integ_u512
 xci1 SUM OTAOUT integ_u512
 xci2 SUM OTAOUT integ_u512

@@ -35,11 +35,12 @@ meas tran ready_low min v(ready) from=1.6846m to=2.8076m
 meas tran trim8_early find v(trim8) at=1.5m
 
 * Range, ratios and step, scaled to a 0.600 V output at mid-code
-* The step at mid-code follows from the 1/Ci slope between codes 256 and 511.
+* OUT follows 1/Ci, so the mean slope of 1/OUT over the whole code range gives the step
+* at mid-code; the step at code 511 is larger by ratio511 squared.
 let ratio0 = read0 / read256
 let ratio511 = read511 / read256
 let range_mv = 600 * (read511 - read0) / read256
-let step_mv = 600 * (1 - read256 / read511) / 255
+let step_mv = 600 * (read256 / read0 - read256 / read511) / 511
 let step511_mv = step_mv * ratio511 * ratio511
 
 * Print nothing if READY fell or TRIM8 did not move on its own

@@ -27,8 +27,17 @@ Each entry is a failure met while the first complete Coeta was built, with its c
 | OTA gain was 70.4 dB at tt | L = 2 for the pair and load | L = 4, about 75 dB |
 | Phase margin 58.6 degrees at fast_hot with 1.6 pF and 250 kOhm | The zero sat too high | 1.9 pF and 400 kOhm, 71 degrees or more at every corner |
 | The OTA bench gave 0.56 uA and 66 degrees after the core's unit changed to 1.5/12 | biasgen and the bench still mirrored a 2/8 unit | biasgen and the bench use the core's own unit and, in the bench, the core itself |
+| OUT at code 511 was 2% below the capacitor ratio at slow_cold (codes bench, 0.6699 V against 0.6836 V) | Not the OTA's output range: its DC gain is 77 dB at the 1.07 V that OTAOUT reaches and stays above 70 dB up to 1.45 V at slow_cold. The result read was the first after TRIM moved to 511. The trim latch moves the 511 unit cells from OTAOUT to REF just before the Ci reset and kicks SUM to -0.14 V. The OTA then slewed at 0.08 V/us (150 nA into 1.9 pF), while the unused cells coupled 45% of SUM's swing back into REF and VCM. At the end of the reset SUM stood 45 mV to 49 mV above REF, and that charge on the unused cells (about 0.23 pC) went into Ci | Tail 300 nA and output stage 550 nA (the same 0.9 uA), slew 0.16 V/us: SUM is within 5 mV of REF at the end of the reset and the first result at 511 is 0.07% below the capacitor ratio |
+| VCM stood 49 mV low at the end of each Ci reset at code 511, slow_cold | REF's return from VSS takes up to 1.8 pC from VCM, and the diode-connected VCM device sources only its 200 nA bias, so VCM needed about 9 us to recover | A source follower from a replica pair pulls VCM up as it dips and idles at a fraction of the diode's current |
+| The ota bench measured its own integrator network (w = 1, l = 0.15 switches, lumped m= capacitors, an ideal 1 pF) | It was written before analog/integrator.sp and analog/cdac.sp existed | The bench instantiates both netlists, biasgen and the core, with the wire loads of analog/coeta.sp and the 1 pF gate device of the macro's bench |
 
-The least stable OTA configuration is reset at code 511 (about 6.5 pF on the output with unity feedback), not the hold. The ota bench runs all eight cases, so its figure covers that.
+The ota bench runs reset, integrate, REF step and hold at codes 0 and 511 and prints the least phase margin of the eight. With the real netlists the least stable case is the hold at code 511 at tt and fast_hot and the reset at code 511 at slow_cold. Its dc_gain_db is the low-frequency loop gain of that case, which in every case but reset is set by the bench's 10 GOhm DC paths, not by the OTA.
+
+| OTA, schematic, ota bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Least phase margin | 81.9 degrees (hold, code 511) | 80.2 degrees (reset, code 511) | 79.9 degrees (hold, code 511) |
+| Crossover of that case | 192 kHz | 129 kHz | 257 kHz |
+| Low-frequency loop gain in reset (the OTA's gain) | 75.4 dB | 75.3 dB | 75.2 dB |
 
 ## Logic, phases and drivers
 
@@ -50,3 +59,11 @@ The least stable OTA configuration is reset at code 511 (about 6.5 pF on the out
 | The trim bench's stand-in drove its enables without their 2 kOhm | Its source nodes were named like the ports they fed (rst_en and RST_EN), which ngspice joins | The stand-in's source nodes are named drive_* |
 | line and codes stopped at signoff's 20-minute limit under full load | Each is about 100 periods of the whole macro, 19 to 23 minutes with eight runs sharing the cores | Their benches allow 60 minutes, and line stops 12 periods earlier |
 | The whole-macro transient took 20 minutes at tt | About 470 BSIM4 devices at every time point | KLU in every transient deck of the whole macro, a third faster |
+| The trim range spanned 127 mV to 140 mV, short of 150 mV (codes bench) | Range = 16 Cs (1/Ci(511) - 1/Ci(0)) VCORE with Cs 110 and a fixed Ci of 1978 units is about 0.183 VCORE, and the first result after a code change lost up to 2% at code 511 (see Bias and OTA) | Cs 99 units and a fixed Ci of 1754 units, so Ci(mid) is 2009 units; the reset settles at code 511 |
+| trim_change read the ripple as well as the code change (1.44 mV at slow_cold against 1.64 mV of ripple with no change) | It was the peak-to-peak of OUT over a window that held a hold update and a conversion's droop | The figure is the peak-to-peak of OUT minus OUT two conversions earlier, from the TRIM move to the new code's result, so the ripple that repeats every conversion cancels |
+| The trim bench read OUT at 18.95 periods with the hold closed | The read time was set before the hold's injection was budgeted | OUT is read 2 us after the hold opens |
+| The DEM-off figure was VCORE(70 C)/VCORE(27 C) - 1 at one operating point | The rotation was frozen only for an operating point of the core | The DEM-off figures run the same untrimmed, trim, 0 C and 70 C conversions with the stand-in's rotation frozen in state 0 |
+| The trim bench ran a check conversion at 27 C that no row read | It was kept from the first search for the trim code | Dropped; the code comes from 1/Ci(code) |
+| The trim deck ran at trtol=7 | It has no XSPICE device, so ngspice keeps its default | benches/trim_settings.inc sets trtol=1, as XSPICE decks get, with a 0.1 us step |
+| The trim bench spent two periods in Ci reset before each conversion | The operating point was taken with CLK low, where Ci is not reset and the OTA saturates | The deck starts CLK high, so the operating point lies inside period 0 with Ci in reset, and each conversion runs 18.07 periods |
+| VZ rose in the low half of period 14 in two slow_cold runs of a two-conversion copy of the trim deck, with its set and clear inputs idle; REF then sat at VSS for a sample and OUT came out 15 mV low | Not found. It did not recur with other netlists of the same circuit, which points at the time step rather than the latch, but the latch is not proven | The trim bench checks VZ over the sixteen samples and stops with an error if it rose |
