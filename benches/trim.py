@@ -23,7 +23,7 @@ CONVERSION = 18 * PERIOD
 READ_AT = CONVERSION + 2e-6
 STOP = CONVERSION + 2.5e-6
 LAST_SAMPLE = 16 * PERIOD
-SAVED = "save v(out) v(xdut.hold) v(xdut.vz)"
+SAVED = "save v(out) v(xdut.hold) v(xdut.vz) v(xdut.ra_n1)"
 
 DECK = """* Coeta trim sample
 .include {header}
@@ -112,7 +112,7 @@ def set_code(session, code, vdd):
     print(f"trim code {code}", flush=True)
 
 
-def conversion(session, temp, step, label):
+def conversion(session, temp, step, label, rotating):
     """One conversion from an active operating point; OUT after the hold has opened."""
     start = time.monotonic()
     session.send(f"option temp={temp}")
@@ -120,6 +120,7 @@ def conversion(session, temp, step, label):
     session.send(f"meas tran vout find v(out) at={READ_AT:.6e}")
     session.send("meas tran vhold max v(xdut.hold)")
     session.send(f"meas tran vz_early max v(xdut.vz) from=0 to={LAST_SAMPLE:.6e}")
+    session.send("meas tran rotation pp v(xdut.ra_n1)")
     vout = session.value("vout")
 
     # Check that the hold closed, and that REF stayed at VCM through the samples
@@ -129,6 +130,10 @@ def conversion(session, temp, step, label):
         raise RuntimeError(f"the hold never closed in the conversion at {temp} C ({label})")
     if session.value("vz_early") > half:
         raise RuntimeError(f"VZ rose before the REF step in the conversion at {temp} C ({label})")
+
+    # Check that the rotation runs or stands as the path needs
+    if (session.value("rotation") > half) != rotating:
+        raise RuntimeError(f"the rotation {'stood still' if rotating else 'ran'} in the conversion at {temp} C ({label})")
     print(f"OUT at {temp} C, {label}: {vout:.6f} V ({time.monotonic() - start:.0f} s)", flush=True)
     return vout
 
@@ -137,14 +142,14 @@ def error(vout):
     return (vout - TARGET) / TARGET * 100
 
 
-def trimmed_path(session, temp, step, vdd, label):
+def trimmed_path(session, temp, step, vdd, label, rotating):
     """Untrimmed at mid-code and room temperature, then trimmed at 0 C and 70 C."""
     set_code(session, MID_CODE, vdd)
-    out_mid = conversion(session, temp, step, f"{label}, code {MID_CODE}")
+    out_mid = conversion(session, temp, step, f"{label}, code {MID_CODE}", rotating)
     code, _ = trim_code(out_mid, TARGET, MID_CODE)
     set_code(session, code, vdd)
-    out_cold = conversion(session, 0, step, f"{label}, code {code}")
-    out_hot = conversion(session, 70, step, f"{label}, code {code}")
+    out_cold = conversion(session, 0, step, f"{label}, code {code}", rotating)
+    out_hot = conversion(session, 70, step, f"{label}, code {code}", rotating)
     return out_mid, code, out_cold, out_hot
 
 
@@ -166,13 +171,13 @@ def main():
         session.send(SAVED)
 
         # DEM on
-        on_mid, on_code, on_cold, on_hot = trimmed_path(session, temp, step, vdd, "DEM on")
+        on_mid, on_code, on_cold, on_hot = trimmed_path(session, temp, step, vdd, "DEM on", True)
 
         # Rotation frozen in state 0, as with DEM_EN low
         session.send("alterparam dem=0")
         session.send("reset")
         session.send(SAVED)
-        off_mid, off_code, off_cold, off_hot = trimmed_path(session, temp, step, vdd, "DEM off")
+        off_mid, off_code, off_cold, off_hot = trimmed_path(session, temp, step, vdd, "DEM off", False)
     finally:
         session.close()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -59,7 +59,7 @@ The ota bench runs reset, integrate, REF step and hold at codes 0 and 511 and pr
 | The trim bench's stand-in drove its enables without their 2 kOhm | Its source nodes were named like the ports they fed (rst_en and RST_EN), which ngspice joins | The stand-in's source nodes are named drive_* |
 | line and codes stopped at signoff's 20-minute limit under full load | Each is about 100 periods of the whole macro, 19 to 23 minutes with eight runs sharing the cores | Their benches allow 60 minutes, and line stops 12 periods earlier |
 | The whole-macro transient took 20 minutes at tt | About 470 BSIM4 devices at every time point | KLU in every transient deck of the whole macro, a third faster |
-| The trim range spanned 127 mV to 140 mV, short of 150 mV (codes bench) | Range = 16 Cs (1/Ci(511) - 1/Ci(0)) VCORE with Cs 110 and a fixed Ci of 1978 units is about 0.183 VCORE, and the first result after a code change lost up to 2% at code 511 (see Bias and OTA) | Cs 99 units and a fixed Ci of 1754 units, so Ci(mid) is 2009 units; the reset settles at code 511 |
+| The trim range spanned 127 mV to 140 mV, short of 150 mV (codes bench) | Range = 16 Cs (1/Ci(511) - 1/Ci(0)) VCORE with Cs 110 and a fixed Ci of 1978 units is about 0.183 VCORE, and the first result after a code change lost up to 2% at code 511 (see Bias and OTA) | Cs 100 units and a fixed Ci of 1774 units, so Ci(mid) is 2029 units; the reset settles at code 511 |
 | trim_change read the ripple as well as the code change (1.44 mV at slow_cold against 1.64 mV of ripple with no change) | It was the peak-to-peak of OUT over a window that held a hold update and a conversion's droop | The figure is the peak-to-peak of OUT minus OUT two conversions earlier, from the TRIM move to the new code's result, so the ripple that repeats every conversion cancels |
 | The trim bench read OUT at 18.95 periods with the hold closed | The read time was set before the hold's injection was budgeted | OUT is read 2 us after the hold opens |
 | The DEM-off figure was VCORE(70 C)/VCORE(27 C) - 1 at one operating point | The rotation was frozen only for an operating point of the core | The DEM-off figures run the same untrimmed, trim, 0 C and 70 C conversions with the stand-in's rotation frozen in state 0 |
@@ -67,3 +67,19 @@ The ota bench runs reset, integrate, REF step and hold at codes 0 and 511 and pr
 | The trim deck ran at trtol=7 | It has no XSPICE device, so ngspice keeps its default | benches/trim_settings.inc sets trtol=1, as XSPICE decks get, with a 0.1 us step |
 | The trim bench spent two periods in Ci reset before each conversion | The operating point was taken with CLK low, where Ci is not reset and the OTA saturates | The deck starts CLK high, so the operating point lies inside period 0 with Ci in reset, and each conversion runs 18.07 periods |
 | VZ rose in the low half of period 14 in two slow_cold runs of a two-conversion copy of the trim deck, with its set and clear inputs idle; REF then sat at VSS for a sample and OUT came out 15 mV low | Not found. It did not recur with other netlists of the same circuit, which points at the time step rather than the latch, but the latch is not proven | The trim bench checks VZ over the sixteen samples and stops with an error if it rose |
+
+### Capacitor sizes
+
+Cs, Ci and the CDAC are built from one 2 um by 2 um cap_mim_m3_1 cell (9.25 fF). OUT follows G(code) = 16 Cs / Ci(code), with Ci(code) = 1774 + 511 - code units.
+
+| Part | Unit cells | Capacitance |
+|---|---|---|
+| Cs | 100 | 0.925 pF |
+| Fixed part of Ci | 1774 (1728 and a tuning group of 46) | 16.4 pF |
+| CDAC | 511, nine binary bits | 4.73 pF |
+| Ci at code 256 | 2029 | 18.8 pF |
+
+G(mid) = 0.600/VCORE0 sets Ci(mid) = 16 Cs VCORE0 / 0.600 = 2667 units per volt of VCORE0 with Cs = 100, so the fixed part is 2667 VCORE0 - 255 units. You retune it by editing the tuning group alone (13 units for 5 mV). The fixed part must stay between 1745 units, below which the step near 0.600 V exceeds 0.3 mV, and 1783 units, above which OUT(511)/OUT(256) falls under 1.143. With Cs = 100 that holds for VCORE0 from 0.750 V to 0.764 V. Outside it, Cs moves by one unit for about 7.5 mV, since it must lie between 75.0/VCORE0 and 76.4/VCORE0 units.
+
+By the capacitor ratio the step is 0.600/2029 = 0.296 mV at mid-code and 0.600 x 2029/1774^2 = 0.387 mV at code 511, scaled to a 0.600 V output. Half of the larger step, 0.032%, is the trim step's share of the error budget.
+
