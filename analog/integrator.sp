@@ -35,16 +35,15 @@ x2 top bot integ_u128
 x3 top bot integ_u128
 .ends
 
-* Tuning group of Ci's fixed part, 46 units
+* Tuning group of Ci's fixed part, 38 units
 .subckt integ_tune top bot
 x0 top bot integ_u8
 x1 top bot integ_u8
 x2 top bot integ_u8
 x3 top bot integ_u8
-x4 top bot integ_u8
+x4 top bot integ_u2
 x5 top bot integ_u2
 x6 top bot integ_u2
-x7 top bot integ_u2
 .ends
 
 * Transmission gate, minimum width, L for low leakage on the held nodes
@@ -68,10 +67,11 @@ xcs2 CR CL integ_u32
 xcs3 CR CL integ_u2
 xcs4 CR CL integ_u2
 
-* Fixed part of Ci, 1774 units (16.4 pF), top plates on SUM
-* With the CDAC at mid-code Ci is 2029 units and G = 16*100/2029 = 0.7886, which takes
-* the core level VCORE0 = 0.761 V at tt to 0.600 V. Ci(mid) = 2667 units per volt of
-* VCORE0, so a retune changes only the tuning group (13 units for 5 mV).
+* Fixed part of Ci, 1766 units (16.3 pF), top plates on SUM
+* With the CDAC at mid-code Ci is 2021 units. G = 16*100/2021 = 0.7917 takes the core
+* level VCORE0 = 0.761 V at tt to 0.6025 V, which the summing node's parasitic
+* (Cp*VCM/Ci, about 3 mV) brings to 0.600 V. Ci(mid) = 2667*(VCORE0 - 3.2 mV) units,
+* so a retune changes only the tuning group (13 units for 5 mV).
 xci0 SUM OTAOUT integ_u512
 xci1 SUM OTAOUT integ_u512
 xci2 SUM OTAOUT integ_u512

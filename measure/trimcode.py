@@ -5,7 +5,7 @@ import argparse
 from measure.waveform import MeasureError, report, run
 
 # Ci(code) = FIXED_UNITS + (CODES - 1 - code) unit cells; OUT is inversely proportional to Ci
-FIXED_UNITS = 1774
+FIXED_UNITS = 1766
 CODES = 512
 MID_CODE = 256
 UNIT_CELL = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"

@@ -30,7 +30,7 @@ def test_code_brings_output_within_half_a_step():
 
 
 def test_known_code():
-    print("an output 1% low needs 1% less Ci, 20 of the 2029 units at mid-code")
+    print("an output 1% low needs 1% less Ci, 20 of the 2021 units at mid-code")
     wanted = integration_units(MID_CODE) * 0.594 / 0.600
     expected = round(CODES - 1 - (wanted - FIXED_UNITS))
     assert trim_code(0.594, 0.600)[0] == expected
