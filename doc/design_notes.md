@@ -68,7 +68,8 @@ The d_cosim bridges work at the macro's own supply. The sequencer's outputs swin
 | OUT overshot by 0.86 mV at the hold and the ripple was 1.64 mV at slow_cold (first build, wake bench at 20 ns) | The hold closed 14.4 us after the REF step, with OTAOUT still 1.13 mV away | 18-period conversion, REF at VSS through periods 16 and 17; see the results below |
 | The precharge pulled VCORE to 0.06 V at cycle 2, the start-up sensor fired and PD release took 342 us at slow_cold (first build, startup bench) | A plain switch tied OUT, Ch and the load (3.2 pF at 0 V) to VCORE | A 3.6 MOhm res_high_po string in series (64 segments of 0.35/50, tau about 12 us); VCORE now dips to 0.62 V at cycle 2 and Y stays below 0.03 V (startup bench, tt) |
 | PD for one period at cycle 40 left the summing node at -0.26 V through power-down (first build, tt); from the hold it would reach about -0.53 V | Nothing emptied Ci at entry, so OTAOUT and VCM fell with Ci still charged | Clearing period in the sequencer, Ci reset closed in power-down and the OTA cut one ramp delay later; see the results below |
-| The wake bench's summing node went to -0.88 V at slow_cold, before PD release | The operating point at t = 0 came out active (the sequencer's outputs are undefined there) with OTAOUT at 1.62 V, and RST_N then powered the macro down with Ci charged | The Ci reset closes whenever PD is high and PDD cuts the OTA later, so an entry by RST_N is ordered too; -0.014 V at slow_cold |
+| The wake bench's summing node went to -0.88 V at slow_cold and -0.69 V at fast_hot in the first microsecond, before PD release | The operating point at t = 0 is solved with the sequencer's outputs undefined (half the supply), and comes out partly active with OTAOUT high; RST_N then powers the macro down with Ci charged | The Ci reset closes whenever PD is high and PDD cuts the OTA one ramp delay later, so an entry by RST_N is ordered (-0.014 V at slow_cold); the remaining dip at fast_hot comes from the undefined operating point, so the wake figure counts from PD release and the powerdown bench judges the entries |
+| OUT fell by 39 uV a period at fast_hot with gmin at 1e-15 S (wake bench and droop bench), 0.62 mV a conversion, and the ripple reached 1.00 mV | Subthreshold leakage of the clear switch (one 0.42/0.3 NMOS from OUT to VSS), about 4 pA at ff, 70 C | Two 0.42/4 NMOS in series; the droop bench then gives -3.5 uV a period at fast_hot |
 | The held OUT drifted by -37 uV a period at slow_cold and +5 uV a period at tt (wake bench, 0.1 us, reltol=1e-3) | ngspice's gmin (1e-12 S) across every junction, not leakage; see the drift note below | gmin=1e-15 in benches/macro_settings.inc |
 | wrdata wrote no column for `-i(vrepd)` | wrdata takes a leading minus as something other than a vector | The bench forms `let inj = -i(vrepd)` first |
 
@@ -76,13 +77,23 @@ The d_cosim bridges work at the macro's own supply. The sequencer's outputs swin
 
 The first build showed OUT falling by 37 uV a period at slow_cold between holds, which alone took 0.6 mV of the ripple budget. The drift was traced on benches/droop.sp, which holds the integrator's own hold, clear and precharge switches, Ch and the 1 pF gate load, with a stand-in for OTAOUT and a kicked VCORE. It runs each case three times in one deck.
 
-| Run (droop bench, slow_cold, schematic) | Drift of OUT |
-|---|---|
-| reltol=1e-3, 0.1 us, gmin 1e-12 S | +2.51 uV a period |
-| reltol=1e-4, 20 ns, gmin 1e-12 S | +2.51 uV a period |
-| reltol=1e-3, 0.1 us, gmin 1e-15 S | -0.056 uV a period |
+| Run (droop bench, schematic, this build's clear switch) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| reltol=1e-3, 0.1 us, gmin 1e-12 S | +6.27 uV a period | +2.55 uV a period | +7.01 uV a period |
+| reltol=1e-4, 20 ns, gmin 1e-12 S | +6.27 uV a period | +2.55 uV a period | +7.02 uV a period |
+| reltol=1e-3, 0.1 us, gmin 1e-15 S | -0.019 uV a period | -0.006 uV a period | -3.54 uV a period |
 
-The charge check puts the junctions' gmin current into OUT at 0.24 pA (two PMOS junctions at VDD - OUT, three NMOS junctions at OUT), against 0.26 pA taken from the 3.2 pF on OUT by the drift, so the drift on the reduced deck is gmin and no tighter tolerance changes it. The junctions' own leakage is 6 fA. In the whole macro the same setting removes the larger drift: the wake bench at slow_cold gave -36.7 uV a period with gmin at 1e-12 S (its operating point needed source stepping) and -0.053 uV a period with gmin at 1e-15 S, and the ripple fell from 0.82 mV to 0.19 mV. The drift is numerical, so gmin=1e-15 is a setting of every whole-macro deck. It also keeps gmin's current out of the power-down current.
+At slow_cold the charge check puts the junctions' gmin current into OUT at 0.24 pA (two PMOS junctions at VDD - OUT, three NMOS junctions at OUT), against 0.27 pA taken from the 3.2 pF on OUT by the drift (0.60 pA against 0.66 pA at tt), so the drift on the reduced deck is gmin and no tighter tolerance changes it. In the whole macro the same setting removes the larger drift: the wake bench at slow_cold gave -36.7 uV a period with gmin at 1e-12 S (its operating point needed source stepping) and -0.053 uV a period with gmin at 1e-15 S, and the ripple fell from 0.82 mV to 0.19 mV. The drift at slow_cold and tt is numerical, so gmin=1e-15 is a setting of every whole-macro deck. It also keeps gmin's current out of the power-down current.
+
+At fast_hot the drift is physical. With gmin at 1e-15 S the whole macro still lost 39 uV a period (wake bench) and the droop bench 39.4 uV a period, and removing one switch at a time on the droop bench found the clear switch: a single 0.42/0.3 NMOS from OUT to VSS leaks about 4 pA at ff, 70 C with its gate at VSS. Two 0.42/4 devices in series leak about ten times less.
+
+| Clear switch (droop bench, fast_hot, gmin 1e-15 S) | Drift of OUT |
+|---|---|
+| none | +0.93 uV a period |
+| one 0.42/0.3 (first build) | -39.4 uV a period |
+| one 0.42/2 | -14.3 uV a period |
+| two 0.42/2 in series | -7.3 uV a period |
+| two 0.42/4 in series (this build) | -3.5 uV a period |
 
 ### Start-up sensor margin
 
