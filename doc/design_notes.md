@@ -106,26 +106,26 @@ All figures below are from the schematic (no block is drawn), at 0.1 us with rel
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | READY after PD release | wake | 33 cycles | 33 cycles | 33 cycles |
-| Settled OUT at code 256 | wake | WAKE_TT_VOUT | 0.6061 V | 0.5919 V |
-| OUT at READY against settled | wake | WAKE_TT_ERR | 0.039% | 0.015% |
-| Supply current, one conversion | wake | WAKE_TT_IDD | 2.47 uA | 3.71 uA |
-| Ripple, settled conversions | wake | WAKE_TT_RIP | 0.19 mV | 0.33 mV |
-| OUT movement over a hold after its first 2 us | wake | WAKE_TT_HOLD | 0.010 mV | 0.002 mV |
-| Lowest summing node from PD release | wake | WAKE_TT_SUM | -0.015 V | -0.021 V |
-| Start-up sensor node Y, highest under the Cs kick | wake | WAKE_TT_Y | 0.343 V | 0.136 V |
-| Injector trip level (1 nA in a copy of xs4) | wake | WAKE_TT_TRIP | 0.439 V | 0.309 V |
-| Sensor margin | wake | WAKE_TT_MARGIN | 0.096 V | 0.173 V |
+| Settled OUT at code 256 | wake | 0.5972 V | 0.6061 V | 0.5919 V |
+| OUT at READY against settled | wake | 0.012% | 0.039% | 0.015% |
+| Supply current, one conversion | wake | 2.94 uA | 2.47 uA | 3.71 uA |
+| Ripple, settled conversions | wake | 0.22 mV | 0.19 mV | 0.33 mV |
+| OUT movement over a hold after its first 2 us | wake | 0.015 mV | 0.010 mV | 0.002 mV |
+| Lowest summing node from PD release | wake | -0.018 V | -0.015 V | -0.021 V |
+| Start-up sensor node Y, highest under the Cs kick | wake | 0.222 V | 0.343 V | 0.136 V |
+| Injector trip level (1 nA in a copy of xs4) | wake | 0.384 V | 0.439 V | 0.309 V |
+| Sensor margin | wake | 0.163 V | 0.096 V | 0.173 V |
 | Core settled after a 50 us ramp from 0 V | startup | 143 us | 143 us | 112 us |
 | Core settled after a dip to 0 V | startup | 143 us | 143 us | 112 us |
 | Core settled after a 1.5 ms ramp, from its end | startup | 56 us | 87 us | 56 us |
 | Supply at which the core reaches 90% on the 1.5 ms ramp | startup | 1.14 V | 1.17 V | 1.08 V |
 | Core settled after PD release | startup | 189 us | 189 us | 159 us |
-| Lowest summing node, entry in period 15 | powerdown | PD_TT_15 | PD_SC_15 | -0.0047 V |
-| Lowest summing node, entry in period 17 | powerdown | PD_TT_17 | PD_SC_17 | -0.0047 V |
-| Power-down current, periods 100 to 110, CLK running | powerdown | PD_TT_IDD | PD_SC_IDD | 0.56 nA |
-| Line regulation, 1.62 V to 1.98 V | line | 0.16 mV/V | 0.38 mV/V | LINE_FF |
+| Lowest summing node, entry in period 15 | powerdown | -0.0055 V | -0.0060 V | -0.0047 V |
+| Lowest summing node, entry in period 17 | powerdown | -0.0055 V | -0.0059 V | -0.0047 V |
+| Power-down current, periods 100 to 110, CLK running | powerdown | 0.21 nA | 0.12 nA | 0.56 nA |
+| Line regulation, 1.62 V to 1.98 V | line | 0.16 mV/V | 0.38 mV/V | 0.41 mV/V |
 
-The 18-period conversion against the first build, both at slow_cold: the hold overshoot fell from 0.86 mV to 0.010 mV and the ripple from 1.64 mV to 0.19 mV. The first build's figures come from its wake bench at 20 ns with gmin at 1e-12 S, so they carry that run's drift of 37 uV a period too; with gmin at 1e-12 S this build gave 0.057 mV and 0.82 mV at slow_cold, so the conversion length alone takes the hold error from 0.86 mV to 0.06 mV and the rest of the ripple was the drift.
+The 18-period conversion against the first build, both at slow_cold: the overshoot of OUT at the hold (here its movement over the hold after the first 2 us, as the OTA settles back) fell from 0.86 mV to 0.010 mV and the ripple from 1.64 mV to 0.19 mV. The first build's figures come from its wake bench at 20 ns with gmin at 1e-12 S, so they carry that run's drift of 37 uV a period too; with gmin at 1e-12 S this build gave 0.057 mV and 0.82 mV at slow_cold, so the conversion length alone takes the hold error from 0.86 mV to 0.06 mV and the rest of the ripple was the drift.
 
 Runs that predate a later change of this build: the wake run at slow_cold and the startup runs at slow_cold and fast_hot were made before the clear switch became a long stack (its leakage at slow_cold is a few femtoamps, and start-up does not involve OUT), and the startup run at tt also before the phasegen power-down order and with gmin at 1e-12 S.
 
