@@ -59,7 +59,7 @@ The ota bench runs reset, integrate, REF step and hold at codes 0 and 511 and pr
 | The trim bench's stand-in drove its enables without their 2 kOhm | Its source nodes were named like the ports they fed (rst_en and RST_EN), which ngspice joins | The stand-in's source nodes are named drive_* |
 | line and codes stopped at signoff's 20-minute limit under full load | Each is about 100 periods of the whole macro, 19 to 23 minutes with eight runs sharing the cores | Their benches allow 60 minutes, and line stops 12 periods earlier |
 | The whole-macro transient took 20 minutes at tt | About 470 BSIM4 devices at every time point | KLU in every transient deck of the whole macro, a third faster |
-| The trim range spanned 127 mV to 140 mV, short of 150 mV (codes bench) | Range = 16 Cs (1/Ci(511) - 1/Ci(0)) VCORE with Cs 110 and a fixed Ci of 1978 units is about 0.183 VCORE, and the first result after a code change lost up to 2% at code 511 (see Bias and OTA) | Cs 100 units and a fixed Ci of 1774 units, so Ci(mid) is 2029 units; the reset settles at code 511 |
+| The trim range spanned 127 mV to 140 mV, short of 150 mV (codes bench) | Range = 16 Cs (1/Ci(511) - 1/Ci(0)) VCORE with Cs 110 and a fixed Ci of 1978 units is about 0.183 VCORE, and the first result after a code change lost up to 2% at code 511 (see Bias and OTA) | Cs 100 units and a fixed Ci of 1766 units, so Ci(mid) is 2021 units; the reset settles at code 511 |
 | trim_change read the ripple as well as the code change (1.44 mV at slow_cold against 1.64 mV of ripple with no change) | It was the peak-to-peak of OUT over a window that held a hold update and a conversion's droop | The figure is the peak-to-peak of OUT minus OUT two conversions earlier, from the TRIM move to the new code's result, so the ripple that repeats every conversion cancels |
 | The trim bench read OUT at 18.95 periods with the hold closed | The read time was set before the hold's injection was budgeted | OUT is read 2 us after the hold opens |
 | The DEM-off figure was VCORE(70 C)/VCORE(27 C) - 1 at one operating point | The rotation was frozen only for an operating point of the core | The DEM-off figures run the same untrimmed, trim, 0 C and 70 C conversions with the stand-in's rotation frozen in state 0 |
@@ -70,16 +70,37 @@ The ota bench runs reset, integrate, REF step and hold at codes 0 and 511 and pr
 
 ### Capacitor sizes
 
-Cs, Ci and the CDAC are built from one 2 um by 2 um cap_mim_m3_1 cell (9.25 fF). OUT follows G(code) = 16 Cs / Ci(code), with Ci(code) = 1774 + 511 - code units.
+Cs, Ci and the CDAC are built from one 2 um by 2 um cap_mim_m3_1 cell (9.25 fF). OUT follows G(code) = 16 Cs / Ci(code), with Ci(code) = 1766 + 511 - code units, less the share of VCM that the summing node's parasitic carries into Ci (Cp VCM / Ci, about 3 mV at tt).
 
 | Part | Unit cells | Capacitance |
 |---|---|---|
 | Cs | 100 | 0.925 pF |
-| Fixed part of Ci | 1774 (1728 and a tuning group of 46) | 16.4 pF |
+| Fixed part of Ci | 1766 (1728 and a tuning group of 38) | 16.3 pF |
 | CDAC | 511, nine binary bits | 4.73 pF |
-| Ci at code 256 | 2029 | 18.8 pF |
+| Ci at code 256 | 2021 | 18.7 pF |
 
-G(mid) = 0.600/VCORE0 sets Ci(mid) = 16 Cs VCORE0 / 0.600 = 2667 units per volt of VCORE0 with Cs = 100, so the fixed part is 2667 VCORE0 - 255 units. You retune it by editing the tuning group alone (13 units for 5 mV). The fixed part must stay between 1745 units, below which the step near 0.600 V exceeds 0.3 mV, and 1783 units, above which OUT(511)/OUT(256) falls under 1.143. With Cs = 100 that holds for VCORE0 from 0.750 V to 0.764 V. Outside it, Cs moves by one unit for about 7.5 mV, since it must lie between 75.0/VCORE0 and 76.4/VCORE0 units.
+Ci(mid) is set so that G(mid) VCORE0 less the parasitic's share is 0.600 V, which gives Ci(mid) = 16 Cs (VCORE0 - 3.2 mV) / 0.600 = 2667 (VCORE0 - 3.2 mV) units with Cs = 100 and VCORE0 in volts, and a fixed part of Ci(mid) - 255 units. You retune it by editing the tuning group alone (13 units for 5 mV of VCORE0). The fixed part must stay between 1745 units, below which the step near 0.600 V exceeds 0.3 mV, and 1783 units, above which OUT(511)/OUT(256) falls under 1.143. With Cs = 100 that holds for VCORE0 from 0.753 V to 0.767 V. Outside it, Cs moves by one unit for about 7.5 mV, since it must lie between 75.0/VCORE0 and 76.4/VCORE0 units.
 
-By the capacitor ratio the step is 0.600/2029 = 0.296 mV at mid-code and 0.600 x 2029/1774^2 = 0.387 mV at code 511, scaled to a 0.600 V output. Half of the larger step, 0.032%, is the trim step's share of the error budget.
+By the capacitor ratio the step is 0.600/2021 = 0.297 mV at mid-code and 0.600 x 2021/1766^2 = 0.389 mV at code 511, scaled to a 0.600 V output. Half of the larger step, 0.032%, is the trim step's share of the error budget. The three limits leave little room: at tt the ratios follow the capacitors to 0.01%, and at slow_cold the result at code 511 stood 0.2% above its capacitor ratio, which widens the range and the step.
+
+### Trim range and code change
+
+Figures from the schematic, codes and codes_change benches at tran 0.1u with the 18-period conversion (sequencer built with 18 periods for these runs). The ratios are against OUT at code 256 and the range and step are scaled to a 0.600 V output.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| OUT at codes 0, 256, 511 (codes) | | 0.53013 V, 0.59700 V, 0.68283 V (fixed part 1774) | 0.53975 V, 0.60790 V, 0.69702 V | 0.52731 V, 0.59398 V, 0.67975 V |
+| OUT(0)/OUT(256) (codes) | 0.889 or less | 0.88800 (fixed part 1774) | 0.88789 | 0.88776 |
+| OUT(511)/OUT(256) (codes) | 1.143 or more | 1.14378 (fixed part 1774) | 1.14661 | 1.14439 |
+| Range (codes) | 150 mV or more | 153.5 mV (fixed part 1774) | 155.2 mV | 154.0 mV |
+| Step at mid-code (codes) | 0.3 mV or less | 0.2957 mV (fixed part 1774) | 0.2984 mV | 0.2966 mV |
+| Step at code 511 (codes), budgeted | | 0.387 mV (fixed part 1774) | 0.392 mV | 0.388 mV |
+| OUT minus OUT two conversions earlier, TRIM 0 to 511 (codes_change) | 1 mV or less | 0.026 mV | 0.011 mV | 0.031 mV |
+| Peak-to-peak OUT with the change, and in the quiet window (codes_change) | | 0.38 mV, 0.40 mV | 0.28 mV, 0.28 mV | 0.63 mV, 0.62 mV |
+| Lowest SUM, first conversion at code 0 (codes_change) | -0.2 V or higher | -0.088 V | -0.085 V | -0.093 V |
+| Lowest SUM, first conversion at 511 after the change (codes_change) | -0.2 V or higher | -0.151 V | -0.119 V | -0.187 V |
+
+The tt codes run used a fixed part of 1774 units, before it moved to 1766; its ratios follow the capacitor ratio to 0.01%, so with 1766 units they are 0.8876 and 1.1444 by that ratio. The codes_change run at slow_cold used Cs = 99 and a fixed part of 1754 units, the one at tt Cs = 100 and 1774 units; their figures hardly depend on the ratio. The lowest SUM at code 511 comes at the trim latch, where 511 units move from OTAOUT, then near 0.9 V, to REF just before the Ci reset. At fast_hot it leaves only 13 mV to the limit. Latching the new code after the Ci reset has closed, while SUM is tied to OTAOUT, would remove that kick; the order belongs to phasegen.
+
+trim_change compares OUT from the TRIM move with the same run two conversions earlier, because OUT's ripple repeats every conversion and cancels in the difference. Two conversions, not one, keep the quiet window clear of the window with the change, which spans 27 periods. A plain peak-to-peak of OUT over the change would carry the ripple as well (0.28 mV to 0.40 mV here), and could hide a glitch smaller than the ripple.
 
