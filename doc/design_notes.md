@@ -104,3 +104,22 @@ The tt codes run used a fixed part of 1774 units, before it moved to 1766; its r
 
 trim_change compares OUT from the TRIM move with the same run two conversions earlier, because OUT's ripple repeats every conversion and cancels in the difference. Two conversions, not one, keep the quiet window clear of the window with the change, which spans 27 periods. A plain peak-to-peak of OUT over the change would carry the ripple as well (0.28 mV to 0.40 mV here), and could hide a glitch smaller than the ripple.
 
+### Trim bench
+
+Each sample runs in one ngspice session: a conversion at code 256 and 27 C from an operating point, the code from 1/Ci(code), then a conversion at that code at 0 C and another at 70 C, each read 2 us after the hold opens. The same three conversions then run with the stand-in's rotation frozen in state 0, which is what DEM_EN low does. Every conversion checks that the hold closed, that VZ stayed low through the samples and that the rotation ran or stood as its path needs.
+
+| Trim bench, schematic, tt, tran 0.1u, trtol=1 | Seed 1 | Seed 2 |
+|---|---|---|
+| Untrimmed error at 27 C, DEM on | -1.046% | -0.195% |
+| Trim code | 277 | 260 |
+| Error at 0 C after trim, DEM on | -0.085% | -0.081% |
+| Error at 70 C after trim, DEM on | 0.247% | 0.231% |
+| Untrimmed error at 27 C, DEM off | -2.153% | -0.338% |
+| Error at 0 C after trim, DEM off | -0.057% | -0.075% |
+| Error at 70 C after trim, DEM off | 0.301% | 0.250% |
+| CPU time of the sample | 9.6 min | 9.6 min |
+
+The two samples ran together with four to six other simulations on the eight cores. The first conversion of each path costs about 130 s, since its operating point at 27 C needs true gmin stepping, and the others 70 s to 105 s; the frozen rotation runs faster. That is above the 6-minute aim, and the 20 samples come to about 190 CPU minutes.
+
+The conversions start from an operating point inside the Ci reset, so they miss the disturbance that REF's return and the Ci reset bring at a real conversion boundary. In a two-conversion copy of the deck at slow_cold, code 511, the second result stood 3 mV (0.44%) above the first. The error figures compare conversions made the same way at three temperatures, and a common offset cancels in the trim, but the untrimmed figure can differ from the macro's own steady state by part of that amount near mid-code.
+
