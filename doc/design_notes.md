@@ -28,7 +28,7 @@ Each entry is a failure met while the first complete Coeta was built, with its c
 | Phase margin 58.6 degrees at fast_hot with 1.6 pF and 250 kOhm | The zero sat too high | 1.9 pF and 400 kOhm, 71 degrees or more at every corner |
 | The OTA bench gave 0.56 uA and 66 degrees after the core's unit changed to 1.5/12 | biasgen and the bench still mirrored a 2/8 unit | biasgen and the bench use the core's own unit and, in the bench, the core itself |
 | OUT at code 511 was 2% below the capacitor ratio at slow_cold (codes bench, 0.6699 V against 0.6836 V) | Not the OTA's output range: its DC gain is 77 dB at the 1.07 V that OTAOUT reaches and stays above 70 dB up to 1.45 V at slow_cold. The result read was the first after TRIM moved to 511. The trim latch moves the 511 unit cells from OTAOUT to REF just before the Ci reset and kicks SUM to -0.14 V. The OTA then slewed at 0.08 V/us (150 nA into 1.9 pF), while the unused cells coupled 45% of SUM's swing back into REF and VCM. At the end of the reset SUM stood 45 mV to 49 mV above REF, and that charge on the unused cells (about 0.23 pC) went into Ci | Tail 300 nA and output stage 550 nA (the same 0.9 uA), slew 0.16 V/us: SUM is within 5 mV of REF at the end of the reset and the first result at 511 is 0.07% below the capacitor ratio |
-| VCM stood 49 mV low at the end of each Ci reset at code 511, slow_cold | REF's return from VSS takes up to 1.8 pC from VCM, and the diode-connected VCM device sources only its 200 nA bias, so VCM needed about 9 us to recover | A source follower from a replica pair pulls VCM up as it dips and idles at a fraction of the diode's current |
+| VCM stood 49 mV low at the end of each Ci reset at code 511, slow_cold | REF's return from VSS takes up to 1.8 pC from VCM, and the diode-connected VCM device sources only its 200 nA bias, so VCM needed about 9 us to recover | A source follower from a replica pair pulls VCM up as it dips. biasgen draws 423 nA instead of 299 nA and VCM rises 4 mV to 0.326 V (schematic, 60 us transient of refgen, biasgen and the OTA, tt); the OTA draws 922 nA, as before |
 | The ota bench measured its own integrator network (w = 1, l = 0.15 switches, lumped m= capacitors, an ideal 1 pF) | It was written before analog/integrator.sp and analog/cdac.sp existed | The bench instantiates both netlists, biasgen and the core, with the wire loads of analog/coeta.sp and the 1 pF gate device of the macro's bench |
 
 The ota bench runs reset, integrate, REF step and hold at codes 0 and 511 and prints the least phase margin of the eight. With the real netlists the least stable case is the hold at code 511 at tt and fast_hot and the reset at code 511 at slow_cold. Its dc_gain_db is the low-frequency loop gain of that case, which in every case but reset is set by the bench's 10 GOhm DC paths, not by the OTA.
