@@ -107,10 +107,10 @@ All figures below are from the schematic (no block is drawn), at 0.1 us with rel
 |---|---|---|---|---|
 | READY after PD release | wake | 33 cycles | 33 cycles | 33 cycles |
 | Settled OUT at code 256 | wake | 0.5972 V | 0.6061 V | 0.5919 V |
-| OUT at READY against settled | wake | 0.012% | 0.039% | 0.015% |
+| OUT at READY against settled | wake | 0.012% | 0.042% | 0.015% |
 | Supply current, one conversion | wake | 2.94 uA | 2.47 uA | 3.71 uA |
-| Ripple, settled conversions | wake | 0.22 mV | 0.19 mV | 0.33 mV |
-| OUT movement over a hold after its first 2 us | wake | 0.015 mV | 0.010 mV | 0.002 mV |
+| Ripple, settled conversions | wake | 0.22 mV | 0.20 mV | 0.33 mV |
+| OUT movement over a hold after its first 2 us | wake | 0.015 mV | 0.009 mV | 0.002 mV |
 | Lowest summing node from PD release | wake | -0.018 V | -0.015 V | -0.021 V |
 | Start-up sensor node Y, highest under the Cs kick | wake | 0.222 V | 0.343 V | 0.136 V |
 | Injector trip level (1 nA in a copy of xs4) | wake | 0.384 V | 0.439 V | 0.309 V |
@@ -125,9 +125,9 @@ All figures below are from the schematic (no block is drawn), at 0.1 us with rel
 | Power-down current, periods 100 to 110, CLK running | powerdown | 0.21 nA | 0.12 nA | 0.56 nA |
 | Line regulation, 1.62 V to 1.98 V | line | 0.16 mV/V | 0.38 mV/V | 0.41 mV/V |
 
-The 18-period conversion against the first build, both at slow_cold: the overshoot of OUT at the hold (here its movement over the hold after the first 2 us, as the OTA settles back) fell from 0.86 mV to 0.010 mV and the ripple from 1.64 mV to 0.19 mV. The first build's figures come from its wake bench at 20 ns with gmin at 1e-12 S, so they carry that run's drift of 37 uV a period too; with gmin at 1e-12 S this build gave 0.057 mV and 0.82 mV at slow_cold, so the conversion length alone takes the hold error from 0.86 mV to 0.06 mV and the rest of the ripple was the drift.
+The 18-period conversion against the first build, both at slow_cold: the overshoot of OUT at the hold (here its movement over the hold after the first 2 us, as the OTA settles back) fell from 0.86 mV to 0.009 mV and the ripple from 1.64 mV to 0.20 mV. The first build's figures come from its wake bench at 20 ns with gmin at 1e-12 S, so they carry that run's drift of 37 uV a period too; with gmin at 1e-12 S this build gave 0.057 mV and 0.82 mV at slow_cold, so the conversion length alone takes the hold error from 0.86 mV to 0.06 mV and the rest of the ripple was the drift.
 
-Runs that predate a later change of this build: the wake run at slow_cold and the startup runs at slow_cold and fast_hot were made before the clear switch became a long stack (its leakage at slow_cold is a few femtoamps, and start-up does not involve OUT), and the startup run at tt also before the phasegen power-down order and with gmin at 1e-12 S.
+The startup runs at slow_cold and fast_hot were made before the clear switch became a long stack, which start-up does not involve; every other figure above comes from this build as committed. The phases bench gives the power-down order at every corner: the Ci reset closes 9 ns to 16 ns after PD and PDD follows 278 ns (fast_hot), 484 ns (tt) and 964 ns (slow_cold) later. At fast_hot that is less than the 0.4 us that the reset needs with Ci, which matters only for an entry by RST_N, since an entry by PD empties Ci in the clearing period first.
 
 
 ## Integrator and benches
