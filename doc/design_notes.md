@@ -89,18 +89,18 @@ Figures from the schematic, codes and codes_change benches at tran 0.1u with the
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| OUT at codes 0, 256, 511 (codes) | | 0.53013 V, 0.59700 V, 0.68283 V (fixed part 1774) | 0.53975 V, 0.60790 V, 0.69702 V | 0.52731 V, 0.59398 V, 0.67975 V |
-| OUT(0)/OUT(256) (codes) | 0.889 or less | 0.88800 (fixed part 1774) | 0.88789 | 0.88776 |
-| OUT(511)/OUT(256) (codes) | 1.143 or more | 1.14378 (fixed part 1774) | 1.14661 | 1.14439 |
-| Range (codes) | 150 mV or more | 153.5 mV (fixed part 1774) | 155.2 mV | 154.0 mV |
-| Step at mid-code (codes) | 0.3 mV or less | 0.2957 mV (fixed part 1774) | 0.2984 mV | 0.2966 mV |
-| Step at code 511 (codes), budgeted | | 0.387 mV (fixed part 1774) | 0.392 mV | 0.388 mV |
+| OUT at codes 0, 256, 511 (codes) | | 0.53200 V, 0.59936 V, 0.68593 V | 0.53975 V, 0.60790 V, 0.69702 V | 0.52731 V, 0.59398 V, 0.67975 V |
+| OUT(0)/OUT(256) (codes) | 0.889 or less | 0.88761 | 0.88789 | 0.88776 |
+| OUT(511)/OUT(256) (codes) | 1.143 or more | 1.14443 | 1.14661 | 1.14439 |
+| Range (codes) | 150 mV or more | 154.1 mV | 155.2 mV | 154.0 mV |
+| Step at mid-code (codes) | 0.3 mV or less | 0.2969 mV | 0.2984 mV | 0.2966 mV |
+| Step at code 511 (codes), budgeted | | 0.389 mV | 0.392 mV | 0.388 mV |
 | OUT minus OUT two conversions earlier, TRIM 0 to 511 (codes_change) | 1 mV or less | 0.026 mV | 0.011 mV | 0.031 mV |
 | Peak-to-peak OUT with the change, and in the quiet window (codes_change) | | 0.38 mV, 0.40 mV | 0.28 mV, 0.28 mV | 0.63 mV, 0.62 mV |
 | Lowest SUM, first conversion at code 0 (codes_change) | -0.2 V or higher | -0.088 V | -0.085 V | -0.093 V |
 | Lowest SUM, first conversion at 511 after the change (codes_change) | -0.2 V or higher | -0.151 V | -0.119 V | -0.187 V |
 
-The tt codes run used a fixed part of 1774 units, before it moved to 1766; its ratios follow the capacitor ratio to 0.01%, so with 1766 units they are 0.8876 and 1.1444 by that ratio. The codes_change run at slow_cold used Cs = 99 and a fixed part of 1754 units, the one at tt Cs = 100 and 1774 units; their figures hardly depend on the ratio. The lowest SUM at code 511 comes at the trim latch, where 511 units move from OTAOUT, then near 0.9 V, to REF just before the Ci reset. At fast_hot it leaves only 13 mV to the limit. Latching the new code after the Ci reset has closed, while SUM is tied to OTAOUT, would remove that kick; the order belongs to phasegen.
+The codes runs took 7.5 min (tt) to 14.7 min (fast_hot) of CPU with four to eight simulations sharing the cores, and the codes_change runs 17.8 min (tt) to 24.4 min (slow_cold). The codes_change run at slow_cold used Cs = 99 and a fixed part of 1754 units, the one at tt Cs = 100 and 1774 units; their figures hardly depend on the ratio. The lowest SUM at code 511 comes at the trim latch, where 511 units move from OTAOUT, then near 0.9 V, to REF just before the Ci reset. At fast_hot it leaves only 13 mV to the limit. Latching the new code after the Ci reset has closed, while SUM is tied to OTAOUT, would remove that kick; the order belongs to phasegen.
 
 trim_change compares OUT from the TRIM move with the same run two conversions earlier, because OUT's ripple repeats every conversion and cancels in the difference. Two conversions, not one, keep the quiet window clear of the window with the change, which spans 27 periods. A plain peak-to-peak of OUT over the change would carry the ripple as well (0.28 mV to 0.40 mV here), and could hide a glitch smaller than the ripple.
 
