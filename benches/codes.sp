@@ -7,6 +7,7 @@ Coeta trim range at codes 0, 256 and 511
 .csparam vdd_level={vdd}
 .csparam t_mid={t_mid}
 .include macro.inc
+.include macro_settings.inc
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 3n 3n {period/2-3n} {period})
@@ -25,8 +26,8 @@ save v(out) v(ready) v(trim8)
 
 * Move TRIM8 alone at t_mid, since macro.inc moves every bit at t_code
 let t_mid_end = t_mid + 3e-9
-alter @vt8[pwl] = [ 0 0 $&t_mid 0 $&t_mid_end $&vdd_level ]
-tran 0.1u 2.8076m
+alter @vt8n[pwl] = [ 0 0 $&t_mid 0 $&t_mid_end 1 ]
+tran $&tran_step 2.8076m
 echo "reading OUT after the holds of the conversions at codes 0, 256 and 511"
 meas tran read0 avg v(out) from=1.6846m to=1.7090m
 meas tran read256 avg v(out) from=2.2339m to=2.2583m

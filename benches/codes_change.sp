@@ -4,6 +4,7 @@ Coeta trim code change with READY high, and the summing node at both ends of the
 .param period=30.5176u
 .param code_first=0 code_next=511 t_code={99.3*period}
 .include macro.inc
+.include macro_settings.inc
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 3n 3n {period/2-3n} {period})
@@ -20,7 +21,7 @@ rpd pd_src pd 1k
 * the first result at code 511 is held from 126.5.
 .control
 save v(out) v(ready) v(xdut.sum)
-tran 0.1u 3.8849m
+tran $&tran_step 3.8849m
 
 * Summing node in the first conversion after wake-up at code 0, and in the first at 511
 * The latter ends with the largest upward step of OUT that a hold can make.
