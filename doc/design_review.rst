@@ -100,3 +100,143 @@ step named there.
      - ``codes`` bench: TRIM moves from 0 to 511, every bit, in the middle of
        a conversion with READY high; ``codes.glitch_mv`` against the project
        row ``trim_change``, at three corners
+
+Review of the first build
+=========================
+
+The first complete build was reviewed by reading its netlists, benches and
+measurement code, rerunning its benches and reading their waveforms. The revised
+plan was then reviewed once more (P1 to P5). Each finding below is fixed in the
+design or its benches. The covering row or run is named beside it, and its
+figures are in the README. P2 belongs to the real-number model, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The precharge switch tied OUT and Ch (3.2 pF at 0 V) to VCORE, which
+       fell to 0.06 V. The start-up sensor fired, DA reached its clamp, and PD
+       release settled in 342 us at slow_cold.
+     - high
+     - A 3.6 MOhm res_high_po string (64 segments of 0.35/50) in series with
+       the precharge switch, a time constant of about 12 us. VCORE now dips to
+       0.62 V and the sensor node stays below 0.03 V.
+     - ``startup.settle_us`` (ramp, dip, slow ramp and PD release) at three
+       corners against ``core_startup``; ``wake`` bench
+   * - Q2
+     - The hold closed 14.4 us after the REF step with OTAOUT still 1.13 mV
+       away at slow_cold, so OUT overshot by 0.86 mV.
+     - high
+     - An 18-period conversion with exactly 16 samples. REF is at VSS through
+       periods 16 and 17, and the hold closes only in the low half of period
+       17, about 46 us after the step. READY rises at cycle 33. This costs no
+       current, while more OTA bias would have.
+     - ``wake.ripple_mv`` at three corners against the project row
+       ``ripple_corners``; ``phases`` bench
+   * - Q3
+     - OUT drooped by 37 uV a period at slow_cold with no physical cause.
+     - medium
+     - It was numerical at tt and slow_cold: ngspice's gmin of 1e-12 S across
+       every junction. gmin=1e-15 is a setting of every whole-macro deck. At
+       fast_hot a real droop of 39 uV a period remained, from the clear
+       switch's leakage, which is now two 0.42/4 devices in series.
+     - ``droop`` bench at three corners; ``ripple_corners``
+   * - Q4
+     - Whole-macro decks at ``tran 20n`` took 20 minutes and were still 0.27 mV
+       to 0.38 mV off on OUT.
+     - high
+     - Every whole-macro deck takes its settings from
+       ``benches/macro_settings.inc``: 0.1 us, the default reltol and
+       gmin=1e-15. The trim bench has its own settings file, with trtol=1 and
+       0.2 us from a comparison against 0.1 us. ``make reference`` reruns the
+       whole-macro benches at reltol=1e-4 and compares.
+     - ``make reference``; the README's accuracy section says which reference
+       runs were made
+   * - Q5, P1
+     - Power-down entered after k samples took SUM about 33 mV lower for each
+       sample, and to about -0.53 V from the hold.
+     - high
+     - PD starts one clearing period in which the Ci reset closes with the OTA
+       still on. phasegen also closes the reset whenever PD is high and cuts
+       the OTA and biasgen one ramp delay later, which orders an entry by
+       RST_N too.
+     - ``powerdown`` bench entering in periods 15 and 17 at three corners
+       against the project row ``powerdown_entry_sum``
+   * - Q6
+     - The logic ran at 1.8 V at every corner.
+     - medium
+     - The d_cosim bridges swing to {vdd} and switch at {vdd}/2. Every bench
+       drives its pins at its supply, scaled by the supply node where the
+       bench moves it.
+     - every whole-macro bench; ``line`` and ``powerdown`` rows
+   * - Q7, P3
+     - The trim spanned 127 mV to 140 mV, and OUT at code 511 was 2% below
+       the capacitor ratio at slow_cold.
+     - medium
+     - The loss was not the OTA's swing. The first conversion after a change
+       to code 511 ended its Ci reset with SUM 45 mV to 49 mV above REF,
+       because the OTA slewed too slowly after the latch's kick. The OTA tail
+       is doubled (same total current), biasgen has a follower that pulls VCM
+       back after REF returns, Cs is 100 units and Ci(mid) 2021 units.
+     - ``codes`` bench at three corners against the project rows
+       ``trim_range``, ``trim_step``, ``trim_ratio_low``, ``trim_ratio_high``,
+       ``trim_range_low`` and ``trim_range_high``
+   * - Q8
+     - The ota bench measured a stand-in network, and the loop, tc and noise
+       benches loaded PGATE with two gates.
+     - medium
+     - The ota bench runs the OTA inside ``analog/integrator.sp`` and
+       ``analog/cdac.sp`` with the wire loads and the gate load. The loop, tc
+       and noise benches instantiate biasgen with the wire loads.
+     - ``ota.pm_deg`` and ``loop.pm_deg`` at three corners
+   * - Q9
+     - The DEM-off figure was the core's static change in one state, not a
+       trimmed output.
+     - low
+     - The trim bench runs the same untrimmed, trim, 0 C and 70 C path with
+       the rotation frozen.
+     - ``trim.dem_off_pct`` over 20 samples
+   * - Q10
+     - The trim bench read OUT with the hold still closed.
+     - low
+     - OUT is read 2 us after the hold opens, and the 27 C check conversion is
+       dropped.
+     - ``trim.error_0c_pct`` and ``trim.error_70c_pct`` over 20 samples
+   * - Q11
+     - ``make test`` and ``make wake`` failed on a fresh machine for want of
+       pytest and matplotlib.
+     - high
+     - The Makefile makes a venv from the first python3 on PATH and installs
+       requirements.txt. ``make wake`` checks the tools and packages before it
+       starts a simulation.
+     - ``make test`` from a clean clone with an empty HOME; ``.ci/run``
+   * - Q12
+     - A late settling in the startup bench raised an error instead of giving
+       a figure, and only a 50 us ramp ran.
+     - low
+     - Windows of 15 periods or more, and a 1.5 ms ramp on which the sensor
+       acts alone.
+     - ``startup.settle_us`` at three corners
+   * - P4
+     - LVS could not match res_high_po segments drawn by the kit's generator.
+     - high
+     - The segments are netlisted as res_high_po_0p35, the device that the
+       extraction names, checked first on a one-segment layout. In the model
+       set that is simulated it is res_high_po at w = 0.35, so the core level
+       did not move.
+     - ``lvs`` of signoff/refgen.toml; ``tc`` on the extracted refgen at
+       three corners
+   * - P5
+     - The trim bench carried half of CI's CPU time.
+     - medium
+     - The 27 C check conversion is dropped and the bench runs at 0.2 us. The
+       DEM-off path adds three conversions a sample, so the bench still takes
+       about 7.7 CPU minutes a sample.
+     - CI time in the README

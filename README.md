@@ -1,8 +1,8 @@
 # Coeta
 
-Coeta is a MOS-only voltage reference hard macro in SKY130 for the always-on domain of a chip. It gives 0.600 V after a single-point trim on a gate load of up to 1 pF, draws under 4 uA, and returns from power-down with READY at a fixed 32 clock cycles of its 32.768 kHz clock.
+Coeta is a MOS-only voltage reference hard macro in SKY130 for the always-on domain of a chip. It gives 0.600 V after a single-point trim on a gate load of up to 1 pF, draws under 4 uA, and returns from power-down with READY at a fixed 33 cycles of its 32.768 kHz clock.
 
-A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequal current density, taken across a res_high_po resistor, to the Vgs of an output transistor. Its PTAT current comes from 16 matched pfet_01v8 units in a 1:10:5 ratio, which rotate one position every clock cycle (dynamic element matching, DEM), so their mismatch becomes a ripple at the clock rate. A switched-capacitor integrator samples the core once in each of the 16 rotation states, sums the samples on Ci, and hands G times their mean to a hold capacitor that drives OUT. The core is flat in temperature at its own level of about 0.761 V, and G = 16 Cs / Ci = 0.788 at mid-code takes that to 0.600 V. Ci includes a 9-bit CDAC of 9.25 fF unit cells, which is the trim. A SystemVerilog sequencer steps the rotation, the integrator's phases and power-down.
+A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequal current density, taken across a high-resistance poly resistor, to the Vgs of an output transistor. Its PTAT current comes from 16 matched pfet_01v8 units in a 1:10:5 ratio, which rotate one position every clock cycle (dynamic element matching, DEM), so their mismatch becomes a ripple at the clock rate. A switched-capacitor integrator samples the core once in each of the 16 rotation states, sums the samples on Ci, and hands G times their mean to a hold capacitor that drives OUT. The core is flat in temperature at its own level of about 0.761 V, and G = 16 Cs / Ci = 1600/2021 = 0.792 at mid-code takes that to 0.600 V, less about 3 mV that the summing node's parasitic carries in. Ci includes a 9-bit CDAC of 9.25 fF unit cells, which is the trim. A SystemVerilog sequencer steps the rotation, the integrator's phases and power-down. The core, refgen, is drawn in Magic and every macro bench simulates its extracted layout.
 
 ```
                                  VCORE                                        OUT
@@ -18,6 +18,94 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
                                                  READY ◄── sequencer
 ```
 
+## Results
+
+The figures below come from `.ci/run` on a clean clone of commit e44ee95 on 2026-12-23, which ran `signoff run signoff/coeta.toml` whole. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp. That run ended SIGNOFF FAIL on three rows that were not yet in signoff/pending (accuracy_0c, accuracy_70c and core_startup, below). They are now listed there, and nothing else failed, so the same benches end SIGNOFF OPEN. signoff/refgen.toml did not run in that CI, because the script stops at the first failing configuration. Its figures come from `signoff run signoff/refgen.toml` in a work tree at commit 8adbe52, whose refgen netlist, layout script, tc bench and configuration are those of e44ee95. That run ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
+
+| Row (bench) | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5988 V | 0.6068 V | 0.5933 V |
+| READY after PD release (wake) | 48 cycles or fewer | 33 | 33 | 33 |
+| OUT at READY against settled (wake) | 0.5% or less | 0.008% | 0.018% | 0.011% |
+| Supply current, one conversion (wake) | 4 uA or less at tt | 3.07 uA | 2.58 uA | 3.88 uA |
+| Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.23 mV | 0.19 mV | 0.33 mV |
+| Box TC, mean of 16 states, 0 C to 70 C (tc, extracted refgen) | 150 ppm/C or less (stretch 60) | 25.5 ppm/C | 12.4 ppm/C | 48.7 ppm/C |
+| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 1.01 mV/V | 0.73 mV/V | 0.15 mV/V |
+| Power-down current, CLK running (powerdown) | 100 nA or less at fast_hot | 0.23 nA | 0.14 nA | 0.63 nA |
+| Core start-up, worst of ramp, dip, slow ramp and PD release (startup) | 300 us or less | 387 us (missed) | no figure (missed) | 326 us (missed) |
+| Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 60.0 | 68.2 | 50.8 |
+| OTA phase margin, worst of 8 configurations (ota) | 60 degrees or more | 81.9 | 80.2 | 79.8 |
+| 0.1 Hz to 10 Hz noise, estimate from .noise (noise) | 15 uVrms or less, stretch | 28.7 uVrms (missed) | | |
+
+The startup figures by event are below. At slow_cold the measurement stopped, because the core had not settled within the window after the 50 us ramp. On each branch before the merge the same bench gave 189 us at worst, so something that the merge brought together slows the start-up. The suspects, neither traced yet, are the extra PGATE load of the revised biasgen and the extracted refgen.
+
+| Start-up event (startup) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 50 us supply ramp | 387 us | no figure | 265 us |
+| Supply dip to 0 V | 173 us | | 326 us |
+| 1.5 ms ramp, from its end | 300 us | | 300 us |
+| PD release | 189 us | | 159 us |
+
+The trim bench ran 20 seeded mismatch samples at tt. Each sample was converted at code 256 from an active operating point, trimmed at 27 C by the ratio of Ci, and converted again at 0 C and 70 C, with OUT read 2 us after the hold opened. The DEM-off figures run the same path with the rotation frozen in state 0. Samples 2 and 15 stopped in their 27 C conversion, because the bench found VZ (the REF step) raised before period 16. That is a flip of the VZ latch in phasegen, and until it is traced the two accuracy rows have no judged figure and stay in signoff/pending. The table gives the other 18 samples, as information only.
+
+| Figure (trim, 18 of 20 samples) | Limit | Mean and 3 sigma, worse side | Mean | 3 sigma | Largest |
+|---|---|---|---|---|---|
+| Error at 0 C after trim | within 1.0% | -0.19% | -0.068% | 0.12% | -0.12% |
+| Error at 70 C after trim | within 1.0% | 0.30% | 0.232% | 0.07% | 0.26% |
+| Untrimmed error at 27 C | reported only | -1.66% | -0.42% | 1.23% | -1.18% |
+| Error at 70 C with DEM off | reported only | 0.30% | 0.237% | 0.06% | 0.27% |
+
+The DEM-off spread (0.06% at 3 sigma) is about that of DEM on. At 70 C the error after trim is set by the core's curvature and the integrator, not by the mismatch of the units that DEM averages.
+
+The project adds rows of its own. Every one was met in the same run.
+
+| Project row (bench) | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Ripple at every corner (wake) | 1 mV or less | 0.23 mV | 0.19 mV | 0.33 mV |
+| Start-up sensor margin under the Cs kick (wake) | 0.05 V or more | 0.243 V | 0.202 V | 0.232 V |
+| Lowest summing node, code 256, from PD release (wake) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
+| Lowest summing node, PD in periods 15 and 17 (powerdown) | -0.2 V or higher | -0.006 V | -0.006 V | -0.006 V |
+| Lowest summing node, first conversion at code 0 (codes_change) | -0.2 V or higher | -0.087 V | -0.102 V | -0.091 V |
+| Lowest summing node, first conversion at 511 after a change from 0 (codes_change) | -0.2 V or higher | -0.153 V | -0.120 V | -0.187 V |
+| OUT at code 0 (codes) | 0.58 V or less | 0.5315 V | 0.5388 V | 0.5267 V |
+| OUT at code 511 (codes) | 0.62 V or more | 0.6853 V | 0.6958 V | 0.6790 V |
+| Trim range, scaled to 0.600 V (codes) | 150 mV or more | 154.1 mV | 155.3 mV | 154.1 mV |
+| Trim step at mid-code, scaled to 0.600 V (codes) | 0.3 mV or less | 0.297 mV | 0.298 mV | 0.297 mV |
+| OUT(0)/OUT(256) (codes) | 0.889 or less | 0.8875 | 0.8880 | 0.8877 |
+| OUT(511)/OUT(256) (codes) | 1.143 or more | 1.1444 | 1.1467 | 1.1445 |
+| TRIM 0 to 511 with READY high, against the same run two conversions earlier (codes_change) | 1 mV or less | 0.023 mV | 0.008 mV | 0.017 mV |
+| Boundary order and trim latch order (phases) | both 1 | 1, 1 | 1, 1 | 1, 1 |
+
+The trim margins are thin, 0.1% to 0.3% on the two ratios. The step grows towards code 511 (about 0.39 mV there), since OUT follows 1/Ci.
+
+signoff/refgen.toml, run whole at commit 8adbe52, passed every check. DRC has zero errors in KLayout's deck and in Magic's, and LVS matches 142 devices and 81 nets. The extracted wiring comes to 2.99 pF, the area is 39,374 um2, and the tc row on the extracted refgen alone gives 25.5, 12.4 and 48.7 ppm/C. Its planted fault (refgen_wrong_branch, a B switch strapped to branch A) is caught by LVS. The macro's planted circuit fault (ota_zero_resistor, Rz netlisted at l = 40) was caught by ota_stability in the CI run. A scratch run of it gave 48.5, 48.5 and 47.9 degrees at the three corners.
+
+![OUT and READY at wake-up, tt](doc/wake_tt.png)
+
+## Set-up and use
+
+You need the SKY130 kit in $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, a python3 with its venv module, and `signoff`, the project's sign-off command. Only `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. Both commands below make a venv in build/venv from the first python3 on PATH and install numpy, pytest and matplotlib into it (requirements.txt), so they work on a fresh machine and with an empty HOME.
+
+| Command | What it does |
+|---|---|
+| `make wake` | the main job: checks the tools, builds the sequencer and the refgen layout, runs the whole macro from power-down release at tt, prints READY's cycle and OUT, and writes build/wake.png |
+| `make test` | passes the tests: the measurement code's tests, and the sequencer's reset test and self-checking bench in Icarus |
+| `make signoff` | `signoff run signoff/coeta.toml`, every bench at every corner; `signoff run signoff/refgen.toml` signs off the drawn core |
+| `make layout`, `make layout-png` | build/gds/refgen.gds from layout/refgen.tcl, and doc/refgen_layout.png from it |
+| `make reference` | the whole-macro benches at the CI settings and at reltol=1e-4, and their differences (REF_BENCHES and REF_CORNERS narrow it) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml) |
+
+## Conditions of use
+
+Hold PD or RST_N asserted until VDD is within 1.62 V to 1.98 V, since READY is a count and does not watch the core. PD is taken at the next rising edge of CLK. If the macro is active, that edge starts one clearing period in which READY falls and Ci is emptied, and power-down follows at the edge after it. RST_N low powers the macro down at once, without a clock, and clears the sequencer.
+
+| Event | READY |
+|---|---|
+| PD sampled low (cycle 0) | rises at cycle 33 |
+| RST_N released with PD low | rises 36 rising edges after the release (two synchroniser edges, then cycle 0) |
+| PD high for one period while active | clearing period, then a new wake-up from the edge that samples PD low, READY at cycle 33 |
+| TRIM changed with READY high | the new code is taken after two agreeing samples and reaches the CDAC in the reset of the next conversion; OUT moves only at that conversion's hold |
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -25,8 +113,8 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | ground | |
 | CLK | input | 32.768 kHz clock of the always-on domain |
-| RST_N | input | sequencer reset, asserted asynchronously, released synchronously |
-| PD | input | power-down, active high, taken at the next rising edge of CLK |
+| RST_N | input | sequencer reset, asserted asynchronously (the macro powers down at once), released synchronously |
+| PD | input | power-down, active high, taken at the next rising edge of CLK, after one clearing period if active |
 | DEM_EN | input | 1 in normal operation; 0 freezes the rotation at state 0 |
 | TRIM[8:0] | input | trim code, OUT rises with the code, mid-code 256; synchronised and applied at the start of a conversion |
 | OUT | output | 0.600 V after trim, for a gate load of up to 1 pF; at VSS in power-down |
@@ -34,97 +122,65 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Operation
 
-One conversion takes 17 clock periods. Cs (110 unit cells, 1.02 pF) samples VCORE while CLK is high and is emptied into Ci while CLK is low, in each of the 16 rotation states. In the 17th period REF steps from VCM to VSS, which removes VCM from the result, and the hold switch copies the OTA's output to Ch and OUT. phasegen orders the conversion boundary from delayed copies of CLK: the hold opens at the rising edge, REF returns to VCM one delay later, the trim latch opens after the next delay, and Ci reset closes after the third.
+One conversion takes 18 clock periods and exactly 16 samples. Cs (100 unit cells, 0.925 pF) samples VCORE while CLK is high and is emptied into Ci while CLK is low, in periods 0 to 15, one in each rotation state. REF steps from VCM to VSS at the start of period 16, which removes VCM from the result, and stays there through period 17, whose low half closes the hold and copies the OTA's output to Ch and OUT. The OTA thus settles for about 46 us after the step. phasegen orders the conversion boundary from delayed copies of CLK: the hold opens at the rising edge, REF returns to VCM one delay later, the trim latch opens after the next delay, and Ci reset closes after the third.
 
-Wake-up counts from the rising edge that samples PD low. The start-up pulse SU is high in cycles 1 and 2, OUT and Ch are precharged to VCORE in cycles 2 to 14 while Ci is held in reset, the first conversion runs in cycles 15 to 31, and READY rises at cycle 32. A new TRIM code is taken after two agreeing synchronised samples and reaches the CDAC only inside the reset phase of the next conversion.
+Wake-up counts from the rising edge that samples PD low. The start-up pulse SU is high in cycles 1 and 2, OUT and Ch are precharged towards VCORE through 3.6 MOhm in cycles 2 to 14, Ci is held in reset from cycle 0 to 14, the first conversion runs in cycles 15 to 32, and READY rises at cycle 33. A level-sensing injector also starts the core whenever a copy of the unit current falls below about a fifth of nominal, so a supply dip or a slow ramp needs no pulse.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| refgen | analog/refgen.sp | core pair, Rptat and Rout, output device, 16 units with rotation switches, loop amplifier, start-up, power-down |
-| biasgen | analog/biasgen.sp | OTA bias and VCM (about 0.32 V, 5.5 pF) |
+| refgen | analog/refgen.sp, layout/refgen.tcl | core pair, Rptat and Rout (res_high_po_0p35 segments), output device, 16 units with rotation switches, loop amplifier, start-up, power-down; drawn in Magic |
+| biasgen | analog/biasgen.sp | OTA bias, VCM (about 0.32 V, 5.5 pF) and a follower that pulls VCM back after REF returns |
 | ota | analog/ota.sp | two-stage Miller OTA, lvt PMOS input pair |
 | cdac | analog/cdac.sp | 9-bit binary array of unit MIM cells and their switches |
-| integrator | analog/integrator.sp | Cs, fixed part of Ci, sampling, reset, REF, hold, precharge and clear switches, Ch |
-| phasegen | analog/phasegen.sp | non-overlapping phases from CLK |
+| integrator | analog/integrator.sp | Cs, fixed part of Ci, sampling, reset, REF, hold, current-limited precharge and clear switches, Ch |
+| phasegen | analog/phasegen.sp | non-overlapping phases from CLK, and the power-down order |
 | swdrv | analog/swdrv.sp | rotation line drivers and the trim latch |
-| sequencer | rtl/coeta_sequencer.sv, analog/sequencer.sp | the logic, and its d_cosim view for ngspice |
-| coeta | analog/coeta.sp | the top level, with estimated wire loads |
+| sequencer | rtl/coeta_sequencer.sv, analog/sequencer.sp | the logic, and its d_cosim view for ngspice at the macro's own supply |
+| coeta | analog/coeta.sp | the top level, with estimated loads on the wires between blocks |
 
-## Results
+The refgen layout keeps the estimated loads of analog/coeta.sp on VCORE (200 fF) and PGATE (100 fF). They stand for the wires from refgen to biasgen and the integrator, which the extraction of refgen alone does not hold.
 
-All figures below are from the schematic (no block is drawn yet) and were made by the `signoff run signoff/coeta.toml` of `.ci/run` on a clean clone on 2026-12-22, whose verdict was SIGNOFF OPEN. An earlier run of the same benches in the work tree gave the same figures. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
+## Layout
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5970 V | 0.6055 V | 0.5913 V |
-| READY after PD release (wake) | 48 cycles or fewer | 32 | 32 | 32 |
-| OUT at READY against settled (wake) | 0.5% or less | 0.041% | 0.011% | 0.036% |
-| Supply current, one conversion (wake) | 4 uA or less at tt | 2.94 uA | 2.48 uA | 3.71 uA |
-| Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.34 mV | 1.64 mV | 0.72 mV |
-| Box TC, mean of 16 states, 0 C to 70 C (tc) | 150 ppm/C or less (stretch 60) | 30.0 ppm/C | 17.2 ppm/C | 52.7 ppm/C |
-| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 1.01 mV/V | 0.63 mV/V | 0.71 mV/V |
-| Power-down current, CLK running (powerdown) | 100 nA or less at fast_hot | | | 1.25 nA |
-| Core start-up, worst of ramp, dip and PD release (startup) | 300 us or less | 250 us | 342 us (missed) | 143 us |
-| Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 62.8 | 70.7 | 53.6 |
-| OTA phase margin, worst of 8 configurations (ota) | 60 degrees or more | 73.5 | 73.4 | 72.9 |
-| 0.1 Hz to 10 Hz noise, estimate from .noise (noise) | 15 uVrms or less, stretch | 28.7 uVrms (missed) | | |
+layout/refgen.tcl places the kit's own device generators in Magic and draws the straps. The 16 units with their switches sit common-centroid in a 4 by 4 array inside a ring of dummy units. The eleven core devices form one common-centroid row with M1 at the centre and dummies at both ends. Rptat and Rout are interleaved from 179 equal segments (w = 0.35 um, l = 10 um) with dummies at the ends. Ports are labelled on metal in the top cell. doc/design_notes.md describes the layout and its failures.
 
-The trim bench ran 20 seeded mismatch samples at tt. Each sample was converted at code 256 from an active operating point, trimmed at 27 C by the ratio of Ci, checked once at 27 C, and converted again at 0 C and 70 C. The DEM-off figure is the core's own change from 27 C to 70 C in rotation state 0.
+![refgen layout](doc/refgen_layout.png)
 
-| Figure (trim) | Limit | Judged figure (mean and 3 sigma, worse side) | Mean | 3 sigma | Largest of 20 |
-|---|---|---|---|---|---|
-| Error at 0 C after trim | within 1.0% | -0.17% | -0.016% | 0.15% | 0.14% |
-| Error at 70 C after trim | within 1.0% | 0.32% | 0.198% | 0.12% | 0.28% |
-| Untrimmed error at 27 C | reported only | -2.00% | -0.35% | 1.65% | 1.18% |
-| Error at 70 C with DEM off | reported only | 0.17% | 0.193% | 0.03% | 0.21% |
+## Accuracy of the deck settings
 
-The project adds rows of its own for the summing node, the trim range and the phase order.
+Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.1 us, ngspice's default reltol and gmin of 1e-15 S. The first build's review found that a 0.1 us step at the default reltol was within 31 uV of a reltol=1e-4 run on every wake figure. gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold, which the droop bench traced (doc/design_notes.md). The trim bench runs at 0.2 us with trtol=1 (benches/trim_settings.inc). On two seeded samples that moved OUT by 9 uV to 89 uV against 0.1 us. `make reference` reruns the whole-macro benches at reltol=1e-4 and prints each figure's difference, but it has not been run on this design yet, so no comparison is recorded here.
 
-| Project row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Lowest summing node, code 256, whole wake bench (wake) | -0.2 V or higher | -0.018 V | -0.013 V | -0.021 V |
-| Lowest summing node at the first hold, code 0 (codes) | -0.2 V or higher | -0.093 V | -0.090 V | -0.102 V |
-| Lowest summing node at the first hold, code 511 (codes) | -0.2 V or higher | -0.006 V | -0.003 V | -0.007 V |
-| OUT at code 0 (codes) | 0.58 V or less | 0.5356 V | 0.5431 V | 0.5307 V |
-| OUT at code 511 (codes) | 0.62 V or more | 0.6760 V | 0.6699 V | 0.6680 V |
-| OUT p-p while TRIM moves from 0 to 511 with READY high (codes) | 1 mV or less | 0.40 mV | 1.44 mV (missed) | 1.01 mV (missed) |
-| Boundary order and trim latch order (phases) | both 1 | 1, 1 | 1, 1 | 1, 1 |
-| Phase delay d (phases), for information | | 438 ns | 880 ns | 268 ns |
+## Crossings
 
-![OUT and READY at wake-up, tt, schematic](doc/wake_tt.png)
+`make crossings` runs the shortest bench of each block (tc and loop for refgen, ota for the OTA, integrator and CDAC, and phases for phasegen and swdrv) at the crossings of the ranges: ff at 1.62 V and 70 C, ss with its passives low, and ff with its passives high. Slow and cold at low supply is the slow_cold corner itself. The only run so far was on the schematic design before this build's changes (refgen, OTA, biasgen and phasegen as in commit 74a5c9e). Every block worked there and met every row.
 
+| Bench | ff_lowv_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|
+| tc | 52.7 ppm/C | 65.6 ppm/C | 14.0 ppm/C |
+| loop | 53.6 degrees | 64.5 degrees | 61.1 degrees |
+| ota (the old stand-in network) | 72.2 degrees | 71.8 degrees | 74.7 degrees |
+| phases | order 1, latch 1 | order 1, latch 1 | order 1, latch 1 |
 
-## Use
-
-You need the SKY130 kit in $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's sign-off command. On a fresh machine `.ci/run` installs the Python packages.
-
-| Command | What it does |
-|---|---|
-| `make wake` | builds the sequencer, runs the whole macro from power-down release at tt, prints READY's cycle and OUT, and writes build/wake.png |
-| `make test` | runs the tests of the measurement code and the sequencer's reset test and self-checking bench in Icarus |
-| `make signoff` | runs `signoff run signoff/coeta.toml`, every bench at every corner |
-
-`signoff` judges every row of the specification on the transistors. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
+On the extracted refgen, fast and hot at 1.62 V gave 48.7 ppm/C and 51.4 degrees (tc and loop, `signoff sim`). The crossings have not been rerun on this build's OTA, biasgen and phasegen.
 
 ## Bench times
 
-Each bench's wall time in the work-tree run, with eight simulations sharing the eight cores, and the CPU minutes of all its runs. The whole `signoff run` took 61 minutes of wall time and 367 CPU minutes, twice the 30-minute aim, so the heavy benches are the first place to look for time.
+The CI run above took 76 minutes of wall time for signoff/coeta.toml (its spec group 4,490 s, faults 66 s), with eight simulations sharing the eight cores. That is over the 30-minute aim and the 45-minute bound of this build's plan. signoff/refgen.toml takes about 1.5 minutes. Single runs, all measured while other simulations shared the machine, were as follows.
 
-| Bench | Runs | Wall time a run | CPU minutes |
-|---|---|---|---|
-| trim | 20 samples at tt | 6.3 to 8.1 min | 146 |
-| wake | 3 corners | 19 to 21 min | 61 |
-| codes | 3 corners | 19 to 23 min | 63 |
-| line | 3 corners | 19 to 21 min | 58 |
-| startup | 3 corners | 10 to 11 min | 30 |
-| powerdown | fast_hot | 4.7 min | 5 |
-| phases | 3 corners | 1.1 min | 3 |
-| tc, loop, ota, noise | 10 runs | under 1 min | 3 |
-| sequencer (Icarus) | 1 | seconds | 0 |
-| fault refgen_ratio (tc at 3 corners) | 3 | under 1 min | 1 |
+| Bench | Runs | Time a run |
+|---|---|---|
+| trim | 20 samples at tt | about 7.7 CPU min a sample, 155 CPU min in all |
+| codes_change | 3 corners | 18 to 24 min |
+| codes | 3 corners | 8 to 15 min |
+| wake | 3 corners | about 11 min |
+| line, startup, powerdown | 3 corners each | 11 to 14 min |
+| tc, loop, ota, noise, phases | 13 runs | under 1.5 min |
+| fault ota_zero_resistor (ota at 3 corners) | 3 | about 1 min |
+
+trim and codes_change carry most of the time, so they are the first place to cut.
 
 ## Open items
 
-Every item still open is listed in signoff/pending, which CI prints.
+Every item still open is listed in signoff/pending, which CI prints: the real-number model and its row, the sequencer's bench around the model, the OpenROAD flow and its rows, the logic fault and the model-moving fault, the two trim accuracy rows (the VZ latch flip) and core_startup.

@@ -174,7 +174,7 @@ The wake bench prints the margin between the start-up sensor node Y (xref.y) and
 
 ### Results
 
-All figures below are from the schematic (no block is drawn), at 0.1 us with reltol=1e-3 and gmin=1e-15 (benches/macro_settings.inc) unless the row says otherwise.
+All figures below are from the schematic of every block, refgen included, made with `signoff sim` one bench at one corner before refgen's layout and the OTA and trim changes of the Integrator section were merged in. They ran at 0.1 us with the default reltol and gmin=1e-15 (benches/macro_settings.inc) unless the row says otherwise. The README gives the figures of the merged design.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
