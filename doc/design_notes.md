@@ -16,6 +16,7 @@ Each entry is a failure met while the first complete Coeta was built, with its c
 | PD release in the whole macro took 311 us at tt (startup bench) | The SU pulse held PGATE low for two whole cycles and drove VCORE to 1.7 V, which then slewed back | SU acts only through the start-up sensor, so it stops once the core passes a fifth of its current: 250 us at tt |
 | PD release took 342 us at slow_cold (startup bench), against 300 us | The plain precharge switch pulled VCORE to 0.06 V at cycle 2, the injector and SU drove DA into its clamp, and VCORE sat 21 mV low until DA left the clamp, when it snapped back; it did not creep | A current-limited precharge (Logic, phases and drivers) |
 | The noise stretch row is missed, 28.7 uVrms against 15 | The flicker noise of the unit PMOS gives 35 uV at VCORE | Open: the units need about four times their gate area, which changes the loop compensation |
+| core_startup missed on the merged design: 387 us after the 50 us ramp at tt, 326 us after the dip at fast_hot, and no settling within the window after the ramp at slow_cold (startup bench, clean-clone CI run of e44ee95, refgen extracted) | Not traced. The same bench gave 189 us at worst before the revised biasgen (one more unit gate and a follower on PGATE's side), the revised OTA and the extracted refgen were merged | Open, listed in signoff/pending |
 | LVS could not match the resistor segments (found on a one-segment layout drawn by Magic's generator, w = 0.35, l = 10) | Magic draws and extracts a 0.35 um body as sky130_fd_pr__res_high_po_0p35, which netgen keeps apart from sky130_fd_pr__res_high_po | Rptat, Rout and the amplifier's segment are netlisted as res_high_po_0p35 with l = 10. In the model set that signoff loads, that device is res_high_po at w = 0.35, so VCORE0 stays at 0.76127 V and tc at 30.0 ppm/C (tc bench, schematic, tt) and no segment count changed. The kit's separate 0p35 model, about 7% higher at l = 10 um, is not the one simulated |
 | The tc, loop and noise benches loaded PGATE with two gates | They stood in for biasgen | The benches instantiate biasgen (PD low, fed through a 0 V sense source so that the printed core current stays the core's own) with the wire loads of analog/coeta.sp, 100 fF on PGATE and 200 fF on VCORE beside Cs. Loop phase margin 61.5, 69.7 and 52.0 degrees at tt, slow_cold and fast_hot (loop bench, schematic), against 53.6 at fast_hot before |
 
@@ -207,6 +208,7 @@ The startup runs at slow_cold and fast_hot were made before the clear switch bec
 
 | Failure | Cause | Fix |
 |---|---|---|
+| Trim samples 2 and 15 of 20 stopped in their 27 C conversion because VZ rose before period 16 (trim bench, clean-clone CI run of e44ee95) | A flip of the VZ latch in phasegen with its set and clear idle, seen before in two slow_cold runs of the stand-in; not traced | Open; the bench stops the sample rather than give a wrong figure, and accuracy_0c and accuracy_70c stay in signoff/pending |
 | signoff refused the integrator, which used the CDAC's unit-cell groups | Each listed block's file must stand alone | The integrator has its own groups of the same 2 um by 2 um cell |
 | The trim bench's first conversion from an operating point was 16 mV high | The operating point leaves the OTA saturated, as after power-down | The bench's stand-in holds Ci in reset for two periods before the conversion |
 | The trim bench's stand-in drove its enables without their 2 kOhm | Its source nodes were named like the ports they fed (rst_en and RST_EN), which ngspice joins | The stand-in's source nodes are named drive_* |
