@@ -342,21 +342,28 @@ foreach net $order { set spine_x($net) [expr {$spine_x0 - $k * $spine_pitch}]; i
 set left_edge [expr {$spine_x0 - $k * $spine_pitch - [u 1.0]}]
 
 # Assign tracks by left edge, separately for the up and down groups of a channel
-# Rails go first, so a rail takes the lowest track of its group and shields the rotation lines
-proc assign_tracks {intervals} {
+# VCORE goes first and the rails next, so VCORE takes the outer track of its group with a rail
+# beside it. Its Cs kick (about 0.5 V each sample) then reaches no core net: 35 fF from VCORE
+# to the branch A drain moved DA by 11 mV and left VCORE 1.1 mV low at the sampling edge.
+# The rails also shield the rotation lines.
+proc assign_tracks {intervals outer} {
     set ends {}
     set result {}
     set sorted [lsort -integer -index 1 $intervals]
+    set first [lsearch -all -inline -exact -index 0 $sorted VCORE]
     set rails [lsearch -all -inline -regexp -index 0 $sorted {^(VDD|VSS)$}]
-    set others [lsearch -all -inline -not -regexp -index 0 $sorted {^(VDD|VSS)$}]
-    foreach iv [concat $rails $others] {
+    set others [lsearch -all -inline -not -regexp -index 0 $sorted {^(VDD|VSS|VCORE)$}]
+    foreach iv [concat $first $rails $others] {
         lassign $iv net x1 x2
         set t 0
         while {$t < [llength $ends] && [lindex $ends $t] + [u 0.7] > $x1} { incr t }
         if {$t == [llength $ends]} { lappend ends $x2 } else { lset ends $t $x2 }
         lappend result [list $net $t]
     }
-    return [list $result [llength $ends]]
+    set n [llength $ends]
+    # Count tracks from the top in a down group, whose outer edge is the row above
+    if {$outer eq "top"} { set result [lmap r $result { list [lindex $r 0] [expr {$n - 1 - [lindex $r 1]}] }] }
+    return [list $result $n]
 }
 
 for {set ch 0} {$ch <= $nrows} {incr ch} {
@@ -369,8 +376,8 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
         set iv [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         if {[lsearch [lmap p $chan_pins($ch,$net) {lindex $p 3}] down] >= 0} { lappend down $iv } else { lappend up $iv }
     }
-    lassign [assign_tracks $up] up_tracks nup
-    lassign [assign_tracks $down] down_tracks ndown
+    lassign [assign_tracks $up bottom] up_tracks nup
+    lassign [assign_tracks $down top] down_tracks ndown
     foreach t $up_tracks { set track($ch,[lindex $t 0]) [lindex $t 1] }
     foreach t $down_tracks { set track($ch,[lindex $t 0]) [expr {$nup + [lindex $t 1]}] }
     set ntracks($ch) [expr {$nup + $ndown}]
