@@ -33,7 +33,7 @@ def sampled_settle(instants, samples, start, stop, tolerance):
 
 
 def startup_figures(time, signal, vdd, tolerance=1e-3):
-    """settle_us, the worst event; each event's own time, and the supply at which a slow ramp starts the core."""
+    """settle_us, the worst event; each event's own time, the supply at which a slow ramp starts the core, and the kick residue."""
     half = vdd / 2
     rises = crossings(time, signal["supply"], half, rising=True)
     falls = crossings(time, signal["supply"], half, rising=False)
@@ -50,7 +50,13 @@ def startup_figures(time, signal, vdd, tolerance=1e-3):
     if ends.size == 0:
         raise MeasureError("the slow ramp never reaches its final supply")
 
-    instants = crossings(time, signal["clk"], half, rising=False) - 50e-9
+    # Read the core 50 ns before each rising edge, at the end of phase 2, when Cs has been off
+    # VCORE for half a period. At the sampling edge (the falling one) VCORE still carries a
+    # residue of the Cs kick of 0.5 to 1.5 mV, which differs between sampling periods and the
+    # periods that take no sample, so a 0.1% test there judges the sampler, not the core.
+    rises_clk = crossings(time, signal["clk"], half, rising=True)
+    falls_clk = crossings(time, signal["clk"], half, rising=False)
+    instants = rises_clk - 50e-9
     samples = np.interp(instants, time, signal["vcore"])
     events = {"ramp": (rises[0], falls[1]), "dip": (rises[1], falls[2]),
               "slow_ramp": (ends[0], entries[-1]), "release": (releases[-1], time[-1])}
@@ -60,6 +66,17 @@ def startup_figures(time, signal, vdd, tolerance=1e-3):
         figures[f"settle_{name}_us"] = settle * 1e6
         figures[f"vcore_{name}_v"] = final
     figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in events)
+
+    # Kick residue at the sampling edge over the last 8 periods before the PD entry
+    # VCORE at each falling edge against the end of the low half that follows it
+    start = entries[-1] - 8 * (falls_clk[1] - falls_clk[0])
+    edges = falls_clk[(falls_clk > start) & (falls_clk < entries[-1])]
+    after = np.array([rises_clk[rises_clk > edge][0] for edge in edges if np.any(rises_clk > edge)])
+    if after.size < 4:
+        raise MeasureError("fewer than four sampling edges before the PD entry")
+    loaded = np.interp(edges[:after.size] - 50e-9, time, signal["vcore"])
+    free = np.interp(after - 50e-9, time, signal["vcore"])
+    figures["kick_residue_mv"] = float(np.max(free - loaded)) * 1e3
 
     # Supply at which the core reaches 90% of its level on the slow ramp
     keep = (time > falls[2]) & (time < ends[0])

@@ -4,14 +4,16 @@ REF_BENCHES ?= wake line codes startup powerdown
 REF_CORNERS ?= tt,slow_cold,fast_hot
 CROSS_BENCHES ?= tc loop ota phases
 CROSS_CORNERS ?= ff_lowv_hot,ss_lowrc,ff_highrc
+JOBS ?= $(shell nproc)
+REF_OUT ?= build/reference
 
 # Whole-macro benches at the CI settings and at reltol=1e-4
 reference: tools rtl
-	signoff sim $(CONFIG) $(REF_BENCHES) --corner $(REF_CORNERS) --out build/reference/ci
-	signoff sim sweeps/reference.toml $(REF_BENCHES) --corner $(REF_CORNERS) --out build/reference/ref
-	$(PYTHON) scripts/compare_reference.py build/reference/ci/spec/values.csv build/reference/ref/spec/values.csv
+	signoff sim $(CONFIG) $(REF_BENCHES) --corner $(REF_CORNERS) -j $(JOBS) --out $(REF_OUT)/ci
+	signoff sim sweeps/reference.toml $(REF_BENCHES) --corner $(REF_CORNERS) -j $(JOBS) --out $(REF_OUT)/ref
+	$(PYTHON) scripts/compare_reference.py $(REF_OUT)/ci/spec/values.csv $(REF_OUT)/ref/spec/values.csv
 
 # Each block's shortest bench at the crossings
 crossings: tools rtl
-	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --out build/crossings
+	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j $(JOBS) --out build/crossings
 	cat build/crossings/spec/table.md

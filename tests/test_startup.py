@@ -25,9 +25,12 @@ def supply_of(time, slow=SLOW):
     return np.where(ramp, (time - 44 * PERIOD) / slow * VDD, supply)
 
 
-def synthetic(tau_ramp=20e-6, tau_dip=40e-6, tau_slow=5e-6, tau_release=10e-6, stuck=False):
-    """Each supply event and the PD release (109 to 113.3 periods) followed by an exponential."""
-    time = np.arange(0, 129 * PERIOD, PERIOD / 100)
+def synthetic(tau_ramp=20e-6, tau_dip=40e-6, tau_slow=5e-6, tau_release=10e-6, stuck=False, kick=0.0):
+    """Each supply event and the PD release (109 to 113.3 periods) followed by an exponential.
+
+    kick lowers the core by that many volts while CLK is high, as the Cs load does.
+    """
+    time = np.arange(0, 129 * PERIOD, PERIOD / 400)
     supply = supply_of(time)
     clk = np.where((time / PERIOD) % 1 < 0.5, supply, 0.0)
     pd = np.where((time > 109 * PERIOD) & (time < 113.3 * PERIOD), VDD, 0.0)
@@ -42,6 +45,7 @@ def synthetic(tau_ramp=20e-6, tau_dip=40e-6, tau_slow=5e-6, tau_release=10e-6, s
     vcore[rising] = 0.75 * (supply[rising] - 1.2) / (0.99 * VDD - 1.2)
     if stuck:
         vcore[time > 26 * PERIOD] = 0.0
+    vcore = vcore - np.where(clk > VDD / 2, kick, 0.0)
     y = np.where(time > 44 * PERIOD, 0.5, 0.0)
     return time, {"vcore": vcore, "clk": clk, "supply": supply, "pd": pd, "y": y}
 
@@ -63,7 +67,9 @@ def test_worst_event_is_reported():
 def test_late_settling_gives_a_figure():
     print("a dip that settles in 380 us still gives a figure")
     figures = startup_figures(*synthetic(tau_dip=55e-6), VDD)
-    assert 380 <= figures["settle_dip_us"] <= 380 + PERIOD * 1e6 + 1
+    # The final level is the mean of the window's last three samples, 0.015% short of the
+    # asymptote here, which brings the band about 8 us earlier
+    assert 370 <= figures["settle_dip_us"] <= 380 + PERIOD * 1e6 + 1
 
 
 def test_factor_of_two():
@@ -79,6 +85,17 @@ def test_slow_ramp_supply_at_core_start():
     expected = 1.2 + 0.9 * (0.99 * VDD - 1.2)
     assert figures["slow_ramp_core_on_supply_v"] == pytest.approx(expected, abs=0.01)
     assert figures["slow_ramp_y_max_v"] == pytest.approx(0.5)
+
+
+def test_kick_residue():
+    print("a 1 mV load step in the high half is the residue, and not a late settling")
+    clean = startup_figures(*synthetic(), VDD)
+    figures = startup_figures(*synthetic(kick=1e-3), VDD)
+    assert figures["kick_residue_mv"] == pytest.approx(1.0, abs=0.01)
+    assert clean["kick_residue_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(clean["settle_us"])
+    print("2 mV gives twice the residue")
+    assert startup_figures(*synthetic(kick=2e-3), VDD)["kick_residue_mv"] == pytest.approx(2.0, abs=0.01)
 
 
 def test_core_stuck_at_zero_fails():
