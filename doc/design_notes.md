@@ -16,7 +16,7 @@ Each entry is a failure met while the first complete Coeta was built, with its c
 | PD release in the whole macro took 311 us at tt (startup bench) | The SU pulse held PGATE low for two whole cycles and drove VCORE to 1.7 V, which then slewed back | SU acts only through the start-up sensor, so it stops once the core passes a fifth of its current: 250 us at tt |
 | PD release took 342 us at slow_cold (startup bench), against 300 us | The plain precharge switch pulled VCORE to 0.06 V at cycle 2, the injector and SU drove DA into its clamp, and VCORE sat 21 mV low until DA left the clamp, when it snapped back; it did not creep | A current-limited precharge (Logic, phases and drivers) |
 | The noise stretch row is missed, 28.7 uVrms against 15 | The flicker noise of the unit PMOS gives 35 uV at VCORE | Open: the units need about four times their gate area, which changes the loop compensation |
-| core_startup missed on the merged design: 387 us after the 50 us ramp at tt, 326 us after the dip at fast_hot, and no settling within the window after the ramp at slow_cold (startup bench, clean-clone CI run of e44ee95, refgen extracted) | Not traced. The same bench gave 189 us at worst before the revised biasgen (one more unit gate and a follower on PGATE's side), the revised OTA and the extracted refgen were merged | Open, listed in signoff/pending |
+| core_startup missed on the merged design: 387 us after the 50 us ramp at tt, 326 us after the dip at fast_hot, and no settling within the window after the ramp at slow_cold (startup bench, clean-clone CI run of e44ee95, refgen extracted) | Two things together. The measurement read VCORE at the sampling edge, where the core still carried 1.1 to 1.5 mV of the Cs kick in sampling periods and none in the periods that take no sample, so a 0.1% band judged the sampler and never closed. The residue was that large because the extracted refgen coupled VCORE 35 fF to the branch A drain: each kick (0.76 V to 0.27 V) moved DA by about 11 mV and the loop, at about 10 kHz, took most of the phase to recover. A scratch run of refgen with an ideal Cs switch gave no residue with the schematic and 1.3 mV with the extracted netlist | VCORE takes the outer track of each channel with a rail beside it (Layout), which leaves 4 fF from VCORE to PGATE and none to DA, and the measurement reads the core at the end of phase 2, with Cs off VCORE for half a period, and prints the residue at the sampling edge (kick_residue_mv) apart. Startup bench, tt, extracted refgen: 209 us with the old reading and 204 us with the new, residue 0.73 mV. The residue stays above the architecture's 50 uV budget; it is the same in every sampling period, so the trim takes it out, and the accuracy rows carry its drift |
 | LVS could not match the resistor segments (found on a one-segment layout drawn by Magic's generator, w = 0.35, l = 10) | Magic draws and extracts a 0.35 um body as sky130_fd_pr__res_high_po_0p35, which netgen keeps apart from sky130_fd_pr__res_high_po | Rptat, Rout and the amplifier's segment are netlisted as res_high_po_0p35 with l = 10. In the model set that signoff loads, that device is res_high_po at w = 0.35, so VCORE0 stays at 0.76127 V and tc at 30.0 ppm/C (tc bench, schematic, tt) and no segment count changed. The kit's separate 0p35 model, about 7% higher at l = 10 um, is not the one simulated |
 | The tc, loop and noise benches loaded PGATE with two gates | They stood in for biasgen | The benches instantiate biasgen (PD low, fed through a 0 V sense source so that the printed core current stays the core's own) with the wire loads of analog/coeta.sp, 100 fF on PGATE and 200 fF on VCORE beside Cs. Loop phase margin 61.5, 69.7 and 52.0 degrees at tt, slow_cold and fast_hot (loop bench, schematic), against 53.6 at fast_hot before |
 
@@ -26,7 +26,7 @@ refgen is drawn by layout/refgen.tcl, which Magic runs in batch from build/layou
 
 ![refgen layout](refgen_layout.png)
 
-The devices sit in rows. Every contact that carries a net is a pin, which drops on metal2 to its net's metal3 track in the channel below its row (the switch gates drop up to the channel above). Tracks are assigned by left edge within each channel, and the rails take the track next to the rotation lines. A net that reaches more than one channel, and every port, also has a vertical metal2 spine on the left of the block. The generator rings of one row abut, so one tap serves the row, while the small devices keep rings of their own.
+The devices sit in rows. Every contact that carries a net is a pin, which drops on metal2 to its net's metal3 track in the channel below its row (the switch gates drop up to the channel above). Tracks are assigned by left edge within each channel. VCORE takes the outer track of its group and the rails the tracks next to it, so a rail lies between VCORE and the core's nets and between the rails and the rotation lines. A net that reaches more than one channel, and every port, also has a vertical metal2 spine on the left of the block. The generator rings of one row abut, so one tap serves the row, while the small devices keep rings of their own.
 
 | Group | Arrangement |
 |---|---|
@@ -63,7 +63,7 @@ The results below come from `signoff run signoff/refgen.toml` and from the macro
 | DRC errors, KLayout and Magic | 0 | | | refgen.toml drc |
 | LVS | match, 142 devices and 81 nets after merging | | | refgen.toml lvs |
 | Area | 39,374 um2 | | | refgen.toml |
-| Wiring capacitance | 2.99 pF in all; VCORE 151 fF, PGATE 296 fF, DA 301 fF, VG 299 fF | | | build/extracted/refgen.spice |
+| Wiring capacitance | 3.00 pF in all; VCORE 130 fF, PGATE 301 fF, DA 305 fF, VG 308 fF (2.99 pF and 151, 296, 301 and 299 fF before VCORE moved to the outer tracks) | | | build/extracted/refgen.spice |
 | tc (ppm/C) | 25.5 | 12.4 | 48.7 | tc bench, extracted, refgen.toml and coeta.toml alike |
 | VCORE at the corner's own temperature, mean of the 16 states | 0.76130 V | 0.77183 V | 0.75448 V | tc bench, extracted |
 | Core loop phase margin | 60.4 deg at 11.5 kHz | 68.5 deg at 7.3 kHz | 51.3 deg at 17.6 kHz | loop bench, extracted |
@@ -80,6 +80,7 @@ Against the schematic, the extracted tc is lower by about 4.5 ppm/C at every cor
 | 120 via2 spacing and 720 metal2 spacing errors in both decks | Each dummy switch drops its gate and its source to VDD 0.395 um apart, and their two via2s on one track were too close | Pins of one net closer than 0.6 um on a track share one long via2 |
 | Metal3 area errors at the two capacitor top-plate pins | The metal3 of the via3 and via2 stack was 0.42 by 0.33 um, under the 0.24 um2 minimum | That metal3 pad is 0.52 by 0.52 um |
 | VCORE coupled 17.8 fF to SC_N15 and 65 fF to PGATE, VG 32 fF to rotation lines, and the loop phase margin fell to 48.7 degrees at fast_hot (loop bench, extracted) | The spines stood in port order, so VCORE lay between SC_N15 and PGATE and the core's nets beside the rotation lines | Spines ordered to shield the core, rails first on each track group; VCORE now sees 5.7 fF of rotation lines and the margin is 51.3 degrees |
+| The Cs kick on VCORE moved the branch A drain by 11 mV and left VCORE 1.1 mV low at the sampling edge (startup bench, tt, clean-clone run of e44ee95) | Tracks were assigned by left edge with only the rails placed first, so VCORE ran beside DA in the unit-array channels: 35 fF | VCORE goes first in each track group, on the outer track (the lowest of an up group, the highest of a down group), and the rails next. VCORE to DA is now under 2 fF and to PGATE 4.2 fF (build/extracted/refgen.spice); tc 25.5, 12.4 and 48.7 ppm/C, DRC clean and LVS matched (`signoff run signoff/refgen.toml`, SIGNOFF PASS) |
 | Magic's interactive DRC flags the abutted rings of a unit row ("can't abut or partially overlap between subcells") | The rings of neighbouring generator cells overlap exactly | None needed: the sign-off runs Magic's rules on the flattened GDS, which is clean; listed so that you are not surprised by it |
 
 ## Bias and OTA
