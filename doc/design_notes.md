@@ -66,7 +66,7 @@ The results below come from `signoff run signoff/refgen.toml` and from the macro
 | Wiring capacitance | 3.00 pF in all; VCORE 130 fF, PGATE 301 fF, DA 305 fF, VG 308 fF (2.99 pF and 151, 296, 301 and 299 fF before VCORE moved to the outer tracks) | | | build/extracted/refgen.spice |
 | tc (ppm/C) | 25.5 | 12.4 | 48.7 | tc bench, extracted, refgen.toml and coeta.toml alike |
 | VCORE at the corner's own temperature, mean of the 16 states | 0.76130 V | 0.77183 V | 0.75448 V | tc bench, extracted |
-| Core loop phase margin | 60.4 deg at 11.5 kHz | 68.5 deg at 7.3 kHz | 51.3 deg at 17.6 kHz | loop bench, extracted |
+| Core loop phase margin | 59.5 deg at 11.5 kHz | 67.8 deg at 7.3 kHz | 50.1 deg at 17.6 kHz | loop bench, extracted, after VCORE moved to the outer tracks (60.4, 68.5 and 51.3 before) |
 | Noise, 0.1 Hz to 10 Hz at OUT (an estimate from .noise) | 28.7 uVrms | | | noise bench, extracted |
 | Whole macro from power-down release (wake bench as committed, `tran 20n`) | READY at cycle 32, OUT 0.59615 V, 0.016% from settled at READY, ripple 0.337 mV, 2.95 uA, lowest SUM -0.018 V | | | wake bench, extracted refgen |
 | fast_hot at 1.62 V (the crossing of fast and hot with low supply) | | | tc 48.7 ppm/C, phase margin 51.4 deg | tc and loop benches, extracted, `--at vdd=1.62` |
