@@ -142,15 +142,14 @@ def error(vout):
     return (vout - TARGET) / TARGET * 100
 
 
-def trimmed_path(session, temp, step, vdd, label, rotating):
-    """Untrimmed at mid-code and room temperature, then trimmed at 0 C and 70 C."""
+def trimmed_path(session, temp, step, vdd, label, rotating, trimmed_temps):
+    """Untrimmed at mid-code and room temperature, then trimmed at each of trimmed_temps."""
     set_code(session, MID_CODE, vdd)
     out_mid = conversion(session, temp, step, f"{label}, code {MID_CODE}", rotating)
     code, _ = trim_code(out_mid, TARGET, MID_CODE)
     set_code(session, code, vdd)
-    out_cold = conversion(session, 0, step, f"{label}, code {code}", rotating)
-    out_hot = conversion(session, 70, step, f"{label}, code {code}", rotating)
-    return out_mid, code, out_cold, out_hot
+    trimmed = [conversion(session, trim_temp, step, f"{label}, code {code}", rotating) for trim_temp in trimmed_temps]
+    return out_mid, code, trimmed
 
 
 def main():
@@ -170,18 +169,20 @@ def main():
         session.send("source trim.sp")
         session.send(SAVED)
 
-        # DEM on
-        on_mid, on_code, on_cold, on_hot = trimmed_path(session, temp, step, vdd, "DEM on", True)
+        # DEM on, trimmed at 0 C and 70 C
+        on_mid, on_code, (on_cold, on_hot) = trimmed_path(session, temp, step, vdd, "DEM on", True, (0, 70))
 
         # Rotation frozen in state 0, as with DEM_EN low
         session.send("alterparam dem=0")
         session.send("reset")
         session.send(SAVED)
-        off_mid, off_code, off_cold, off_hot = trimmed_path(session, temp, step, vdd, "DEM off", False)
+        # DEM off, trimmed at 70 C only
+        # No row reads the DEM-off error at 0 C, so that conversion is left out.
+        off_mid, off_code, (off_hot,) = trimmed_path(session, temp, step, vdd, "DEM off", False, (70,))
     finally:
         session.close()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.2f} min for six conversions")
+    print(f"ngspice CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.2f} min for five conversions")
 
     print(f"untrimmed_pct = {error(on_mid):.6g}")
     print(f"trim_code = {on_code}")
@@ -189,7 +190,6 @@ def main():
     print(f"error_70c_pct = {error(on_hot):.6g}")
     print(f"dem_off_untrimmed_pct = {error(off_mid):.6g}")
     print(f"dem_off_code = {off_code}")
-    print(f"dem_off_0c_pct = {error(off_cold):.6g}")
     print(f"dem_off_pct = {error(off_hot):.6g}")
 
 
