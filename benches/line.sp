@@ -5,9 +5,9 @@ Coeta line regulation, supply stepped from 1.62 V to 1.98 V
 .include macro.inc
 .include macro_settings.inc
 
-* Supply at 1.62 V, ramped to 1.98 V over 100 us from 58.5 periods
+* Supply at 1.62 V, ramped to 1.98 V over 100 us from 40.5 periods
 .param period=30.5176u
-.param tstep={58.5*period}
+.param tstep={40.5*period}
 vdd vdd 0 pwl(0 1.62 {tstep} 1.62 {tstep+100u} 1.98)
 
 * Pins follow the supply
@@ -21,16 +21,18 @@ vpd pd_n 0 pwl(0 1 {3.3*period} 1 {3.3*period+3n} 0)
 bpd pd_src 0 v=v(vdd)*v(pd_n)
 rpd pd_src pd 1k
 
-* Results after the holds that end at edges 55 (1.62 V) and 91 (1.98 V, after a whole
+* Results after the holds that end at edges 37 (1.62 V) and 73 (1.98 V, after a whole
 * conversion at 1.98 V), each averaged over the three periods that follow
+* The first result after wake-up serves as the 1.62 V one: the wake bench puts it within
+* 0.02% of the settled output at every corner, which is 0.3 mV/V here.
 .control
 save v(out) v(vdd)
-tran $&tran_step 2.884m
+tran $&tran_step 2.326m
 let period = 30.5176e-6
-let t1 = 55.2 * period
-let t2 = 58.2 * period
-let t3 = 91.2 * period
-let t4 = 94.2 * period
+let t1 = 37.2 * period
+let t2 = 40.2 * period
+let t3 = 73.2 * period
+let t4 = 76.2 * period
 meas tran vout_low avg v(out) from=$&t1 to=$&t2
 meas tran vout_high avg v(out) from=$&t3 to=$&t4
 meas tran vdd_low avg v(vdd) from=$&t1 to=$&t2
