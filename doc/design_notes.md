@@ -261,7 +261,7 @@ trim_change compares OUT from the TRIM move with the same run two conversions ea
 
 ### Trim bench
 
-Each sample runs in one ngspice session: a conversion at code 256 and 27 C from an operating point, the code from 1/Ci(code), then a conversion at that code at 0 C and another at 70 C, each read 2 us after the hold opens. The same three conversions then run with the stand-in's rotation frozen in state 0, which is what DEM_EN low does. Every conversion checks that the hold closed, that VZ stayed low through the samples and that the rotation ran or stood as its path needs.
+Each sample runs in one ngspice session: a conversion at code 256 and 27 C from an operating point, the code from 1/Ci(code), then a conversion at that code at 0 C and another at 70 C, each read 2 us after the hold opens. The 27 C and 70 C conversions then run with the stand-in's rotation frozen in state 0, which is what DEM_EN low does; no row reads a DEM-off error at 0 C. Every conversion checks that the hold closed, that VZ stayed low through the samples and that the rotation ran or stood as its path needs.
 
 | Trim bench, schematic, tt, trtol=1 | Seed 1, 0.1 us | Seed 1, 0.2 us | Seed 2, 0.1 us | Seed 2, 0.2 us |
 |---|---|---|---|---|
@@ -279,3 +279,110 @@ Each pair of samples ran together with four to six other simulations on the eigh
 
 The conversions start from an operating point inside the Ci reset, so they miss the disturbance that REF's return and the Ci reset bring at a real conversion boundary. In a two-conversion copy of the deck at slow_cold, code 511, the second result stood 3 mV (0.44%) above the first. The error figures compare conversions made the same way at three temperatures, and a common offset cancels in the trim, but the untrimmed figure can differ from the macro's own steady state by part of that amount near mid-code.
 
+
+## CI time
+
+The clean-clone CI run of signoff/coeta.toml took 76 minutes of wall time on eight cores, about 500 job-minutes. The aim is 30 minutes and the bound 45, so the set must come to about 250 job-minutes. Every cut below keeps each simulator setting in its deck or settings include, so `make reference` still reruns the decks at reltol=1e-4, and eases no limit.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| CI took 76 minutes against the 45-minute bound (clean-clone run of e44ee95) | trim (20 samples of six conversions, about 12.5 CPU min each) and the codes and codes_change pair (two whole-macro runs of 92 and 127 periods a corner) carried 400 of the 500 job-minutes | trim drops the DEM-off 0 C conversion and runs at trtol=3, and line reads its 1.62 V result one conversion earlier. The set still comes to about 455 job-minutes; see below |
+
+### Trim bench
+
+A sample is one ngspice session of whole-macro conversions, each from its own operating point. Only four figures are read by rows, and the DEM-off 0 C conversion fed none of them.
+
+| Conversion | Row that reads it |
+|---|---|
+| 27 C, code 256, DEM on | untrimmed_spread, and the trim code of the next two |
+| 0 C, trimmed, DEM on | accuracy_0c |
+| 70 C, trimmed, DEM on | accuracy_70c |
+| 27 C, code 256, DEM off | the DEM-off trim code |
+| 70 C, trimmed, DEM off | dem_off_error |
+| 0 C, trimmed, DEM off | none, dropped |
+
+The other ways to cut did not pay. The operating point costs 2.2 s of a 150 s conversion, so two conversions sharing one run save nothing; every conversion already starts from an operating point inside period 0 with Ci in reset, with no run-in. The step is a bound that the truncation error undercuts: at 0.5 us and 1 us OUT moved by 9 uV and 16 uV against 0.2 us, and a conversion took 181 s and 176 s against 167 s. The truncation tolerance is what sets the time, as one 27 C conversion of seed 1 at tt shows (schematic with the extracted refgen, tran 0.2u, other runs sharing the machine).
+
+| Setting | OUT at 27 C, code 256 | Time of the conversion |
+|---|---|---|
+| trtol=1 (before) | 0.595600 V | 167 s |
+| trtol=3 (now) | 0.595504 V | 133 s |
+| trtol=7, ngspice's default for this deck | 0.597777 V | 97 s |
+| gear, trtol=3 | 0.595390 V | 162 s |
+
+trtol=7 moves OUT by 2.2 mV, which is the trap that the tool notes warn of. trtol=3 moves the error figures by less than 4% of their margin.
+
+| Trim bench, tt, schematic with the extracted refgen | Seed 1 before | Seed 1 after | Seed 3 before | Seed 3 after |
+|---|---|---|---|---|
+| Untrimmed error at 27 C, DEM on | -0.7334% | -0.7493% | -0.4806% | -0.5072% |
+| Trim code | 271 | 271 | 266 | 266 |
+| Error at 0 C after trim, DEM on (limit 1%) | -0.0711% | -0.0803% | -0.0925% | -0.0662% |
+| Error at 70 C after trim, DEM on (limit 1%) | 0.2435% | 0.2602% | 0.2627% | 0.2674% |
+| Untrimmed error at 27 C, DEM off | -0.3411% | -0.3622% | 0.0305% | -0.0034% |
+| Trim code, DEM off | 263 | 263 | 255 | 256 |
+| Error at 70 C after trim, DEM off | 0.2550% | 0.2527% | 0.2374% | 0.2808% |
+| ngspice CPU time of the sample | 13.26 min | 9.49 min | 13.07 min | 7.30 min |
+
+"Before" is six conversions at trtol=1 (seed 1 rerun here, seed 3 from the CI run, which gave the same seed-1 figures); "after" is five conversions at trtol=3. The accuracy rows judge 3 sigma about the mean of 20 samples, about 0.3% against 1%, so their margin is about 0.7 points; the largest move of a DEM-on error figure is 0.027 points. The DEM-off error of seed 3 moved by 0.043 points because its trim code moved by one.
+
+| One deck for codes and codes_change read OUT(511)/OUT(256) as 1.1416 at slow_cold, under 1.143 (trial deck, not committed) | Its code 511 result was the first after a move from 0, 3.1 mV below the result after a move from 256 that codes reads | codes and codes_change stay two decks; a merged deck needs a second conversion at 511 |
+
+### codes and codes_change in one deck (tried, not kept)
+
+A trial deck gave both benches' figures from one run of 128 periods. Code 0 runs from wake-up through the conversions at 19, 37, 55 and 73; TRIM moves to 511 at 81.3 with READY high, so the first result at 511 is held from 108.5; the bits below TRIM8 fall at 99.3, so the first result at 256 is held from 126.5. Code 0 is read after the hold at 72.5, before any move. trim_change is OUT minus OUT 36 periods earlier from 81.3 to 108.5, so its quiet window (45.3 to 72.5) lies after READY. It would have removed the codes bench (92 periods a corner).
+
+| Figure (limit) | tt before | tt after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|
+| OUT at code 0 (0.58 V or less) | 0.53148 V | 0.53148 V | 0.53880 V | 0.53878 V | 0.52667 V | 0.52667 V |
+| OUT at code 511 (0.62 V or more) | 0.68531 V | 0.68549 V | 0.69581 V | 0.69271 V | 0.67905 V | 0.67912 V |
+| Range (150 mV or more) | 154.13 mV | 154.31 mV | 155.25 mV | 152.21 mV | 154.10 mV | 154.16 mV |
+| Step at mid-code (0.3 mV or less) | 0.29697 mV | 0.29723 mV | 0.29838 mV | 0.29385 mV | 0.29681 mV | 0.29694 mV |
+| OUT(0)/OUT(256) (0.889 or less) | 0.88751 | 0.88752 | 0.88796 | 0.88793 | 0.88770 | 0.88763 |
+| OUT(511)/OUT(256) (1.143 or more) | 1.1444 | 1.1447 | 1.1467 | 1.1416, missed | 1.1445 | 1.1446 |
+| trim_change (1 mV or less) | 0.023 mV | 0.057 mV | 0.008 mV | 0.021 mV | 0.017 mV | 0.042 mV |
+| Lowest SUM, first conversion at 0 (-0.2 V or higher) | -0.0869 V | -0.0869 V | -0.1022 V | -0.1022 V | -0.0906 V | -0.0906 V |
+| Lowest SUM, first conversion at 511 (-0.2 V or higher) | -0.1527 V | -0.1516 V | -0.1205 V | -0.1210 V | -0.1867 V | -0.1909 V |
+| Run time | 23.7 min (codes_change) | 22.7 min | | 26.7 min | | 21.1 min |
+
+"Before" comes from the CI run's codes and codes_change benches (tt codes_change rerun here with the same figures); "after" from `signoff sim signoff/coeta.toml codes` at each corner, tran 0.1u, schematic with the extracted refgen, with one other run beside it. The run times are wall times of single runs with one to six other simulations on the machine.
+
+Three figures moved more than the rest. At slow_cold the first result at code 511 after a move from 0 stood 3.1 mV (0.45%) below the result after a move from 256, so OUT(511)/OUT(256) fell from 1.1467 to 1.1416 and the row missed; the trim_change figure does not see this, since its window ends where the new code's result is held. The deck is therefore not kept. A merged deck that reads 511 from a second conversion at 511 would take about 146 periods against 219 for the two decks, and its 511 result should first be checked against codes at slow_cold. trim_change now also holds the second move (511 to 256 at 99.3) inside its window, and rose to 0.04 mV to 0.06 mV against 1 mV. The lowest SUM at code 511 comes at the trim latch that opens the 511 conversion, as before, but that latch now follows four conversions after wake-up instead of five, and at fast_hot it is 4 mV deeper, leaving 9 mV to the limit. The kick therefore depends on how soon after wake-up TRIM moves; a TRIM move in the first conversion after READY has not been simulated.
+
+### line
+
+The line bench now reads its 1.62 V result from the first conversion after wake-up (held from 36.5 periods), ramps the supply at 40.5 periods, and reads the 1.98 V result after the whole conversion from 55, so the run ends at 76.2 periods instead of 94.2. The wake bench puts the first result within 0.02% of the settled output at every corner, which is under 0.3 mV/V here.
+
+| line, tt, schematic with the extracted refgen, tran 0.1u | Before (CI run) | After |
+|---|---|---|
+| OUT at 1.62 V | 0.598349 V | 0.59832 V |
+| OUT at 1.98 V | 0.598712 V | 0.59869 V |
+| Line regulation (20 mV/V or less) | 1.007 mV/V | 1.038 mV/V |
+| Run time | 14.6 min, eight runs on the machine | 17.6 min, eight to nine runs on the machine |
+
+tt has the largest figure of the three corners, so it is the corner with the least margin. The run is 19% shorter in simulated time; the two run times were taken under different loads and do not compare.
+
+### Where the time goes now
+
+Job-minutes per bench, from the CI run's times under load and, for the changed benches, the runs above.
+
+| Bench | Runs | Before, a run | Before, job-min | After, a run | After, job-min |
+|---|---|---|---|---|---|
+| trim | 20 samples | 12.5 min | 250 | 7.3 to 9.5 min | about 170 |
+| codes_change | 3 | 18 to 20 min | 57 | unchanged | 57 |
+| codes | 3 | 14 to 15 min | 44 | unchanged | 44 |
+| line | 3 | 14 to 15 min | 44 | 19% shorter run | about 36 |
+| startup | 3 | 16 to 17 min | 50 | unchanged | 50 |
+| wake | 3 | 14 to 15 min | 44 | unchanged | 44 |
+| powerdown | 3 | 14 to 15 min | 44 | unchanged | 44 |
+| tc, loop, noise, ota, phases, droop, sequencer, fault | about 20 | 1 min or less | 10 | unchanged | 10 |
+| Total | | | about 540 | | about 455 |
+
+About 455 job-minutes is about 57 minutes on eight cores, still over the 45-minute bound. The next cuts, not made here, are these.
+
+| Bench | Cut | Saves |
+|---|---|---|
+| codes, codes_change | One deck with a second conversion at 511, checked at slow_cold | about 35 job-min |
+| wake | Stop one conversion earlier, at 73.2 periods (two whole conversions after READY, as measure/wake.py needs), and ramp the injector replica over the shorter run; the summing-node row's text then reads three conversions | about 9 job-min |
+| powerdown | Take the period-15 entry in the first conversion after wake-up (edge 34) instead of the second (edge 52), which moves every later event 18 periods earlier | about 7 job-min |
+| startup | The 1.5 ms slow ramp takes 49 of its 129 periods; its windows were widened for a review finding and core_startup is still missed, so it keeps them until the start-up is fixed | none yet |
+| trim | The DEM-on conversions cost twice the DEM-off ones, in time points around each rotation step; the step bound and the operating point are no longer levers | open |
