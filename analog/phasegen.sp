@@ -81,6 +81,12 @@ xr5 g3_n ramp5 VDD VSS pg_ramp
 xrd3 ramp5 ckd3_n VDD VSS pg_reader
 xck3 ckd3_n ckd3 VDD VSS pg_inv
 
+* Fourth delay, from the third
+* The trim latch opens on it, one delay after the Ci reset has closed.
+xr6 ckd3_n ramp6 VDD VSS pg_ramp
+xrd4 ramp6 ckd4_n VDD VSS pg_reader
+xck4 ckd4_n ckd4 VDD VSS pg_inv
+
 * Sampling phases
 xp1r clkg ckd1 P1R_N VDD VSS pg_nand2
 xp1rb P1R_N P1R VDD VSS pg_inv
@@ -91,17 +97,20 @@ xp2ab P2A_N P2A VDD VSS pg_inv
 xp2b SMP_EN clkg_n ckd2_n P2B_N VDD VSS pg_nand3
 xp2bb P2B_N P2B VDD VSS pg_inv
 
-* Hold, trim latch and reset
+* Hold, reset and trim latch
 * The reset also closes whenever PD is high, so Ci is emptied at any entry, RST_N's
 * included, and the summing node sits with OTAOUT at VSS through power-down.
 xhold HOLD_EN clkg_n ckd1_n HOLD_N VDD VSS pg_nand3
 xholdb HOLD_N HOLD VDD VSS pg_inv
-xlat RST_EN clkg ckd2 LAT_N VDD VSS pg_nand3
-xlatb LAT_N LAT VDD VSS pg_inv
 xrst RST_EN clkg ckd3 rst_a_n VDD VSS pg_nand3
 xrstc rst_a_n CLR_N rst_b VDD VSS pg_nand2
 xrstn rst_b RST_N VDD VSS pg_inv
 xrstb RST_N RST VDD VSS pg_inv
+* A new code reaches the CDAC only once Ci is shorted and OTAOUT has come down to the
+* summing node, so the CDAC bottom plates swap between two nodes near VCM. Opened before
+* the reset, the swap moved up to 256 units by the held output less VCM onto SUM.
+xlat RST_EN clkg ckd4 LAT_N VDD VSS pg_nand3
+xlatb LAT_N LAT VDD VSS pg_inv
 
 * Precharge
 xpren PRE_EN PRE_N VDD VSS pg_inv
@@ -119,11 +128,14 @@ xvzb vz_q VZ_N VDD VSS pg_inv
 xvz VZ_N VZ VDD VSS pg_inv
 
 * Delayed power-down for the OTA and biasgen
-* PDD rises one ramp delay after PD and falls with it. The OTA's pull-down empties
+* PDD rises two ramp delays after PD and falls with it. The OTA's pull-down empties
 * OTAOUT in about 15 ns, while the reset needs about 0.4 us to empty Ci, so cutting the
 * OTA together with the reset would leave Ci's charge on the summing node below VSS.
-xpdr CLR_N pdd_ramp VDD VSS pg_ramp
-xpdrd pdd_ramp PDD_N VDD VSS pg_reader
+* One ramp delay gave only 278 ns at fast_hot.
+xpdr1 CLR_N pdd_r1 VDD VSS pg_ramp
+xpdrd1 pdd_r1 pdd_m VDD VSS pg_reader
+xpdr2 pdd_m pdd_r2 VDD VSS pg_ramp
+xpdrd2 pdd_r2 PDD_N VDD VSS pg_reader
 xpdd PDD_N PDD VDD VSS pg_inv
 
 .ends phasegen
