@@ -10,39 +10,56 @@ Coeta power-down entry and power-down current with the clock running
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 3n 3n {period/2-3n} {period})
 rclk clk_src clk 1k
-vrst rst_src 0 pwl(0 0 {1.2*period} 0 {1.2*period+3n} {vdd})
+vrst rst_src 0 pwl(0 0 {1.2*period} 0 {1.2*period+3n} {vdd} {143.7*period} {vdd} {143.7*period+3n} 0)
 rrst rst_src rst_n 1k
 
-* Two entries, each taken at the rising edge that starts the named period
+* Two entries by PD, each taken at the rising edge that starts the named period
 * Wake at 3.3 periods (cycle 0 at edge 4, READY at edge 37). PD rises at 51.3 and is taken
 * at edge 52, period 15 of the second conversion, with 15 samples on Ci. It falls at 56.3,
 * so the second wake-up has cycle 0 at edge 57 and its first conversion's period 17 at
 * edge 89, which takes PD from 88.3 with REF at VSS and Ci charged to OUT.
+* A third entry by RST_N
+* PD falls at 110.3, after the current window, so the third wake-up has its first
+* period 17 at edge 143. RST_N falls at 143.7, inside the hold, and powers the macro down
+* at once, without the clearing period that empties Ci at an entry by PD.
 vpd pd_src 0 pwl(0 {vdd} {3.3*period} {vdd} {3.3*period+3n} 0
 + {51.3*period} 0 {51.3*period+3n} {vdd} {56.3*period} {vdd} {56.3*period+3n} 0
-+ {88.3*period} 0 {88.3*period+3n} {vdd})
++ {88.3*period} 0 {88.3*period+3n} {vdd} {110.3*period} {vdd} {110.3*period+3n} 0)
 rpd pd_src pd 1k
 
 * Summing node around each entry, current over periods 100 to 110
 .control
-save i(vdd) v(out) v(ready) v(xdut.sum) v(xdut.otaout) v(xdut.vcm)
-tran $&tran_step 3.357m
+save i(vdd) v(out) v(ready) v(xdut.sum) v(xdut.otaout) v(xdut.vcm) v(xdut.hold)
+tran $&tran_step 4.578m
 let period = 30.5176e-6
 let t1 = 51 * period
 let t2 = 57 * period
 let t3 = 88 * period
 let t4 = 110 * period
 let t5 = 100 * period
+let t6 = 143 * period
+let t7 = 150 * period
+let t8 = 143.69 * period
 meas tran sum_p15 min v(xdut.sum) from=$&t1 to=$&t2
 meas tran sum_p17 min v(xdut.sum) from=$&t3 to=$&t4
+meas tran sum_rst min v(xdut.sum) from=$&t6 to=$&t7
+meas tran hold_rst find v(xdut.hold) at=$&t8
 meas tran sum_end find v(xdut.sum) at=$&t4
 meas tran idd avg i(vdd) from=$&t5 to=$&t4
 meas tran out_max max v(out) from=$&t5 to=$&t4
 meas tran ready_max max v(ready) from=$&t5 to=$&t4
-let sum_min = min(sum_p15, sum_p17)
+let sum_min = sum_p15
+if sum_p17 < sum_min
+  let sum_min = sum_p17
+end
+if sum_rst < sum_min
+  let sum_min = sum_rst
+end
 let idd_na = abs(idd) * 1e9
 echo "sum_min_p15_v = $&sum_p15"
 echo "sum_min_p17_v = $&sum_p17"
+echo "sum_min_rst_v = $&sum_rst"
+echo "hold_before_rst_v = $&hold_rst"
 echo "sum_min_v = $&sum_min"
 echo "sum_pd_v = $&sum_end"
 echo "idd_na = $&idd_na"
