@@ -106,9 +106,9 @@ xrst RST_EN clkg ckd3 rst_a_n VDD VSS pg_nand3
 xrstc rst_a_n CLR_N rst_b VDD VSS pg_nand2
 xrstn rst_b RST_N VDD VSS pg_inv
 xrstb RST_N RST VDD VSS pg_inv
-* A new code reaches the CDAC only once Ci is shorted and OTAOUT has come down to the
-* summing node, so the CDAC bottom plates swap between two nodes near VCM. Opened before
-* the reset, the swap moved up to 256 units by the held output less VCM onto SUM.
+* A new code reaches the CDAC only once Ci is shorted, so the CDAC bottom plates swap
+* between OTAOUT and REF while both head for VCM. Opened before the reset, the swap moved
+* up to 511 units from the held OTAOUT to REF with Ci charged.
 xlat RST_EN clkg ckd4 LAT_N VDD VSS pg_nand3
 xlatb LAT_N LAT VDD VSS pg_inv
 

@@ -110,13 +110,13 @@ A conversion takes 18 clock periods and exactly 16 samples, one in each rotation
 
 | Period of a conversion | CLK high | CLK low |
 |---|---|---|
-| boundary (edge that starts period 0) | hold opens at the edge, REF returns to VCM at d, trim latch opens at 2d, Ci reset closes at 3d | |
-| 0 | Ci reset and trim latch closed until the falling edge, Cs samples | Cs into Ci (sample 1) |
+| boundary (edge that starts period 0) | hold opens at the edge, REF returns to VCM at d, Ci reset closes at 3d, trim latch opens at 4d | |
+| 0 | Ci reset closed and trim latch open until the falling edge, Cs samples | Cs into Ci (sample 1) |
 | 1 to 15 | Cs samples | Cs into Ci (samples 2 to 16) |
 | 16 | REF at VSS from d, Cs samples (not used) | nothing |
 | 17 | REF at VSS | hold closed from d after the falling edge to the next rising edge |
 
-The phase delay d is 0.44 us at tt (phases bench, schematic) and spans about 0.27 us to 0.9 us over the corners.
+The phase delay d is 0.44 us at tt (phases bench, schematic) and spans about 0.23 us to 0.9 us over the corners. The trim latch opens one delay after the Ci reset has closed, so a new code reaches the CDAC while SUM is tied to OTAOUT and both sit near VCM: the CDAC bottom plates then swap between two nodes at nearly the same voltage and move almost no charge. Opened before the reset, as in the first order, the swap moved up to 511 units from OTAOUT (near 0.9 V after a hold at code 511) to REF with Ci still charged, which took SUM to -0.187 V at fast_hot. The code still changes only inside the reset phase, and the latch closes about 1 ns before the reset opens at the falling edge, with the code long settled.
 
 Wake-up counts from the rising edge that samples PD low (cycle 0). SU is high in cycles 1 and 2, the precharge runs in cycles 2 to 14, Ci is held in reset from cycle 0 to cycle 14, the first conversion runs in cycles 15 to 32 and READY rises at cycle 33. After RST_N is released with PD low, the reset synchroniser takes two edges and the next edge is cycle 0, so READY rises at the 36th rising edge after the release. Both counts are checked by the sequencer's self-checking bench.
 
@@ -126,7 +126,7 @@ Wake-up counts from the rising edge that samples PD low (cycle 0). SU is high in
 | RST_N released, PD low | 36 rising edges after the release |
 | PD high for one period while active | clearing period, then cycle 0 at the edge that samples PD low, READY at cycle 33 |
 
-Power-down entry is ordered so that the summing node never goes far below VSS. PD sampled high while active starts one clearing period: READY falls, sampling, the REF step, the hold and the precharge stop, and the Ci reset closes in the high half while the OTA is still powered and the core keeps rotating. The sequencer raises PDQ at the next edge. In phasegen the Ci reset also closes whenever PD is high, and the OTA and biasgen are powered down by PDD, which follows PD one ramp delay later on its rising edge and at once on its falling edge (484 ns after the reset closes at tt, phases bench). RST_N low skips the clearing period and powers down at once, and the phasegen order still empties Ci before the OTA is cut. Through power-down the summing node sits with OTAOUT at VSS instead of floating.
+Power-down entry is ordered so that the summing node never goes far below VSS. PD sampled high while active starts one clearing period: READY falls, sampling, the REF step, the hold and the precharge stop, and the Ci reset closes in the high half while the OTA is still powered and the core keeps rotating. The sequencer raises PDQ at the next edge. In phasegen the Ci reset also closes whenever PD is high, and the OTA and biasgen are powered down by PDD, which follows PD two ramp delays later on its rising edge and at once on its falling edge (879 ns after the reset closes at tt, phases bench). RST_N low skips the clearing period and powers down at once, and the phasegen order still empties Ci before the OTA is cut. Through power-down the summing node sits with OTAOUT at VSS instead of floating.
 
 The d_cosim bridges work at the macro's own supply. The sequencer's outputs swing from VSS to {vdd} and its inputs switch at {vdd}/2, where {vdd} is the corner's supply, and every bench drives CLK, RST_N, PD, DEM_EN and TRIM at its supply. A bench that moves the supply (line, startup) scales its pin sources by the supply node, but the bridge levels stay at the corner's {vdd}.
 
