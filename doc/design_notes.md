@@ -146,6 +146,9 @@ The d_cosim bridges work at the macro's own supply. The sequencer's outputs swin
 | OUT fell by 39 uV a period at fast_hot with gmin at 1e-15 S (wake bench and droop bench), 0.62 mV a conversion, and the ripple reached 1.00 mV | Subthreshold leakage of the clear switch (one 0.42/0.3 NMOS from OUT to VSS), about 4 pA at ff, 70 C | Two 0.42/4 NMOS in series; the droop bench then gives -3.5 uV a period at fast_hot |
 | The held OUT drifted by -37 uV a period at slow_cold and +5 uV a period at tt (wake bench, 0.1 us, reltol=1e-3) | ngspice's gmin (1e-12 S) across every junction, not leakage; see the drift note below | gmin=1e-15 in benches/macro_settings.inc |
 | wrdata wrote no column for `-i(vrepd)` | wrdata takes a leading minus as something other than a vector | The bench forms `let inj = -i(vrepd)` first |
+| Trim samples 2 and 15 of 20 stopped in their first conversion because VZ rose before period 16 (trim bench, tt, trapezoidal rule at 0.2 us, clean-clone run of e44ee95, extracted refgen) | Numerical, not the latch. Rerun alone, sample 2 shows the latch's outputs jumping from 0 V and 1.8 V to 0.89 V and 0.48 V within one 10 ns step at 305.55 us (period 10), with set and clear both at 1.8 V and P1R low; VZ then reached 2.00 V, above the supply, until P1R's clear pulled it back 80 ns later. Since the previous edge the trapezoidal rule had left a point-to-point ringing of about 0.5 mV on the latch and its inputs. The same sample and circuit with Gear integration at 0.2 us, or the trapezoidal rule at 0.1 us, keeps the latch at rest: its low output rises by at most 15 mV and set stays above 1.72 V. The latch starts cleared from the operating point, where P1R is high and VCMZ_EN low | Gear integration in the trim bench's settings (`.option method=gear` in benches/trim_settings.inc, whatever step it takes); samples 2 and 15 then run through, see the results below. No circuit change |
+| SUM fell to -0.187 V at code 511 at fast_hot, 13 mV from the limit (codes_change bench, schematic, first order) | The trim latch opened at 2d, before the Ci reset at 3d, so 511 CDAC units moved from OTAOUT, near 0.9 V after the hold, to REF with Ci charged | The trim latch opens at 4d, one delay after the reset closes; the lowest SUM is now -0.057 V, at the hold that follows |
+| An entry by RST_N cut the OTA only 278 ns after the Ci reset closed at fast_hot (phases bench), less than the about 0.4 us the reset needs to empty Ci | PDD followed PD through one ramp delay | PDD follows through two ramp delays, 529 ns at fast_hot; SUM stays at -0.020 V for an entry by RST_N in the hold (powerdown bench) |
 
 ### Drift of the held output
 
@@ -201,7 +204,51 @@ All figures below are from the schematic of every block, refgen included, made w
 
 The 18-period conversion against the first build, both at slow_cold: the overshoot of OUT at the hold (here its movement over the hold after the first 2 us, as the OTA settles back) fell from 0.86 mV to 0.009 mV and the ripple from 1.64 mV to 0.20 mV. The first build's figures come from its wake bench at 20 ns with gmin at 1e-12 S, so they carry that run's drift of 37 uV a period too; with gmin at 1e-12 S this build gave 0.057 mV and 0.82 mV at slow_cold, so the conversion length alone takes the hold error from 0.86 mV to 0.06 mV and the rest of the ripple was the drift.
 
-The startup runs at slow_cold and fast_hot were made before the clear switch became a long stack, which start-up does not involve; every other figure above comes from this build as committed. The phases bench gives the power-down order at every corner: the Ci reset closes 9 ns to 16 ns after PD and PDD follows 278 ns (fast_hot), 484 ns (tt) and 964 ns (slow_cold) later. At fast_hot that is less than the 0.4 us that the reset needs with Ci, which matters only for an entry by RST_N, since an entry by PD empties Ci in the clearing period first.
+The startup runs at slow_cold and fast_hot were made before the clear switch became a long stack, which start-up does not involve; every other figure above comes from this build as committed. The power-down order in this table is the first one; the boundary and power-down orders of the current phasegen follow below.
+
+### Boundary order and power-down delay
+
+The trim latch now opens one delay after the Ci reset closes, and PDD follows PD through two ramp delays. An entry by PD empties Ci in the clearing period first, so the longer PDD delay matters for an entry by RST_N, which the powerdown bench now makes inside the hold of a third conversion (RST_N falls at 143.7 periods, with the hold closed). The table gives the figures of the schematic (phasegen and swdrv alone in phases; every block but refgen, which is extracted by Magic, in powerdown and codes_change), each bench run with `signoff sim` at one corner; phases runs at 20 ns, powerdown and codes_change at 0.1 us with gmin at 1e-15 S. Figures in brackets are the first order's, from the clean-clone run of e44ee95 (refgen extracted).
+
+| Figure | Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Phase delay d | phases | 438 ns | 880 ns | 268 ns |
+| REF returns after the hold opens | phases | 439 ns | 883 ns | 255 ns |
+| Ci reset closes after REF returns | phases | 842 ns | 1664 ns | 497 ns |
+| Trim latch opens after the reset closes | phases | 416 ns | 814 ns | 230 ns |
+| Trim latch closes before the reset opens | phases | 1.2 ns | 1.5 ns | 1.0 ns |
+| Smallest gap between phases (now reset to latch) | phases | 416 ns (440) | 814 ns (853) | 230 ns (248) |
+| phase_order and trim_latch_order | phases | 1 and 1 | 1 and 1 | 1 and 1 |
+| PDD after the reset closes at an entry | phases | 879 ns (484) | 1755 ns (964) | 529 ns (278) |
+| PDD release after PD falls | phases | 55 ns (42) | 84 ns (66) | 40 ns (31) |
+| phasegen and swdrv supply, one conversion | phases | 95.8 nA (95.1) | 87.9 nA (87.6) | 106.3 nA (105.0) |
+| Lowest SUM, entries by PD in periods 15 and 17 | powerdown | not run | not run | -0.0053 V, -0.0053 V |
+| Lowest SUM, entry by RST_N in the hold | powerdown | not run | not run | -0.020 V |
+| Power-down current, periods 100 to 110 | powerdown | not run | not run | 0.63 nA |
+| Lowest SUM, first conversion at code 0 | codes_change | | | -0.089 V (-0.093) |
+| Lowest SUM, first conversion at 511 after the change | codes_change | | | -0.057 V (-0.187) |
+
+At code 511 the lowest SUM now comes at the hold that lifts OUT by the whole range (126.5 periods), not at the trim latch. codes_change ran at fast_hot alone, the corner where the kick was worst. The reset has had only 230 ns when the latch opens at fast_hot, less than the time to empty Ci, but SUM is then tied to OTAOUT through the reset switch and the OTA in unity gain holds it.
+
+### VZ latch in the trim bench
+
+The VZ latch is held by both NAND gates at the rails between P1R pulses, and every P1R with VCMZ_EN low clears it again, so a flip can last at most one period. Trim samples 2 and 15 stopped on a VZ flip that the integration rule made (see the failure rows above). Both run through with Gear integration at 0.2 us and this phasegen. Each ran alone through benches/trim.py, with the clean-clone run's header of its seed, refgen extracted, the other blocks schematic, two samples sharing the cores with other work.
+
+| Trim bench, tt, Gear at 0.2 us, trtol=1 | Seed 2 | Seed 15 |
+|---|---|---|
+| Untrimmed error at 27 C, DEM on | -0.425% | -0.684% |
+| Trim code | 265 | 270 |
+| Error at 0 C after trim, DEM on | -0.071% | -0.080% |
+| Error at 70 C after trim, DEM on | 0.261% | 0.235% |
+| Untrimmed error at 27 C, DEM off | -1.840% | -1.079% |
+| Trim code, DEM off | 293 | 278 |
+| Error at 0 C after trim, DEM off | -0.109% | -0.082% |
+| Error at 70 C after trim, DEM off | 0.230% | 0.236% |
+| CPU time of the sample | 17.9 min | 17.6 min |
+
+The errors after trim lie with those of the 18 samples that ran in the clean-clone run (-0.07% to -0.09% at 0 C, 0.24% to 0.26% at 70 C in samples 1, 3 and 4). Gear integration alone leaves a sample unchanged: seed 1's first conversion with the first phasegen gave 0.595559 V with Gear against 0.595600 V with the trapezoidal rule in the clean-clone run, and seed 2's gave 0.593909 V (Gear, 0.2 us), 0.593859 V (trapezoidal, 0.1 us) and 0.593918 V (trapezoidal, 0.2 us, with the flip).
+
+The same seed is not the same mismatch draw once phasegen has more devices. ngspice draws the mismatch device by device in netlist order, and the devices added here come before the core, OTA and CDAC. With this phasegen and Gear, the first conversion at 27 C gave 0.592617 V for seed 1, 0.597450 V for seed 2 and 0.597421 V for seed 3, against 0.595559 V, 0.593909 V and 0.597116 V before. The operating point already differs before any phase has moved: for seed 1, VCORE at t = 0 is 0.75706 V against 0.76091 V, and SUM - REF is -1.414 mV against -1.293 mV. You compare trim samples across netlists by their spread, not seed by seed.
 
 
 ## Integrator and benches
