@@ -222,9 +222,9 @@ The trim latch now opens one delay after the Ci reset closes, and PDD follows PD
 | PDD after the reset closes at an entry | phases | 879 ns (484) | 1755 ns (964) | 529 ns (278) |
 | PDD release after PD falls | phases | 55 ns (42) | 84 ns (66) | 40 ns (31) |
 | phasegen and swdrv supply, one conversion | phases | 95.8 nA (95.1) | 87.9 nA (87.6) | 106.3 nA (105.0) |
-| Lowest SUM, entries by PD in periods 15 and 17 | powerdown | not run | not run | -0.0053 V, -0.0053 V |
-| Lowest SUM, entry by RST_N in the hold | powerdown | not run | not run | -0.020 V |
-| Power-down current, periods 100 to 110 | powerdown | not run | not run | 0.63 nA |
+| Lowest SUM, entries by PD in periods 15 and 17 | powerdown | -0.0059 V, -0.0059 V | not run | -0.0053 V, -0.0053 V |
+| Lowest SUM, entry by RST_N in the hold | powerdown | -0.017 V | not run | -0.020 V |
+| Power-down current, periods 100 to 110 | powerdown | 0.23 nA | not run | 0.63 nA |
 | Lowest SUM, first conversion at code 0 | codes_change | | | -0.089 V (-0.093) |
 | Lowest SUM, first conversion at 511 after the change | codes_change | | | -0.057 V (-0.187) |
 
