@@ -4,7 +4,12 @@
 * 2.2 mV at 27 C (seed 1, tt). It runs at trtol=3: against trtol=1 that moved the DEM-on
 * error figures of seeds 1 and 3 at tt by 0.027 points or less, under 4% of the accuracy
 * rows' margin of about 0.7 points, and took a fifth to a third off each conversion.
-.option klu trtol=3
+.option klu trtol=3 method=gear
+
+* Gear integration, because the trapezoidal rule at 0.2 us left a point-to-point ringing on
+* phasegen's VZ latch that flipped it with its set and clear idle (samples 2 and 15 of the
+* clean-clone run of e44ee95). Gear at 0.2 us kept the latch at rest in both, and moved a
+* first conversion by 41 uV or less against the trapezoidal rule.
 
 * The step is a bound only, since the truncation error sets the step. At 0.5 us and 1 us
 * OUT moved by 9 uV and 16 uV against 0.2 us and the conversion took no less time.

@@ -256,7 +256,7 @@ The same seed is not the same mismatch draw once phasegen has more devices. ngsp
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Trim samples 2 and 15 of 20 stopped in their 27 C conversion because VZ rose before period 16 (trim bench, clean-clone CI run of e44ee95) | A flip of the VZ latch in phasegen with its set and clear idle, seen before in two slow_cold runs of the stand-in; not traced | Open; the bench stops the sample rather than give a wrong figure, and accuracy_0c and accuracy_70c stay in signoff/pending |
+| Trim samples 2 and 15 of 20 stopped in their 27 C conversion because VZ rose before period 16 (trim bench, clean-clone CI run of e44ee95) | The trapezoidal rule's ringing at 0.2 us, not the latch (traced in Logic, phases and drivers) | Gear integration in benches/trim_settings.inc, kept at trtol=3 (CI time); the bench still stops a sample whose VZ rises |
 | signoff refused the integrator, which used the CDAC's unit-cell groups | Each listed block's file must stand alone | The integrator has its own groups of the same 2 um by 2 um cell |
 | The trim bench's first conversion from an operating point was 16 mV high | The operating point leaves the OTA saturated, as after power-down | The bench's stand-in holds Ci in reset for two periods before the conversion |
 | The trim bench's stand-in drove its enables without their 2 kOhm | Its source nodes were named like the ports they fed (rst_en and RST_EN), which ngspice joins | The stand-in's source nodes are named drive_* |
@@ -269,7 +269,7 @@ The same seed is not the same mismatch draw once phasegen has more devices. ngsp
 | The trim bench ran a check conversion at 27 C that no row read | It was kept from the first search for the trim code | Dropped; the code comes from 1/Ci(code) |
 | The trim deck ran at trtol=7 | It has no XSPICE device, so ngspice keeps its default | benches/trim_settings.inc sets trtol=1, as XSPICE decks get, with a 0.2 us step |
 | The trim bench spent two periods in Ci reset before each conversion | The operating point was taken with CLK low, where Ci is not reset and the OTA saturates | The deck starts CLK high, so the operating point lies inside period 0 with Ci in reset, and each conversion runs 18.07 periods |
-| VZ rose in the low half of period 14 in two slow_cold runs of a two-conversion copy of the trim deck, with its set and clear inputs idle; REF then sat at VSS for a sample and OUT came out 15 mV low | Not found. It did not recur with other netlists of the same circuit, which points at the time step rather than the latch, but the latch is not proven | The trim bench checks VZ over the sixteen samples and stops with an error if it rose |
+| VZ rose in the low half of period 14 in two slow_cold runs of a two-conversion copy of the trim deck, with its set and clear inputs idle; REF then sat at VSS for a sample and OUT came out 15 mV low | Most likely the same trapezoidal ringing that flipped samples 2 and 15 (Logic, phases and drivers); these two runs were not repeated with Gear | The trim bench checks VZ over the sixteen samples and stops with an error if it rose |
 
 ### Capacitor sizes
 
