@@ -40,8 +40,10 @@ step named there.
        for a whole conversion with READY high.
      - high
      - phasegen orders the boundary from delayed copies of CLK: the hold opens
-       at the rising edge, REF returns d later, the trim latch opens at 2d and
-       the reset closes at 3d. VZ is one level that covers the whole hold.
+       at the rising edge, REF returns d later and the reset closes at 3d.
+       The trim latch opens at 4d, inside the reset phase (it opened at 2d
+       until the merged build, see M3). VZ is one level that covers the
+       whole hold.
      - ``phases.order_ok`` and ``phases.trim_latch_ok`` at three corners,
        against the project rows ``phase_order`` and ``trim_latch_order``;
        ``wake.ripple_mv`` over the settled conversions at tt
@@ -127,7 +129,8 @@ built yet.
      - high
      - A 3.6 MOhm res_high_po string (64 segments of 0.35/50) in series with
        the precharge switch, a time constant of about 12 us. VCORE now dips to
-       0.62 V and the sensor node stays below 0.03 V.
+       0.62 V and the sensor node stays below 0.03 V. The row still missed on
+       the merged build for another cause, M1.
      - ``startup.settle_us`` (ramp, dip, slow ramp and PD release) at three
        corners against ``core_startup``; ``wake`` bench
    * - Q2
@@ -157,18 +160,20 @@ built yet.
        gmin=1e-15. The trim bench has its own settings file, with trtol=1 and
        0.2 us from a comparison against 0.1 us. ``make reference`` reruns the
        whole-macro benches at reltol=1e-4 and compares.
-     - ``make reference``; the README's accuracy section says which reference
-       runs were made
+     - ``make reference``; the README's accuracy section gives the runs that
+       were made and those that were not. The trim bench now runs at trtol=3
+       with Gear integration (M2 and P5)
    * - Q5, P1
      - Power-down entered after k samples took SUM about 33 mV lower for each
        sample, and to about -0.53 V from the hold.
      - high
      - PD starts one clearing period in which the Ci reset closes with the OTA
        still on. phasegen also closes the reset whenever PD is high and cuts
-       the OTA and biasgen one ramp delay later, which orders an entry by
-       RST_N too.
-     - ``powerdown`` bench entering in periods 15 and 17 at three corners
-       against the project row ``powerdown_entry_sum``
+       the OTA and biasgen two ramp delays later (one until M4), which orders
+       an entry by RST_N too.
+     - ``powerdown`` bench entering by PD in periods 15 and 17 and by RST_N
+       inside the hold, at three corners, against the project row
+       ``powerdown_entry_sum``
    * - Q6
      - The logic ran at 1.8 V at every corner.
      - medium
@@ -236,7 +241,64 @@ built yet.
    * - P5
      - The trim bench carried half of CI's CPU time.
      - medium
-     - The 27 C check conversion is dropped and the bench runs at 0.2 us. The
-       DEM-off path adds three conversions a sample, so the bench still takes
-       about 7.7 CPU minutes a sample.
+     - The 27 C check conversion and the DEM-off 0 C conversion, which no row
+       reads, are dropped, and the bench runs at trtol=3 (error figures moved
+       by 0.027 points or less on two samples) with Gear integration. A sample
+       takes 7 to 10 CPU minutes. The whole CI is still over the 45-minute
+       bound; this finding stays open.
      - CI time in the README
+
+Review of the merged build
+==========================
+
+The merged build (blocks revised for Q1 to Q12 and refgen drawn) missed three rows
+in its clean-clone CI run. Tracing them, and two risks found while building it,
+gave the findings below. M3 and M4 change the boundary and power-down order of
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - ``core_startup`` missed at every corner (387 us at tt, no figure at
+       slow_cold). The start-up figure read VCORE at the sampling edge, where
+       it still carried 1.1 mV to 1.5 mV of the Cs kick in sampling periods and
+       none in the others. The extracted refgen coupled VCORE 35 fF to the
+       branch A drain, so each kick moved DA by 11 mV and the 10 kHz loop
+       took most of the phase to recover.
+     - high
+     - VCORE takes the outer track of each channel with a rail beside it
+       (under 2 fF to DA). The start-up figure reads the core at the end of
+       phase 2 and prints the residue at the sampling edge apart
+       (``kick_residue_mv``, 0.73 mV to 0.92 mV). The residue is above the
+       architecture's 50 uV budget; it is the same in every sampling period,
+       so the trim removes it, and the accuracy rows carry its drift.
+     - ``startup.settle_us`` against ``core_startup`` at three corners
+   * - M2
+     - Trim samples 2 and 15 stopped on a flip of phasegen's VZ latch with
+       its inputs idle.
+     - high
+     - Numerical: the trapezoidal rule at 0.2 us left a point-to-point
+       ringing on the latch. The trim bench runs with Gear integration.
+     - ``trim`` over 20 samples (accuracy_0c, accuracy_70c)
+   * - M3
+     - The trim latch kick took SUM to -0.187 V at fast_hot, 13 mV from the
+       limit.
+     - medium
+     - The latch opens at 4d, one delay after the Ci reset closes, still
+       inside the reset phase; SUM's lowest is -0.057 V at fast_hot.
+     - ``summing_node_code511``, ``phase_order`` and ``trim_latch_order`` at
+       three corners
+   * - M4
+     - An entry by RST_N cut the OTA 278 ns after the reset closed at
+       fast_hot, less than the 0.4 us the reset needs to empty Ci.
+     - medium
+     - PDD follows PD through two ramp delays (529 ns at fast_hot).
+     - ``powerdown`` bench entry by RST_N inside the hold, against
+       ``powerdown_entry_sum``
