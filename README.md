@@ -20,7 +20,7 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e44ee95 on 2026-12-23, which ran `signoff run signoff/coeta.toml` whole. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp. That run ended SIGNOFF FAIL on three rows that were not yet in signoff/pending (accuracy_0c, accuracy_70c and core_startup, below). They are now listed there, and nothing else failed, so the same benches end SIGNOFF OPEN. signoff/refgen.toml did not run in that CI, because the script stops at the first failing configuration. Its figures come from `signoff run signoff/refgen.toml` in a work tree at commit 8adbe52, whose refgen netlist, layout script, tc bench and configuration are those of e44ee95. That run ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
+The figures below come from `.ci/run` on a clean clone of commit e44ee95 on 2026-12-23, which ran `signoff run signoff/coeta.toml` whole. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp. That run ended SIGNOFF FAIL on three rows: accuracy_0c, accuracy_70c and core_startup. Their fixes came later; see "Changes after that run" below, which gives this build's figures for them. signoff/refgen.toml did not run in that CI, because the script stops at the first failing configuration. Its figures come from `signoff run signoff/refgen.toml` in a work tree at commit 8adbe52, whose refgen netlist, layout script, tc bench and configuration are those of e44ee95. That run ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
