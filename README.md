@@ -54,7 +54,17 @@ core_startup: the start-up figure read VCORE at the sampling edge, where it stil
 
 These start-up runs used phasegen before its boundary change (merge d7bb8da), which moves the trim latch and the power-down delay but no start-up event.
 
-accuracy_0c and accuracy_70c: samples 2 and 15 stopped on a flip of the VZ latch that the trapezoidal rule made at 0.2 us. The trim bench now runs with Gear integration. A two-sample check of this build (`signoff sim signoff/coeta.toml trim --samples 2`) ran through: errors after trim of -0.077% and -0.056% at 0 C and 0.243% and 0.290% at 70 C. The table below is the CI run's, with the 18 samples that ran then.
+accuracy_0c and accuracy_70c: samples 2 and 15 stopped on a flip of the VZ latch that the trapezoidal rule made at 0.2 us. The trim bench now runs with Gear integration. In the clean-clone CI run of 552707e (started 17:47 UTC on 2026-12-23) all 20 samples ran through. Each sample is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C, with OUT read 2 us after the hold opened. The DEM-off figures run the untrimmed, trim and 70 C path with the rotation frozen in state 0. Figures are from the trim samples' logs of that run (refgen extracted, the other blocks schematic, tt, 20 fixed seeds).
+
+| Figure (trim, 20 samples) | Limit | Mean and 3 sigma, worse side | Mean | 3 sigma | Range |
+|---|---|---|---|---|---|
+| Error at 0 C after trim | within 1.0% | -0.19% | -0.077% | 0.11% | -0.148% to -0.025% |
+| Error at 70 C after trim | within 1.0% | 0.34% | 0.257% | 0.09% | 0.183% to 0.291% |
+| Untrimmed error at 27 C | reported only | -1.89% | -0.50% | 1.39% | -1.57% to 0.25% |
+| Untrimmed error at 27 C, DEM off | reported only | -4.05% | -0.61% | 3.45% | -2.72% to 1.60% |
+| Error at 70 C after trim, DEM off | reported only | 0.32% | 0.253% | 0.06% | 0.222% to 0.290% |
+
+DEM takes the untrimmed spread from 3.45% to 1.39% at 3 sigma. After trim at 70 C both spreads are small, since the error there is set by the core's curvature and the integrator, which DEM does not touch.
 
 The project adds rows of its own. Every one was met in the same run.
 
