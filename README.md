@@ -195,7 +195,7 @@ CI aims at 30 minutes of wall time on 8 cores and must stay under 45. The CI run
 
 | Bench | Runs | e44ee95 CI run | This build, estimate from single runs |
 |---|---|---|---|
-| trim | 20 samples at tt | about 250 (12.5 min a sample, six conversions) | about 170 at trapezoidal, trtol=3 (five conversions, 7.3 to 9.5 min a sample), more with Gear |
+| trim | 20 samples at tt | about 250 (12.5 min a sample, six conversions) | 311 with Gear and trtol=3 in the clean-clone run of 552707e (five conversions, 13.5 to 17.9 min a sample under load) |
 | codes_change | 3 corners | 57 | 57 |
 | codes | 3 corners | 44 | 44 |
 | line | 3 corners | 44 | about 36 |
@@ -203,7 +203,7 @@ CI aims at 30 minutes of wall time on 8 cores and must stay under 45. The CI run
 | wake | 3 corners | 44 | 44 |
 | powerdown | 3 corners | 44 | more, since the run now ends at 150 periods for the entry by RST_N |
 | tc, loop, ota, noise, phases, droop and the fault | | about 10 | about 10 |
-| Total | | about 540 | about 455 or more |
+| Total | | about 540 | over 455; the run of 552707e had not finished after 76 minutes |
 
 The whole is still over the bound. What remains to cut is listed in doc/design_notes.md (CI time).
 
