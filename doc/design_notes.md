@@ -56,7 +56,7 @@ The devices sit in rows. Every contact that carries a net is a pin, which drops 
 
 All 55 ports are labelled on their spines at the lower left edge of the block, and their index follows the `.subckt` line of analog/refgen.sp. Their order along the edge differs, since the spines are ordered to shield the core: the core's own nets lie nearest the devices, then VDD, VCORE and VSS, then PD, PD_N and SU, and the 48 rotation lines lie outermost. Every dummy has all its terminals on its rail. Magic's extraction reports each of them as a device missing a terminal (28 warnings), and LVS drops them.
 
-The results below come from `signoff run signoff/refgen.toml` and from the macro benches with refgen's `layout` key in signoff/coeta.toml (`signoff sim`), on the layout of this commit.
+The results below come from `signoff run signoff/refgen.toml` and from the macro benches with refgen's `layout` key in signoff/coeta.toml (`signoff sim`), on the layout before VCORE moved to the outer tracks, except the wiring and loop rows, which were rerun on the current layout.
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
