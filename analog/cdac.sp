@@ -6,37 +6,32 @@ xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends
 
 * Binary groups of unit cells
+* Each group is one kit instance of N unit cells in parallel: m multiplies the cell, and
+* mult gives the kit's mismatch of N unit areas, so the group simulates as one element
+* (see CI time in doc/design_notes.md).
 .subckt cdac_u2 top bot
-x0 top bot cdac_u1
-x1 top bot cdac_u1
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
 .ends
 .subckt cdac_u4 top bot
-x0 top bot cdac_u2
-x1 top bot cdac_u2
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4
 .ends
 .subckt cdac_u8 top bot
-x0 top bot cdac_u4
-x1 top bot cdac_u4
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8
 .ends
 .subckt cdac_u16 top bot
-x0 top bot cdac_u8
-x1 top bot cdac_u8
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=16 m=16
 .ends
 .subckt cdac_u32 top bot
-x0 top bot cdac_u16
-x1 top bot cdac_u16
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=32 m=32
 .ends
 .subckt cdac_u64 top bot
-x0 top bot cdac_u32
-x1 top bot cdac_u32
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=64 m=64
 .ends
 .subckt cdac_u128 top bot
-x0 top bot cdac_u64
-x1 top bot cdac_u64
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=128 m=128
 .ends
 .subckt cdac_u256 top bot
-x0 top bot cdac_u128
-x1 top bot cdac_u128
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=256 m=256
 .ends
 
 * Bit switch pair

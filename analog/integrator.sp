@@ -6,33 +6,23 @@ xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends
 
 * Groups of unit cells
+* Each group is one kit instance of N unit cells in parallel: m multiplies the cell, and
+* mult gives the kit's mismatch of N unit areas, so the group simulates as one element
+* (see CI time in doc/design_notes.md).
 .subckt integ_u2 top bot
-x0 top bot integ_u1
-x1 top bot integ_u1
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
 .ends
 .subckt integ_u8 top bot
-x0 top bot integ_u2
-x1 top bot integ_u2
-x2 top bot integ_u2
-x3 top bot integ_u2
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8
 .ends
 .subckt integ_u32 top bot
-x0 top bot integ_u8
-x1 top bot integ_u8
-x2 top bot integ_u8
-x3 top bot integ_u8
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=32 m=32
 .ends
 .subckt integ_u128 top bot
-x0 top bot integ_u32
-x1 top bot integ_u32
-x2 top bot integ_u32
-x3 top bot integ_u32
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=128 m=128
 .ends
 .subckt integ_u512 top bot
-x0 top bot integ_u128
-x1 top bot integ_u128
-x2 top bot integ_u128
-x3 top bot integ_u128
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=512 m=512
 .ends
 
 * Tuning group of Ci's fixed part, 38 units

@@ -409,6 +409,43 @@ The line bench now reads its 1.62 V result from the first conversion after wake-
 
 tt has the largest figure of the three corners, so it is the corner with the least margin. The run is 19% shorter in simulated time; the two run times were taken under different loads and do not compare.
 
+### Where a whole-macro transient spends its time
+
+These runs took the tt netlists of 3d1afe5 (refgen extracted, the other blocks schematic) with three or four other simulations on the machine. The wake deck was cut to 0.6 ms (20 periods, wake-up included) and the trim deck to one 27 C conversion at code 0 from seed 1's mismatch header, each with `rusage all` after the transient.
+
+| Run | Time | Accepted and rejected time points | Newton iterations | What moved |
+|---|---|---|---|---|
+| wake, 0.1 us bound (CI setting) | 203 s | 12205 and 2847 | 56715 | |
+| wake, `.option bypass=1` | 142 s | 12205 and 2861 | 57494 | VCORE at the end of phase 2 wandered up to 0.87 mV from the first run between periods 10 and 19, where that run holds it within 0.1 mV |
+| wake, 0.5 us bound | 165 s | 7945 and 2831 | 48568 | VCORE, OUT and SUM within 3 uV of the first run |
+| wake, 2 us bound | 155 s | 7255 and 2815 | 47230 | |
+| wake, Gear, 0.5 us bound | 200 s | 11084 and 4136 | 58842 | |
+| trim conversion, Gear, trtol=3 (CI setting) | 136 s | 7520 and 1933 | 38852 | |
+| trim conversion, the same with itl4=30 | 138 s | 7520 and 1933 | 38852 | nothing, so no rejection is a Newton failure |
+| trim conversion, trapezoidal, trtol=3 | 98 s | 5362 and 901 | 26234 | OUT 66 uV |
+| trim conversion, CDAC and Ci groups as single kit instances | 133 s against 145 s beside it | 7523 | | OUT 0.2 mV, from new mismatch draws |
+| trim conversion, single kit instances, trapezoidal at a 0.1 us bound, against Gear at 0.2 us beside it | 338 s against 384 s, with ten other runs on the machine | 7833 and 811 against 7523 and 1942 | | OUT 0.10 mV |
+
+Device evaluation takes 70% of the transient (matrix load 141 s of 194 s in the first run). The macro holds 777 MOS devices, of which swdrv has 406 (48 rotation drivers of four devices and nine trim latches of 22) and phasegen 170, so the logic carries about half of the time. It also held 4861 capacitors, 1964 of them refgen's extracted parasitics and about 2400 the integrator's and CDAC's unit cells; the groups are now single kit instances with m and mult, which leaves 2511.
+
+At the 0.1 us bound a settled period takes about 557 time points. Half of them lie in the quiet part of the period, where the bound sets the step. The other half fall around eight switching events a period (each clock edge and phasegen's ramp delays 0.44 us and 0.87 us after it), about 40 points each, in steps of 0.15 ns to 0.4 ns that grow back over some 20 points. A larger bound removes the quiet points, but the trim bench's VZ flips came from the trapezoidal rule at steps of that size, and Gear integration costs what the larger bound saves, so the whole-macro decks keep 0.1 us. Device bypass is not used because it moved the core.
+
+The trapezoidal rule at a 0.1 us bound would take about a tenth off each trim conversion against Gear at 0.2 us. The trim bench keeps Gear, which held the VZ latch at rest in every one of the 20 samples of the last CI run; the trapezoidal rule at 0.1 us has been run on one flipping sample only.
+
+The trim bench sets a floor under CI time. Its 20 samples of five conversions are 100 conversions of about 130 s each with a few runs on the machine, about 210 job-minutes, and nearer 300 under the load of eight runs, which is over 35 minutes of wall time on eight cores by itself. The bound of 45 minutes therefore needs a cheaper conversion (fewer devices and fewer switching events a period), or fewer conversions a sample; two of the five are the DEM-off path.
+
+### codes_change one conversion earlier
+
+The code change now comes at 81.3 periods instead of 99.3, so the first result at code 511 is held from 108.5 and the run ends at 109.3 periods instead of 127.3. The quiet window 36 periods earlier (45.3 to 72.5) still lies after READY. Figures from `signoff sim signoff/coeta.toml codes_change` at each corner, with the CDAC and Ci groups as single kit instances (schematic with the extracted refgen, ten or eleven runs on the machine, 18.5 to 19.5 minutes a run):
+
+| codes_change | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| trim_change | 1 mV or less | 0.080 mV (was 0.033) | 0.042 mV (was 0.007) | 0.009 mV |
+| Lowest SUM, first conversion at code 0 | -0.2 V or higher | -0.087 V | -0.086 V | -0.090 V |
+| Lowest SUM, first conversion at 511 | -0.2 V or higher | -0.051 V | -0.040 V | -0.057 V |
+
+"Was" is the clean-clone CI run of 552707e, whose fast_hot run had not ended when it was read. trim_change rose because its quiet window now holds the second result after READY, which is still settling by a few tens of microvolts.
+
 ### Where the time goes now
 
 Job-minutes per bench, from the CI run's times under load and, for the changed benches, the runs above.
