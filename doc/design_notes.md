@@ -444,7 +444,7 @@ The code change now comes at 81.3 periods instead of 99.3, so the first result a
 | Lowest SUM, first conversion at code 0 | -0.2 V or higher | -0.087 V | -0.086 V | -0.090 V |
 | Lowest SUM, first conversion at 511 | -0.2 V or higher | -0.051 V | -0.040 V | -0.057 V |
 
-"Was" is the clean-clone CI run of 552707e, whose fast_hot run had not ended when it was read. trim_change rose at tt and slow_cold. The held results after READY still differ from one conversion to the next by up to 45 uV (tt: 45, 33 and -15 uV over the results held from 54.5, 72.5 and 90.5 periods; read from the same runs), and the quiet window now starts one conversion nearer to READY.
+"Was" is the clean-clone CI run of 552707e, whose fast_hot run had not ended when it was read. trim_change rose at tt and slow_cold. The held results after READY still differ from one conversion to the next by up to 45 uV (tt: 45, 33 and -15 uV between the four results held from 36.5 to 90.5 periods, read from the same runs), and the quiet window now starts one conversion nearer to READY.
 
 ### Where the time goes now
 
