@@ -201,7 +201,7 @@ CI aims at 30 minutes of wall time on 8 cores and must stay under 45. The CI run
 | line | 3 corners | 44 | about 36 |
 | startup | 3 corners | 50 | 50 |
 | wake | 3 corners | 44 | 44 |
-| powerdown | 3 corners | 44 | more, since the run now ends at 150 periods for the entry by RST_N |
+| powerdown | 3 corners | 44 | about 64: 126 periods, about 21 min a run beside other work (doc/design_notes.md, CI time) |
 | tc, loop, ota, noise, phases, droop and the fault | | about 10 | about 10 |
 | Total | | about 540 | over 455; the run of 552707e had not finished after 76 minutes |
 

@@ -209,7 +209,7 @@ The startup runs at slow_cold and fast_hot were made before the clear switch bec
 
 ### Boundary order and power-down delay
 
-The trim latch now opens one delay after the Ci reset closes, and PDD follows PD through two ramp delays. An entry by PD empties Ci in the clearing period first, so the longer PDD delay matters for an entry by RST_N, which the powerdown bench now makes inside the hold of a third conversion (RST_N falls at 143.7 periods, with the hold closed). The table gives the figures of the schematic (phasegen and swdrv alone in phases; every block but refgen, which is extracted by Magic, in powerdown and codes_change), each bench run with `signoff sim` at one corner; phases runs at 20 ns, powerdown and codes_change at 0.1 us with gmin at 1e-15 S. Figures in brackets are the first order's, from the clean-clone run of e44ee95 (refgen extracted).
+The trim latch now opens one delay after the Ci reset closes, and PDD follows PD through two ramp delays. An entry by PD empties Ci in the clearing period first, so the longer PDD delay matters for an entry by RST_N, which the powerdown bench makes inside the hold of a third conversion (RST_N fell at 143.7 periods in these runs, with the hold closed; the shorter bench of CI time takes it at 123.7). The table gives the figures of the schematic (phasegen and swdrv alone in phases; every block but refgen, which is extracted by Magic, in powerdown and codes_change), each bench run with `signoff sim` at one corner; phases runs at 20 ns, powerdown and codes_change at 0.1 us with gmin at 1e-15 S. Figures in brackets are the first order's, from the clean-clone run of e44ee95 (refgen extracted).
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -409,6 +409,41 @@ The line bench now reads its 1.62 V result from the first conversion after wake-
 
 tt has the largest figure of the three corners, so it is the corner with the least margin. The run is 19% shorter in simulated time; the two run times were taken under different loads and do not compare.
 
+### powerdown
+
+The bench takes its entry by PD in period 15 from the first conversion of the first wake-up (edge 34) instead of the second conversion (edge 52), so the three entries take three wake-ups back to back. It also stays in power-down for two periods after that entry instead of four, and ends 2.3 periods after RST_N falls instead of 6.3; SUM is back within 2 uV of VSS for the last period of every window (runs below). The current window still starts 11 periods after the entry in period 17 and spans 10 periods. The run ends at 126 periods instead of 150.
+
+| Event (rising edge) | Before | Now |
+|---|---|---|
+| PD taken in period 15, 15 samples on Ci | 52 | 34 |
+| Second wake-up, cycle 0 | 57 | 37 |
+| PD taken in period 17, REF at VSS, Ci charged | 89 | 69 |
+| Current window | 100 to 110 | 80 to 90 |
+| Third wake-up, cycle 0 | 111 | 91 |
+| RST_N falls, hold closed | 143.7 | 123.7 |
+| End of run | 150 | 126 |
+
+The deck writes the sequencer's enables and SUM to powerdown.dat in its run folder, so you can see where each entry lands. In every run below, smp_en was high for the 15 periods from edge 19 and rst_en rose at edge 34 in its place, with pdq high from edge 35; vcmz_en was high from edge 68 and edge 69 started the clearing period in place of the hold; hold_en was high from edge 123 when RST_N fell, and pdq rose with RST_N. The same schedule replayed on rtl/coeta_sequencer.sv in Icarus gave the same edges.
+
+| Figure (limit) | tt before | tt now | slow_cold before | slow_cold now | fast_hot before | fast_hot now |
+|---|---|---|---|---|---|---|
+| Lowest SUM, PD in period 15 | -0.00587 V | -0.00587 V | -0.00602 V | -0.00605 V | -0.00529 V | -0.00531 V |
+| Lowest SUM, PD in period 17 | -0.00585 V | -0.00585 V | -0.00603 V | -0.00603 V | -0.00529 V | -0.00528 V |
+| Lowest SUM, RST_N in the hold | -0.01664 V | -0.01665 V | -0.01225 V | -0.01224 V | -0.02008 V | -0.02008 V |
+| sum_min_v (-0.2 V or higher) | -0.01664 V | -0.01665 V | -0.01225 V | -0.01224 V | -0.02008 V | -0.02008 V |
+| Hold before RST_N | 1.800 V | 1.800 V | 1.620 V | 1.620 V | 1.980 V | 1.980 V |
+| SUM in power-down | -9.2 nV | -9.8 nV | -45.5 nV | -45.0 nV | 47.7 nV | 47.9 nV |
+| idd_na (100 nA or less at fast_hot) | 0.236 nA | 0.280 nA | 0.140 nA | 0.173 nA | 0.642 nA | 0.693 nA |
+| Highest OUT in the window | 0.68 uV | 0.68 uV | 0.45 uV | 0.45 uV | 1.23 uV | 1.23 uV |
+| Highest READY in the window | 2.9 nV | 2.9 nV | 1.1 nV | 1.1 nV | 7.5 nV | 7.5 nV |
+| Run time | 17.2 min | 20.9 min | 17.9 min | 21.6 min | 19.2 min | 21.5 min |
+
+Both decks ran with `signoff sim signoff/coeta.toml powerdown`, tran 0.1u, schematic with the extracted refgen, on this build. "Before" is the 150-period deck of 552707e (the same deck and design as this build) with one wrdata line added; "now" is the committed deck, whose tt figures were also given by a second run with i(vdd) added to its wrdata. The run times are wall times beside three to eight other simulations, taken at different loads, so they compare only within a pair run side by side: at tt the old deck and the committed deck with i(vdd) added ran together and took 17.2 min and 14.2 min, 18% less against 16% fewer periods.
+
+The power-down figure moved by 0.03 nA to 0.05 nA, but the current did not. At tt both decks wrote i(vdd): integrated by the trapezoidal rule from those samples, each window gives 0.2595 nA, and the 21 periods after the entry draw the same charge in both, period by period within 0.02 nA. Both window edges sit on rising clock edges, where i(vdd) alternates by about 200 nA from one time point to the next after the CLK spike, and ngspice's AVG does not interpolate at the window edges; one interval of 62 ns more or less at an edge moves a 10-period average by about 0.04 nA, which fits the shift. At slow_cold and fast_hot only the old deck wrote i(vdd); its trapezoidal averages, 0.158 nA and 0.671 nA, lie between the old and new figures. The shift is under 0.1% of the 100 nA limit; window edges away from the clock edges would remove it.
+
+The lowest SUM of the RST_N window comes at the hold's closing, 0.5 periods into period 17 and before RST_N falls, in both decks. After RST_N falls SUM goes no lower than -0.45 mV (fast_hot).
+
 ### Where the time goes now
 
 Job-minutes per bench, from the CI run's times under load and, for the changed benches, the runs above.
@@ -421,16 +456,15 @@ Job-minutes per bench, from the CI run's times under load and, for the changed b
 | line | 3 | 14 to 15 min | 44 | 19% shorter run | about 36 |
 | startup | 3 | 16 to 17 min | 50 | unchanged | 50 |
 | wake | 3 | 14 to 15 min | 44 | unchanged | 44 |
-| powerdown | 3 | 14 to 15 min | 44 | unchanged | 44 |
+| powerdown | 3 | 14 to 15 min | 44 | 126 periods, 18% less than the 150-period deck | about 64 |
 | tc, loop, noise, ota, phases, droop, sequencer, fault | about 20 | 1 min or less | 10 | unchanged | 10 |
-| Total | | | about 540 | | about 455 |
+| Total | | | about 540 | | about 475 |
 
-About 455 job-minutes is about 57 minutes on eight cores, still over the 45-minute bound. The next cuts, not made here, are these.
+The powerdown bench grew from 110 to 150 periods for the entry by RST_N after the e44ee95 run, so its "after" figure is three runs of about 21 minutes beside other work. About 475 job-minutes is about 59 minutes on eight cores, still over the 45-minute bound. The next cuts, not made here, are these.
 
 | Bench | Cut | Saves |
 |---|---|---|
 | codes, codes_change | One deck with a second conversion at 511, checked at slow_cold | about 35 job-min |
 | wake | Stop one conversion earlier, at 73.2 periods (two whole conversions after READY, as measure/wake.py needs), and ramp the injector replica over the shorter run; the summing-node row's text then reads three conversions | about 9 job-min |
-| powerdown | Take the period-15 entry in the first conversion after wake-up (edge 34) instead of the second (edge 52), which moves every later event 18 periods earlier | about 7 job-min |
 | startup | The 1.5 ms slow ramp takes 49 of its 129 periods; its windows were widened for a review finding and core_startup is still missed, so it keeps them until the start-up is fixed | none yet |
 | trim | The DEM-on conversions cost twice the DEM-off ones, in time points around each rotation step; the step bound and the operating point are no longer levers | open |
