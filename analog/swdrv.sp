@@ -23,16 +23,24 @@ xnb m b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 p
 .ends
 
 * Trim bit latch
-* Transparent while en is high, holding otherwise; q and q_n come from the cross-coupled
-* pair and are buffered once each.
-.subckt sd_latch d en q q_n vdd vss
-xdn d d_n vdd vss sd_inv
-xs en d set_n vdd vss sd_nand2
-xr en d_n clr_n vdd vss sd_nand2
-xq set_n qb_int q_int vdd vss sd_nand2
-xqb clr_n q_int qb_int vdd vss sd_nand2
-xbq qb_int q vdd vss sd_drv
-xbqb q_int q_n vdd vss sd_drv
+* Transmission-gate D latch, transparent while en is high, holding otherwise. q_n and q
+* come straight from the loop's two inverters, since they only drive the minimum-size
+* gates of one CDAC switch.
+.subckt sd_latch d en en_n q q_n vdd vss
+* input gate, minimum size, since TQ's 2 kOhm drive charges its node in picoseconds
+xgn d en x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xgp d en_n x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* storage inverter, minimum size for one switch gate on q_n
+xi1p q_n x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xi1n q_n x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* output inverter, minimum size for two switch gates and the loop on q
+xi2p q q_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xi2n q q_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* feedback gate, 0.42/2
+* L = 2 keeps the loop weaker than the input path while both gates conduct, one enable
+* inverter delay at each edge of en.
+xfn q en_n x vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xfp q en x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends
 
 .subckt swdrv VDD VSS PDQ SUQ READYQ
@@ -157,14 +165,15 @@ xc15o c15_m SC_N15 VDD VSS sd_drv
 * Trim latch
 * The latch also follows TQ in power-down, so it never starts from an undefined state.
 xlen LAT_N PD_N lat_en VDD VSS sd_nand2
-xt0 TQ0 lat_en B0 B0_N VDD VSS sd_latch
-xt1 TQ1 lat_en B1 B1_N VDD VSS sd_latch
-xt2 TQ2 lat_en B2 B2_N VDD VSS sd_latch
-xt3 TQ3 lat_en B3 B3_N VDD VSS sd_latch
-xt4 TQ4 lat_en B4 B4_N VDD VSS sd_latch
-xt5 TQ5 lat_en B5 B5_N VDD VSS sd_latch
-xt6 TQ6 lat_en B6 B6_N VDD VSS sd_latch
-xt7 TQ7 lat_en B7 B7_N VDD VSS sd_latch
-xt8 TQ8 lat_en B8 B8_N VDD VSS sd_latch
+xlenn lat_en lat_en_n VDD VSS sd_inv
+xt0 TQ0 lat_en lat_en_n B0 B0_N VDD VSS sd_latch
+xt1 TQ1 lat_en lat_en_n B1 B1_N VDD VSS sd_latch
+xt2 TQ2 lat_en lat_en_n B2 B2_N VDD VSS sd_latch
+xt3 TQ3 lat_en lat_en_n B3 B3_N VDD VSS sd_latch
+xt4 TQ4 lat_en lat_en_n B4 B4_N VDD VSS sd_latch
+xt5 TQ5 lat_en lat_en_n B5 B5_N VDD VSS sd_latch
+xt6 TQ6 lat_en lat_en_n B6 B6_N VDD VSS sd_latch
+xt7 TQ7 lat_en lat_en_n B7 B7_N VDD VSS sd_latch
+xt8 TQ8 lat_en lat_en_n B8 B8_N VDD VSS sd_latch
 
 .ends swdrv

@@ -252,6 +252,61 @@ The errors after trim lie with those of the 18 samples that ran in the clean-clo
 The same seed is not the same mismatch draw once phasegen has more devices. ngspice draws the mismatch device by device in netlist order, and the devices added here come before the core, OTA and CDAC. With this phasegen and Gear, the first conversion at 27 C gave 0.592617 V for seed 1, 0.597450 V for seed 2 and 0.597421 V for seed 3, against 0.595559 V, 0.593909 V and 0.597116 V before. The operating point already differs before any phase has moved: for seed 1, VCORE at t = 0 is 0.75706 V against 0.76091 V, and SUM - REF is -1.414 mV against -1.293 mV. You compare trim samples across netlists by their spread, not seed by seed.
 
 
+### Trim latch
+
+Each trim bit passes a transmission-gate D latch in swdrv: an input gate, a storage inverter that drives B_N, an output inverter that drives B and closes the loop, and a feedback gate, eight devices a bit, with one enable inverter shared by the nine bits. The enable is unchanged, lat_en = NAND(LAT_N, PD_N), so the latch is transparent in the LAT phase and in power-down, holds otherwise, and follows TQ from power-up. The latch it replaces held the bit in a cross-coupled NAND pair behind two input NANDs and an inverter, with an output driver on each side, 22 devices a bit. Those devices sat idle between codes but were evaluated at every time point of every whole-macro transient, where device evaluation takes most of the run time. The new latch also takes about a third of the old one's area in devices. The outputs need no drivers, since together they drive only the three minimum-size gates of one cdac_switch. The feedback gate is 0.42/2, so the loop stays weaker than TQ's path through the input gate during the enable inverter's delay, when both gates conduct. Every device is L >= 1 um and W = 0.42 um, inside the narrow-device rule of analog/phasegen.sp.
+
+| Devices | Before | After |
+|---|---|---|
+| One trim bit | 22 | 8 |
+| Trim latch, nine bits and enable | 202 | 78 |
+| swdrv | 406 | 282 |
+| Whole macro | 777 | 653 |
+
+The latch passes the phases bench at every corner with the same timing as before (schematic of phasegen and swdrv, /work/runs/lean_latch/phases_CORNER). The codes figures stay within 0.14 mV of range and 0.0001 of ratio of the NAND latch's (whole macro, refgen extracted, the other blocks schematic, /work/runs/lean_latch/codes_CORNER, three runs side by side with other work on the machine). Figures in brackets are the NAND latch's: codes at commit 552707e, phases, powerdown and codes_change from the table in Boundary order and power-down delay.
+
+| Figure (bench) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| phase_order and trim_latch_order (phases) | 1 and 1 | 1 and 1 | 1 and 1 |
+| Trim latch opens after the reset closes (phases) | 416.1 ns | 813.7 ns | 229.9 ns |
+| Trim latch closes before the reset opens (phases) | 1.2 ns | 1.5 ns | 1.0 ns |
+| phasegen and swdrv supply, one conversion (phases) | 95.3 nA (95.8) | 87.8 nA (87.9) | 106.1 nA (106.3) |
+| Trim range (codes) | 153.94 mV (153.9) | 154.66 mV (154.8) | 153.98 mV (154.0) |
+| Trim step (codes) | 0.2966 mV (0.297) | 0.2974 mV (0.298) | 0.2967 mV (0.297) |
+| OUT(0)/OUT(256) (codes) | 0.88765 (0.8876) | 0.88806 (0.8880) | 0.88761 (0.8876) |
+| OUT(511)/OUT(256) (codes) | 1.14422 (1.1442) | 1.14582 (1.1459) | 1.14424 (1.1443) |
+| OUT at codes 0, 256 and 511 (codes) | 0.531776, 0.599081, 0.685479 V | 0.539094, 0.607048, 0.695566 V | 0.526871, 0.593587, 0.679204 V |
+| Wall time of the codes run | 15.2 min | 15.7 min | 16.1 min |
+| Wall time of the codes_change run | 12.0 min | 12.4 min | 12.4 min |
+| TRIM 0 to 511 with READY high, against two conversions earlier (codes_change) | 0.079 mV | 0.056 mV | 0.009 mV |
+| Lowest SUM, first conversion at code 0 (codes_change) | -0.087 V | -0.085 V | -0.090 V (-0.089) |
+| Lowest SUM, first conversion at 511 after the change (codes_change) | -0.051 V | -0.040 V | -0.057 V (-0.057) |
+| Power-down current, periods 100 to 110 (powerdown) | | | 0.560 nA (0.63) |
+| Lowest SUM over the three entries (powerdown) | | | -0.0201 V (-0.020) |
+
+The wake bench at tt ran in 549 s of wall time and 52161 time points (/work/runs/lean_latch/wake_tt, whole macro, refgen extracted), against 813 s and 52203 time points for the same bench with the NAND latch, which ran alone. This run shared the machine with two other whole-macro runs of this work and with other simulations, at a one-minute load average of 3.0 to 8.1 on eight cores, so the saving per time point, about a third, is if anything understated. Every wake row was met: OUT 0.599056 V, 3.0744 uA, READY at cycle 33, ripple 0.259 mV, lowest SUM -0.0167 V.
+
+The trim bench, whose stand-in drives TQ through 2 kOhm, ran two samples at tt (/work/runs/lean_latch/trim_tt_s2, `--samples 2`, refgen extracted, the other blocks schematic, one sample at a time). Both ran through with VZ low and the hold closed in every conversion. The mismatch draws differ from earlier runs of the same seeds, since the netlist has fewer devices, so compare them by spread only.
+
+| Trim bench, tt, schematic | Seed 1 | Seed 2 |
+|---|---|---|
+| Untrimmed error at 27 C, DEM on | -0.632% | -0.365% |
+| Trim code | 269 | 263 |
+| Error at 0 C after trim, DEM on | -0.066% | -0.139% |
+| Error at 70 C after trim, DEM on | 0.290% | 0.222% |
+| Error at 70 C after trim, DEM off (code 266 and 299) | 0.300% | 0.254% |
+| Wall time of the sample | 5.9 min | 6.1 min |
+
+The new latch kicks more than the old one, at two places, and neither reaches the CDAC. A one-latch deck set the two latches side by side, each with TQ through 2 kOhm, its enable from the same NAND (and inverter), and its outputs on a cdac_switch with 1 pF on the bottom plate (schematic, plain ngspice, /work/runs/lean_latch/kick).
+
+| One latch, schematic (kick deck) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| TQ kick when the latch opens on a new code | 44 mV (13 mV) | 30 mV (10 mV) | 61 mV (16 mV) |
+| Largest step of B or B_N at an enable edge with the code unchanged | 101 mV (2.7 mV) | 97 mV (1.4 mV) | 105 mV (3.5 mV) |
+| Write delay, lat_en to B | 1.7 ns (2.4 ns) | 2.5 ns (3.5 ns) | 1.3 ns (1.8 ns) |
+
+Figures in brackets are the NAND latch's, whose TQ kick comes when TQ moves, not at an enable edge. The kick into TQ is the input node's charge shared through the 2 kOhm drive, gone within nanoseconds, and TQ feeds nothing but the latch. The step on B comes from the feedback gate's channel charge when it turns on or off. B is back within 10 mV of its rail 3.3 ns to 4.2 ns after LAT_N starts to move, so at the closing edge the step overlaps the opening of the Ci reset, 1.0 ns to 1.5 ns after the latch closes. It leaves every CDAC switch in its state, since a 0.1 V step from a rail takes no switch near its threshold. Through the gate of one 0.42/0.3 switch (about 1 fF) it couples about 0.1 fC a bit into a bottom plate, which the conducting side of the switch holds at REF or OTAOUT; even nine bits' worth landing on Ci (about 18.7 pF) would move OUT by well under a microvolt, and it repeats every conversion. The TQ kick is back within 1 mV 5.1 ns to 6.5 ns after LAT_N starts to move. A 0.42/1 feedback gate gives 46 mV to 60 mV instead and writes as fast (kick deck, tt and fast_hot); it was not taken, because every bench above ran with the 0.42/2 gate and the step does not matter.
+
 ## Integrator and benches
 
 | Failure | Cause | Fix |
