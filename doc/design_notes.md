@@ -254,7 +254,7 @@ The same seed is not the same mismatch draw once phasegen has more devices. ngsp
 
 ### Trim latch
 
-Each trim bit passes a transmission-gate D latch in swdrv: an input gate, a storage inverter that drives B_N, an output inverter that drives B and closes the loop, and a feedback gate, eight devices a bit, with one enable inverter shared by the nine bits. The enable is unchanged, lat_en = NAND(LAT_N, PD_N), so the latch is transparent in the LAT phase and in power-down, holds otherwise, and follows TQ from power-up. The latch it replaces held the bit in a cross-coupled NAND pair behind two input NANDs and an inverter, with an output driver on each side, 22 devices a bit. Those devices sat idle between codes but were evaluated at every time point of every whole-macro transient, where device evaluation takes most of the run time. The new latch also takes about a third of the old one's area in devices. The outputs need no drivers, since together they drive only the three minimum-size gates of one cdac_switch. The feedback gate is 0.42/2, so the loop stays weaker than TQ's path through the input gate during the enable inverter's delay, when both gates conduct. Every device is L >= 1 um and W = 0.42 um, inside the narrow-device rule of analog/phasegen.sp.
+Each trim bit passes a transmission-gate D latch in swdrv: an input gate, a storage inverter that drives B_N, an output inverter that drives B and closes the loop, and a feedback gate, eight devices a bit, with one enable inverter shared by the nine bits. The enable is unchanged, lat_en = NAND(LAT_N, PD_N), so the latch is transparent in the LAT phase and in power-down, holds otherwise, and follows TQ from power-up. The latch it replaces held the bit in a cross-coupled NAND pair behind two input NANDs and an inverter, with an output driver on each side, 22 devices a bit. Those devices sat idle between codes but were evaluated at every time point of every whole-macro transient, where device evaluation takes most of the run time. The new latch has 36% of the old one's devices and 42% of its gate area. The outputs need no drivers, since together they drive only the three minimum-size gates of one cdac_switch. The feedback gate is 0.42/2, so the loop stays weaker than TQ's path through the input gate during the enable inverter's delay, when both gates conduct. Every device is L >= 1 um and W = 0.42 um, inside the narrow-device rule of analog/phasegen.sp.
 
 | Devices | Before | After |
 |---|---|---|
@@ -281,10 +281,22 @@ The latch passes the phases bench at every corner with the same timing as before
 | TRIM 0 to 511 with READY high, against two conversions earlier (codes_change) | 0.079 mV | 0.056 mV | 0.009 mV |
 | Lowest SUM, first conversion at code 0 (codes_change) | -0.087 V | -0.085 V | -0.090 V (-0.089) |
 | Lowest SUM, first conversion at 511 after the change (codes_change) | -0.051 V | -0.040 V | -0.057 V (-0.057) |
-| Power-down current, periods 100 to 110 (powerdown) | | | 0.560 nA (0.63) |
-| Lowest SUM over the three entries (powerdown) | | | -0.0201 V (-0.020) |
+| Power-down current, periods 100 to 110 (powerdown) | not run | 0.132 nA | 0.560 nA (0.63) |
+| Lowest SUM over the three entries (powerdown) | not run | -0.0122 V | -0.0201 V (-0.020) |
 
-The wake bench at tt ran in 549 s of wall time and 52161 time points (/work/runs/lean_latch/wake_tt, whole macro, refgen extracted), against 813 s and 52203 time points for the same bench with the NAND latch, which ran alone. This run shared the machine with two other whole-macro runs of this work and with other simulations, at a one-minute load average of 3.0 to 8.1 on eight cores, so the saving per time point, about a third, is if anything understated. Every wake row was met: OUT 0.599056 V, 3.0744 uA, READY at cycle 33, ripple 0.259 mV, lowest SUM -0.0167 V.
+The wake bench at tt ran in 549 s of wall time and 52161 time points (/work/runs/lean_latch/wake_tt, whole macro, refgen extracted), against 813 s and 52203 time points for the same bench with the NAND latch, which ran alone. This run shared the machine with two other whole-macro runs of this work and with other simulations, at a one-minute load average of 3.0 to 8.1 on eight cores, so the saving per time point, about a third, is if anything understated. Every wake row was met at all three corners (/work/runs/lean_latch/wake_CORNER; slow_cold and fast_hot ran side by side with the slow_cold powerdown run).
+
+| wake, whole macro, refgen extracted | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Settled OUT at code 256 | 0.599056 V | 0.607109 V | 0.593551 V |
+| READY after PD release | 33 cycles | 33 cycles | 33 cycles |
+| OUT at READY against settled | 0.011% | 0.026% | 0.013% |
+| Supply current, one conversion | 3.074 uA | 2.582 uA | 3.880 uA |
+| Ripple | 0.259 mV | 0.190 mV | 0.337 mV |
+| Lowest SUM from PD release | -0.0167 V | -0.0122 V | -0.0201 V |
+| Start-up sensor margin | 0.238 V | 0.197 V | 0.228 V |
+| Time points | 52161 | 51816 | 54068 |
+| Wall time | 9.1 min | 12.5 min | 12.8 min |
 
 The trim bench, whose stand-in drives TQ through 2 kOhm, ran two samples at tt (/work/runs/lean_latch/trim_tt_s2, `--samples 2`, refgen extracted, the other blocks schematic, one sample at a time). Both ran through with VZ low and the hold closed in every conversion. The mismatch draws differ from earlier runs of the same seeds, since the netlist has fewer devices, so compare them by spread only.
 
