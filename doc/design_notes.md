@@ -548,6 +548,10 @@ The power-down figure moved by 0.03 nA to 0.05 nA, but the current did not. At t
 
 The lowest SUM of the RST_N window comes at the hold's closing, 0.5 periods into period 17 and before RST_N falls, in both decks. After RST_N falls SUM goes no lower than -0.45 mV (fast_hot).
 
+### One inverter a rotation line (tried, not in this build)
+
+Each of the 48 rotation lines passes two inverters in swdrv (sd_inv, then sd_drv), only to keep the sequencer's active-low polarity. With active-high sequencer outputs and one inverter a line, swdrv would fall from 406 MOS devices to 310 before the trim latch change, and two wake runs started together gave about 9% less ngspice CPU time (tt, refgen extracted). With sd_drv itself as that inverter, settled OUT fell by 0.196 mV at tt (wake, 0.598870 V against 0.599066 V). The edge that closes a unit's new switch then came 1.4 ns sooner at each rotation step (through 0.9 V at 1.1 ns against 2.5 ns, phases deck), while the edge that opens the old switch did not move. With its NMOS at 0.42/2, 0.42/2.4 and 0.42/3, OUT came within 28 uV, 66 uV and 46 uV of the two-stage driver, and the ripple fell from 0.293 mV to 0.257 mV to 0.271 mV. The phases rows were met at every corner and two trim samples ran through, but no whole-macro bench ran at slow_cold or fast_hot, and the core's sensitivity to the make and break order of the unit switches has not been traced, so this build keeps the two-stage driver.
+
 ### Where the time goes now
 
 Job-minutes per bench, from the CI run's times under load and, for the changed benches, the runs above.
