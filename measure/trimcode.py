@@ -27,13 +27,24 @@ def capacitor_units(text, cell, top, bottom):
     if cell not in bodies:
         raise MeasureError(f"no subcircuit {cell} in the netlist")
 
+    def cells(words):
+        """Unit cells of one kit instance: m of them, with mult giving their mismatch."""
+        settings = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            count, mult = int(settings.get("m", "1")), int(settings.get("mult", "1"))
+        except ValueError:
+            raise MeasureError(f"unit cell {words[0]} has m or mult that is not a whole number") from None
+        if count < 1 or mult != count:
+            raise MeasureError(f"unit cell {words[0]} has m={count} but mult={mult}")
+        return count
+
     def units(group, seen=()):
         if group in seen or group not in bodies:
             raise MeasureError(f"capacitor group {group} is undefined or recursive")
         count = 0
         for words in bodies[group]:
             if words[3:6] == UNIT_CELL.split():
-                count += 1
+                count += cells(words)
             elif len(words) == 4 and words[0].lower().startswith("x") and words[3] in bodies:
                 count += units(words[3], seen + (group,))
         return count
@@ -42,7 +53,7 @@ def capacitor_units(text, cell, top, bottom):
     for words in bodies[cell]:
         if words[0].lower().startswith("x") and [net.upper() for net in words[1:3]] == [top.upper(), bottom.upper()]:
             if words[3:6] == UNIT_CELL.split():
-                total += 1
+                total += cells(words)
             elif len(words) == 4:
                 total += units(words[3])
     if total == 0:

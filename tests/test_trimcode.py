@@ -94,6 +94,22 @@ def test_units_follow_a_doubled_group():
     assert capacitor_units(doubled, "block", "A", "B") == 8
 
 
+def test_units_of_a_multiplied_cell():
+    print("a kit instance with m=4 and mult=4 counts as 4 cells, as 4 bare cells do")
+    multiplied = SMALL.replace("x2 top bot g1\n", "x2 top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4\n")
+    spelled = SMALL.replace("x2 top bot g1\n", "".join(f"x{i} top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n" for i in range(4)))
+    assert capacitor_units(multiplied, "block", "A", "B") == capacitor_units(spelled, "block", "A", "B")
+    assert capacitor_units(multiplied, "block", "A", "B") != capacitor_units(SMALL, "block", "A", "B")
+
+
+@pytest.mark.parametrize("settings", ["m=4", "mult=4 m=2", "m=0 mult=0", "m=x mult=x"])
+def test_multiplied_cell_without_its_mult_fails(settings):
+    print(f"a cell with {settings} has no matching mismatch and fails")
+    text = SMALL.replace("x2 top bot g1\n", f"x2 top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2 {settings}\n")
+    with pytest.raises(MeasureError):
+        capacitor_units(text, "block", "A", "B")
+
+
 def test_integrator_matches_fixed_units():
     print(f"analog/integrator.sp holds {FIXED_UNITS} fixed Ci units and the CDAC 511")
     integrator = (ROOT / "analog" / "integrator.sp").read_text()
