@@ -14,6 +14,14 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends
 
+* Inverter, rotation line
+* The NMOS at L = 2 um slows the falling edge, so that a unit's new switch closes only after
+* its old one has opened, as with the two-stage driver.
+.subckt sd_rot a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends
+
 * Two-input NAND
 .subckt sd_nand2 a b y vdd vss
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -58,54 +66,54 @@ xrd2 ready_n READY VDD VSS sd_drv
 
 * Rotation lines
 * The sequencer drives RA, RB and RC active high, so one inverter gives each active-low line.
-xa0 RA0 SA_N0 VDD VSS sd_drv
-xa1 RA1 SA_N1 VDD VSS sd_drv
-xa2 RA2 SA_N2 VDD VSS sd_drv
-xa3 RA3 SA_N3 VDD VSS sd_drv
-xa4 RA4 SA_N4 VDD VSS sd_drv
-xa5 RA5 SA_N5 VDD VSS sd_drv
-xa6 RA6 SA_N6 VDD VSS sd_drv
-xa7 RA7 SA_N7 VDD VSS sd_drv
-xa8 RA8 SA_N8 VDD VSS sd_drv
-xa9 RA9 SA_N9 VDD VSS sd_drv
-xa10 RA10 SA_N10 VDD VSS sd_drv
-xa11 RA11 SA_N11 VDD VSS sd_drv
-xa12 RA12 SA_N12 VDD VSS sd_drv
-xa13 RA13 SA_N13 VDD VSS sd_drv
-xa14 RA14 SA_N14 VDD VSS sd_drv
-xa15 RA15 SA_N15 VDD VSS sd_drv
-xb0 RB0 SB_N0 VDD VSS sd_drv
-xb1 RB1 SB_N1 VDD VSS sd_drv
-xb2 RB2 SB_N2 VDD VSS sd_drv
-xb3 RB3 SB_N3 VDD VSS sd_drv
-xb4 RB4 SB_N4 VDD VSS sd_drv
-xb5 RB5 SB_N5 VDD VSS sd_drv
-xb6 RB6 SB_N6 VDD VSS sd_drv
-xb7 RB7 SB_N7 VDD VSS sd_drv
-xb8 RB8 SB_N8 VDD VSS sd_drv
-xb9 RB9 SB_N9 VDD VSS sd_drv
-xb10 RB10 SB_N10 VDD VSS sd_drv
-xb11 RB11 SB_N11 VDD VSS sd_drv
-xb12 RB12 SB_N12 VDD VSS sd_drv
-xb13 RB13 SB_N13 VDD VSS sd_drv
-xb14 RB14 SB_N14 VDD VSS sd_drv
-xb15 RB15 SB_N15 VDD VSS sd_drv
-xc0 RC0 SC_N0 VDD VSS sd_drv
-xc1 RC1 SC_N1 VDD VSS sd_drv
-xc2 RC2 SC_N2 VDD VSS sd_drv
-xc3 RC3 SC_N3 VDD VSS sd_drv
-xc4 RC4 SC_N4 VDD VSS sd_drv
-xc5 RC5 SC_N5 VDD VSS sd_drv
-xc6 RC6 SC_N6 VDD VSS sd_drv
-xc7 RC7 SC_N7 VDD VSS sd_drv
-xc8 RC8 SC_N8 VDD VSS sd_drv
-xc9 RC9 SC_N9 VDD VSS sd_drv
-xc10 RC10 SC_N10 VDD VSS sd_drv
-xc11 RC11 SC_N11 VDD VSS sd_drv
-xc12 RC12 SC_N12 VDD VSS sd_drv
-xc13 RC13 SC_N13 VDD VSS sd_drv
-xc14 RC14 SC_N14 VDD VSS sd_drv
-xc15 RC15 SC_N15 VDD VSS sd_drv
+xa0 RA0 SA_N0 VDD VSS sd_rot
+xa1 RA1 SA_N1 VDD VSS sd_rot
+xa2 RA2 SA_N2 VDD VSS sd_rot
+xa3 RA3 SA_N3 VDD VSS sd_rot
+xa4 RA4 SA_N4 VDD VSS sd_rot
+xa5 RA5 SA_N5 VDD VSS sd_rot
+xa6 RA6 SA_N6 VDD VSS sd_rot
+xa7 RA7 SA_N7 VDD VSS sd_rot
+xa8 RA8 SA_N8 VDD VSS sd_rot
+xa9 RA9 SA_N9 VDD VSS sd_rot
+xa10 RA10 SA_N10 VDD VSS sd_rot
+xa11 RA11 SA_N11 VDD VSS sd_rot
+xa12 RA12 SA_N12 VDD VSS sd_rot
+xa13 RA13 SA_N13 VDD VSS sd_rot
+xa14 RA14 SA_N14 VDD VSS sd_rot
+xa15 RA15 SA_N15 VDD VSS sd_rot
+xb0 RB0 SB_N0 VDD VSS sd_rot
+xb1 RB1 SB_N1 VDD VSS sd_rot
+xb2 RB2 SB_N2 VDD VSS sd_rot
+xb3 RB3 SB_N3 VDD VSS sd_rot
+xb4 RB4 SB_N4 VDD VSS sd_rot
+xb5 RB5 SB_N5 VDD VSS sd_rot
+xb6 RB6 SB_N6 VDD VSS sd_rot
+xb7 RB7 SB_N7 VDD VSS sd_rot
+xb8 RB8 SB_N8 VDD VSS sd_rot
+xb9 RB9 SB_N9 VDD VSS sd_rot
+xb10 RB10 SB_N10 VDD VSS sd_rot
+xb11 RB11 SB_N11 VDD VSS sd_rot
+xb12 RB12 SB_N12 VDD VSS sd_rot
+xb13 RB13 SB_N13 VDD VSS sd_rot
+xb14 RB14 SB_N14 VDD VSS sd_rot
+xb15 RB15 SB_N15 VDD VSS sd_rot
+xc0 RC0 SC_N0 VDD VSS sd_rot
+xc1 RC1 SC_N1 VDD VSS sd_rot
+xc2 RC2 SC_N2 VDD VSS sd_rot
+xc3 RC3 SC_N3 VDD VSS sd_rot
+xc4 RC4 SC_N4 VDD VSS sd_rot
+xc5 RC5 SC_N5 VDD VSS sd_rot
+xc6 RC6 SC_N6 VDD VSS sd_rot
+xc7 RC7 SC_N7 VDD VSS sd_rot
+xc8 RC8 SC_N8 VDD VSS sd_rot
+xc9 RC9 SC_N9 VDD VSS sd_rot
+xc10 RC10 SC_N10 VDD VSS sd_rot
+xc11 RC11 SC_N11 VDD VSS sd_rot
+xc12 RC12 SC_N12 VDD VSS sd_rot
+xc13 RC13 SC_N13 VDD VSS sd_rot
+xc14 RC14 SC_N14 VDD VSS sd_rot
+xc15 RC15 SC_N15 VDD VSS sd_rot
 
 * Trim latch
 * The latch also follows TQ in power-down, so it never starts from an undefined state.
