@@ -232,27 +232,6 @@ The trim latch now opens one delay after the Ci reset closes, and PDD follows PD
 
 At code 511 the lowest SUM now comes at the hold that lifts OUT by the whole range (126.5 periods), not at the trim latch. codes_change ran at fast_hot alone, the corner where the kick was worst. The reset has had only 230 ns when the latch opens at fast_hot, less than the time to empty Ci, but SUM is then tied to OTAOUT through the reset switch and the OTA in unity gain holds it.
 
-### VZ latch in the trim bench
-
-The VZ latch is held by both NAND gates at the rails between P1R pulses, and every P1R with VCMZ_EN low clears it again, so a flip can last at most one period. Trim samples 2 and 15 stopped on a VZ flip that the integration rule made (see the failure rows above). Both run through with Gear integration at 0.2 us and this phasegen. Each ran alone through benches/trim.py, with the clean-clone run's header of its seed, refgen extracted, the other blocks schematic, two samples sharing the cores with other work.
-
-| Trim bench, tt, Gear at 0.2 us, trtol=1 | Seed 2 | Seed 15 |
-|---|---|---|
-| Untrimmed error at 27 C, DEM on | -0.425% | -0.684% |
-| Trim code | 265 | 270 |
-| Error at 0 C after trim, DEM on | -0.071% | -0.080% |
-| Error at 70 C after trim, DEM on | 0.261% | 0.235% |
-| Untrimmed error at 27 C, DEM off | -1.840% | -1.079% |
-| Trim code, DEM off | 293 | 278 |
-| Error at 0 C after trim, DEM off | -0.109% | -0.082% |
-| Error at 70 C after trim, DEM off | 0.230% | 0.236% |
-| CPU time of the sample | 17.9 min | 17.6 min |
-
-The errors after trim lie with those of the 18 samples that ran in the clean-clone run (-0.07% to -0.09% at 0 C, 0.24% to 0.26% at 70 C in samples 1, 3 and 4). Gear integration alone leaves a sample unchanged: seed 1's first conversion with the first phasegen gave 0.595559 V with Gear against 0.595600 V with the trapezoidal rule in the clean-clone run, and seed 2's gave 0.593909 V (Gear, 0.2 us), 0.593859 V (trapezoidal, 0.1 us) and 0.593918 V (trapezoidal, 0.2 us, with the flip).
-
-The same seed is not the same mismatch draw once phasegen has more devices. ngspice draws the mismatch device by device in netlist order, and the devices added here come before the core, OTA and CDAC. With this phasegen and Gear, the first conversion at 27 C gave 0.592617 V for seed 1, 0.597450 V for seed 2 and 0.597421 V for seed 3, against 0.595559 V, 0.593909 V and 0.597116 V before. The operating point already differs before any phase has moved: for seed 1, VCORE at t = 0 is 0.75706 V against 0.76091 V, and SUM - REF is -1.414 mV against -1.293 mV. You compare trim samples across netlists by their spread, not seed by seed.
-
-
 ### One inverter a rotation line
 
 The sequencer drives the rotation active high: its outputs ra, rb and rc (RA0 to RC15 in the netlists) are 1 for a unit's active branch and all 0 in reset and power-down. swdrv gives each of the 48 lines one inverter, sd_rot, where it had sd_inv and sd_drv in series, so SA_N, SB_N and SC_N keep their active-low polarity in every state. swdrv falls from 406 MOS devices to 310 and loses 48 nodes, and the macro from 777 devices to 681. Device evaluation is about 70% of a whole-macro transient, so every macro bench gains, and the 48 first-stage inverters leave the area. The trim latch is unchanged.
@@ -302,6 +281,27 @@ The trim samples are new mismatch draws. ngspice draws the mismatch device by de
 | Error at 0 C and 70 C after trim | -0.0775%, 0.2425% | -0.0549%, 0.3212% | -0.0558%, 0.2898% | -0.0786%, 0.3060% |
 
 Both samples ran through (`signoff sim signoff/coeta.toml trim --corner tt --samples 2 -j 2`, 9.3 and 9.8 min of ngspice CPU). Their errors after trim stay within 0.33% against the 1% limit; 3 sigma of the two reads -0.117% at 0 C and 0.346% at 70 C. Compare builds by the spread of many samples, not seed by seed.
+
+### VZ latch in the trim bench
+
+The VZ latch is held by both NAND gates at the rails between P1R pulses, and every P1R with VCMZ_EN low clears it again, so a flip can last at most one period. Trim samples 2 and 15 stopped on a VZ flip that the integration rule made (see the failure rows above). Both run through with Gear integration at 0.2 us and this phasegen. Each ran alone through benches/trim.py, with the clean-clone run's header of its seed, refgen extracted, the other blocks schematic, two samples sharing the cores with other work.
+
+| Trim bench, tt, Gear at 0.2 us, trtol=1 | Seed 2 | Seed 15 |
+|---|---|---|
+| Untrimmed error at 27 C, DEM on | -0.425% | -0.684% |
+| Trim code | 265 | 270 |
+| Error at 0 C after trim, DEM on | -0.071% | -0.080% |
+| Error at 70 C after trim, DEM on | 0.261% | 0.235% |
+| Untrimmed error at 27 C, DEM off | -1.840% | -1.079% |
+| Trim code, DEM off | 293 | 278 |
+| Error at 0 C after trim, DEM off | -0.109% | -0.082% |
+| Error at 70 C after trim, DEM off | 0.230% | 0.236% |
+| CPU time of the sample | 17.9 min | 17.6 min |
+
+The errors after trim lie with those of the 18 samples that ran in the clean-clone run (-0.07% to -0.09% at 0 C, 0.24% to 0.26% at 70 C in samples 1, 3 and 4). Gear integration alone leaves a sample unchanged: seed 1's first conversion with the first phasegen gave 0.595559 V with Gear against 0.595600 V with the trapezoidal rule in the clean-clone run, and seed 2's gave 0.593909 V (Gear, 0.2 us), 0.593859 V (trapezoidal, 0.1 us) and 0.593918 V (trapezoidal, 0.2 us, with the flip).
+
+The same seed is not the same mismatch draw once phasegen has more devices. ngspice draws the mismatch device by device in netlist order, and the devices added here come before the core, OTA and CDAC. With this phasegen and Gear, the first conversion at 27 C gave 0.592617 V for seed 1, 0.597450 V for seed 2 and 0.597421 V for seed 3, against 0.595559 V, 0.593909 V and 0.597116 V before. The operating point already differs before any phase has moved: for seed 1, VCORE at t = 0 is 0.75706 V against 0.76091 V, and SUM - REF is -1.414 mV against -1.293 mV. You compare trim samples across netlists by their spread, not seed by seed.
+
 
 ## Integrator and benches
 
