@@ -1,6 +1,6 @@
 # Sweeps too long for CI, whose results go in the README
 
-REF_BENCHES ?= wake line codes startup powerdown
+REF_BENCHES ?= wake line codes codes_change startup powerdown
 REF_CORNERS ?= tt,slow_cold,fast_hot
 CROSS_BENCHES ?= tc loop ota phases
 CROSS_CORNERS ?= ff_lowv_hot,ss_lowrc,ff_highrc

@@ -20,74 +20,61 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e44ee95 on 2026-12-23, which ran `signoff run signoff/coeta.toml` whole. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp. That run ended SIGNOFF FAIL on three rows: accuracy_0c, accuracy_70c and core_startup. Their fixes came later; see "Changes after that run" below, which gives this build's figures for them. signoff/refgen.toml did not run in that CI, because the script stops at the first failing configuration. Its figures come from `signoff run signoff/refgen.toml` in a work tree at commit 8adbe52, whose refgen netlist, layout script, tc bench and configuration are those of e44ee95. That run ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
+The figures below come from `.ci/run` on a clean clone of commit 91aabd7, started at 00:05 UTC on 2026-12-24, with an empty HOME. It ran `signoff run signoff/coeta.toml` whole, which ended SIGNOFF OPEN with only the parts listed in signoff/pending open, and `signoff run signoff/refgen.toml`, which ended SIGNOFF PASS. The whole run took 2806 s (46.8 minutes) on eight cores. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5988 V | 0.6068 V | 0.5933 V |
+| Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5991 V | 0.6071 V | 0.5935 V |
 | READY after PD release (wake) | 48 cycles or fewer | 33 | 33 | 33 |
-| OUT at READY against settled (wake) | 0.5% or less | 0.008% | 0.018% | 0.011% |
+| OUT at READY against settled (wake) | 0.5% or less | 0.008% | 0.021% | 0.009% |
 | Supply current, one conversion (wake) | 4 uA or less at tt | 3.07 uA | 2.58 uA | 3.88 uA |
-| Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.23 mV | 0.19 mV | 0.33 mV |
+| Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.25 mV | 0.19 mV | 0.34 mV |
 | Box TC, mean of 16 states, 0 C to 70 C (tc, extracted refgen) | 150 ppm/C or less (stretch 60) | 25.5 ppm/C | 12.4 ppm/C | 48.7 ppm/C |
-| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 1.01 mV/V | 0.73 mV/V | 0.15 mV/V |
-| Power-down current, CLK running (powerdown) | 100 nA or less at fast_hot | 0.23 nA | 0.14 nA | 0.63 nA |
-| Core start-up, worst of ramp, dip, slow ramp and PD release (startup) | 300 us or less | 387 us (missed) | no figure (missed) | 326 us (missed) |
-| Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 60.0 | 68.2 | 50.8 |
+| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 1.35 mV/V | 1.79 mV/V | 0.30 mV/V |
+| Power-down current, CLK running (powerdown) | 100 nA or less at fast_hot | 0.24 nA | 0.15 nA | 0.58 nA |
+| Core start-up, worst of ramp, dip, slow ramp and PD release (startup) | 300 us or less | 204.4 us | 173.9 us | 173.9 us |
+| Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 59.5 | 67.8 | 50.1 |
 | OTA phase margin, worst of 8 configurations (ota) | 60 degrees or more | 81.9 | 80.2 | 79.8 |
 | 0.1 Hz to 10 Hz noise, estimate from .noise (noise) | 15 uVrms or less, stretch | 28.7 uVrms (missed) | | |
 
-### Changes after that run
-
-Three rows missed in that run. Their fixes came after it, so their figures below come from single `signoff sim` runs of this build (refgen extracted, the other blocks schematic), not from the CI run.
-
-core_startup: the start-up figure read VCORE at the sampling edge, where it still carried a residue of the Cs kick in sampling periods and none in the others, and the extracted refgen coupled VCORE 35 fF to the branch A drain, which made that residue 1.1 mV to 1.5 mV. VCORE now runs on the outer track of each channel beside a rail, and the figure reads the core at the end of phase 2 and prints the residue apart. doc/design_notes.md gives the trace.
-
-| Start-up event (startup; tt run at c7e655e and read again with the measurement of 1e25390, slow_cold and fast_hot run at 1e25390) | tt | slow_cold | fast_hot |
+| Start-up event (startup) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | 50 us supply ramp | 158.1 us | 158.1 us | 127.5 us |
 | Supply dip to 0 V | 188.6 us | 158.1 us | 127.5 us |
 | 1.5 ms ramp, from its end | 71.3 us | 71.3 us | 71.3 us |
 | PD release | 204.4 us | 173.9 us | 173.9 us |
-| Worst, against 300 us | 204.4 us | 173.9 us | 173.9 us |
-| Cs kick residue at the sampling edge | 0.73 mV | 0.87 mV | 0.92 mV |
+| Cs kick residue at the sampling edge | 0.77 mV | 0.87 mV | 0.92 mV |
 
-These start-up runs used phasegen before its boundary change (merge d7bb8da), which moves the trim latch and the power-down delay but no start-up event.
-
-accuracy_0c and accuracy_70c: samples 2 and 15 stopped on a flip of the VZ latch that the trapezoidal rule made at 0.2 us. The trim bench now runs with Gear integration. In the clean-clone CI run of 552707e (started 17:47 UTC on 2026-12-23) all 20 samples ran through. Each sample is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C, with OUT read 2 us after the hold opened. The DEM-off figures run the untrimmed, trim and 70 C path with the rotation frozen in state 0. Figures are from the trim samples' logs of that run (refgen extracted, the other blocks schematic, tt, 20 fixed seeds).
+The trim bench ran 20 fixed-seed mismatch samples at tt. Each is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C, with OUT read 2 us after the hold opens. The DEM-off figures run the untrimmed, trim and 70 C path with the rotation frozen in state 0.
 
 | Figure (trim, 20 samples) | Limit | Mean and 3 sigma, worse side | Mean | 3 sigma | Range |
 |---|---|---|---|---|---|
-| Error at 0 C after trim | within 1.0% | -0.19% | -0.077% | 0.11% | -0.148% to -0.025% |
-| Error at 70 C after trim | within 1.0% | 0.34% | 0.257% | 0.09% | 0.183% to 0.291% |
-| Untrimmed error at 27 C | reported only | -1.89% | -0.50% | 1.39% | -1.57% to 0.25% |
-| Untrimmed error at 27 C, DEM off | reported only | -4.05% | -0.61% | 3.45% | -2.72% to 1.60% |
-| Error at 70 C after trim, DEM off | reported only | 0.32% | 0.253% | 0.06% | 0.222% to 0.290% |
-
-DEM takes the untrimmed spread from 3.45% to 1.39% at 3 sigma. After trim at 70 C both spreads are small, since the error there is set by the core's curvature and the integrator, which DEM does not touch.
-
-The project adds rows of its own. Every one was met in the same run.
+| Error at 0 C after trim | within 1.0% | -0.20% | -0.078% | 0.12% | -0.169% to -0.013% |
+| Error at 70 C after trim | within 1.0% | 0.32% | 0.244% | 0.07% | 0.198% to 0.281% |
+| Untrimmed error at 27 C | reported only | -2.40% | -0.421% | 1.98% | -1.555% to 1.060% |
+| Untrimmed error at 27 C, DEM off | reported only | -3.39% | -0.595% | 2.80% | -2.163% to 0.980% |
+| Error at 70 C after trim, DEM off | reported only | 0.32% | 0.243% | 0.08% | 0.204% to 0.290% |
 
 | Project row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Ripple at every corner (wake) | 1 mV or less | 0.23 mV | 0.19 mV | 0.33 mV |
-| Start-up sensor margin under the Cs kick (wake) | 0.05 V or more | 0.243 V | 0.202 V | 0.232 V |
+| Ripple at every corner (wake) | 1 mV or less | 0.25 mV | 0.19 mV | 0.34 mV |
+| Start-up sensor margin under the Cs kick (wake) | 0.05 V or more | 0.238 V | 0.197 V | 0.228 V |
 | Lowest summing node, code 256, from PD release (wake) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
-| Lowest summing node, PD in periods 15 and 17 (powerdown) | -0.2 V or higher | -0.006 V | -0.006 V | -0.006 V |
-| Lowest summing node, first conversion at code 0 (codes_change) | -0.2 V or higher | -0.087 V | -0.102 V | -0.091 V |
-| Lowest summing node, first conversion at 511 after a change from 0 (codes_change) | -0.2 V or higher | -0.153 V | -0.120 V | -0.187 V |
-| OUT at code 0 (codes) | 0.58 V or less | 0.5315 V | 0.5388 V | 0.5267 V |
-| OUT at code 511 (codes) | 0.62 V or more | 0.6853 V | 0.6958 V | 0.6790 V |
-| Trim range, scaled to 0.600 V (codes) | 150 mV or more | 154.1 mV | 155.3 mV | 154.1 mV |
+| Lowest summing node, PD in periods 15 and 17 and RST_N in the hold (powerdown) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
+| Lowest summing node, first conversion at code 0 (codes_change) | -0.2 V or higher | -0.087 V | -0.086 V | -0.090 V |
+| Lowest summing node, first conversion at 511 after a change from 0 (codes_change) | -0.2 V or higher | -0.051 V | -0.040 V | -0.057 V |
+| OUT at code 0 (codes) | 0.58 V or less | 0.5318 V | 0.5391 V | 0.5269 V |
+| OUT at code 511 (codes) | 0.62 V or more | 0.6855 V | 0.6956 V | 0.6792 V |
+| Trim range, scaled to 0.600 V (codes) | 150 mV or more | 154.0 mV | 154.7 mV | 154.0 mV |
 | Trim step at mid-code, scaled to 0.600 V (codes) | 0.3 mV or less | 0.297 mV | 0.298 mV | 0.297 mV |
-| OUT(0)/OUT(256) (codes) | 0.889 or less | 0.8875 | 0.8880 | 0.8877 |
-| OUT(511)/OUT(256) (codes) | 1.143 or more | 1.1444 | 1.1467 | 1.1445 |
-| TRIM 0 to 511 with READY high, against the same run two conversions earlier (codes_change) | 1 mV or less | 0.023 mV | 0.008 mV | 0.017 mV |
+| OUT(0)/OUT(256) (codes) | 0.889 or less | 0.8878 | 0.8880 | 0.8876 |
+| OUT(511)/OUT(256) (codes) | 1.143 or more | 1.1444 | 1.1458 | 1.1442 |
+| TRIM 0 to 511 with READY high, against the same run two conversions earlier (codes_change) | 1 mV or less | 0.084 mV | 0.012 mV | 0.015 mV |
 | Boundary order and trim latch order (phases) | both 1 | 1, 1 | 1, 1 | 1, 1 |
 
-The trim margins are thin, 0.1% to 0.3% on the two ratios. The step grows towards code 511 (about 0.39 mV there), since OUT follows 1/Ci.
+Every row that was measured was met, except the noise stretch row, which gates nothing. DEM takes the untrimmed spread at 3 sigma from 2.80% to 1.98%. After trim at 70 C both spreads are small, since the error there is set by the core's curvature and the integrator, which DEM does not touch. The trim margins are thin, 0.1% to 0.3% on the two ratios. The step grows towards code 511 (about 0.39 mV there), since OUT follows 1/Ci.
 
-signoff/refgen.toml, run whole at commit 8adbe52, passed every check. DRC has zero errors in KLayout's deck and in Magic's, and LVS matches 142 devices and 81 nets. The extracted wiring comes to 2.99 pF, the area is 39,374 um2, and the tc row on the extracted refgen alone gives 25.5, 12.4 and 48.7 ppm/C. Its planted fault (refgen_wrong_branch, a B switch strapped to branch A) is caught by LVS. The macro's planted circuit fault (ota_zero_resistor, Rz netlisted at l = 40) was caught by ota_stability in the CI run. A scratch run of it gave 48.5, 48.5 and 47.9 degrees at the three corners.
+signoff/refgen.toml passed every check in the same run. DRC has zero errors in KLayout's deck and in Magic's, LVS matches, the extracted wiring comes to 3.00 pF, the area is 39,374 um2, and the tc row on the extracted refgen alone gives the tc figures above. Its planted fault (refgen_wrong_branch, a B switch strapped to branch A) is caught by LVS. The macro's planted circuit fault (ota_zero_resistor, Rz netlisted at l = 40) is caught by ota_stability.
 
 ![OUT and READY at wake-up, tt](doc/wake_tt.png)
 
@@ -178,9 +165,11 @@ Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran
 
 The CI settings put OUT about 0.15 mV from the tighter run, which is within the trim's own step of 0.3 mV and far inside every row's margin. Line regulation is a difference of two such levels, so it moves by the same 0.15 mV; its margin is 20 times larger.
 
+These reference runs came before this build's netlist changes: the CDAC and Ci groups as single kit instances, the transmission-gate trim latch and one inverter a rotation line. They have not been rerun on this build, and slow_cold and fast_hot have not been run at all. `make reference` now also runs codes_change, and sweeps/reference.toml doubles every time-out.
+
 ## Crossings
 
-`make crossings` runs the shortest bench of each block (tc and loop for refgen, ota for the OTA, integrator and CDAC, and phases for phasegen and swdrv) at the crossings of the ranges: ff at 1.62 V and 70 C, ss with its passives low, and ff with its passives high. Slow and cold at low supply is the slow_cold corner itself. The run below (`make crossings JOBS=3`) was made at commit 552707e, the design of the CI run above, with refgen extracted. Every block worked and every row was met. The tc stretch goal (60 ppm/C) is missed at ss_lowrc, as it is not a bound.
+`make crossings` runs the shortest bench of each block (tc and loop for refgen, ota for the OTA, integrator and CDAC, and phases for phasegen and swdrv) at the crossings of the ranges: ff at 1.62 V and 70 C, ss with its passives low, and ff with its passives high. Slow and cold at low supply is the slow_cold corner itself. The run below (`make crossings JOBS=3`) was made at commit 552707e with refgen extracted, before this build's netlist changes in swdrv, the integrator and the CDAC, and has not been rerun since. Every block worked and every row was met. The tc stretch goal (60 ppm/C) is missed at ss_lowrc, as it is not a bound.
 
 | Bench | ff_lowv_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|

@@ -550,7 +550,7 @@ At the 0.1 us bound a settled period takes about 557 time points. Half of them l
 
 The trapezoidal rule at a 0.1 us bound would take about a tenth off each trim conversion against Gear at 0.2 us. The trim bench keeps Gear, which held the VZ latch at rest in every one of the 20 samples of the last CI run; the trapezoidal rule at 0.1 us has been run on one flipping sample only.
 
-The trim bench sets a floor under CI time. Its 20 samples of five conversions are 100 conversions of about 130 s each with a few runs on the machine, about 210 job-minutes, and nearer 300 under the load of eight runs, which is over 35 minutes of wall time on eight cores by itself. The bound of 45 minutes therefore needs a cheaper conversion (fewer devices and fewer switching events a period), or fewer conversions a sample; two of the five are the DEM-off path.
+With that netlist the trim bench alone set a floor under CI time. Its 20 samples of five conversions are 100 conversions of about 130 s each with a few runs on the machine, about 210 job-minutes, and nearer 300 under the load of eight runs, over 35 minutes of wall time on eight cores by itself. The bound of 45 minutes therefore needed a cheaper conversion, so the devices that cost most and do least went first: the grouped capacitors, the trim latch and the rotation drivers (below). Fewer switching events a period would need a different phase generator, and fewer conversions a sample would drop the DEM-off path.
 
 ### codes_change one conversion earlier
 
