@@ -23,7 +23,7 @@ CONVERSION = 18 * PERIOD
 READ_AT = CONVERSION + 2e-6
 STOP = CONVERSION + 2.5e-6
 LAST_SAMPLE = 16 * PERIOD
-SAVED = "save v(out) v(xdut.hold) v(xdut.vz) v(xdut.ra1)"
+SAVED = "save v(out) v(xdut.hold) v(xdut.vz) v(xdut.ra_n1)"
 
 DECK = """* Coeta trim sample
 .include {header}
@@ -120,7 +120,7 @@ def conversion(session, temp, step, label, rotating):
     session.send(f"meas tran vout find v(out) at={READ_AT:.6e}")
     session.send("meas tran vhold max v(xdut.hold)")
     session.send(f"meas tran vz_early max v(xdut.vz) from=0 to={LAST_SAMPLE:.6e}")
-    session.send("meas tran rotation pp v(xdut.ra1)")
+    session.send("meas tran rotation pp v(xdut.ra_n1)")
     vout = session.value("vout")
 
     # Check that the hold closed, and that REF stayed at VCM through the samples

@@ -15,7 +15,7 @@ module sequencer_tb;
   logic        pd = 1'b1;
   logic        dem_en = 1'b1;
   logic [8:0]  trim = 9'd256;
-  logic [15:0] ra, rb, rc;
+  logic [15:0] ra_n, rb_n, rc_n;
   logic [8:0]  tq;
   logic        smp_en, rst_en, vcmz_en, hold_en, pre_en, su, pdq, ready;
 
@@ -40,9 +40,9 @@ module sequencer_tb;
     logic [15:0] a, b, c;
     for (int u = 0; u < 16; u++) begin
       int offset = (u - s + 16) % 16;
-      a[u] = active && offset == 0;
-      b[u] = active && offset >= 1 && offset <= 10;
-      c[u] = active && offset >= 11;
+      a[u] = !(active && offset == 0);
+      b[u] = !(active && offset >= 1 && offset <= 10);
+      c[u] = !(active && offset >= 11);
     end
     return {c, b, a};
   endfunction
@@ -61,9 +61,9 @@ module sequencer_tb;
     check(rst_en === ((conv && p == 0) || n <= 14), $sformatf("%s cycle %0d rst_en=%b", tag, n, rst_en));
     check(vcmz_en === (conv && p >= SAMPLES), $sformatf("%s cycle %0d vcmz_en=%b", tag, n, vcmz_en));
     check(hold_en === (conv && p == CONV_PERIODS - 1), $sformatf("%s cycle %0d hold_en=%b", tag, n, hold_en));
-    check({rc, rb, ra} === rotation(state, 1'b1),
-          $sformatf("%s cycle %0d rotation state %0d: ra=%h rb=%h rc=%h",
-                    tag, n, state, ra, rb, rc));
+    check({rc_n, rb_n, ra_n} === rotation(state, 1'b1),
+          $sformatf("%s cycle %0d rotation state %0d: ra_n=%h rb_n=%h rc_n=%h",
+                    tag, n, state, ra_n, rb_n, rc_n));
   endtask
 
   // Everything off in power-down
@@ -72,7 +72,7 @@ module sequencer_tb;
     check(ready === 1'b0, $sformatf("%s ready=%b", tag, ready));
     check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su} === 6'b0,
           $sformatf("%s enables=%b", tag, {smp_en, rst_en, vcmz_en, hold_en, pre_en, su}));
-    check({rc, rb, ra} === '0, $sformatf("%s rotation lines not all low", tag));
+    check({rc_n, rb_n, ra_n} === '1, $sformatf("%s rotation lines not all high", tag));
   endtask
 
   // Clearing period after PD while active: Ci reset, everything else off, core still rotating
@@ -81,8 +81,8 @@ module sequencer_tb;
     check(ready === 1'b0, $sformatf("%s ready=%b", tag, ready));
     check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su} === 6'b010000,
           $sformatf("%s enables=%b", tag, {smp_en, rst_en, vcmz_en, hold_en, pre_en, su}));
-    check({rc, rb, ra} === rotation(state, 1'b1),
-          $sformatf("%s rotation state %0d: ra=%h rb=%h rc=%h", tag, state, ra, rb, rc));
+    check({rc_n, rb_n, ra_n} === rotation(state, 1'b1),
+          $sformatf("%s rotation state %0d: ra_n=%h rb_n=%h rc_n=%h", tag, state, ra_n, rb_n, rc_n));
   endtask
 
   // Count the samples of one whole conversion from period 0
@@ -94,7 +94,7 @@ module sequencer_tb;
     for (int n = 0; n < CONV_PERIODS; n++) begin
       if (smp_en === 1'b1) begin
         samples++;
-        for (int u = 0; u < 16; u++) if (ra[u] === 1'b1) seen[u] = 1'b1;
+        for (int u = 0; u < 16; u++) if (ra_n[u] === 1'b0) seen[u] = 1'b1;
       end
       @(posedge clk) #1;
     end

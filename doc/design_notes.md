@@ -150,7 +150,6 @@ The d_cosim bridges work at the macro's own supply. The sequencer's outputs swin
 | Trim samples 2 and 15 of 20 stopped in their first conversion because VZ rose before period 16 (trim bench, tt, trapezoidal rule at 0.2 us, clean-clone run of e44ee95, extracted refgen) | Numerical, not the latch. Rerun alone, sample 2 shows the latch's outputs jumping from 0 V and 1.8 V to 0.89 V and 0.48 V within one 10 ns step at 305.55 us (period 10), with set and clear both at 1.8 V and P1R low; VZ then reached 2.00 V, above the supply, until P1R's clear pulled it back 80 ns later. Since the previous edge the trapezoidal rule had left a point-to-point ringing of about 0.5 mV on the latch and its inputs. The same sample and circuit with Gear integration at 0.2 us, or the trapezoidal rule at 0.1 us, keeps the latch at rest: its low output rises by at most 15 mV and set stays above 1.72 V. The latch starts cleared from the operating point, where P1R is high and VCMZ_EN low | Gear integration in the trim bench's settings (`.option method=gear` in benches/trim_settings.inc, whatever step it takes); samples 2 and 15 then run through, see the results below. No circuit change |
 | SUM fell to -0.187 V at code 511 at fast_hot, 13 mV from the limit (codes_change bench, schematic, first order) | The trim latch opened at 2d, before the Ci reset at 3d, so 511 CDAC units moved from OTAOUT, near 0.9 V after the hold, to REF with Ci charged | The trim latch opens at 4d, one delay after the reset closes; the lowest SUM is now -0.057 V, at the hold that follows |
 | An entry by RST_N cut the OTA only 278 ns after the Ci reset closed at fast_hot (phases bench), less than the about 0.4 us the reset needs to empty Ci | PDD followed PD through one ramp delay | PDD follows through two ramp delays, 529 ns at fast_hot; SUM stays at -0.020 V for an entry by RST_N in the hold (powerdown bench) |
-| With one sd_drv on each rotation line, settled OUT fell by 0.196 mV at tt against 3d1afe5 (0.598870 V against 0.599066 V, wake bench, extracted refgen) | The new switch's gate fell 1.4 ns earlier at each rotation step (through 0.9 V at 1.1 ns against 2.5 ns), while the old switch's gate rose as before, so a unit's new switch closed much sooner after its old one opened; the two-stage driver had delayed that edge in its first stage's weak PMOS | The rotation inverter sd_rot has its NMOS at L = 2 um; OUT is then 28 uV from 3d1afe5, see One inverter a rotation line |
 
 ### Drift of the held output
 
@@ -231,56 +230,6 @@ The trim latch now opens one delay after the Ci reset closes, and PDD follows PD
 | Lowest SUM, first conversion at 511 after the change | codes_change | | | -0.057 V (-0.187) |
 
 At code 511 the lowest SUM now comes at the hold that lifts OUT by the whole range (126.5 periods), not at the trim latch. codes_change ran at fast_hot alone, the corner where the kick was worst. The reset has had only 230 ns when the latch opens at fast_hot, less than the time to empty Ci, but SUM is then tied to OTAOUT through the reset switch and the OTA in unity gain holds it.
-
-### One inverter a rotation line
-
-The sequencer drives the rotation active high: its outputs ra, rb and rc (RA0 to RC15 in the netlists) are 1 for a unit's active branch and all 0 in reset and power-down. swdrv gives each of the 48 lines one inverter, sd_rot, where it had sd_inv and sd_drv in series, so SA_N, SB_N and SC_N keep their active-low polarity in every state. swdrv falls from 406 MOS devices to 310 and loses 48 nodes, and the macro from 777 devices to 681. Device evaluation is about 70% of a whole-macro transient, so every macro bench gains, and the 48 first-stage inverters leave the area. The trim latch is unchanged.
-
-sd_rot is sd_drv with its NMOS at L = 2 um instead of 1 um. With sd_drv itself the falling edge, which closes a unit's new switch, came 1.4 ns sooner and OUT moved by 0.2 mV (failure row above). The table gives the edges of one rotation step in the phases deck (edge 6, SA_N1 rising and SA_N2 falling), in ns after the stand-in's line starts to move, at tt. A PMOS switch conducts only once its gate is well below its branch, so the 0.18 V crossing of the falling line is nearer the closing.
-
-| Rotation driver (phases deck, tt, schematic) | SA_N1 rises through 0.18 V, 0.9 V | SA_N2 falls through 0.9 V, 0.18 V |
-|---|---|---|
-| sd_inv and sd_drv (3d1afe5) | 1.4, 2.1 | 2.5, 3.0 |
-| sd_drv | 1.1, 2.0 | 1.1, 1.7 |
-| sd_rot, NMOS 0.42/2 (this build) | 1.3, 2.1 | 1.6, 2.6 |
-| NMOS 0.42/3 | 1.4, 2.2 | 2.1, 3.6 |
-
-Each whole-macro figure below comes from `signoff sim signoff/coeta.toml wake --corner tt` (refgen extracted, the other blocks schematic) on 3d1afe5 and on 3d1afe5 with this change, each with one or two other runs of this change and a few other simulations on the machine.
-
-| wake, tt | 3d1afe5 | sd_drv | NMOS 0.42/2 (this build) | NMOS 0.42/2.4 | NMOS 0.42/3 |
-|---|---|---|---|---|---|
-| Settled OUT | 0.599066 V | 0.598870 V | 0.599038 V | 0.599000 V | 0.599020 V |
-| Ripple | 0.29338 mV | 0.25037 mV | 0.25684 mV | 0.26008 mV | 0.27067 mV |
-| Supply current | 3.07449 uA | 3.0727 uA | 3.07308 uA | 3.0732 uA | 3.0733 uA |
-| Lowest SUM | -0.0166511 V | -0.016672 V | -0.0166522 V | -0.016663 V | -0.01665 V |
-| OUT at READY against settled | 0.0123% | 0.0093% | 0.0106% | 0.0053% | 0.0021% |
-| Start-up sensor margin | 0.238197 V | 0.23794 V | 0.238077 V | 0.23807 V | 0.23813 V |
-| READY | 33 cycles | 33 cycles | 33 cycles | 33 cycles | 33 cycles |
-| Wall time of the run | 684 s | 729 s | 619 s | | |
-
-Any NMOS of 2 um or longer brings OUT to within 30 uV to 70 uV of 3d1afe5, and the three lengths do not order, so what is left is the scatter of a changed netlist rather than the edge. For scale, the four held results of the 3d1afe5 run span 0.25 mV, and the CDAC and Ci groups as single kit instances (7033841) moved OUT by -34 uV and the ripple by -30 uV in a run beside these. The supply current falls by 1.4 nA, which the phases bench puts in swdrv: phasegen and swdrv draw 93.9 nA over one conversion at tt against 95.8 nA, and 0.44 nA against 0.57 nA in power-down.
-
-The wall times are single runs under a load that changed, so they show the trend only. Two runs started together on the same machine compare better: with sd_drv on each line on top of 7033841, ngspice took about 500 s of CPU against about 550 s for 7033841 alone, 9% less.
-
-| phases (schematic) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| phase_order and trim_latch_order | 1 and 1 | 1 and 1 | 1 and 1 |
-| Smallest gap between phases | 416 ns (416) | 813 ns (814) | 230 ns (230) |
-| phasegen and swdrv supply, one conversion | 93.9 nA (95.8) | 86.7 nA (87.9) | 105.2 nA (106.3) |
-
-Figures in brackets are 3d1afe5's (Boundary order and power-down delay above).
-
-The trim samples are new mismatch draws. ngspice draws the mismatch device by device in netlist order, and swdrv comes before the core, so 96 fewer devices give each seed a different draw (see VZ latch in the trim bench). With 48 sd_inv put back ahead of the drivers, outputs left open, sample 1's first conversion with sd_drv on each line gave 0.592457 V against 0.592472 V for 3d1afe5 and 0.599530 V without them, so the seed's move comes from the draw, not from the circuit.
-
-| trim, tt, schematic with the extracted refgen, Gear at 0.2 us | Seed 1, 3d1afe5 reference run | Seed 1, this build | Seed 2, 3d1afe5 reference run | Seed 2, this build |
-|---|---|---|---|---|
-| OUT at 27 C, code 256, DEM on | 0.592472 V | 0.599542 V | 0.597441 V | 0.596258 V |
-| Trim code | 281 | 258 | 265 | 269 |
-| OUT at 0 C after trim | 0.599535 V | 0.599671 V | 0.599665 V | 0.599528 V |
-| OUT at 70 C after trim | 0.601455 V | 0.601927 V | 0.601739 V | 0.601836 V |
-| Error at 0 C and 70 C after trim | -0.0775%, 0.2425% | -0.0549%, 0.3212% | -0.0558%, 0.2898% | -0.0786%, 0.3060% |
-
-Both samples ran through (`signoff sim signoff/coeta.toml trim --corner tt --samples 2 -j 2`, 9.3 and 9.8 min of ngspice CPU). Their errors after trim stay within 0.33% against the 1% limit; 3 sigma of the two reads -0.117% at 0 C and 0.346% at 70 C. Compare builds by the spread of many samples, not seed by seed.
 
 ### VZ latch in the trim bench
 
@@ -598,6 +547,10 @@ Both decks ran with `signoff sim signoff/coeta.toml powerdown`, tran 0.1u, schem
 The power-down figure moved by 0.03 nA to 0.05 nA, but the current did not. At tt both decks wrote i(vdd): integrated by the trapezoidal rule from those samples, each window gives 0.2595 nA, and the 21 periods after the entry draw the same charge in both, period by period within 0.02 nA. Both window edges sit on rising clock edges, where i(vdd) alternates by about 200 nA from one time point to the next after the CLK spike, and ngspice's AVG does not interpolate at the window edges; one interval of 62 ns more or less at an edge moves a 10-period average by about 0.04 nA, which fits the shift. At slow_cold and fast_hot only the old deck wrote i(vdd); its trapezoidal averages, 0.158 nA and 0.671 nA, lie between the old and new figures. The shift is under 0.1% of the 100 nA limit. The window now runs from 80.25 to 90.25 periods, a quarter period after each edge, where i(vdd) is smooth; that deck has not been run on its own, and its figures come from the next CI run.
 
 The lowest SUM of the RST_N window comes at the hold's closing, 0.5 periods into period 17 and before RST_N falls, in both decks. After RST_N falls SUM goes no lower than -0.45 mV (fast_hot).
+
+### One inverter a rotation line (tried, not in this build)
+
+Each of the 48 rotation lines passes two inverters in swdrv (sd_inv, then sd_drv), only to keep the sequencer's active-low polarity. With active-high sequencer outputs and one inverter a line, swdrv would fall from 406 MOS devices to 310 before the trim latch change, and two wake runs started together gave about 9% less ngspice CPU time (tt, refgen extracted). With sd_drv itself as that inverter, settled OUT fell by 0.196 mV at tt (wake, 0.598870 V against 0.599066 V). The edge that closes a unit's new switch then came 1.4 ns sooner at each rotation step (through 0.9 V at 1.1 ns against 2.5 ns, phases deck), while the edge that opens the old switch did not move. With its NMOS at 0.42/2, 0.42/2.4 and 0.42/3, OUT came within 28 uV, 66 uV and 46 uV of the two-stage driver, and the ripple fell from 0.293 mV to 0.257 mV to 0.271 mV. The phases rows were met at every corner and two trim samples ran through, but no whole-macro bench ran at slow_cold or fast_hot, and the core's sensitivity to the make and break order of the unit switches has not been traced, so this build keeps the two-stage driver.
 
 ### Where the time goes now
 
