@@ -76,7 +76,7 @@ Every row that was measured was met, except the noise stretch row, which gates n
 
 signoff/refgen.toml passed every check in the same run. DRC has zero errors in KLayout's deck and in Magic's, LVS matches, the extracted wiring comes to 3.00 pF, the area is 39,374 um2, and the tc row on the extracted refgen alone gives the tc figures above. Its planted fault (refgen_wrong_branch, a B switch strapped to branch A) is caught by LVS. The macro's planted circuit fault (ota_zero_resistor, Rz netlisted at l = 40) is caught by ota_stability.
 
-![OUT and READY at wake-up, tt](doc/wake_tt.png)
+![OUT and READY at wake-up, tt, from a wake run of an earlier design (commit 3d360be), not redrawn for this build](doc/wake_tt.png)
 
 ## Set-up and use
 
@@ -148,24 +148,29 @@ layout/refgen.tcl places the kit's own device generators in Magic and draws the 
 
 Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.1 us, ngspice's default reltol and gmin of 1e-15 S. gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold, which the droop bench traced (doc/design_notes.md). The trim bench runs at 0.2 us with trtol=3 and Gear integration (benches/trim_settings.inc). Against trtol=1 with the trapezoidal rule, trtol=3 moved the error figures of two seeded samples by 0.027 points or less, and Gear moved a conversion by 41 uV or less. The trapezoidal rule at 0.2 us flipped phasegen's VZ latch in two samples.
 
-`make reference` runs the whole-macro benches at the CI settings and at reltol=1e-4 and prints each figure's difference. It ran at tt only (`make reference REF_CORNERS=tt JOBS=3`) on the refgen layout, phasegen and line deck of commit c7e655e, that is, before the line deck change (merge b974096) and the phasegen change (merge d7bb8da). The table gives its figures, all with refgen extracted and the other blocks as schematics. The codes bench at reltol=1e-4 did not finish within its 30-minute limit, so the trim rows have no comparison. slow_cold and fast_hot were not run.
+`make reference` runs the whole-macro benches at the CI settings and at reltol=1e-4 and prints each figure's difference. For this build, the reltol=1e-4 half ran at all three corners (`signoff sim sweeps/reference.toml wake line codes codes_change startup powerdown --corner tt,slow_cold,fast_hot -j 8`, started 01:49 UTC on 2026-12-24, design of 91aabd7, refgen extracted, the other blocks schematic), and the CI settings' figures are those of the clean-clone CI run above. The codes runs at slow_cold and fast_hot and every codes_change run had not finished when this was written, so they have no comparison. Each cell gives the CI figure, the reltol=1e-4 figure and the difference.
 
-| Figure (bench, tt) | CI settings | reltol=1e-4 | Difference |
+| Figure (bench) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Settled OUT (wake) | 0.599123 V | 0.598980 V | -0.143 mV |
-| Supply current (wake) | 3.0742 uA | 3.0738 uA | -0.5 nA |
-| OUT at READY against settled (wake) | 0.0005% | 0.0002% | -0.0003 points |
-| Ripple (wake) | 0.230 mV | 0.226 mV | -0.004 mV |
-| Lowest summing node (wake) | -0.0166 V | -0.0164 V | +0.2 mV |
-| Start-up sensor margin (wake) | 0.2381 V | 0.2384 V | +0.2 mV |
-| Line regulation (line, the deck before b974096) | 0.93 mV/V | 0.48 mV/V | -0.45 mV/V (0.16 mV of OUT over 0.36 V) |
-| Core start-up, worst event (startup) | 204.4 us | 204.4 us | 0 |
-| Power-down current (powerdown) | 0.235 nA | 0.222 nA | -0.013 nA |
-| Lowest summing node at entry (powerdown) | -0.00616 V | -0.00608 V | +0.08 mV |
+| Settled OUT (wake) | 0.599059 to 0.598979, -0.080 mV | 0.607099 to 0.607173, +0.074 mV | 0.593537 to 0.593745, +0.208 mV |
+| Supply current (wake) | 3.07442 to 3.07403, -0.39 nA | 2.58204 to 2.58196, -0.08 nA | 3.88026 to 3.87986, -0.40 nA |
+| OUT at READY against settled (wake) | 0.00838102 to 0.000153274, -0.0082 points | 0.0211949 to 0.0162255, -0.0050 points | 0.00919007 to 0.00447309, -0.0047 points |
+| Ripple (wake) | 0.248569 to 0.225228, -0.023 mV | 0.187058 to 0.185175, -0.002 mV | 0.339248 to 0.328098, -0.011 mV |
+| Lowest summing node (wake) | -0.0166505 to -0.0164207, +0.23 mV | -0.0122467 to -0.0117419, +0.50 mV | -0.0200732 to -0.0198952, +0.18 mV |
+| Start-up sensor margin (wake) | 0.238115 to 0.238037, -0.08 mV | 0.19728 to 0.197453, +0.17 mV | 0.228185 to 0.227783, -0.40 mV |
+| Line regulation (line) | 1.34556 to 0.484167, -0.86 mV/V | 1.78722 to 0.971667, -0.82 mV/V | 0.303611 to 0.161667, -0.14 mV/V |
+| Core start-up, worst event (startup) | 204.418 to 204.418, +0.0 us | 173.9 to 204.418, +30.5 us | 173.9 to 173.9, +0.0 us |
+| Cs kick residue (startup) | 0.766271 to 0.763529, -2.7 uV | 0.867233 to 0.868292, +1.1 uV | 0.92079 to 0.915854, -4.9 uV |
+| Power-down current (powerdown) | 0.236231 to 0.225527, -0.011 nA | 0.148981 to 0.143994, -0.005 nA | 0.578647 to 0.567165, -0.011 nA |
+| Lowest summing node at entry (powerdown) | -0.0166483 to -0.0164212, +0.23 mV | -0.0122477 to -0.011742, +0.51 mV | -0.0200759 to -0.0198955, +0.18 mV |
+| OUT at code 256 (codes) | 0.59901 to 0.598977, -0.033 mV | not finished | not finished |
+| OUT(0)/OUT(256) (codes) | 0.88776 to 0.887652, -0.00011 | not finished | not finished |
+| OUT(511)/OUT(256) (codes) | 1.1444 to 1.14427, -0.00013 | not finished | not finished |
+| Trim range (codes) | 153.986 to 153.972, -0.014 mV | not finished | not finished |
+| Trim step (codes) | 0.296611 to 0.296653, +0.04 uV | not finished | not finished |
+| trim_change (codes_change) | not finished | not finished | not finished |
 
-The CI settings put OUT about 0.15 mV from the tighter run, which is within the trim's own step of 0.3 mV and far inside every row's margin. Line regulation is a difference of two such levels, so it moves by the same 0.15 mV; its margin is 20 times larger.
-
-These reference runs came before this build's netlist changes: the CDAC and Ci groups as single kit instances, the transmission-gate trim latch and one inverter a rotation line. They have not been rerun on this build, and slow_cold and fast_hot have not been run at all. `make reference` now also runs codes_change, and sweeps/reference.toml doubles every time-out.
+No row changes its verdict. Settled OUT moves by up to 0.21 mV (fast_hot), which is more than the 50 uV agreement that the architecture asks of the deck settings, so the whole-macro decks' settings are still open on that point; it is within the trim's own step of 0.3 mV, and line regulation, a difference of two such levels, moves by up to 0.86 mV/V against a 20 mV/V limit. The start-up figure moves in whole clock periods (30.5 us), since it reads VCORE once a period.
 
 ## Crossings
 
@@ -180,25 +185,32 @@ These reference runs came before this build's netlist changes: the CDAC and Ci g
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45. The CI run of e44ee95 took 76 minutes for signoff/coeta.toml, with eight simulations sharing the eight cores, and signoff/refgen.toml about 1.5 minutes. The trim bench has since dropped its DEM-off 0 C conversion and runs at trtol=3, and the line deck ends 19% sooner. Gear integration, which the trim bench now needs, costs about a fifth of a conversion back. The table gives job-minutes, each run's wall time under the load of the other runs.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45, so this run is 1.8 minutes over the bound. The clean-clone run of 91aabd7 above took 2806 s (46.8 minutes) in all: 26 s to install, build and test, 45.0 minutes for signoff/coeta.toml and 1.3 minutes for signoff/refgen.toml. signoff ran up to eight simulations at once on the eight cores. The table gives each bench's wall time a run in that run, read from its run folder, and its job-minutes.
 
-| Bench | Runs | e44ee95 CI run | This build, estimate from single runs |
-|---|---|---|---|
-| trim | 20 samples at tt | about 250 (12.5 min a sample, six conversions) | 311 with Gear and trtol=3 in the clean-clone run of 552707e (five conversions, 13.5 to 17.9 min a sample under load) |
-| codes_change | 3 corners | 57 | 57 |
-| codes | 3 corners | 44 | 44 |
-| line | 3 corners | 44 | about 36 |
-| startup | 3 corners | 50 | 50 |
-| wake | 3 corners | 44 | 44 |
-| powerdown | 3 corners | 44 | about 64: 126 periods, about 21 min a run beside other work (doc/design_notes.md, CI time) |
-| tc, loop, ota, noise, phases, droop and the fault | | about 10 | about 10 |
-| Total | | about 540 | over 455; the run of 552707e had not finished after 76 minutes |
+| Bench | Runs | Length | Wall time a run | Job-minutes |
+|---|---|---|---|---|
+| trim | 20 | five conversions of 18 periods a sample | 5.8 to 7.7 min | 133.7 |
+| wake | 3 | 91 periods | 8.8 to 10.2 min | 28.0 |
+| startup | 3 | 129 periods | 10.2 to 11.5 min | 33.1 |
+| powerdown | 3 | 126 periods | 9.5 to 11.6 min | 31.3 |
+| codes_change | 3 | 109 periods | 9.3 to 11.1 min | 31.2 |
+| codes | 3 | 92 periods | 8.9 to 9.5 min | 27.6 |
+| line | 3 | 76 periods | 7.0 to 7.4 min | 21.9 |
+| tc | 3 |  | 1.1 to 1.7 min | 4.0 |
+| phases | 3 |  | 1.0 to 1.2 min | 3.3 |
+| ota | 3 |  | 0.7 to 0.8 min | 2.2 |
+| loop | 3 |  | 0.2 min | 0.6 |
+| noise | 1 |  | under 0.1 min | 0.0 |
+| sequencer | 1 |  | under 0.1 min | 0.0 |
+| Total | | | | 317 |
 
-The whole is still over the bound. What remains to cut is listed in doc/design_notes.md (CI time).
+The planted fault's reruns of the ota bench are not in the table. The landing CI of 3d1afe5, whose design is that of 552707e, took 6358 s (106 minutes), and a clean-clone run of 552707e had trim samples of 13.5 to 17.9 minutes and whole-macro runs of 23 to 29 minutes. Since then the CDAC and Ci groups are single kit instances, swdrv has a transmission-gate trim latch (777 MOS devices in the macro down to 653), codes_change ends 18 periods sooner and powerdown 24. doc/design_notes.md (CI time) gives where a whole-macro transient spends its time.
 
 ## Open items
 
-signoff/pending, which CI prints, lists what is not built yet: the real-number model and its row, the sequencer's bench around the model, the OpenROAD flow and its rows, the logic fault and the model-moving fault. Two items are open outside signoff:
+signoff/pending, which CI prints, lists what is not built yet: the real-number model and its row, the sequencer's bench around the model, the OpenROAD flow and its rows, the logic fault and the model-moving fault. These items are open outside signoff:
 
-- CI time is over the 45-minute bound (see Bench times).
+- CI took 46.8 minutes, over the 45-minute bound and the 30-minute aim (see Bench times). The powerdown runs at tt and slow_cold started about 31 minutes in and set the end.
+- At reltol=1e-4 settled OUT moves by up to 0.21 mV, over the architecture's 50 uV agreement, and the codes runs at two corners and the codes_change runs have no comparison yet (see Accuracy of the deck settings). The crossings have not been rerun on this build.
 - The Cs kick leaves 0.7 mV to 0.9 mV on VCORE at the sampling edge (startup bench, `kick_residue_mv`), against the architecture's budget of 50 uV. It is the same in every sampling period, so the trim removes it, and the accuracy rows carry its drift over temperature.
+- A one-inverter rotation driver on top of this build failed a clean-clone CI run: in two trim samples, the line run at tt and the codes run at slow_cold, OUT sat at the level of another trim code, so a code reached the CDAC wrong. The cause is not traced, and it may lie in the transmission-gate trim latch, which this build keeps (doc/design_notes.md, CI time).

@@ -402,6 +402,7 @@ The clean-clone CI run of signoff/coeta.toml took 76 minutes of wall time on eig
 | Failure | Cause | Fix |
 |---|---|---|
 | CI took 76 minutes against the 45-minute bound (clean-clone run of e44ee95) | trim (20 samples of six conversions, about 12.5 CPU min each) and the codes and codes_change pair (two whole-macro runs of 92 and 127 periods a corner) carried 400 of the 500 job-minutes | trim drops the DEM-off 0 C conversion and runs at trtol=3, and line reads its 1.62 V result one conversion earlier. The set still comes to about 455 job-minutes; see below |
+| CI took 6358 s, 106 minutes (landing CI of 3d1afe5) | Device evaluation of the whole macro at every time point, with swdrv's idle logic (406 of 777 MOS devices) and some 2400 single MIM cells in every transient, and 150 and 127 periods for powerdown and codes_change | CDAC and Ci groups as single kit instances, a transmission-gate trim latch (124 devices fewer), codes_change 18 periods and powerdown 24 periods shorter: 46.8 minutes in the clean-clone run of 91aabd7, still 1.8 minutes over; see Where the time goes now |
 
 ### Trim bench
 
@@ -552,27 +553,26 @@ The lowest SUM of the RST_N window comes at the hold's closing, 0.5 periods into
 
 Each of the 48 rotation lines passes two inverters in swdrv (sd_inv, then sd_drv), only to keep the sequencer's active-low polarity. With active-high sequencer outputs and one inverter a line, swdrv would fall from 406 MOS devices to 310 before the trim latch change, and two wake runs started together gave about 9% less ngspice CPU time (tt, refgen extracted). With sd_drv itself as that inverter, settled OUT fell by 0.196 mV at tt (wake, 0.598870 V against 0.599066 V). The edge that closes a unit's new switch then came 1.4 ns sooner at each rotation step (through 0.9 V at 1.1 ns against 2.5 ns, phases deck), while the edge that opens the old switch did not move. With its NMOS at 0.42/2, 0.42/2.4 and 0.42/3, OUT came within 28 uV, 66 uV and 46 uV of the two-stage driver, and the ripple fell from 0.293 mV to 0.257 mV to 0.271 mV. The phases rows were met at every corner and two trim samples ran through, but no whole-macro bench ran at slow_cold or fast_hot, and the core's sensitivity to the make and break order of the unit switches has not been traced, so this build keeps the two-stage driver.
 
+### One inverter a rotation line (tried, failed CI, taken back)
+
+Each of the 48 rotation lines passes two inverters in swdrv (sd_inv, then sd_drv), only to keep the sequencer's active-low polarity. With active-high sequencer outputs and one inverter a line, swdrv loses 96 devices. With sd_drv itself as that inverter, settled OUT fell by 0.196 mV at tt (wake, 0.598870 V against 0.599066 V), because the edge that closes a unit's new switch came 1.4 ns sooner (phases deck); an inverter with its NMOS at 0.42/2 brought OUT within 28 uV, met the phases rows at every corner and ran two trim samples through. On top of the transmission-gate trim latch, the clean-clone CI run of 8b9fe19 then failed four rows:
+
+| Run (clean-clone CI of 8b9fe19, refgen extracted) | What came out | Row |
+|---|---|---|
+| trim, sample 11, 0 C at code 260 | OUT 0.6848 V, near the code 511 level | accuracy_0c |
+| trim, sample 16, 27 C at code 256 | OUT 0.5264 V, near the code 0 level, so the trim went to code 504 | accuracy_0c, accuracy_70c |
+| line, tt, 1.62 V | OUT 0.5316 V, the code 0 level, against 0.5989 V at 1.98 V | line_regulation, 186.8 mV/V |
+| codes, slow_cold, code 256 | OUT 0.5890 V against 0.6071 V | trim_ratio_low, 0.9152 |
+
+In each, OUT came out at the level of a different trim code, so a code reached the CDAC wrong. The cause was not traced in the time left. Both changes move the edges around the trim latch's enable and TQ, and the transmission-gate latch kicks TQ by 30 mV to 61 mV when it opens (Trim latch), so the latch is the first suspect; the same latch passed every row of the 91aabd7 run without the driver change. The driver change was reverted, and the latch needs a bench of its own under the sequencer's real edges before swdrv changes again.
+
 ### Where the time goes now
 
-Job-minutes per bench, from the CI run's times under load and, for the changed benches, the runs above.
-
-| Bench | Runs | Before, a run | Before, job-min | After, a run | After, job-min |
-|---|---|---|---|---|---|
-| trim | 20 samples | 12.5 min | 250 | 7.3 to 9.5 min | about 170 |
-| codes_change | 3 | 18 to 20 min | 57 | unchanged | 57 |
-| codes | 3 | 14 to 15 min | 44 | unchanged | 44 |
-| line | 3 | 14 to 15 min | 44 | 19% shorter run | about 36 |
-| startup | 3 | 16 to 17 min | 50 | unchanged | 50 |
-| wake | 3 | 14 to 15 min | 44 | unchanged | 44 |
-| powerdown | 3 | 14 to 15 min | 44 | 126 periods, 18% less than the 150-period deck | about 64 |
-| tc, loop, noise, ota, phases, droop, sequencer, fault | about 20 | 1 min or less | 10 | unchanged | 10 |
-| Total | | | about 540 | | about 475 |
-
-The powerdown bench grew from 110 to 150 periods for the entry by RST_N after the e44ee95 run, so its "after" figure is three runs of about 21 minutes beside other work. About 475 job-minutes is about 59 minutes on eight cores, still over the 45-minute bound. The next cuts, not made here, are these.
+The clean-clone CI run of 91aabd7 (this build's design) took 2806 s, 46.8 minutes, against 6358 s for the landing CI of 3d1afe5. The README (Bench times) gives each bench's time in that run; the job-minutes add up to about 317. The trim samples took 5.8 to 7.7 minutes against 13.5 to 17.9, and the whole-macro runs 7 to 12 minutes against 23 to 29. More came off than the device count alone explains (653 MOS devices against 777): the wake bench at tt took 549 s against 813 s for the same number of time points (Trim latch). The run ends 1.8 minutes over the bound, because the powerdown runs at tt and slow_cold started about 31 minutes in. The next cuts are these.
 
 | Bench | Cut | Saves |
 |---|---|---|
-| codes, codes_change | One deck with a second conversion at 511, checked at slow_cold | about 35 job-min |
-| wake | Stop one conversion earlier, at 73.2 periods (two whole conversions after READY, as measure/wake.py needs), and ramp the injector replica over the shorter run; the summing-node row's text then reads three conversions | about 9 job-min |
-| startup | The 1.5 ms slow ramp takes 49 of its 129 periods; its windows were widened for a review finding and core_startup is still missed, so it keeps them until the start-up is fixed | none yet |
-| trim | The DEM-on conversions cost twice the DEM-off ones, in time points around each rotation step; the step bound and the operating point are no longer levers | open |
+| trim | The trapezoidal rule at a 0.1 us bound (see above), once it has run all 20 samples with the VZ latch at rest | about a tenth of 134 job-min |
+| codes, codes_change | One deck with a second conversion at 511, checked at slow_cold | about 20 job-min |
+| wake | Stop one conversion earlier, at 73.2 periods, if the ripple row can be judged on one settled conversion | about 5 job-min |
+| swdrv | One inverter a rotation line, once the failure above is traced | about a tenth of every whole-macro run |
