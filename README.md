@@ -148,7 +148,7 @@ layout/refgen.tcl places the kit's own device generators in Magic and draws the 
 
 Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.1 us, ngspice's default reltol and gmin of 1e-15 S. gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold, which the droop bench traced (doc/design_notes.md). The trim bench runs at 0.2 us with trtol=3 and Gear integration (benches/trim_settings.inc). Against trtol=1 with the trapezoidal rule, trtol=3 moved the error figures of two seeded samples by 0.027 points or less, and Gear moved a conversion by 41 uV or less. The trapezoidal rule at 0.2 us flipped phasegen's VZ latch in two samples.
 
-`make reference` runs the whole-macro benches at the CI settings and at reltol=1e-4 and prints each figure's difference. For this build, the reltol=1e-4 half ran at all three corners (`signoff sim sweeps/reference.toml wake line codes codes_change startup powerdown --corner tt,slow_cold,fast_hot -j 8`, started 01:49 UTC on 2026-12-24, design of 91aabd7, refgen extracted, the other blocks schematic), and the CI settings' figures are those of the clean-clone CI run above. The codes_change run at fast_hot had not finished when this was written, so it has no comparison. Each cell gives the CI figure, the reltol=1e-4 figure and the difference.
+`make reference` runs the whole-macro benches at the CI settings and at reltol=1e-4 and prints each figure's difference. For this build, the reltol=1e-4 half ran at all three corners (`signoff sim sweeps/reference.toml wake line codes codes_change startup powerdown --corner tt,slow_cold,fast_hot -j 8`, started 01:49 UTC on 2026-12-24, design of 91aabd7, refgen extracted, the other blocks schematic), and the CI settings' figures are those of the clean-clone CI run above. Each cell gives the CI figure, the reltol=1e-4 figure and the difference.
 
 | Figure (bench) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -168,7 +168,7 @@ Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran
 | OUT(511)/OUT(256) (codes) | 1.1444 to 1.14427, -0.00013 | 1.14581 to 1.14577, -0.00004 | 1.14422 to 1.14433, +0.00011 |
 | Trim range (codes) | 153.986 to 153.972, -0.014 mV | 154.687 to 154.65, -0.037 mV | 153.983 to 154.034, +0.051 mV |
 | Trim step (codes) | 0.296611 to 0.296653, +0.04 uV | 0.297514 to 0.297446, -0.07 uV | 0.29671 to 0.29677, +0.06 uV |
-| trim_change (codes_change) | 0.0839975 to 0.00705699, -76.9 uV | 0.0118139 to 0.00741334, -4.4 uV | not finished |
+| trim_change (codes_change) | 0.0839975 to 0.00705699, -76.9 uV | 0.0118139 to 0.00741334, -4.4 uV | 0.0149091 to 0.00601168, -8.9 uV |
 
 No row changes its verdict. Settled OUT moves by up to 0.21 mV (fast_hot), which is more than the 50 uV agreement that the architecture asks of the deck settings, so the whole-macro decks' settings are still open on that point; it is within the trim's own step of 0.3 mV, and line regulation, a difference of two such levels, moves by up to 0.86 mV/V against a 20 mV/V limit. The trim ratios move by 0.00013 or less, about a tenth of their thinnest margin. The start-up figure moves in whole clock periods (30.5 us), since it reads VCORE once a period.
 
@@ -211,6 +211,6 @@ The planted fault's reruns of the ota bench are not in the table. The landing CI
 signoff/pending, which CI prints, lists what is not built yet: the real-number model and its row, the sequencer's bench around the model, the OpenROAD flow and its rows, the logic fault and the model-moving fault. These items are open outside signoff:
 
 - CI took 46.8 minutes, over the 45-minute bound and the 30-minute aim (see Bench times). The powerdown runs at tt and slow_cold started about 31 minutes in and set the end.
-- At reltol=1e-4 settled OUT moves by up to 0.21 mV, over the architecture's 50 uV agreement, and codes_change at fast_hot has no comparison yet (see Accuracy of the deck settings). The crossings have not been rerun on this build.
+- At reltol=1e-4 settled OUT moves by up to 0.21 mV, over the architecture's 50 uV agreement (see Accuracy of the deck settings). The crossings have not been rerun on this build.
 - The Cs kick leaves 0.7 mV to 0.9 mV on VCORE at the sampling edge (startup bench, `kick_residue_mv`), against the architecture's budget of 50 uV. It is the same in every sampling period, so the trim removes it, and the accuracy rows carry its drift over temperature.
 - A one-inverter rotation driver on top of this build failed a clean-clone CI run: in two trim samples, the line run at tt and the codes run at slow_cold, OUT sat at the level of another trim code, so a code reached the CDAC wrong. The cause is not traced, and it may lie in the transmission-gate trim latch, which this build keeps (doc/design_notes.md, CI time).
