@@ -325,6 +325,7 @@ Figures in brackets are the NAND latch's, whose TQ kick comes when TQ moves, not
 |---|---|---|
 | Trim samples 2 and 15 of 20 stopped in their 27 C conversion because VZ rose before period 16 (trim bench, clean-clone CI run of e44ee95) | The trapezoidal rule's ringing at 0.2 us, not the latch (traced in Logic, phases and drivers) | Gear integration in benches/trim_settings.inc, kept at trtol=3 (CI time); the bench still stops a sample whose VZ rises |
 | signoff refused the integrator, which used the CDAC's unit-cell groups | Each listed block's file must stand alone | The integrator has its own groups of the same 2 um by 2 um cell |
+| tests/test_trimcode.py failed after the CDAC and Ci groups became single kit instances (1 of 89, `make test` in the work tree, before any CI run) | measure/trimcode.py counted one unit cell for each kit instance and read no m | It counts m cells for an instance with m=N, and fails one whose mult differs from m or is not a whole number; tests cover both |
 | The trim bench's first conversion from an operating point was 16 mV high | The operating point leaves the OTA saturated, as after power-down | The bench's stand-in holds Ci in reset for two periods before the conversion |
 | The trim bench's stand-in drove its enables without their 2 kOhm | Its source nodes were named like the ports they fed (rst_en and RST_EN), which ngspice joins | The stand-in's source nodes are named drive_* |
 | line and codes stopped at signoff's 20-minute limit under full load | Each is about 100 periods of the whole macro, 19 to 23 minutes with eight runs sharing the cores | Their benches allow 60 minutes, and line stops 12 periods earlier |
