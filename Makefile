@@ -42,12 +42,12 @@ test: setup rtl
 	bash tests/rtl/run_sequencer.sh
 
 # Wake-up of the whole macro at typical, with a plot
-wake: tools rtl
+wake: tools rtl layout
 	signoff sim $(CONFIG) wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/coeta.sim.wake/spec/wake/tt/wake.dat build/wake.png
 
 # Every check of the sign-off
-signoff: tools rtl
+signoff: tools rtl layout
 	signoff run $(CONFIG)
 
 clean:

@@ -1,11 +1,8 @@
-Coeta trim range at codes 0, 256 and 511
+Coeta trim codes 0, 511, 256 and 255, each moved in with READY high, and the summing node at both ends of the range
 
-* Code 0 from the start, 256 from the third conversion, 511 from the fourth
+* Code 0 from the start, then 511, 256 and 255, each moved in the middle of a conversion
 .param period=30.5176u
-.param code_first=0 code_next=511 t_code={58.3*period}
-.param t_mid={40.3*period}
-.csparam vdd_level={vdd}
-.csparam t_mid={t_mid}
+.param code_first=0 code_next=511 t_code={81.3*period}
 .include macro.inc
 .include macro_settings.inc
 
@@ -19,43 +16,34 @@ rrst rst_src rst_n 1k
 vpd pd_src 0 pwl(0 {vdd} {3.3*period} {vdd} {3.3*period+3n} 0)
 rpd pd_src pd 1k
 
-* Periods: conversions start at 19, 37, 55 and 73, each result is held from 0.5 before
-* the next start. TRIM8 rises at 40.3 (code 256 from 55), the other bits at 58.3 (511 from 73).
+* Periods: conversions start at 19, 37, 55, 73, 91, 109, 127 and 145, and each result is
+* held from 0.5 before the next start. TRIM moves to 511 at 81.3, to 256 at 117.3 and to 255
+* at 135.3, so the conversions from 91 and 109 run at 511, from 127 at 256 and from 145 at
+* 255. The quiet window of the code change, 36 periods before 81.3 to 108.5, starts after
+* READY. Code 511 is read from its second conversion, because the first after a move from 0
+* stood 3.1 mV low at slow_cold in an earlier build.
 .control
-save v(out) v(ready) v(trim8)
+save v(out) v(ready) v(xdut.sum)
+save v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 
-* Move TRIM8 alone at t_mid, since macro.inc moves every bit at t_code
-let t_mid_end = t_mid + 3e-9
-alter @vt8n[pwl] = [ 0 0 $&t_mid 0 $&t_mid_end 1 ]
-tran $&tran_step 2.8076m
-echo "reading OUT after the holds of the conversions at codes 0, 256 and 511"
-meas tran read0 avg v(out) from=1.6846m to=1.7090m
-meas tran read256 avg v(out) from=2.2339m to=2.2583m
-meas tran read511 avg v(out) from=2.7832m to=2.8076m
-meas tran ready_low min v(ready) from=1.6846m to=2.8076m
-meas tran trim8_early find v(trim8) at=1.5m
-
-* Range, ratios and step, scaled to a 0.600 V output at mid-code
-* OUT follows 1/Ci, so the mean slope of 1/OUT over the whole code range gives the step
-* at mid-code; the step at code 511 is larger by ratio511 squared.
-let ratio0 = read0 / read256
-let ratio511 = read511 / read256
-let range_mv = 600 * (read511 - read0) / read256
-let step_mv = 600 * (read256 / read0 - read256 / read511) / 511
-let step511_mv = step_mv * ratio511 * ratio511
-
-* Print nothing if READY fell or TRIM8 did not move on its own
-if ready_low < vdd_level / 2 | trim8_early < vdd_level / 2
-  echo "READY fell or TRIM8 stayed low: no figures"
-else
-  echo "out0_v = $&read0"
-  echo "out256_v = $&read256"
-  echo "out511_v = $&read511"
-  echo "ratio0 = $&ratio0"
-  echo "ratio511 = $&ratio511"
-  echo "range_mv = $&range_mv"
-  echo "step_mv = $&step_mv"
-  echo "step511_mv = $&step511_mv"
-end
+* Bits 0 to 7 go 0, 1, 0, 1 and bit 8 goes 0, 1, 1, 0
+let t1 = 81.3 * 30.5176e-6
+let t1e = t1 + 3e-9
+let t2 = 117.3 * 30.5176e-6
+let t2e = t2 + 3e-9
+let t3 = 135.3 * 30.5176e-6
+let t3e = t3 + 3e-9
+alter @vt0n[pwl] = [ 0 0 $&t1 0 $&t1e 1 $&t2 1 $&t2e 0 $&t3 0 $&t3e 1 ]
+alter @vt1n[pwl] = [ 0 0 $&t1 0 $&t1e 1 $&t2 1 $&t2e 0 $&t3 0 $&t3e 1 ]
+alter @vt2n[pwl] = [ 0 0 $&t1 0 $&t1e 1 $&t2 1 $&t2e 0 $&t3 0 $&t3e 1 ]
+alter @vt3n[pwl] = [ 0 0 $&t1 0 $&t1e 1 $&t2 1 $&t2e 0 $&t3 0 $&t3e 1 ]
+alter @vt4n[pwl] = [ 0 0 $&t1 0 $&t1e 1 $&t2 1 $&t2e 0 $&t3 0 $&t3e 1 ]
+alter @vt5n[pwl] = [ 0 0 $&t1 0 $&t1e 1 $&t2 1 $&t2e 0 $&t3 0 $&t3e 1 ]
+alter @vt6n[pwl] = [ 0 0 $&t1 0 $&t1e 1 $&t2 1 $&t2e 0 $&t3 0 $&t3e 1 ]
+alter @vt7n[pwl] = [ 0 0 $&t1 0 $&t1e 1 $&t2 1 $&t2e 0 $&t3 0 $&t3e 1 ]
+alter @vt8n[pwl] = [ 0 0 $&t1 0 $&t1e 1 $&t3 1 $&t3e 0 ]
+tran $&tran_step 5.0049m
+wrdata codes.dat v(out) v(ready) v(xdut.sum) v(vdd)
+wrdata latch.dat v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 .endc
 .end

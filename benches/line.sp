@@ -22,24 +22,15 @@ bpd pd_src 0 v=v(vdd)*v(pd_n)
 rpd pd_src pd 1k
 
 * Results after the holds that end at edges 37 (1.62 V) and 73 (1.98 V, after a whole
-* conversion at 1.98 V), each averaged over the three periods that follow
+* conversion at 1.98 V), each averaged over the three periods that follow; measure.line
+* checks that the holds, READY and the code landed as planned.
 * The first result after wake-up serves as the 1.62 V one: the wake bench puts it within
 * 0.02% of the settled output at every corner, which is 0.3 mV/V here.
 .control
-save v(out) v(vdd)
+save v(out) v(ready) v(vdd)
+save v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 tran $&tran_step 2.326m
-let period = 30.5176e-6
-let t1 = 37.2 * period
-let t2 = 40.2 * period
-let t3 = 73.2 * period
-let t4 = 76.2 * period
-meas tran vout_low avg v(out) from=$&t1 to=$&t2
-meas tran vout_high avg v(out) from=$&t3 to=$&t4
-meas tran vdd_low avg v(vdd) from=$&t1 to=$&t2
-meas tran vdd_high avg v(vdd) from=$&t3 to=$&t4
-let reg = abs(vout_high - vout_low) / (vdd_high - vdd_low) * 1000
-echo "reg_mv_per_v = $&reg"
-echo "vout_low_v = $&vout_low"
-echo "vout_high_v = $&vout_high"
+wrdata line.dat v(out) v(ready) v(vdd)
+wrdata latch.dat v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 .endc
 .end

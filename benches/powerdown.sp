@@ -27,51 +27,14 @@ vpd pd_src 0 pwl(0 {vdd} {3.3*period} {vdd} {3.3*period+3n} 0
 + {68.3*period} 0 {68.3*period+3n} {vdd} {90.3*period} {vdd} {90.3*period+3n} 0)
 rpd pd_src pd 1k
 
-* Summing node around each entry, current over periods 80.25 to 90.25
+* Summing node around each entry, current over periods 80.25 to 90.25 (measure.powerdown)
 * The current window starts and ends a quarter period after a rising edge, because i(vdd)
-* alternates by about 200 nA between time points just after each edge and AVG does not
-* interpolate at its ends.
+* alternates by about 200 nA between time points just after each edge.
 .control
-save i(vdd) v(out) v(ready) v(xdut.sum) v(xdut.otaout) v(xdut.vcm) v(xdut.hold)
-save v(pd) v(rst_n) v(xdut.smp_en) v(xdut.rst_en) v(xdut.vcmz_en) v(xdut.hold_en) v(xdut.pdq)
+save i(vdd) v(out) v(ready) v(xdut.sum) v(pd) v(rst_n) v(xdut.smp_en) v(xdut.vcmz_en) v(xdut.hold_en) v(xdut.pdq)
+save v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 tran $&tran_step 3.846m
-let period = 30.5176e-6
-let t1 = 33 * period
-let t2 = 37 * period
-let t3 = 68 * period
-let t4 = 90 * period
-let t5 = 80.25 * period
-let t9 = 90.25 * period
-let t6 = 123 * period
-let t7 = 126 * period
-let t8 = 123.69 * period
-meas tran sum_p15 min v(xdut.sum) from=$&t1 to=$&t2
-meas tran sum_p17 min v(xdut.sum) from=$&t3 to=$&t4
-meas tran sum_rst min v(xdut.sum) from=$&t6 to=$&t7
-meas tran hold_rst find v(xdut.hold) at=$&t8
-meas tran sum_end find v(xdut.sum) at=$&t4
-meas tran idd avg i(vdd) from=$&t5 to=$&t9
-meas tran out_max max v(out) from=$&t5 to=$&t4
-meas tran ready_max max v(ready) from=$&t5 to=$&t4
-let sum_min = sum_p15
-if sum_p17 < sum_min
-  let sum_min = sum_p17
-end
-if sum_rst < sum_min
-  let sum_min = sum_rst
-end
-let idd_na = abs(idd) * 1e9
-echo "sum_min_p15_v = $&sum_p15"
-echo "sum_min_p17_v = $&sum_p17"
-echo "sum_min_rst_v = $&sum_rst"
-echo "hold_before_rst_v = $&hold_rst"
-echo "sum_min_v = $&sum_min"
-echo "sum_pd_v = $&sum_end"
-echo "idd_na = $&idd_na"
-echo "out_pd_v = $&out_max"
-echo "ready_pd_v = $&ready_max"
-* Sequencer enables and SUM, to check where each entry lands
-set wr_vecnames
-wrdata powerdown.dat v(pd) v(rst_n) v(xdut.smp_en) v(xdut.rst_en) v(xdut.vcmz_en) v(xdut.hold_en) v(xdut.pdq) v(xdut.sum)
+wrdata powerdown.dat i(vdd) v(out) v(ready) v(xdut.sum) v(pd) v(rst_n) v(xdut.smp_en) v(xdut.vcmz_en) v(xdut.hold_en) v(xdut.pdq)
+wrdata latch.dat v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 .endc
 .end

@@ -1,39 +1,61 @@
-Coeta core start-up from supply ramps, a supply dip and power-down release
+Coeta core start-up from a supply ramp, power-down release and a supply dip, and the core alone on a slow ramp and a dip
 
 * Mid trim code throughout
 .param code_first=256 code_next=256 t_code=1
 .include macro.inc
 .include macro_settings.inc
 
-* Supply events, in periods
-* The supply is up for the first 6 periods, so the sequencer leaves reset and its SU
-* pulse (cycles 1 and 2) is over. Then: 0 V from 6 to 9 and a 50 us ramp, a dip to 0 V
-* at 25 for one period with a 50 us ramp back, 0 V from 43 to 44 and a 1.5 ms ramp, and
-* PD from 109 to 113.3. Each event has at least 15 periods (458 us) before the next one.
+* Macro supply events, in periods
+* RST_N is held low from before each supply event until VDD is back in range, as the
+* conditions of use require: a 50 us ramp from 3 periods with RST_N released at 5.3, PD
+* from 31.3 to 35.3 (taken in the first conversion, whose samples give the kick residue),
+* and a dip to 0 V from 51 to 52 with a 50 us ramp back and RST_N from 50.3 to 54.3.
 .param period=30.5176u
 .param ramp=50u
-.param slow=1.5m
-vdd vdd 0 pwl(0 {vdd} {6*period} {vdd} {6*period+5u} 0 {9*period} 0 {9*period+ramp} {vdd}
-+ {25*period} {vdd} {25*period+5u} 0 {26*period} 0 {26*period+ramp} {vdd}
-+ {43*period} {vdd} {43*period+5u} 0 {44*period} 0 {44*period+slow} {vdd})
+vdd vdd 0 pwl(0 {vdd} {1*period} {vdd} {1*period+5u} 0 {3*period} 0 {3*period+ramp} {vdd}
++ {51*period} {vdd} {51*period+5u} 0 {52*period} 0 {52*period+ramp} {vdd})
 
-* CLK and PD follow the supply
+* CLK, RST_N and PD follow the supply
 vclk clk_n 0 pulse(0 1 0 3n 3n {period/2-3n} {period})
 bclk clk_src 0 v=v(vdd)*v(clk_n)
 rclk clk_src clk 1k
-vpd pd_n 0 pwl(0 0 {109*period} 0 {109*period+3n} 1 {113.3*period} 1 {113.3*period+3n} 0)
+vrst rst_n_n 0 pwl(0 0 {5.3*period} 0 {5.3*period+3n} 1 {50.3*period} 1 {50.3*period+3n} 0
++ {54.3*period} 0 {54.3*period+3n} 1)
+brst rst_src 0 v=v(vdd)*v(rst_n_n)
+rrst rst_src rst_n 1k
+vpd pd_n 0 pwl(0 0 {31.3*period} 0 {31.3*period+3n} 1 {35.3*period} 1 {35.3*period+3n} 0)
 bpd pd_src 0 v=v(vdd)*v(pd_n)
 rpd pd_src pd 1k
 
-* RST_N comes from the always-on domain at the corner's level and is released at once,
-* so the sequencer keeps its state through the supply events. The start-up sensor acts
-* alone on every supply event, and SU only on the PD release.
-vrst rst_src 0 pwl(0 0 {0.2*period} 0 {0.2*period+3n} {vdd})
-rrst rst_src rst_n 1k
+* Core alone on its own supply, SU and PD low
+* The level-sensing start-up acts alone here: a 1.5 ms ramp from 2 periods, then a dip
+* to 0 V from 56 to 57 with a 50 us ramp back. Rotation frozen in state 0, as the tc bench.
+.param slow=1.5m
+vddc vddc 0 pwl(0 {vdd} {1*period} {vdd} {1*period+5u} 0 {2*period} 0 {2*period+slow} {vdd}
++ {56*period} {vdd} {56*period+5u} 0 {57*period} 0 {57*period+ramp} {vdd})
+rcpd cpd 0 1k
+bcpdn cpdn_src 0 v=v(vddc)
+rcpdn cpdn_src cpdn 1k
+rcsu csu 0 1k
+bcoff coff_src 0 v=v(vddc)
+rcoff coff_src coff 1k
+rcon con 0 1k
+xcore vddc 0 cpd cpdn csu
++ con coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff
++ coff con con con con con con con con con con coff coff coff coff coff
++ coff coff coff coff coff coff coff coff coff coff coff con con con con con
++ cvcore cpgate refgen
+xcbias vddc 0 cpd cpdn cpgate cnbias cvcm biasgen
+xccs cvcore 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+ccw_pgate cpgate 0 100f
+ccw_vcore cvcore 0 200f
 
+* 72 periods
 .control
-save v(xdut.vcore) v(clk) v(vdd) v(pd) v(xdut.xref.y)
-tran $&tran_step 3.937m
-wrdata startup.dat v(xdut.vcore) v(clk) v(vdd) v(pd) v(xdut.xref.y)
+save v(xdut.vcore) v(clk) v(vdd) v(pd) v(rst_n) v(xdut.xref.y) v(xdut.pdi) v(vddc) v(cvcore) v(xcore.y)
+save v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
+tran $&tran_step 2.1973m
+wrdata startup.dat v(xdut.vcore) v(clk) v(vdd) v(pd) v(rst_n) v(xdut.xref.y) v(xdut.pdi) v(vddc) v(cvcore) v(xcore.y)
+wrdata latch.dat v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 .endc
 .end

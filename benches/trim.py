@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.trimcode import MID_CODE, trim_code  # noqa: E402
+from measure.trimrun import TrimError, check_conversion, check_printed, measures, value  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = Path(os.environ.get("TRIM_SETTINGS", ROOT / "benches" / "trim_settings.inc")).resolve()
@@ -23,7 +24,9 @@ CONVERSION = 18 * PERIOD
 READ_AT = CONVERSION + 2e-6
 STOP = CONVERSION + 2.5e-6
 LAST_SAMPLE = 16 * PERIOD
-SAVED = "save v(out) v(xdut.hold) v(xdut.vz) v(xdut.ra_n1)"
+# LAT closes at the falling edge that ends the high half of period 0
+LAT_CLOSE = PERIOD / 2 + 1e-6
+SAVED = "save v(out) v(xdut.hold) v(xdut.vz) v(xdut.ra_n1) " + " ".join(f"v(xdut.b{bit})" for bit in range(9))
 
 DECK = """* Coeta trim sample
 .include {header}
@@ -74,22 +77,14 @@ class Session:
             text.append(line)
             self.log.write(line)
         else:
-            raise RuntimeError(f"ngspice ended during '{command}'")
+            raise TrimError(f"ngspice ended during '{command}'")
         self.log.flush()
         printed = "".join(text)
-        if re.search(r"(?mi)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted", printed):
-            raise RuntimeError(f"ngspice failed on '{command}': see {self.log.name}")
+        check_printed(command, printed)
         return printed
 
     def value(self, name):
-        printed = self.send(f"print {name}")
-        found = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", printed)
-        if not found:
-            raise RuntimeError(f"no value of {name}: {printed.strip()[:200]}")
-        number = float(found[1])
-        if number != number:
-            raise RuntimeError(f"{name} is not a number")
-        return number
+        return value(name, self.send(f"print {name}"))
 
     def close(self):
         self.process.stdin.write("quit\n")
@@ -102,7 +97,7 @@ def tran_step():
     """The transient step of benches/trim_settings.inc."""
     found = re.search(r"(?m)^\.param\s+tran_step\s*=\s*(\S+)", SETTINGS.read_text())
     if not found:
-        raise RuntimeError(f"{SETTINGS} sets no tran_step")
+        raise TrimError(f"{SETTINGS} sets no tran_step")
     return found[1]
 
 
@@ -112,29 +107,18 @@ def set_code(session, code, vdd):
     print(f"trim code {code}", flush=True)
 
 
-def conversion(session, temp, step, label, rotating):
+def conversion(session, temp, step, vdd, code, label, rotating):
     """One conversion from an active operating point; OUT after the hold has opened."""
     start = time.monotonic()
     session.send(f"option temp={temp}")
     session.send(f"tran {step} {STOP:.6e}")
-    session.send(f"meas tran vout find v(out) at={READ_AT:.6e}")
-    session.send("meas tran vhold max v(xdut.hold)")
-    session.send(f"meas tran vz_early max v(xdut.vz) from=0 to={LAST_SAMPLE:.6e}")
-    session.send("meas tran rotation pp v(xdut.ra_n1)")
-    vout = session.value("vout")
-
-    # Check that the hold closed, and that REF stayed at VCM through the samples
-    # A VZ latch that flips in a sampling period costs Cs*VCM of charge, about 2.5% of OUT.
-    half = 0.5 * float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    if session.value("vhold") < half:
-        raise RuntimeError(f"the hold never closed in the conversion at {temp} C ({label})")
-    if session.value("vz_early") > half:
-        raise RuntimeError(f"VZ rose before the REF step in the conversion at {temp} C ({label})")
-
-    # Check that the rotation runs or stands as the path needs
-    if (session.value("rotation") > half) != rotating:
-        raise RuntimeError(f"the rotation {'stood still' if rotating else 'ran'} in the conversion at {temp} C ({label})")
-    print(f"OUT at {temp} C, {label}: {vout:.6f} V ({time.monotonic() - start:.0f} s)", flush=True)
+    commands, names = measures(READ_AT, LAST_SAMPLE, LAT_CLOSE)
+    for command in commands:
+        session.send(command)
+    values = {name: session.value(name) for name in names}
+    vout = check_conversion(values, vdd, code, rotating, f"{temp} C, {label}, code {code}")
+    print(f"OUT at {temp} C, {label}, code {code}: {vout:.6f} V, latched code and VZ held "
+          f"({time.monotonic() - start:.0f} s)", flush=True)
     return vout
 
 
@@ -145,10 +129,10 @@ def error(vout):
 def trimmed_path(session, temp, step, vdd, label, rotating, trimmed_temps):
     """Untrimmed at mid-code and room temperature, then trimmed at each of trimmed_temps."""
     set_code(session, MID_CODE, vdd)
-    out_mid = conversion(session, temp, step, f"{label}, code {MID_CODE}", rotating)
+    out_mid = conversion(session, temp, step, vdd, MID_CODE, label, rotating)
     code, _ = trim_code(out_mid, TARGET, MID_CODE)
     set_code(session, code, vdd)
-    trimmed = [conversion(session, trim_temp, step, f"{label}, code {code}", rotating) for trim_temp in trimmed_temps]
+    trimmed = [conversion(session, trim_temp, step, vdd, code, label, rotating) for trim_temp in trimmed_temps]
     return out_mid, code, trimmed
 
 
@@ -196,6 +180,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, KeyError, OSError) as problem:
+    except (TrimError, KeyError, OSError) as problem:
         print(f"trim bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

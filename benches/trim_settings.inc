@@ -4,7 +4,10 @@
 * 2.2 mV at 27 C (seed 1, tt). It runs at trtol=3: against trtol=1 that moved the DEM-on
 * error figures of seeds 1 and 3 at tt by 0.027 points or less, under 4% of the accuracy
 * rows' margin of about 0.7 points, and took a fifth to a third off each conversion.
-.option klu trtol=3 method=gear
+.option klu trtol=3 method=gear gmin=1e-15
+
+* gmin is 1e-15 S as in the whole-macro decks, since 1e-12 S across every junction moved
+* the held OUT by -37 uV a period at slow_cold (droop bench).
 
 * Gear integration, because the trapezoidal rule at 0.2 us left a point-to-point ringing on
 * phasegen's VZ latch that flipped it with its set and clear idle (samples 2 and 15 of the

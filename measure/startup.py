@@ -1,15 +1,22 @@
-"""Core start-up time after supply ramps, a supply dip and power-down release."""
+"""Core start-up time after a supply ramp, power-down release and a supply dip, and of the core alone."""
 
 import argparse
 
 import numpy as np
 
+from measure.latchcheck import NAMES as LATCH_NAMES, check_segments
 from measure.waveform import MeasureError, crossings, read_wrdata, report, run
 
-NAMES = ["vcore", "clk", "supply", "pd", "y"]
+NAMES = ["vcore", "clk", "supply", "pd", "rst_n", "y", "pdi", "core_supply", "core_vcore", "core_y"]
 
 # Fraction of the supply at which a slow ramp counts as finished
 RAMP_END = 0.99
+
+# Sampling grid of the core alone, which no Cs kicks
+CORE_GRID = 1e-6
+
+# Every event's final level against the PD release's
+AGREEMENT = 1e-3
 
 
 def sampled_settle(instants, samples, start, stop, tolerance):
@@ -32,45 +39,83 @@ def sampled_settle(instants, samples, start, stop, tolerance):
     return float(settled - start), final
 
 
-def startup_figures(time, signal, vdd, tolerance=1e-3):
-    """settle_us, the worst event; each event's own time, the supply at which a slow ramp starts the core, and the kick residue."""
+def macro_events(time, signal, vdd):
+    """(start, stop) of the macro's ramp, PD release and dip, checking their order and RST_N."""
     half = vdd / 2
     rises = crossings(time, signal["supply"], half, rising=True)
     falls = crossings(time, signal["supply"], half, rising=False)
-    releases = crossings(time, signal["pd"], half, rising=False)
     entries = crossings(time, signal["pd"], half, rising=True)
-    if rises.size < 3 or falls.size < 3 or releases.size < 1 or entries.size < 1:
-        raise MeasureError("the run needs a fast ramp, a dip, a slow ramp and a PD release")
-    if not falls[0] < rises[0] < falls[1] < rises[1] < falls[2] < rises[2] < entries[-1] < releases[-1]:
-        raise MeasureError("the supply and PD events are out of order")
+    releases = crossings(time, signal["pd"], half, rising=False)
+    if rises.size != 2 or falls.size != 2 or entries.size != 1 or releases.size != 1:
+        raise MeasureError(f"the macro needs a ramp, a PD pulse and a dip: the supply rises {rises.size} times and "
+                           f"falls {falls.size} times, PD rises {entries.size} times and falls {releases.size} times")
+    if not falls[0] < rises[0] < entries[0] < releases[0] < falls[1] < rises[1]:
+        raise MeasureError("the macro's supply and PD events are out of order")
 
-    # Slow ramp counts from its end
-    ends = crossings(time, signal["supply"], RAMP_END * vdd, rising=True)
-    ends = ends[ends > rises[2]]
+    # RST_N held through each supply event until VDD is back in range
+    for fall, rise in zip(falls, rises):
+        in_range = crossings(time, signal["supply"], 0.9 * vdd, rising=True)
+        in_range = in_range[in_range > rise]
+        held = (time > fall - 1e-6) & (time < in_range[0] if in_range.size else time[-1])
+        if np.any(signal["rst_n"][held] > 0.5 * signal["supply"][held] + 0.05):
+            raise MeasureError(f"RST_N is not held low through the supply event at {fall * 1e6:.1f} us")
+    return {"ramp": (rises[0], entries[0]), "release": (releases[0], falls[1]), "dip": (rises[1], time[-1])}
+
+
+def core_events(time, signal, vdd):
+    """(start, stop) of the core alone's slow ramp, from its end, and its dip."""
+    half = vdd / 2
+    rises = crossings(time, signal["core_supply"], half, rising=True)
+    falls = crossings(time, signal["core_supply"], half, rising=False)
+    if rises.size != 2 or falls.size != 2 or not falls[0] < rises[0] < falls[1] < rises[1]:
+        raise MeasureError("the core alone needs a slow ramp and then a dip")
+    ends = crossings(time, signal["core_supply"], RAMP_END * vdd, rising=True)
+    ends = ends[(ends > rises[0]) & (ends < falls[1])]
     if ends.size == 0:
         raise MeasureError("the slow ramp never reaches its final supply")
+    return {"slow_ramp": (ends[0], falls[1]), "core_dip": (rises[1], time[-1])}, rises[0]
 
-    # Read the core 50 ns before each rising edge, at the end of phase 2, when Cs has been off
-    # VCORE for half a period. At the sampling edge (the falling one) VCORE still carries a
-    # residue of the Cs kick of 0.5 to 1.5 mV, which differs between sampling periods and the
-    # periods that take no sample, so a 0.1% test there judges the sampler, not the core.
+
+def startup_figures(time, signal, vdd, tolerance=1e-3):
+    """settle_us, the worst event; each event's own time and level, the kick residue and the slow ramp's figures."""
+    half = vdd / 2
+    events = macro_events(time, signal, vdd)
+    alone, slow_start = core_events(time, signal, vdd)
+
+    # Read the macro's core 50 ns before each rising edge, at the end of phase 2, when Cs has
+    # been off VCORE for half a period. At the sampling edge (the falling one) VCORE still
+    # carries a residue of the Cs kick of 0.5 to 1.5 mV, which differs between sampling
+    # periods and the periods that take no sample, so a 0.1% test there judges the sampler.
     rises_clk = crossings(time, signal["clk"], half, rising=True)
     falls_clk = crossings(time, signal["clk"], half, rising=False)
     instants = rises_clk - 50e-9
     samples = np.interp(instants, time, signal["vcore"])
-    events = {"ramp": (rises[0], falls[1]), "dip": (rises[1], falls[2]),
-              "slow_ramp": (ends[0], entries[-1]), "release": (releases[-1], time[-1])}
     figures = {}
     for name, (start, stop) in events.items():
         settle, final = sampled_settle(instants, samples, start, stop, tolerance)
         figures[f"settle_{name}_us"] = settle * 1e6
         figures[f"vcore_{name}_v"] = final
-    figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in events)
+    grid = np.arange(time[0], time[-1], CORE_GRID)
+    core = np.interp(grid, time, signal["core_vcore"])
+    for name, (start, stop) in alone.items():
+        settle, final = sampled_settle(grid, core, start, stop, tolerance)
+        figures[f"settle_{name}_us"] = settle * 1e6
+        figures[f"vcore_{name}_v"] = final
+    figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in list(events) + list(alone))
+
+    # Each final level against the PD release's, so a core stuck off its level is no settled one
+    reference = figures["vcore_release_v"]
+    for name in list(events) + list(alone):
+        level = figures[f"vcore_{name}_v"]
+        if abs(level - reference) > AGREEMENT * abs(reference):
+            raise MeasureError(f"the core settles at {level:.6f} V after the {name.replace('_', ' ')}, "
+                               f"against {reference:.6f} V after PD release")
 
     # Kick residue at the sampling edge over the last 8 periods before the PD entry
     # VCORE at each falling edge against the end of the low half that follows it
-    start = entries[-1] - 8 * (falls_clk[1] - falls_clk[0])
-    edges = falls_clk[(falls_clk > start) & (falls_clk < entries[-1])]
+    entry = events["ramp"][1]
+    start = entry - 8 * float(np.median(np.diff(falls_clk)))
+    edges = falls_clk[(falls_clk > start) & (falls_clk < entry)]
     after = np.array([rises_clk[rises_clk > edge][0] for edge in edges if np.any(rises_clk > edge)])
     if after.size < 4:
         raise MeasureError("fewer than four sampling edges before the PD entry")
@@ -78,13 +123,13 @@ def startup_figures(time, signal, vdd, tolerance=1e-3):
     free = np.interp(after - 50e-9, time, signal["vcore"])
     figures["kick_residue_mv"] = float(np.max(free - loaded)) * 1e3
 
-    # Supply at which the core reaches 90% of its level on the slow ramp
-    keep = (time > falls[2]) & (time < ends[0])
-    up = np.nonzero(signal["vcore"][keep] > 0.9 * figures["vcore_slow_ramp_v"])[0]
+    # Supply at which the core alone reaches 90% of its level on the slow ramp
+    keep = (time > slow_start - 0.5 * CORE_GRID) & (time < alone["slow_ramp"][0])
+    up = np.nonzero(signal["core_vcore"][keep] > 0.9 * figures["vcore_slow_ramp_v"])[0]
     if up.size == 0:
         raise MeasureError("the core stays below 90% of its level over the whole slow ramp")
-    figures["slow_ramp_core_on_supply_v"] = float(signal["supply"][keep][up[0]])
-    figures["slow_ramp_y_max_v"] = float(signal["y"][keep].max())
+    figures["slow_ramp_core_on_supply_v"] = float(signal["core_supply"][keep][up[0]])
+    figures["slow_ramp_y_max_v"] = float(signal["core_y"][keep].max())
     return figures
 
 
@@ -92,10 +137,16 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file of " + " ".join(NAMES))
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--latch", required=True, help="latch record of the same run (measure.latchcheck)")
     args = parser.parse_args(argv)
     print(f"reading {args.data}")
     time, signal = read_wrdata(args.data, NAMES)
     print(f"{time.size} time points to {time[-1] * 1e3:.4g} ms")
+    latch_time, latch = read_wrdata(args.latch, LATCH_NAMES)
+    if not np.array_equal(latch_time, time):
+        raise MeasureError(f"{args.latch} and {args.data} have different time points")
+    segments = check_segments(time, latch, signal["pdi"], 0.9 * args.vdd)
+    print(f"latch check: the code held in {segments} segments from LAT's close, VZ low throughout")
     report(startup_figures(time, signal, args.vdd))
 
 

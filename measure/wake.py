@@ -4,6 +4,7 @@ import argparse
 
 import numpy as np
 
+from measure.latchcheck import check_file
 from measure.waveform import MeasureError, crossings, peak_to_peak, read_wrdata, report, run, time_average
 
 NAMES = ["out", "ready", "clk", "pd", "idd", "sum", "y", "vcore", "inj", "inj_gate"]
@@ -106,7 +107,13 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file of " + " ".join(NAMES))
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--latch", required=True, help="latch record of the same run (measure.latchcheck)")
+    parser.add_argument("--code", type=int, default=256, help="trim code of every conversion")
     args = parser.parse_args(argv)
+    print(f"checking the latched code and VZ in {args.latch}")
+    records = check_file(args.latch)
+    if any(record["code"] != args.code for record in records):
+        raise MeasureError(f"the holds released codes {[record['code'] for record in records]}, not {args.code}")
     print(f"reading {args.data}")
     time, signal = read_wrdata(args.data, NAMES)
     print(f"{time.size} time points to {time[-1] * 1e3:.4g} ms")

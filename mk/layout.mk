@@ -1,7 +1,8 @@
 # Refgen layout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
+# The venv has no klayout, so the picture is drawn by the python that has it
+KLAYOUT_PYTHON ?= $(firstword $(PYTHON_EXE) $(wildcard /opt/eda/bin/python3) $(HOST_PYTHON))
 
 .PHONY: layout layout-png
 all: layout
@@ -16,4 +17,5 @@ build/gds/refgen.gds: layout/refgen.tcl
 
 # Picture of the layout for the documents
 layout-png: build/gds/refgen.gds
-	$(PYTHON_EXE) layout/plot_refgen.py $< doc/refgen_layout.png
+	@$(KLAYOUT_PYTHON) -c "import klayout.lay" || { echo "layout-png: $(KLAYOUT_PYTHON) has no klayout module; set KLAYOUT_PYTHON"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/plot_refgen.py $< doc/refgen_layout.png

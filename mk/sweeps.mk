@@ -1,6 +1,6 @@
 # Sweeps too long for CI, whose results go in the README
 
-REF_BENCHES ?= wake line codes codes_change startup powerdown
+REF_BENCHES ?= wake line codes startup powerdown
 REF_CORNERS ?= tt,slow_cold,fast_hot
 CROSS_BENCHES ?= tc loop ota phases
 CROSS_CORNERS ?= ff_lowv_hot,ss_lowrc,ff_highrc
@@ -8,12 +8,12 @@ JOBS ?= $(shell nproc)
 REF_OUT ?= build/reference
 
 # Whole-macro benches at the CI settings and at reltol=1e-4
-reference: tools rtl
+reference: tools rtl layout
 	signoff sim $(CONFIG) $(REF_BENCHES) --corner $(REF_CORNERS) -j $(JOBS) --out $(REF_OUT)/ci
 	signoff sim sweeps/reference.toml $(REF_BENCHES) --corner $(REF_CORNERS) -j $(JOBS) --out $(REF_OUT)/ref
 	$(PYTHON) scripts/compare_reference.py $(REF_OUT)/ci/spec/values.csv $(REF_OUT)/ref/spec/values.csv
 
 # Each block's shortest bench at the crossings
-crossings: tools rtl
+crossings: tools rtl layout
 	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) -j $(JOBS) --out build/crossings
 	cat build/crossings/spec/table.md

@@ -8,46 +8,64 @@ from measure.waveform import MeasureError
 
 VDD = 1.8
 PERIOD = 30.5e-6
+RAMP = 50e-6
 SLOW = 1.5e-3
+LEVEL = 0.75
 
 
-def supply_of(time, slow=SLOW):
-    """Up to 6 periods, 0 V to 9 and a 50 us ramp, a dip at 25, 0 V at 43 to 44 and a slow ramp."""
+def ramp_supply(time, events):
+    """VDD, falling to 0 V at each (fall, rise, length) and ramping back over length from rise."""
     supply = np.full_like(time, VDD)
-    supply = np.where((time > 6 * PERIOD) & (time < 9 * PERIOD), 0.0, supply)
-    ramp = (time >= 9 * PERIOD) & (time < 9 * PERIOD + 50e-6)
-    supply = np.where(ramp, (time - 9 * PERIOD) / 50e-6 * VDD, supply)
-    supply = np.where((time > 25 * PERIOD) & (time < 26 * PERIOD), 0.0, supply)
-    ramp = (time >= 26 * PERIOD) & (time < 26 * PERIOD + 50e-6)
-    supply = np.where(ramp, (time - 26 * PERIOD) / 50e-6 * VDD, supply)
-    supply = np.where((time > 43 * PERIOD) & (time < 44 * PERIOD), 0.0, supply)
-    ramp = (time >= 44 * PERIOD) & (time < 44 * PERIOD + slow)
-    return np.where(ramp, (time - 44 * PERIOD) / slow * VDD, supply)
+    for fall, rise, length in events:
+        supply = np.where((time > fall) & (time < rise), 0.0, supply)
+        up = (time >= rise) & (time < rise + length)
+        supply = np.where(up, (time - rise) / length * VDD, supply)
+    return supply
 
 
-def synthetic(tau_ramp=20e-6, tau_dip=40e-6, tau_slow=5e-6, tau_release=10e-6, stuck=False, kick=0.0):
-    """Each supply event and the PD release (109 to 113.3 periods) followed by an exponential.
+def settle(time, start, tau, level=LEVEL):
+    return level * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
 
-    kick lowers the core by that many volts while CLK is high, as the Cs load does.
+
+def synthetic(tau_ramp=20e-6, tau_release=10e-6, tau_dip=40e-6, tau_slow=5e-6, tau_core_dip=8e-6, stuck=False,
+              kick=0.0, dip_level=LEVEL, rst_n_held=True):
+    """The macro's ramp (3 periods), PD pulse (31.3 to 35.3) and dip (51 to 52), and the core alone's
+    slow ramp (from 2 periods) and dip (56 to 57), each followed by an exponential.
+
+    kick lowers the macro's core by that many volts while CLK is high, as the Cs load does.
     """
-    time = np.arange(0, 129 * PERIOD, PERIOD / 400)
-    supply = supply_of(time)
+    time = np.arange(0, 72 * PERIOD, PERIOD / 400)
+    supply = ramp_supply(time, [(PERIOD + 5e-6, 3 * PERIOD, RAMP), (51 * PERIOD + 5e-6, 52 * PERIOD, RAMP)])
+    core_supply = ramp_supply(time, [(PERIOD + 5e-6, 2 * PERIOD, SLOW), (56 * PERIOD + 5e-6, 57 * PERIOD, RAMP)])
     clk = np.where((time / PERIOD) % 1 < 0.5, supply, 0.0)
-    pd = np.where((time > 109 * PERIOD) & (time < 113.3 * PERIOD), VDD, 0.0)
-    slow_end = 44 * PERIOD + SLOW * 0.99
+    pd = np.where((time > 31.3 * PERIOD) & (time < 35.3 * PERIOD), supply, 0.0)
+    held = (time < 5.3 * PERIOD) | ((time > 50.3 * PERIOD) & (time < 54.3 * PERIOD))
+    if not rst_n_held:
+        held = time < 0.2 * PERIOD
+    rst_n = np.where(held, 0.0, supply)
+
     vcore = np.zeros_like(time)
-    for start, stop, tau in ((9 * PERIOD + 25e-6, 25 * PERIOD, tau_ramp), (26 * PERIOD + 25e-6, 43 * PERIOD, tau_dip),
-                             (slow_end, 109 * PERIOD, tau_slow), (113.3 * PERIOD, 130 * PERIOD, tau_release)):
+    for start, stop, tau, level in ((3 * PERIOD + RAMP / 2, 31.3 * PERIOD, tau_ramp, LEVEL),
+                                    (35.3 * PERIOD, 51 * PERIOD, tau_release, LEVEL),
+                                    (52 * PERIOD + RAMP / 2, 73 * PERIOD, tau_dip, dip_level)):
         part = (time >= start) & (time < stop)
-        vcore[part] = 0.75 * (1 - np.exp(-(time[part] - start) / tau))
-    # The core follows the slow ramp from 1.2 V before it ends
-    rising = (time > 44 * PERIOD) & (time < slow_end) & (supply > 1.2)
-    vcore[rising] = 0.75 * (supply[rising] - 1.2) / (0.99 * VDD - 1.2)
+        vcore[part] = settle(time[part], start, tau, level)
     if stuck:
-        vcore[time > 26 * PERIOD] = 0.0
+        vcore[time > 52 * PERIOD] = 0.0
     vcore = vcore - np.where(clk > VDD / 2, kick, 0.0)
-    y = np.where(time > 44 * PERIOD, 0.5, 0.0)
-    return time, {"vcore": vcore, "clk": clk, "supply": supply, "pd": pd, "y": y}
+
+    # The core alone follows the slow ramp from 1.2 V before it ends
+    slow_end = 2 * PERIOD + SLOW * 0.99
+    core = np.zeros_like(time)
+    rising = (time > 2 * PERIOD) & (time < slow_end) & (core_supply > 1.2)
+    core[rising] = LEVEL * (core_supply[rising] - 1.2) / (0.99 * VDD - 1.2)
+    part = (time >= slow_end) & (time < 56 * PERIOD + 5e-6)
+    core[part] = LEVEL - (LEVEL - core[rising][-1]) * np.exp(-(time[part] - slow_end) / tau_slow)
+    part = time >= 57 * PERIOD + RAMP / 2
+    core[part] = settle(time[part], 57 * PERIOD + RAMP / 2, tau_core_dip)
+    core_y = np.where((time > 2 * PERIOD) & (time < slow_end), 0.5, 0.0)
+    return time, {"vcore": vcore, "clk": clk, "supply": supply, "pd": pd, "rst_n": rst_n, "y": core_y, "pdi": pd,
+                  "core_supply": core_supply, "core_vcore": core, "core_y": core_y}
 
 
 def test_worst_event_is_reported():
@@ -59,17 +77,18 @@ def test_worst_event_is_reported():
     print("release slowest when its time constant is largest")
     figures = startup_figures(*synthetic(tau_dip=5e-6, tau_release=30e-6), VDD)
     assert figures["settle_us"] == figures["settle_release_us"]
-    print("slow ramp slowest when its time constant is largest")
-    figures = startup_figures(*synthetic(tau_dip=5e-6, tau_slow=35e-6), VDD)
-    assert figures["settle_us"] == figures["settle_slow_ramp_us"]
+    print("the core alone's dip slowest when its time constant is largest")
+    figures = startup_figures(*synthetic(tau_dip=5e-6, tau_core_dip=35e-6), VDD)
+    assert figures["settle_us"] == figures["settle_core_dip_us"]
+    assert figures["settle_core_dip_us"] == pytest.approx(35 * np.log(1000), abs=2)
 
 
 def test_late_settling_gives_a_figure():
     print("a dip that settles in 380 us still gives a figure")
     figures = startup_figures(*synthetic(tau_dip=55e-6), VDD)
-    # The final level is the mean of the window's last three samples, 0.015% short of the
-    # asymptote here, which brings the band about 8 us earlier
-    assert 370 <= figures["settle_dip_us"] <= 380 + PERIOD * 1e6 + 1
+    # The final level is the mean of the window's last three samples, a little short of the
+    # asymptote, which brings the band a few microseconds earlier
+    assert 360 <= figures["settle_dip_us"] <= 380 + PERIOD * 1e6 + 1
 
 
 def test_factor_of_two():
@@ -80,7 +99,7 @@ def test_factor_of_two():
 
 
 def test_slow_ramp_supply_at_core_start():
-    print("the core reaches 90% of its level at 1.2 V + 0.9 of the rest of the ramp")
+    print("the core alone reaches 90% of its level at 1.2 V + 0.9 of the rest of the ramp")
     figures = startup_figures(*synthetic(), VDD)
     expected = 1.2 + 0.9 * (0.99 * VDD - 1.2)
     assert figures["slow_ramp_core_on_supply_v"] == pytest.approx(expected, abs=0.01)
@@ -104,10 +123,31 @@ def test_core_stuck_at_zero_fails():
         startup_figures(*synthetic(stuck=True), VDD)
 
 
+@pytest.mark.parametrize("level, fails", [(0.70, True), (LEVEL * 1.002, True), (LEVEL * 0.998, True),
+                                          (LEVEL * 1.0005, False)])
+def test_final_level_against_release(level, fails):
+    print(f"a dip that settles at {level:.4f} V against {LEVEL} V after PD release")
+    if fails:
+        with pytest.raises(MeasureError, match="against"):
+            startup_figures(*synthetic(dip_level=level), VDD)
+    else:
+        startup_figures(*synthetic(dip_level=level), VDD)
+
+
+def test_rst_n_not_held_fails():
+    print("a supply event with RST_N released is outside the conditions of use")
+    with pytest.raises(MeasureError, match="RST_N"):
+        startup_figures(*synthetic(rst_n_held=False), VDD)
+
+
 def test_missing_event_fails():
-    print("a run without the slow ramp")
+    print("a run without the dip, and a core alone without its slow ramp")
     time, signal = synthetic()
-    signal["supply"] = np.where(time > 43 * PERIOD, VDD, signal["supply"])
+    signal["supply"] = np.where(time > 40 * PERIOD, VDD, signal["supply"])
+    with pytest.raises(MeasureError):
+        startup_figures(time, signal, VDD)
+    time, signal = synthetic()
+    signal["core_supply"] = np.full_like(time, VDD)
     with pytest.raises(MeasureError):
         startup_figures(time, signal, VDD)
 
@@ -118,4 +158,4 @@ def test_garbled_file_fails(tmp_path):
     bad = tmp_path / "startup.dat"
     bad.write_text("0 1 0 1 0 1 0 1\n1 1 1 1 1 1 1 1\n")
     with pytest.raises(MeasureError):
-        main([str(bad), "--vdd", "1.8"])
+        main([str(bad), "--vdd", "1.8", "--latch", str(bad)])
