@@ -277,8 +277,10 @@ the plan.
        (under 2 fF to DA). The start-up figure reads the core at the end of
        phase 2 and prints the residue at the sampling edge apart
        (``kick_residue_mv``, 0.73 mV to 0.92 mV). The residue is above the
-       architecture's 50 uV budget; it is the same in every sampling period,
-       so the trim removes it, and the accuracy rows carry its drift.
+       architecture's 50 uV budget. Periods 1 to 15 each follow a sample and
+       carry the same residue, while period 0 follows none; the trim removes
+       the common part, and the accuracy rows and the model carry the rest and
+       its drift.
      - ``startup.settle_us`` against ``core_startup`` at three corners
    * - M2
      - Trim samples 2 and 15 stopped on a flip of phasegen's VZ latch with
@@ -302,3 +304,151 @@ the plan.
      - PDD follows PD through two ramp delays (529 ns at fast_hot).
      - ``powerdown`` bench entry by RST_N inside the hold, against
        ``powerdown_entry_sum``
+
+
+Review of the drawn build
+=========================
+
+The drawn build (refgen extracted in every macro bench, three corners, 20
+mismatch samples) was reviewed by reading its netlists, layout script,
+configuration, benches and measurement code, by short latch and operating-point
+decks, by ``make wake`` in a fresh clone, and by a whole ``.ci/run`` on a fresh
+clone with an empty HOME. Each finding below is closed by the fix named, or
+stays open with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - No bench checked the code that reaches the CDAC or the REF-step latch
+       VZ. Four runs of a rotation-driver variant (8b9fe19) came out at other
+       codes' levels, and a wrong code of about 20 codes would have passed
+       both accuracy rows.
+     - high
+     - Every whole-macro bench saves B0..B8, TQ0..TQ8, LAT, HOLD and VZ, and
+       its post script (measure.latchcheck) gives no figure when a latched
+       code differs from the code on TQ when LAT closed, or VZ is high before
+       the REF step. The trim bench reads the bits and VZ in every conversion
+       (measure.trimrun). The four runs were rerun on 8b9fe19 and their cause
+       is in doc/design_notes.md.
+     - tests/test_latchcheck.py, tests/test_trimrun.py; wake, line, codes,
+       powerdown, startup and trim in every CI run
+   * - D2
+     - The bistables of the switching path were not robust: VZ was a gated SR
+       latch that flipped numerically, and the nine trim latches shared one
+       slow enable pair whose feedback beat the input when writing a 1.
+     - high
+     - See Latches and integration settings in doc/design_notes.md: VZ and
+       the trim code in static elements with no fight, changing only at
+       phasegen's delayed edges, and the whole-macro decks' integration
+       settings chosen from the four reruns.
+     - latch bench and its planted fault; phases rows at three corners
+   * - D3
+     - ``make wake`` failed in a fresh clone, since no simulating target built
+       the layout; ``make layout-png`` ran a python without klayout.
+     - high
+     - wake, signoff, reference and crossings depend on the layout;
+       layout-png runs KLAYOUT_PYTHON, the python that has klayout.
+     - ``make wake`` and ``make test`` in a fresh clone with an empty HOME
+   * - D4
+     - The sequencer's bridge levels stayed at the corner's vdd when a bench
+       moved VDD, and the startup bench dipped the supply with RST_N high.
+     - medium
+     - Bridges read and drive a share of the VDD node. Whole-macro supply
+       events hold RST_N; the slow ramp and the dip with SU and PD low run on
+       the core alone in the same deck. The sequencer's leakage is stated
+       beside the power-down row.
+     - line and startup at three corners; tests/test_startup.py
+   * - D5
+     - The trim step was computed, never simulated across the major carry.
+     - medium
+     - The codes deck converts at 255 as well; the row trim_carry judges
+       OUT(256) - OUT(255) as 0.5 to 1.5 mean steps. trim_step stays on the
+       step from the span (V2).
+     - trim_carry at three corners; tests/test_cdac_netlist.py
+   * - D6
+     - line, startup, powerdown and codes_change gave figures when their
+       stimulus missed.
+     - medium
+     - Each post script checks the holds, READY, the codes, the entry periods
+       and each event's final level, and prints no figure otherwise.
+     - tests/test_line.py, test_startup.py, test_powerdown.py, test_codes.py
+   * - D7
+     - The trim bench's code was untested, went on after an operating-point
+       fallback, and kept gmin at 1e-12 S.
+     - medium
+     - Parsing and checks in measure/trimrun.py; a transient operating point
+       or a failed gmin or source stepping stops the sample; gmin=1e-15.
+     - tests/test_trimrun.py; the two-seed reference run in the README
+   * - D8
+     - OUT's temperature coefficient was about twice the core's and nowhere
+       stated.
+     - medium
+     - The model carries each integrator term with its drift; the model
+       bench prints OUT's box coefficient from three transistor conversions.
+     - model bench; datasheet
+   * - D9
+     - CI took 46.8 minutes, over its 45-minute bound, before the model, latch
+       and flow benches.
+     - medium
+     - refgen is signed off first; codes and codes_change are one deck;
+       startup is shorter. The README records each bench's time.
+     - the clean-clone CI run in the README
+   * - D10
+     - The README misplaced the trim latch and the reset in the boundary order
+       and called the Cs kick the same in every period; the design notes ran to
+       75 KB of tables of tries.
+     - low
+     - Sentences corrected; the notes condensed to failures with cause, fix
+       and run.
+     - reading
+
+Review of the plan for the last issue
+=====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A VZ or trim code taken straight from the sequencer would race P2A and
+       the hold and leave about 1.7 mV in Ci.
+     - high
+     - VZ and the code still change only at phasegen's delayed edges.
+     - phases rows; latch bench; the latch checks of D1
+   * - V2
+     - A step judged at the 255 to 256 carry is decided by the simulator
+       (3 uV inside the limit).
+     - high
+     - trim_step stays on the span; the carry is judged in mean steps.
+     - codes at three corners
+   * - V3
+     - A latch bench driven by the sequencer cannot place its own edges and
+       needs about 430 periods a corner.
+     - medium
+     - The latch bench runs on stand-in enables with LAT every period.
+     - latch bench and its fault
+   * - V4
+     - The CI budget did not add up.
+     - medium
+     - The README's bench-time table counts every bench and fault rerun.
+     - the measured CI time
+   * - V5
+     - The sequencer's flip-flops on VDD leak 0.2 uA to 0.4 uA at ff, 70 C,
+       more than the 100 nA power-down row, and the d_cosim view draws none.
+     - medium
+     - The row stays on the analog macro as the specification words it; the
+       README and datasheet give the VDD pin's total with the sequencer's
+       leakage from the kit's ff Liberty.
+     - powerdown row; flow bench figures; datasheet

@@ -40,26 +40,36 @@ def sampled_settle(instants, samples, start, stop, tolerance):
 
 
 def macro_events(time, signal, vdd):
-    """(start, stop) of the macro's ramp, PD release and dip, checking their order and RST_N."""
+    """(start, stop) of the macro's ramp, PD release and dip, checking their order and RST_N.
+
+    RST_N holds the macro in power-down through each supply event, so the core's start-up
+    after a ramp or a dip counts from RST_N's release, synchroniser edges included. The PD
+    release's window ends where RST_N falls before the dip.
+    """
     half = vdd / 2
     rises = crossings(time, signal["supply"], half, rising=True)
     falls = crossings(time, signal["supply"], half, rising=False)
     entries = crossings(time, signal["pd"], half, rising=True)
     releases = crossings(time, signal["pd"], half, rising=False)
+    resets = crossings(time, signal["rst_n"], half, rising=False)
+    unresets = crossings(time, signal["rst_n"], half, rising=True)
     if rises.size != 2 or falls.size != 2 or entries.size != 1 or releases.size != 1:
         raise MeasureError(f"the macro needs a ramp, a PD pulse and a dip: the supply rises {rises.size} times and "
                            f"falls {falls.size} times, PD rises {entries.size} times and falls {releases.size} times")
-    if not falls[0] < rises[0] < entries[0] < releases[0] < falls[1] < rises[1]:
-        raise MeasureError("the macro's supply and PD events are out of order")
+    if resets.size != 1 or unresets.size != 2:
+        raise MeasureError(f"RST_N must be released after the ramp and held through the dip: it falls {resets.size} "
+                           f"times and rises {unresets.size} times")
+    if not (falls[0] < rises[0] < unresets[0] < entries[0] < releases[0] < resets[0] < falls[1] < rises[1]
+            < unresets[1]):
+        raise MeasureError("the macro's supply, RST_N and PD events are out of order")
 
     # RST_N held through each supply event until VDD is back in range
-    for fall, rise in zip(falls, rises):
+    for fall, rise, release in zip(falls, rises, unresets):
         in_range = crossings(time, signal["supply"], 0.9 * vdd, rising=True)
         in_range = in_range[in_range > rise]
-        held = (time > fall - 1e-6) & (time < in_range[0] if in_range.size else time[-1])
-        if np.any(signal["rst_n"][held] > 0.5 * signal["supply"][held] + 0.05):
-            raise MeasureError(f"RST_N is not held low through the supply event at {fall * 1e6:.1f} us")
-    return {"ramp": (rises[0], entries[0]), "release": (releases[0], falls[1]), "dip": (rises[1], time[-1])}
+        if in_range.size == 0 or release < in_range[0]:
+            raise MeasureError(f"RST_N is released before VDD is back in range after {fall * 1e6:.1f} us")
+    return {"ramp": (unresets[0], entries[0]), "release": (releases[0], resets[0]), "dip": (unresets[1], time[-1])}
 
 
 def core_events(time, signal, vdd):
@@ -73,7 +83,11 @@ def core_events(time, signal, vdd):
     ends = ends[(ends > rises[0]) & (ends < falls[1])]
     if ends.size == 0:
         raise MeasureError("the slow ramp never reaches its final supply")
-    return {"slow_ramp": (ends[0], falls[1]), "core_dip": (rises[1], time[-1])}, rises[0]
+
+    # The slow ramp's window ends as the supply starts to fall, since no clock samples the core here
+    drops = crossings(time, signal["core_supply"], RAMP_END * vdd, rising=False)
+    drops = drops[drops > ends[0]]
+    return {"slow_ramp": (ends[0], drops[0]), "core_dip": (rises[1], time[-1])}, rises[0]
 
 
 def startup_figures(time, signal, vdd, tolerance=1e-3):

@@ -29,8 +29,9 @@ def settle(time, start, tau, level=LEVEL):
 
 def synthetic(tau_ramp=20e-6, tau_release=10e-6, tau_dip=40e-6, tau_slow=5e-6, tau_core_dip=8e-6, stuck=False,
               kick=0.0, dip_level=LEVEL, rst_n_held=True):
-    """The macro's ramp (3 periods), PD pulse (31.3 to 35.3) and dip (51 to 52), and the core alone's
-    slow ramp (from 2 periods) and dip (56 to 57), each followed by an exponential.
+    """The macro's ramp (3 periods), PD pulse (31.3 to 35.3) and dip (51 to 52) with RST_N held to
+    5.3 and from 50.3 to 54.3, and the core alone's slow ramp (from 2 periods) and dip (56 to 57),
+    each followed by an exponential from RST_N's release, PD's release or the supply's rise.
 
     kick lowers the macro's core by that many volts while CLK is high, as the Cs load does.
     """
@@ -41,13 +42,13 @@ def synthetic(tau_ramp=20e-6, tau_release=10e-6, tau_dip=40e-6, tau_slow=5e-6, t
     pd = np.where((time > 31.3 * PERIOD) & (time < 35.3 * PERIOD), supply, 0.0)
     held = (time < 5.3 * PERIOD) | ((time > 50.3 * PERIOD) & (time < 54.3 * PERIOD))
     if not rst_n_held:
-        held = time < 0.2 * PERIOD
+        held = (time < 0.2 * PERIOD) | ((time > 50.3 * PERIOD) & (time < 51.5 * PERIOD))
     rst_n = np.where(held, 0.0, supply)
 
     vcore = np.zeros_like(time)
-    for start, stop, tau, level in ((3 * PERIOD + RAMP / 2, 31.3 * PERIOD, tau_ramp, LEVEL),
-                                    (35.3 * PERIOD, 51 * PERIOD, tau_release, LEVEL),
-                                    (52 * PERIOD + RAMP / 2, 73 * PERIOD, tau_dip, dip_level)):
+    for start, stop, tau, level in ((5.3 * PERIOD, 31.3 * PERIOD, tau_ramp, LEVEL),
+                                    (35.3 * PERIOD, 50.3 * PERIOD, tau_release, LEVEL),
+                                    (54.3 * PERIOD, 73 * PERIOD, tau_dip, dip_level)):
         part = (time >= start) & (time < stop)
         vcore[part] = settle(time[part], start, tau, level)
     if stuck:
@@ -135,7 +136,7 @@ def test_final_level_against_release(level, fails):
 
 
 def test_rst_n_not_held_fails():
-    print("a supply event with RST_N released is outside the conditions of use")
+    print("RST_N released before VDD is back in range is outside the conditions of use")
     with pytest.raises(MeasureError, match="RST_N"):
         startup_figures(*synthetic(rst_n_held=False), VDD)
 
