@@ -104,6 +104,8 @@ if icore_ua < 0.02
   echo "noise: the core sits at $&icore_ua uA a unit; no figure"
 else
   noise v(VCORE) vdd dec 20 0.1 10 161
+  setplot noise1
+  wrdata noise.dat onoise_spectrum
   setplot noise2
   let vn_core_uv = onoise_total * 1e6
   let vn_uv = vn_core_uv * op1.gain

@@ -4,10 +4,13 @@ import re
 
 BITS = 9
 
-# ngspice's own words for a run that went wrong, or whose operating point fell back to a
-# transient start or lost a gmin or source stepping
+# ngspice's own words for a run that went wrong
 FAILURES = re.compile(r"(?mi)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted"
-                      r"|transient op started|gmin stepping failed|source stepping failed")
+                      r"|transient op started")
+
+# Steps of the operating-point search; dynamic gmin stepping may fail and true gmin or source
+# stepping then finish the search, so only a search that ends on a failure is one
+STEPPING = re.compile(r"(?mi)^.*?\b(gmin stepping|source stepping) (failed|completed)")
 
 
 class TrimError(Exception):
@@ -15,10 +18,13 @@ class TrimError(Exception):
 
 
 def check_printed(command, printed):
-    """Raise on an ngspice error or an operating point that fell back."""
+    """Raise on an ngspice error, a transient operating point, or a stepping search that ended failed."""
     found = FAILURES.search(printed)
     if found:
         raise TrimError(f"ngspice reported '{found[0].strip()}' on '{command}'")
+    steps = STEPPING.findall(printed)
+    if steps and steps[-1][1].lower() == "failed":
+        raise TrimError(f"the operating point search ended with {steps[-1][0]} failed on '{command}'")
 
 
 def value(name, printed):

@@ -17,21 +17,27 @@ def good(code=256):
 
 
 @pytest.mark.parametrize("text", [
-    "Warning: Dynamic gmin stepping failed\nStarting source stepping\n",
-    "Transient op started\nTransient op finished successfully\n",
-    "source stepping failed\n",
+    "Warning: Dynamic gmin stepping failed\nStarting source stepping\nWarning: source stepping failed\n",
+    "Warning: Dynamic gmin stepping failed\nTransient op started\nTransient op finished successfully\n",
+    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n",
     "Error: measure  vout  :  failed!\n",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n",
 ])
 def test_fallback_and_errors_stop(text):
-    print(f"ngspice printing {text.splitlines()[0]!r} stops the bench")
+    print(f"ngspice printing {text.splitlines()[-1]!r} stops the bench")
     with pytest.raises(TrimError):
         check_printed("tran 0.2u 550u", text)
 
 
-def test_clean_run_passes():
-    print("gmin stepping that completes, and ordinary output, pass")
-    check_printed("tran", "Starting true gmin stepping\nTrue gmin stepping completed\nNo. of Data Rows : 2751\n")
+@pytest.mark.parametrize("text", [
+    "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n",
+    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n",
+    "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n",
+    "No. of Data Rows : 2751\n",
+])
+def test_search_that_ends_converged_passes(text):
+    print(f"an operating point found after {text.splitlines()[-1]!r} passes")
+    check_printed("tran", text)
 
 
 def test_value_parsing():

@@ -118,7 +118,7 @@ Hold PD or RST_N asserted until VDD is within 1.62 V to 1.98 V, since READY is a
 
 ## Operation
 
-One conversion takes 18 clock periods and exactly 16 samples. Cs (100 unit cells, 0.925 pF) samples VCORE while CLK is high and is emptied into Ci while CLK is low, in periods 0 to 15, one in each rotation state. REF steps from VCM to VSS at the start of period 16, which removes VCM from the result, and stays there through period 17, whose low half closes the hold and copies the OTA's output to Ch and OUT. The OTA thus settles for about 46 us after the step. phasegen orders the conversion boundary from delayed copies of CLK: the hold opens at the rising edge, REF returns to VCM one delay later, the trim latch opens after the next delay, and Ci reset closes after the third.
+One conversion takes 18 clock periods and exactly 16 samples. Cs (100 unit cells, 0.925 pF) samples VCORE while CLK is high and is emptied into Ci while CLK is low, in periods 0 to 15, one in each rotation state. REF steps from VCM to VSS at the start of period 16, which removes VCM from the result, and stays there through period 17, whose low half closes the hold and copies the OTA's output to Ch and OUT. The OTA thus settles for about 46 us after the step. phasegen orders the conversion boundary from delayed copies of CLK, with d about 0.44 us at tt: the hold opens at the rising edge, REF returns to VCM at d, the Ci reset closes at 3d, and the trim latch opens at 4d, inside the reset, and closes at the falling edge just before the reset opens.
 
 Wake-up counts from the rising edge that samples PD low. The start-up pulse SU is high in cycles 1 and 2, OUT and Ch are precharged towards VCORE through 3.6 MOhm in cycles 2 to 14, Ci is held in reset from cycle 0 to 14, the first conversion runs in cycles 15 to 32, and READY rises at cycle 33. A level-sensing injector also starts the core whenever a copy of the unit current falls below about a fifth of nominal, so a supply dip or a slow ramp needs no pulse.
 
@@ -212,5 +212,5 @@ signoff/pending, which CI prints, lists what is not built yet: the real-number m
 
 - CI took 46.8 minutes, over the 45-minute bound and the 30-minute aim (see Bench times). The powerdown runs at tt and slow_cold started about 31 minutes in and set the end.
 - At reltol=1e-4 settled OUT moves by up to 0.21 mV, over the architecture's 50 uV agreement (see Accuracy of the deck settings). The crossings have not been rerun on this build.
-- The Cs kick leaves 0.7 mV to 0.9 mV on VCORE at the sampling edge (startup bench, `kick_residue_mv`), against the architecture's budget of 50 uV. It is the same in every sampling period, so the trim removes it, and the accuracy rows carry its drift over temperature.
+- The Cs kick leaves 0.7 mV to 0.9 mV on VCORE at the sampling edge (startup bench, `kick_residue_mv`), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the accuracy rows and the model carry the rest and its drift over temperature.
 - A one-inverter rotation driver on top of this build failed a clean-clone CI run: in two trim samples, the line run at tt and the codes run at slow_cold, OUT sat at the level of another trim code, so a code reached the CDAC wrong. The cause is not traced, and it may lie in the transmission-gate trim latch, which this build keeps (doc/design_notes.md, CI time).
