@@ -11,11 +11,12 @@ from measure.waveform import MeasureError, read_wrdata, report, run, time_averag
 NAMES = ["out", "ready", "sum", "supply"]
 
 # Code of each hold in order, and the holds whose results are read
-HOLD_CODES = [0, 0, 0, 0, 511, 511, 256, 255]
-READS = {0: 2, 511: 5, 256: 6, 255: 7}
+HOLD_CODES = [0, 0, 0, 0, 511, 511, 256, 256, 255]
+READS = {0: 2, 511: 5, 256: 7, 255: 8}
 
-# Hold of the first result after the move from 0 to 511
+# Holds of the first results after the moves from 0 to 511 and from 511 to 256
 FIRST_511 = 4
+FIRST_256 = 6
 
 # Periods: first conversion start, conversion length, read window after each result
 FIRST_START = 19
@@ -58,6 +59,7 @@ def codes_figures(time, signal, latch, period):
     # OUT follows 1/Ci, so 1/OUT is a straight line in the code: the first result after the
     # move to 511 must reach that level
     first = time_average(time, signal["out"], *result_window(FIRST_511, period))
+    first_256 = time_average(time, signal["out"], *result_window(FIRST_256, period))
     predicted = 1 / (1 / out[0] + (1 / out[256] - 1 / out[0]) * CODES / 256)
     for name, level in (("first", first), ("second", out[511])):
         if abs(level - predicted) > PREDICTION * predicted:
@@ -78,6 +80,7 @@ def codes_figures(time, signal, latch, period):
             "range_mv": TARGET_MV * (out[511] - out[0]) / out[256], "step_mv": step,
             "step511_mv": step * (out[511] / out[256]) ** 2, "carry_step_mv": carry, "carry_steps": carry / step,
             "out511_first_v": first, "first_511_error_pct": (first - out[511]) / out[511] * 100,
+            "out256_first_v": first_256, "first_256_error_pct": (first_256 - out[256]) / out[256] * 100,
             "ripple_mv": ripple * 1e3, "glitch_mv": glitch * 1e3, "trim_change_mv": alone * 1e3, **sums}
 
 

@@ -72,7 +72,7 @@ def test_out_short_of_the_new_code_fails():
 def test_code_that_never_landed_fails():
     print("a conversion at another code than the stimulus asks for gives no figure")
     with pytest.raises(MeasureError, match="stimulus asks"):
-        codes_figures(*synthetic(codes=[0, 0, 0, 0, 511, 511, 256, 256]), PERIOD)
+        codes_figures(*synthetic(codes=[0, 0, 0, 0, 511, 511, 256, 256, 256]), PERIOD)
 
 
 @pytest.mark.parametrize("share, fails", [(0.995, False), (0.98, True), (1.02, True)])
