@@ -35,6 +35,24 @@ xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 p
 xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends
 
+* Two-input NOR
+.subckt pg_nor2 a b y vdd vss
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xpb y b m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends
+
+* Clocked inverter, output y = not a while en is high and en_n low
+* Minimum size, since it drives only the gates of its own latch. The clock pair sits next
+* to the output, so a closed gate leaves y with no charge sharing from the data devices.
+.subckt pg_cinv a en en_n y vdd vss
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xpc y en_n m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xnc y en k vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xna k a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends
+
 * Slow-rise inverter
 * The output falls at once and rises through a stack of four long PMOS held on by VSS,
 * charging the MIM load. The switch sits at the output end of the stack so that the
@@ -117,14 +135,15 @@ xpren PRE_EN PRE_N VDD VSS pg_inv
 xpre PRE_N PRE VDD VSS pg_inv
 
 * REF step latch
-* VCMZ_EN is taken while P1R is high, so VZ follows it one delay after the clock edge
-* and falls before LAT opens. PD clears it.
-xvzn VCMZ_EN vcmz_n VDD VSS pg_inv
-xvzs P1R VCMZ_EN vz_set_n VDD VSS pg_nand2
-xvzr P1R vcmz_n vz_clr_n VDD VSS pg_nand2
-xvzq vz_set_n vz_qb vz_q VDD VSS pg_nand2
-xvzqb vz_clr_n vz_q CLR_N vz_qb VDD VSS pg_nand3
-xvzb vz_q VZ_N VDD VSS pg_inv
+* A D latch of clocked inverters, transparent while P1R is high, so VZ takes VCMZ_EN one
+* delay after the clock edge and falls before LAT opens. P1R_N leads P1R by one inverter:
+* while both are low only the PMOS halves of the input and the feedback conduct, while
+* both are high only the NMOS halves, so neither edge has a fight. The NOR clears the
+* latch while CLR is high. VZ and VZ_N are buffered from the storage nodes.
+xvzi VCMZ_EN P1R P1R_N vz_s_n VDD VSS pg_cinv
+xvzs vz_s_n CLR vz_s VDD VSS pg_nor2
+xvzf vz_s P1R_N P1R vz_s_n VDD VSS pg_cinv
+xvzb vz_s VZ_N VDD VSS pg_inv
 xvz VZ_N VZ VDD VSS pg_inv
 
 * Delayed power-down for the OTA and biasgen

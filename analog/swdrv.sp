@@ -14,6 +14,13 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends
 
+* Inverter, trim enable line
+* Four times the minimum, for the nine latches' local enable pairs, about 100 fF of gates.
+.subckt sd_enbuf a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+.ends
+
 * Two-input NAND
 .subckt sd_nand2 a b y vdd vss
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -22,25 +29,44 @@ xna y a m vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=
 xnb m b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends
 
+* Clocked inverter, output y = not a while en is high and en_n low
+* Minimum size, since it drives only the gates inside its own latch. The clock pair sits
+* next to the output, so a closed gate leaves y with no charge sharing from the data
+* devices.
+.subckt sd_cinv a en en_n y vdd vss
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xpc y en_n m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xnc y en k vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xna k a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends
+
 * Trim bit latch
-* Transmission-gate D latch, transparent while en is high, holding otherwise. q_n and q
-* come straight from the loop's two inverters, since they only drive the minimum-size
-* gates of one CDAC switch.
-.subckt sd_latch d en en_n q q_n vdd vss
-* input gate, minimum size, since TQ's 2 kOhm drive charges its node in picoseconds
-xgn d en x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xgp d en_n x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* storage inverter, minimum size for one switch gate on q_n
-xi1p q_n x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xi1n q_n x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* output inverter, minimum size for two switch gates and the loop on q
-xi2p q q_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xi2n q q_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* feedback gate, 0.42/2
-* L = 2 keeps the loop weaker than the input path while both gates conduct, one enable
-* inverter delay at each edge of en.
-xfn q en_n x vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xfp q en x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Transparent while lat_n is low, holding otherwise. Each latch makes its own enable pair
+* from the shared lat_n, so en_n lags en by one lightly loaded inverter. The input and
+* the feedback are clocked inverters on opposite phases of that pair: while the two
+* overlap, only the NMOS halves (opening) or only the PMOS halves (closing) of both
+* conduct, so neither edge has a fight, whatever the data. q and q_n are buffered from
+* the storage nodes s_n and s, so the CDAC switch gates neither load nor kick them.
+.subckt sd_latch d lat_n q q_n vdd vss
+* enable pair, local
+* en drives two clock gates and the next inverter, about 20 fF
+xen_p en lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xen_n en lat_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* en_n drives two clock gates, about 8 fF; its delay is the overlap of the pair
+xenn_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xenn_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* input, clocked inverter, minimum size
+xin d en en_n s_n vdd vss sd_cinv
+* storage inverter, minimum size: s drives only the feedback and the B_N buffer
+xsp s s_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xsn s s_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* feedback, clocked inverter on the opposite phase, minimum size
+xfb s en_n en s_n vdd vss sd_cinv
+* output buffers, minimum size for one CDAC switch (two gates on q, one on q_n) and wire
+xqp q s_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xqn q s_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xqnp q_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xqnn q_n s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends
 
 .subckt swdrv VDD VSS PDQ SUQ READYQ
@@ -164,16 +190,18 @@ xc15o c15_m SC_N15 VDD VSS sd_drv
 
 * Trim latch
 * The latch also follows TQ in power-down, so it never starts from an undefined state.
+* tlat_n is low while LAT or PD is high, and drives the nine local enable pairs (about
+* 100 fF of gates).
 xlen LAT_N PD_N lat_en VDD VSS sd_nand2
-xlenn lat_en lat_en_n VDD VSS sd_inv
-xt0 TQ0 lat_en lat_en_n B0 B0_N VDD VSS sd_latch
-xt1 TQ1 lat_en lat_en_n B1 B1_N VDD VSS sd_latch
-xt2 TQ2 lat_en lat_en_n B2 B2_N VDD VSS sd_latch
-xt3 TQ3 lat_en lat_en_n B3 B3_N VDD VSS sd_latch
-xt4 TQ4 lat_en lat_en_n B4 B4_N VDD VSS sd_latch
-xt5 TQ5 lat_en lat_en_n B5 B5_N VDD VSS sd_latch
-xt6 TQ6 lat_en lat_en_n B6 B6_N VDD VSS sd_latch
-xt7 TQ7 lat_en lat_en_n B7 B7_N VDD VSS sd_latch
-xt8 TQ8 lat_en lat_en_n B8 B8_N VDD VSS sd_latch
+xlenb lat_en tlat_n VDD VSS sd_enbuf
+xt0 TQ0 tlat_n B0 B0_N VDD VSS sd_latch
+xt1 TQ1 tlat_n B1 B1_N VDD VSS sd_latch
+xt2 TQ2 tlat_n B2 B2_N VDD VSS sd_latch
+xt3 TQ3 tlat_n B3 B3_N VDD VSS sd_latch
+xt4 TQ4 tlat_n B4 B4_N VDD VSS sd_latch
+xt5 TQ5 tlat_n B5 B5_N VDD VSS sd_latch
+xt6 TQ6 tlat_n B6 B6_N VDD VSS sd_latch
+xt7 TQ7 tlat_n B7 B7_N VDD VSS sd_latch
+xt8 TQ8 tlat_n B8 B8_N VDD VSS sd_latch
 
 .ends swdrv

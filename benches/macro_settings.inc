@@ -10,3 +10,16 @@
 .options gmin=1e-15
 .param tran_step=0.1u
 .csparam tran_step=tran_step
+
+* Gear integration with chgtol at 1e-15 C, so that no latch takes its other state within
+* one time step. In the clean-clone CI run of 8b9fe19 the trim latch and VZ jumped to
+* their other state in one 2 ns to 7 ns step with every input still, and the trapezoidal
+* rule then rang about it. Gear alone still let latches jump, in the trim deck at
+* trtol=3 and in the latch bench at trtol=1. The truncation check scales its charge tolerance with
+* max(|q|, chgtol), and a minimum latch node holds less than the default 1e-14 C.
+* On 8b9fe19 with these settings (refgen extracted, 2026-12-24) the four failing runs kept
+* their code and VZ at every time point: line at tt 0.499 mV/V, codes at slow_cold ratio0
+* 0.8881, trim samples 11 and 16 (run at trtol=1) errors of -0.06% to 0.25%. The cost is about 45% more
+* time points than Gear alone (line at tt). trtol is not set, since the XSPICE devices
+* force it to 1.
+.options method=gear chgtol=1e-15
