@@ -1,0 +1,87 @@
+# Coeta voltage reference, datasheet
+
+Coeta is a MOS-only voltage reference hard macro in SKY130 for the always-on domain. It gives 0.600 V after a single-point trim at 27 C, drives a gate load of up to 1 pF, draws about 3 uA from a 1.62 V to 1.98 V supply, and returns from power-down with READY at a fixed count of its 32.768 kHz clock.
+
+A weak-inversion core (refgen) adds the PTAT difference of two nfet_01v8 devices at unequal current density to the Vgs of an output transistor. Its current comes from 16 matched pfet_01v8 units in a 1:10:5 ratio that rotate one position every clock cycle (dynamic element matching, DEM), so their mismatch becomes a ripple at the clock rate. A switched-capacitor integrator samples the core once in each of the 16 rotation states, sums the samples on Ci and hands G times their mean to a hold capacitor that drives OUT, with G = 16 Cs / Ci(code). Ci includes a 9-bit CDAC, which is the trim. A SystemVerilog sequencer steps the rotation, the integrator's phases and power-down.
+
+```
+ CLK ──┬──────────────┐  ┌──────────┐ VCORE ┌──────────────────────┐   ┌──────┐  OUT
+ PD ───┼─►┌─────────┐ │  │ refgen   ├──────►│ integrator, Cs, Ci   ├──►│ hold ├──►
+ RST_N─┼─►│sequencer│ │  │ 16 units │       │ OTA, 9-bit CDAC      │   └──────┘
+ TRIM ─┼─►│  (SV)   ├─┼─►│ loop amp │       └──────────▲───────────┘
+       │  └────┬────┘ │  └────┬─────┘ PGATE ┌───────┐  │ VCM, bias
+       │       ▼      ▼       └────────────►│biasgen├──┘
+       └──► phasegen, swdrv ──► switches    └───────┘      READY ◄── sequencer
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V |
+| VSS | ground | substrate |
+| CLK | input | 32.768 kHz clock of the always-on domain |
+| RST_N | input | sequencer reset, asserted asynchronously (the macro powers down at once), released synchronously |
+| PD | input | power-down, active high, taken at the next rising edge of CLK |
+| DEM_EN | input | 1 in normal operation; 0 freezes the rotation at state 0 for characterisation |
+| TRIM[8:0] | input | trim code, mid-code 256, OUT rises with the code; synchronised and applied at the start of a conversion |
+| OUT | output | 0.600 V after trim, for a gate load of up to 1 pF; at VSS in power-down |
+| READY | output | high while OUT is valid |
+
+## Operating conditions
+
+| Parameter | Condition |
+|---|---|
+| Supply VDD | 1.62 V to 1.98 V |
+| Temperature | 0 C to 70 C |
+| CLK | 32.768 kHz, about 50% duty cycle, swinging VSS to VDD |
+| Load on OUT | a MOS gate of up to 1 pF; no DC load |
+| Supply ramp | hold PD or RST_N asserted until VDD is within 1.62 V to 1.98 V, since READY is a count and does not watch the core |
+| PD | taken at the next rising edge of CLK; while active, that edge starts one clearing period (Ci emptied, READY low) and power-down follows at the edge after it |
+| RST_N | low powers the macro down at once, without a clock, and clears the sequencer |
+| TRIM | hold each new code for at least two clock periods; it is taken after two agreeing samples |
+
+## Electrical characteristics
+
+@@ELECTRICAL@@
+
+## Wake-up and power-down timing
+
+Wake-up counts from the rising edge that samples PD low (cycle 0). SU pulses the core in cycles 1 and 2, OUT and Ch are precharged towards VCORE through 3.6 MOhm in cycles 2 to 14, Ci is held in reset from cycle 0 to 14, the first conversion runs in cycles 15 to 32, and READY rises at cycle 33. A conversion takes 18 periods: 16 samples, one in each rotation state, the REF step in period 16, and the hold in the low half of period 17, so OUT is refreshed every 549 us.
+
+| Event | READY | OUT |
+|---|---|---|
+| PD sampled low (cycle 0) | rises at cycle 33 (1.007 ms) | first result at cycle 33, within @@WAKE_ERROR@@ of the settled value |
+| RST_N released with PD low | rises 36 rising edges after the release (two synchroniser edges, then cycle 0) | as above |
+| PD sampled high while active | falls at once | a clearing period, then power-down at the next edge; OUT to VSS |
+| PD high for one period while active | clearing period, then a new wake-up from the edge that samples PD low, READY at cycle 33 | |
+| RST_N low | falls at once | power-down at once, OUT to VSS |
+| TRIM changed with READY high | stays high | moves only at the hold of the first conversion that starts after two agreeing samples; that result is within @@FIRST_ERROR@@ of the new code's settled level, and the next one settled |
+
+## Trim
+
+OUT is inversely proportional to Ci, and Ci(code) = 1766 + 511 - code unit cells of 9.25 fF. You trim at one point, at 27 C:
+
+1. Set TRIM to 256, wake the macro and wait for READY and one more conversion.
+2. Measure OUT as OUT256.
+3. Take code = round(2277 - 2021 x OUT256 / 0.600), limited to 0 to 511, and write it to TRIM.
+
+For example, OUT256 = 0.5950 V gives 2277 - 2004.2 = 272.8, so code 273, whose Ci is 2004 units and whose OUT is 0.5950 x 2021 / 2004 = 0.60005 V. The step is 0.600 V / Ci(code) scaled to the target, @@STEP_RANGE@@ over the code range (0.297 mV at mid-code). The trim sets the level only, not the temperature coefficient.
+
+## Layout
+
+| Item | Value |
+|---|---|
+| refgen, drawn in Magic | @@AREA@@ |
+| refgen DRC (KLayout and Magic) and LVS | @@DRCLVS@@ |
+| Other blocks | schematic, simulated with junction areas and estimated wire loads; not drawn yet |
+
+![refgen layout](refgen_layout.png)
+
+## Plots
+
+@@PLOTS@@
+
+## Open items
+
+@@OPEN@@
