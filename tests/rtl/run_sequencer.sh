@@ -1,16 +1,24 @@
 #!/bin/bash
-# Sequencer self-checking testbench in Icarus
+# Sequencer self-checking testbench in Icarus, around the real-number model
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 build=${BUILD_DIR:-$root/build/rtl}
+model=${COETA_MODEL_SV:-$root/model/coeta_model.sv}
+params=${COETA_PARAMS:-$root/tests/cases/sequencer_params.txt}
 mkdir -p "$build"
 
-echo "run_sequencer: building"
-iverilog -g2012 -Wall -s sequencer_tb -o "$build/sequencer_tb.vvp" \
-  "$root/rtl/coeta_sequencer.sv" "$root/tests/rtl/sequencer_tb.sv" || { echo "run_sequencer: build failed"; exit 2; }
+# The model and its parameters are part of the bench, so neither may be missing
+for file in "$model" "$params"; do
+  [ -f "$file" ] || { echo "run_sequencer: no $file"; exit 2; }
+done
+
+echo "run_sequencer: building with $(basename "$model") and $(basename "$params")"
+iverilog -g2012 -Wall -DCOETA_MODEL -s sequencer_tb -o "$build/sequencer_tb.vvp" \
+  "$root/rtl/coeta_sequencer.sv" "$model" "$root/tests/rtl/sequencer_tb.sv" \
+  || { echo "run_sequencer: build failed"; exit 2; }
 
 echo "run_sequencer: simulating"
-log=$(vvp -n "$build/sequencer_tb.vvp") || { echo "$log"; echo "run_sequencer: simulation failed"; exit 2; }
+log=$(vvp -n "$build/sequencer_tb.vvp" +coeta_params="$params") || { echo "$log"; echo "run_sequencer: simulation failed"; exit 2; }
 echo "$log"
 
 count=$(echo "$log" | sed -n 's/^failures = \([0-9]\+\)$/\1/p')

@@ -4,7 +4,7 @@
 
 module sequencer_tb;
 
-  localparam int HALF = 50;
+  localparam real HALF = 1.0e9 / 32768.0 / 2.0;
   localparam int READY_CYCLE = 33;
   localparam int CONV_FIRST = 15;
   localparam int CONV_PERIODS = 18;
@@ -19,7 +19,29 @@ module sequencer_tb;
   logic [8:0]  tq;
   logic        smp_en, rst_en, vcmz_en, hold_en, pre_en, su, pdq, ready;
 
-  coeta_sequencer dut (.*);
+`ifdef COETA_MODEL
+  // Model around the RTL, read through its sequencer instance
+  real  temp_c = 27.0;
+  real  out;
+  logic ready_pin;
+
+  coeta_model model (.clk, .rst_n, .pd, .dem_en, .trim, .temp_c, .out, .ready(ready_pin));
+
+  assign ra_n    = model.sequencer.ra_n;
+  assign rb_n    = model.sequencer.rb_n;
+  assign rc_n    = model.sequencer.rc_n;
+  assign tq      = model.sequencer.tq;
+  assign smp_en  = model.sequencer.smp_en;
+  assign rst_en  = model.sequencer.rst_en;
+  assign vcmz_en = model.sequencer.vcmz_en;
+  assign hold_en = model.sequencer.hold_en;
+  assign pre_en  = model.sequencer.pre_en;
+  assign su      = model.sequencer.su;
+  assign pdq     = model.sequencer.pdq;
+  assign ready   = model.sequencer.ready;
+`else
+  coeta_sequencer sequencer (.*);
+`endif
 
   int failures = 0;
   int checks = 0;
@@ -127,6 +149,115 @@ module sequencer_tb;
       if (ready === 1'b1) count = n;
     end
   endtask
+
+  // Monitors that run through every test below
+
+  function automatic int ones(logic [15:0] bits);
+    int count = 0;
+    for (int i = 0; i < 16; i++) count += bits[i] === 1'b1;
+    return count;
+  endfunction
+
+  // Everything off while RST_N is low, without a clock edge
+  always @(negedge rst_n) begin
+    #1;
+    check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su, ready} === 7'b0 && pdq === 1'b1
+          && {rc_n, rb_n, ra_n} === '1 && tq === 9'd256,
+          "outputs not cleared at once by RST_N");
+  end
+
+  // Phase and rotation rules after every rising edge
+  always @(posedge clk) begin
+    #1;
+    if (pdq === 1'b1) begin
+      check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su, ready} === 7'b0,
+            $sformatf("enables %b in power-down", {smp_en, rst_en, vcmz_en, hold_en, pre_en, su, ready}));
+      check({rc_n, rb_n, ra_n} === '1, "rotation lines not all high in power-down");
+    end else begin
+      check(!(smp_en === 1'b1 && vcmz_en === 1'b1), "sample and REF step together");
+      check(!(hold_en === 1'b1 && vcmz_en !== 1'b1), "hold closed with REF at VCM");
+      check(!(smp_en === 1'b1 && rst_en === 1'b1 && pre_en === 1'b1), "conversion during the precharge");
+      for (int u = 0; u < 16; u++) begin
+        int on;
+        on = (ra_n[u] === 1'b0) + (rb_n[u] === 1'b0) + (rc_n[u] === 1'b0);
+        check(on == 1, $sformatf("unit %0d on %0d branches", u, on));
+      end
+      check(ones(~ra_n) == 1 && ones(~rb_n) == 10 && ones(~rc_n) == 5, "branches not in the 1:10:5 ratio");
+    end
+  end
+
+  // TRIM seen at the last six rising edges, newest first
+  logic [8:0] trim_seen[6];
+  int         trim_edges = 0;
+  logic [8:0] tq_last = 9'd256;
+  bit         period_0;
+
+  always @(posedge clk) begin
+    for (int i = 5; i > 0; i--) trim_seen[i] = trim_seen[i - 1];
+    trim_seen[0] = trim;
+    trim_edges++;
+    #1;
+    period_0 = rst_en === 1'b1 && smp_en === 1'b1;
+    if (rst_n !== 1'b1 || !(tq !== tq_last)) begin
+      // no change
+    end else begin
+      bit agreed;
+      agreed = 0;
+      check(period_0, $sformatf("tq changed to %0d outside a conversion's period 0", tq));
+      for (int i = 0; i < 5 && i + 1 < trim_edges; i++)
+        if (trim_seen[i] === tq && trim_seen[i + 1] === tq) agreed = 1;
+      check(agreed, $sformatf("tq took %0d, never sampled at two consecutive edges", tq));
+    end
+    if (rst_n === 1'b1 && period_0 && trim_edges >= 5) begin
+      bit steady;
+      steady = 1;
+      for (int i = 1; i < 5; i++) if (trim_seen[i] !== trim_seen[0]) steady = 0;
+      if (steady)
+        check(tq === trim_seen[0], $sformatf("tq=%0d with TRIM steady at %0d", tq, trim_seen[0]));
+    end
+    tq_last = tq;
+  end
+
+  always @(negedge rst_n) tq_last = 9'd256;
+
+`ifdef COETA_MODEL
+  // OUT and READY of the model, read in the middle of each clock phase
+  localparam real OUT_STILL_V = 20e-6;
+  localparam real OUT_LOW_V = 0.45;
+  localparam real OUT_HIGH_V = 0.80;
+  real  out_last = 0.0;
+  logic ready_last = 1'b0;
+  int   out_checks = 0;
+  real  out_at_ready = 0.0;
+  int   readies = 0;
+
+  always @(clk) begin
+    #(HALF / 2);
+    check(ready_pin === ready, $sformatf("READY pin %b against the sequencer's %b", ready_pin, ready));
+    if (rst_n !== 1'b1 || pdq === 1'b1) begin
+      check(out == 0.0, $sformatf("OUT %.6f V in power-down", out));
+    end else if (hold_en !== 1'b1 && pre_en !== 1'b1) begin
+      check(out - out_last <= OUT_STILL_V && out_last - out <= OUT_STILL_V,
+            $sformatf("OUT moved from %.6f V to %.6f V outside the hold and the precharge", out_last, out));
+    end
+    if (ready === 1'b1 && ready_last !== 1'b1) begin
+      readies++;
+      out_at_ready = out;
+      check(out >= OUT_LOW_V && out <= OUT_HIGH_V, $sformatf("OUT %.6f V at READY", out));
+    end
+    out_last = out;
+    ready_last = ready;
+    out_checks++;
+  end
+
+  // Wait for the next hold to open and return OUT
+  task automatic next_out(output real value);
+    @(posedge hold_en);
+    @(negedge hold_en);
+    #(HALF / 2);
+    value = out;
+  endtask
+`endif
 
   int     count;
   logic [8:0] tq_before, code;
@@ -263,6 +394,99 @@ module sequencer_tb;
     #1 expect_off("asynchronous reset");
     check(tq === 9'd256, $sformatf("tq=%0d after reset", tq));
     @(negedge clk) rst_n = 1'b1;
+
+    // RST_N pulses at every cycle of a wake-up and a conversion
+    $display("sequencer_tb: RST_N pulse at every cycle");
+    @(negedge clk) pd = 1'b1;
+    @(negedge clk) rst_n = 1'b1;
+    for (int at = 0; at < READY_CYCLE + CONV_PERIODS; at++) begin
+      @(negedge clk) pd = 1'b1;
+      repeat (2) @(negedge clk);
+      wake(at + 1, $sformatf("reset at %0d", at));
+      #(HALF / 4) rst_n = 1'b0;
+      #(HALF / 4) rst_n = 1'b1;
+      count = 0;
+      while (ready !== 1'b1 && count < 60) begin
+        @(posedge clk) #1;
+        count++;
+        if (count <= 2) check(pdq === 1'b1 && ready === 1'b0,
+                              $sformatf("reset at %0d: active %0d edges after the release", at, count));
+      end
+      check(count == READY_CYCLE + 3, $sformatf("reset at %0d: READY %0d edges after the release", at, count));
+    end
+
+    // One-period PD pulses at every cycle of a wake-up and two conversions
+    $display("sequencer_tb: one-period PD pulse at every cycle");
+    for (int at = 0; at < READY_CYCLE + 2 * CONV_PERIODS; at++) begin
+      @(negedge clk) pd = 1'b1;
+      repeat (2) @(negedge clk);
+      wake(at + 1, $sformatf("pulse at %0d", at));
+      pd = 1'b1;
+      @(posedge clk) #1 expect_clearing((at + 1) % 16, $sformatf("pulse at %0d, clearing", at));
+      @(negedge clk) pd = 1'b0;
+      count = -1;
+      for (int n = 0; n < 60 && count < 0; n++) begin
+        @(posedge clk) #1;
+        check(pdq === 1'b0, $sformatf("pulse at %0d: pdq rose", at));
+        if (ready === 1'b1) count = n;
+      end
+      check(count == READY_CYCLE, $sformatf("pulse at %0d: READY at cycle %0d", at, count));
+    end
+
+    // A steady TRIM change at every cycle of a conversion
+    $display("sequencer_tb: steady trim change at every cycle of a conversion");
+    code = 9'd256;
+    @(negedge clk) trim = code;
+    for (int at = 0; at < CONV_PERIODS; at++) begin
+      while (!(rst_en === 1'b1 && smp_en === 1'b1)) @(posedge clk) #1;
+      repeat (at) @(negedge clk);
+      @(negedge clk);
+      code = (at % 2 == 0) ? 9'd256 + 9'(at * 13 + 1) : 9'd255 - 9'(at * 11);
+      trim = code;
+      repeat (2 * CONV_PERIODS) @(posedge clk);
+      #1 check(tq === code, $sformatf("change at %0d: tq=%0d for a steady %0d", at, tq, code));
+    end
+
+`ifdef COETA_MODEL
+    // OUT settled at READY, and rising with the code
+    $display("sequencer_tb: OUT at READY against three conversions later");
+    begin
+      real first, settled, low, mid, high;
+      @(negedge clk) trim = 9'd256;
+      pd = 1'b1;
+      repeat (3) @(negedge clk);
+      pd = 1'b0;
+      @(posedge ready);
+      #(HALF / 2) first = out;
+      repeat (3) next_out(settled);
+      $display("  OUT %.6f V at READY, %.6f V three conversions later", first, settled);
+      check(first - settled <= 0.005 * settled && settled - first <= 0.005 * settled,
+            $sformatf("OUT at READY %.6f V, settled %.6f V", first, settled));
+
+      $display("sequencer_tb: OUT at codes 0, 256 and 511");
+      @(negedge clk) trim = 9'd0;
+      repeat (2) next_out(low);
+      @(negedge clk) trim = 9'd511;
+      repeat (2) next_out(high);
+      @(negedge clk) trim = 9'd256;
+      repeat (2) next_out(mid);
+      $display("  OUT %.6f V, %.6f V, %.6f V", low, mid, high);
+      check(low < mid && mid < high, "OUT does not rise with the code");
+    end
+
+    // Power-down at every cycle of a conversion, OUT to VSS
+    $display("sequencer_tb: OUT cleared by PD at every cycle of a conversion");
+    for (int at = 0; at < CONV_PERIODS; at++) begin
+      while (!(rst_en === 1'b1 && smp_en === 1'b1 && ready === 1'b1)) @(posedge clk) #1;
+      repeat (at) @(negedge clk);
+      @(negedge clk) pd = 1'b1;
+      repeat (3) @(posedge clk);
+      #(HALF / 2) check(out == 0.0 && ready_pin === 1'b0, $sformatf("PD at %0d: OUT %.6f V", at, out));
+      @(negedge clk) pd = 1'b0;
+      @(posedge ready);
+    end
+    $display("  %0d READY rises, %0d OUT samples", readies, out_checks);
+`endif
 
     $display("sequencer_tb: %0d checks", checks);
     $display("failures = %0d", failures);
