@@ -198,7 +198,7 @@ def main(argv=None):
     # Current and leakage
     print("flow_report: current from report_power on the routed design at "
           "sky130_fd_sc_hd__tt_025C_1v80 (1.80 V, 25 C), 32.768 kHz clock, "
-          "OpenSTA's default input activity propagated through the logic")
+          "0.1 transitions a clock period on every input, propagated through the logic by OpenSTA")
     print(f"flow_report: internal {internal * 1e9:.1f} nW, switching {switching * 1e9:.1f} nW, "
           f"leakage {leak_typical * 1e9:.1f} nW")
     print(f"current_ua = {total / TYPICAL_VDD * 1e6:.4f}")

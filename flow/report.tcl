@@ -22,7 +22,8 @@ foreach corner {slow fast} {
 puts "== antenna"
 check_antennas
 
-# Power at typical with OpenSTA's default activity
+# Power at typical, every input switching at a tenth of the clock rate
+set_power_activity -input -activity 0.1 -duty 0.5
 puts "== power typical"
 report_power -scene typical -digits 4
 puts "== end"

@@ -150,15 +150,14 @@ module sequencer_tb;
     end
   endtask
 
-  // Monitors that run through every test below
-
+  // Count the high bits of a line group
   function automatic int ones(logic [15:0] bits);
     int count = 0;
     for (int i = 0; i < 16; i++) count += bits[i] === 1'b1;
     return count;
   endfunction
 
-  // Everything off while RST_N is low, without a clock edge
+  // Monitor: everything off once RST_N falls, without a clock edge
   always @(negedge rst_n) begin
     #1;
     check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su, ready} === 7'b0 && pdq === 1'b1
@@ -166,7 +165,7 @@ module sequencer_tb;
           "outputs not cleared at once by RST_N");
   end
 
-  // Phase and rotation rules after every rising edge
+  // Monitor: phase and rotation rules after every rising edge
   always @(posedge clk) begin
     #1;
     if (pdq === 1'b1) begin
@@ -186,7 +185,8 @@ module sequencer_tb;
     end
   end
 
-  // TRIM seen at the last six rising edges, newest first
+  // Monitor: TRIM reaches tq only after two agreeing samples, and only in period 0
+  // TRIM is kept from the last six rising edges, newest first.
   logic [8:0] trim_seen[6];
   int         trim_edges = 0;
   logic [8:0] tq_last = 9'd256;
@@ -198,9 +198,7 @@ module sequencer_tb;
     trim_edges++;
     #1;
     period_0 = rst_en === 1'b1 && smp_en === 1'b1;
-    if (rst_n !== 1'b1 || !(tq !== tq_last)) begin
-      // no change
-    end else begin
+    if (rst_n === 1'b1 && tq !== tq_last) begin
       bit agreed;
       agreed = 0;
       check(period_0, $sformatf("tq changed to %0d outside a conversion's period 0", tq));
@@ -221,7 +219,7 @@ module sequencer_tb;
   always @(negedge rst_n) tq_last = 9'd256;
 
 `ifdef COETA_MODEL
-  // OUT and READY of the model, read in the middle of each clock phase
+  // Monitor: OUT and READY of the model, read in the middle of each clock phase
   localparam real OUT_STILL_V = 20e-6;
   localparam real OUT_LOW_V = 0.45;
   localparam real OUT_HIGH_V = 0.80;
