@@ -13,7 +13,7 @@ for file in "$model" "$params"; do
 done
 
 echo "run_sequencer: building with $(basename "$model") and $(basename "$params")"
-iverilog -g2012 -Wall -DCOETA_MODEL -s sequencer_tb -o "$build/sequencer_tb.vvp" \
+iverilog -g2012 -Wall -s sequencer_tb -o "$build/sequencer_tb.vvp" \
   "$root/rtl/coeta_sequencer.sv" "$model" "$root/tests/rtl/sequencer_tb.sv" \
   || { echo "run_sequencer: build failed"; exit 2; }
 

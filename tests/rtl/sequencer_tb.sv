@@ -19,7 +19,6 @@ module sequencer_tb;
   logic [8:0]  tq;
   logic        smp_en, rst_en, vcmz_en, hold_en, pre_en, su, pdq, ready;
 
-`ifdef COETA_MODEL
   // Model around the RTL, read through its sequencer instance
   real  temp_c = 27.0;
   real  out;
@@ -39,9 +38,6 @@ module sequencer_tb;
   assign su      = model.sequencer.su;
   assign pdq     = model.sequencer.pdq;
   assign ready   = model.sequencer.ready;
-`else
-  coeta_sequencer sequencer (.*);
-`endif
 
   int failures = 0;
   int checks = 0;
@@ -175,7 +171,7 @@ module sequencer_tb;
     end else begin
       check(!(smp_en === 1'b1 && vcmz_en === 1'b1), "sample and REF step together");
       check(!(hold_en === 1'b1 && vcmz_en !== 1'b1), "hold closed with REF at VCM");
-      check(!(smp_en === 1'b1 && rst_en === 1'b1 && pre_en === 1'b1), "conversion during the precharge");
+      check(!(smp_en === 1'b1 && pre_en === 1'b1), "sample during the precharge");
       for (int u = 0; u < 16; u++) begin
         int on;
         on = (ra_n[u] === 1'b0) + (rb_n[u] === 1'b0) + (rc_n[u] === 1'b0);
@@ -218,15 +214,16 @@ module sequencer_tb;
 
   always @(negedge rst_n) tq_last = 9'd256;
 
-`ifdef COETA_MODEL
   // Monitor: OUT and READY of the model, read in the middle of each clock phase
+  // A still OUT may drift by the hold's droop, well under 20 uV a half period. The band at
+  // READY is the trim range about 0.600 V (0.889 to 1.143 of it) around any untrimmed
+  // output from 0.525 V to 0.675 V.
   localparam real OUT_STILL_V = 20e-6;
   localparam real OUT_LOW_V = 0.45;
   localparam real OUT_HIGH_V = 0.80;
   real  out_last = 0.0;
   logic ready_last = 1'b0;
   int   out_checks = 0;
-  real  out_at_ready = 0.0;
   int   readies = 0;
 
   always @(clk) begin
@@ -240,7 +237,6 @@ module sequencer_tb;
     end
     if (ready === 1'b1 && ready_last !== 1'b1) begin
       readies++;
-      out_at_ready = out;
       check(out >= OUT_LOW_V && out <= OUT_HIGH_V, $sformatf("OUT %.6f V at READY", out));
     end
     out_last = out;
@@ -255,7 +251,6 @@ module sequencer_tb;
     #(HALF / 2);
     value = out;
   endtask
-`endif
 
   int     count;
   logic [8:0] tq_before, code;
@@ -445,7 +440,6 @@ module sequencer_tb;
       #1 check(tq === code, $sformatf("change at %0d: tq=%0d for a steady %0d", at, tq, code));
     end
 
-`ifdef COETA_MODEL
     // OUT settled at READY, and rising with the code
     $display("sequencer_tb: OUT at READY against three conversions later");
     begin
@@ -484,7 +478,6 @@ module sequencer_tb;
       @(posedge ready);
     end
     $display("  %0d READY rises, %0d OUT samples", readies, out_checks);
-`endif
 
     $display("sequencer_tb: %0d checks", checks);
     $display("failures = %0d", failures);
