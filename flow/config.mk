@@ -25,3 +25,6 @@ export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10
 
 export EQUIVALENCE_CHECK = 0
+
+# Clock tree
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4

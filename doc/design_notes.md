@@ -580,20 +580,20 @@ The clean-clone CI run of 91aabd7 (this build's design) took 2806 s, 46.8 minute
 
 ## Sequencer flow
 
-`bash flow/run_flow.sh` takes rtl/coeta_sequencer.sv through the stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc) and reads the routed design back in one OpenROAD session (flow/report.tcl). The flow repairs and times two views, sky130_fd_sc_hd__ss_100C_1v60 (slow) and sky130_fd_sc_hd__ff_n40C_1v95 (fast), with the 32.768 kHz clock and a 5% derate, early and late. RST_N reaches only the reset synchroniser's asynchronous clears, so the SDC sets it false. The other inputs have a minimum input delay of zero. The figures below come from the routed layout of the run of 2026-12-24 (`signoff sim signoff/coeta.toml flow --corner tt`, the `flow` bench, which runs the same script).
+`bash flow/run_flow.sh` takes rtl/coeta_sequencer.sv through the stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc) and reads the routed design back in one OpenROAD session (flow/report.tcl). The flow repairs and times two views, sky130_fd_sc_hd__ss_100C_1v60 (slow) and sky130_fd_sc_hd__ff_n40C_1v95 (fast), with the 32.768 kHz clock and a 5% derate, early and late. RST_N reaches only the reset synchroniser's asynchronous clears, so the SDC sets it false. The other inputs have a minimum input delay of zero. The clock tree is built from clkbuf_2 and clkbuf_4, since the flow's own choice (a clkbuf_16 root and 16 clkbuf_16 branches for 118 flip-flops) drew 0.40 uA in all at typical. The figures below come from the routed layout of the run of 2026-12-24 (`signoff sim signoff/coeta.toml flow --corner tt`, the `flow` bench, which runs the same script).
 
 | Figure | Value | Source |
 |---|---|---|
 | Routing DRC and antenna violations | 0 | detailed router's report, check_antennas |
-| Worst setup slack | 24409.43 ns (slow), 24412.73 ns (fast) | report_checks on the routed netlist with its SPEF |
-| Worst hold slack | 0.5611 ns (slow), 0.0997 ns (fast) | same |
-| Standard cells | 589, taps included, fill excluded | flow metrics |
-| Cell area | 6037.0 um2 on a die of 11316.7 um2 | flow metrics |
-| Current from VDD at 32.768 kHz | 0.40 uA (internal 310 nW, switching 85 nW, leakage 325 nW) | report_power at sky130_fd_sc_hd__tt_025C_1v80, 0.1 transitions a clock period on every input |
-| Leakage at ff | 4.07 uA | cell_leakage_power of sky130_fd_sc_hd__ff_100C_1v95 summed over the 1416 placed cells |
+| Worst setup slack | 24409.58 ns (slow), 24412.77 ns (fast) | report_checks on the routed netlist with its SPEF |
+| Worst hold slack | 0.5662 ns (slow), 0.1031 ns (fast) | same |
+| Standard cells | 593, taps included, fill excluded | flow metrics |
+| Cell area | 5770.5 um2 on a die of 11316.7 um2 | flow metrics |
+| Current from VDD at 32.768 kHz | 0.35 uA (internal 237 nW, switching 74 nW, leakage 325 nW) | report_power at sky130_fd_sc_hd__tt_025C_1v80, 0.1 transitions a clock period on every input |
+| Leakage at ff | 3.88 uA | cell_leakage_power of sky130_fd_sc_hd__ff_100C_1v95 summed over the 1442 placed cells |
 
 The leakage at ff is an upper bound for 70 C, since the kit's hottest ff view is at 100 C. You add it, with the current above, to the analog macro's own figures to get the VDD pin's total.
 
 ### The sequencer misses its current budget
 
-The budget allows the sequencer 0.1 uA at typical, and the routed design draws 0.40 uA (run above). Two things cause it. The 118 flip-flops and the clock tree (a clkbuf_16 root and 16 clkbuf_16 branches) draw 0.31 uW of internal power at the clock rate, and the flip-flops alone leak 0.32 uW at tt. At ff and 100 C the flip-flops leak 4.4 uW of the 7.9 uW total, and the 94 delay cells (clkdlybuf4s15_1 and dlygate4sd3_1) that the flow's hold repair puts on the inputs add 1.3 uW, because the SDC gives the inputs no minimum delay. This build does not fix it. Three things would lower it: fewer flip-flops (48 of the 118 register the rotation lines, which a decoder after the 4-bit state could drive if it is shown glitch-free at the switches), a minimum input delay that matches the always-on domain's own clock-to-output time, and a smaller clock tree.
+The budget allows the sequencer 0.1 uA at typical, and the routed design draws 0.35 uA (run above). The 118 flip-flops cause most of it. Their clock pins and the clock tree take 0.24 uW of internal power at the clock rate, and the flip-flops alone leak 0.32 uW at tt. At ff and 100 C the flip-flops leak 4.4 uW of the 7.6 uW total, and the 98 delay cells (clkdlybuf4s15_1 and dlygate4sd3_1) that the flow's hold repair puts on the inputs add 1.4 uW, because the SDC gives the inputs no minimum delay. This build does not fix it. Two things would lower it: fewer flip-flops (48 of the 118 register the rotation lines, which a decoder after the 4-bit state could drive if it is shown glitch-free at the switches), and a minimum input delay that matches the always-on domain's own clock-to-output time.
