@@ -19,6 +19,7 @@ all: setup rtl
 include mk/rtl.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/model.mk
 
 # Venv with the project's own imports
 setup: $(VENV)/.installed
