@@ -60,9 +60,17 @@ rfb2 OTAOUT2 INN2 100meg
 rneg2 INN2 NEG2 100meg
 vneg2 NEG2 0 -0.65
 
-* One unit cell for its capacitance
+* One unit cell, Ch and the 1 pF gate load for their capacitance
 vunit UNIT 0 dc 0 ac 1
 xunit UNIT 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+vch CH 0 dc 0 ac 1
+xch CH 0 {hold_cap}
+vgate GATE 0 dc 0.6 ac 1
+xload VDD GATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Precharge string, 100 mV across it
+vpre PRE0 0 dc 0.1
+{precharge}
 
 .control
 set numdgt=9
@@ -71,14 +79,13 @@ set numdgt=9
 .end
 """
 
-BLOCK_DECK = """* Coeta model bench: integrator path with VCORE and PGATE from the bench
+BLOCK_DECK = """* Coeta model bench: integrator path on the core in rotation state 0
 .include {header}
 .include {netlist}
 .include {root}/benches/trim_sequencer.inc
 .include {settings}
 {path}
 .param dem=0
-.param vcore_level=0.7 pgate_level=1.0
 
 * Supply and pins, CLK starting high as in the trim bench
 vdd vdd 0 {{vdd}}
@@ -89,16 +96,17 @@ rpd pd 0 1k
 rdem vdd dem_en 1k
 {trim}
 
-* Core outputs through 1 kOhm
-vcore vcore_src 0 {{vcore_level}}
-rcore vcore_src vcore 1k
-vpgate pgate_src 0 {{pgate_level}}
-rpgate pgate_src pgate 1k
+* Core held in rotation state 0 by its own line pins
+vcpd cpd_src 0 0
+rcpd cpd_src cpd 1k
+vcpdn cpdn_src 0 {{vdd}}
+rcpdn cpdn_src cpd_n 1k
+vcsu csu_src 0 0
+rcsu csu_src csu 1k
+{rotation}
+xref vdd 0 cpd cpd_n csu {lines} vcore pgate refgen
 
 xdut vdd 0 clk rst_n pd dem_en {pins} out ready vcore pgate coeta_path
-
-* OUT starts at VSS, so that the precharge shows its time constant
-.ic v(out)=0
 xload vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cready ready 0 50f
 .end
@@ -142,10 +150,18 @@ def capacitors(netlist, top):
             "ci_fixed_units": capacitor_units(netlist, "integrator", "SUM", "OTAOUT")}
     for bit in range(BITS):
         caps[f"cdac_bit{bit}_units"] = capacitor_units(netlist, "cdac", "SUM", f"bot{bit}")
-    found = re.search(r"(?mi)^cw_vcore\s+\S+\s+\S+\s+(\d+(?:\.\d+)?)f\s*$", top)
-    if not found:
-        raise MeasureError("analog/coeta.sp has no wire load cw_vcore in fF")
-    caps["vcore_wire_f"] = float(found[1]) * 1e-15
+    for wire, key in (("cw_vcore", "vcore_wire_f"), ("cw_out", "out_wire_f")):
+        found = re.search(rf"(?mi)^{wire}\s+\S+\s+\S+\s+(\d+(?:\.\d+)?)f\s*$", top)
+        if not found:
+            raise MeasureError(f"analog/coeta.sp has no wire load {wire} in fF")
+        caps[key] = float(found[1]) * 1e-15
+
+    # Ch and the precharge string, as the integrator netlists them
+    hold = re.search(r"(?mi)^xch\s+OUT\s+VSS\s+(sky130_fd_pr__cap_mim_m3_1\s+w=\S+\s+l=\S+)\s*$", netlist)
+    string = re.findall(r"(?mi)^xrpre\d+\s+\S+\s+\S+\s+VSS\s+(\S+)\s*$", netlist)
+    if not hold or not string or len(set(string)) != 1:
+        raise MeasureError("the integrator netlist has no Ch (xch) or no precharge string of equal groups (xrpre)")
+    caps["hold_cap"], caps["precharge_group"], caps["precharge_groups"] = hold[1], string[0], len(string)
     return caps
 
 
@@ -175,15 +191,9 @@ def line_levels(state, vdd):
     return levels
 
 
-def dc_blocks(folder, vdd):
+def dc_blocks(folder, vdd, caps):
     """Core states, VCM, PGATE, the core's output resistance, the OTA and the unit cell at each temperature."""
-    rotation, lines = [], []
-    for line in "abc":
-        for unit in range(STATES):
-            net = f"S{line.upper()}_N{unit}"
-            rotation.append(f"vs{line}{unit} s{line}{unit}_src 0 {line_levels(0, vdd)[f's{line}{unit}']}\n"
-                            f"rs{line}{unit} s{line}{unit}_src {net} 1k")
-            lines.append(net)
+    rotation, lines = rotation_pins(vdd)
 
     # Every state at each temperature, the lines changed by alter
     commands = []
@@ -200,10 +210,16 @@ def dc_blocks(folder, vdd):
                              f"echo \"bias {key} $&vcm $&pgate\"", f"echo \"ota {key} $&vd1 $&out1 $&vd2 $&out2\"",
                              "alter icore dc=100n", "op", "let lifted = v(VCORE)", "alter icore dc=0",
                              f"echo \"lifted {key} $&lifted\"",
+                             "let rpre = 0.1 / -i(vpre)", f"echo \"precharge {key} $&rpre\"",
                              "ac lin 1 1k 1k", "let cunit = imag(-i(vunit)) / (2 * 3.14159265358979 * 1k)",
-                             f"echo \"unit {key} $&cunit\""]
+                             "let chold = imag(-i(vch)) / (2 * 3.14159265358979 * 1k)",
+                             "let cgate = imag(-i(vgate)) / (2 * 3.14159265358979 * 1k)",
+                             f"echo \"unit {key} $&cunit $&chold $&cgate\""]
+    string = [f"xpre{n} PRE{n} PRE{n + 1 if n < caps['precharge_groups'] - 1 else 'END'} 0 {caps['precharge_group']}"
+              for n in range(caps["precharge_groups"])]
     deck = DC_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
-                          rotation="\n".join(rotation), lines=" ".join(lines), commands="\n".join(commands))
+                          rotation=rotation, lines=lines, commands="\n".join(commands),
+                          hold_cap=caps["hold_cap"], precharge="\n".join(string) + "\nvpreend PREEND 0 0")
     text = run_batch(folder, "blocks_dc", deck)
 
     blocks = {}
@@ -219,9 +235,11 @@ def dc_blocks(folder, vdd):
         bias = re.search(rf"(?m)^bias {key} (\S+) (\S+)\s*$", text)
         ota = re.search(rf"(?m)^ota {key} (\S+) (\S+) (\S+) (\S+)\s*$", text)
         lifted = re.search(rf"(?m)^lifted {key} (\S+)\s*$", text)
-        unit = re.search(rf"(?m)^unit {key} (\S+)\s*$", text)
-        if not (bias and ota and lifted and unit):
-            raise MeasureError(f"blocks_dc printed no bias, ota, lifted or unit line at {key} C")
+        unit = re.search(rf"(?m)^unit {key} (\S+) (\S+) (\S+)\s*$", text)
+        precharge = re.search(rf"(?m)^precharge {key} (\S+)\s*$", text)
+        if not (bias and ota and lifted and unit and precharge):
+            raise MeasureError(f"blocks_dc printed no bias, ota, lifted, unit or precharge line at {key} C")
+        one["precharge_tau"] = float(precharge[1]) * (float(unit[2]) + float(unit[3]) + caps["out_wire_f"])
         one["vcm"], one["pgate"] = float(bias[1]), float(bias[2])
         one["core_rout"] = (float(lifted[1]) - one["vcore_s0"]) / 100e-9
         one["unit_cap_f"] = float(unit[1])
@@ -274,78 +292,96 @@ def run_session(folder, name, deck, body):
         log(f"{name}: {dynamic_gmin_count(text)} operating points by dynamic gmin stepping and none further")
 
 
+def rotation_pins(vdd, state=0):
+    """Sources of the 48 rotation lines through 1 kOhm, held in one state, and the line nets."""
+    pins, lines = [], []
+    for line in "abc":
+        for unit in range(STATES):
+            net = f"S{line.upper()}_N{unit}"
+            pins.append(f"vs{line}{unit} s{line}{unit}_src 0 {line_levels(state, vdd)[f's{line}{unit}']}\n"
+                        f"rs{line}{unit} s{line}{unit}_src {net} 1k")
+            lines.append(net)
+    return "\n".join(pins), " ".join(lines)
+
+
 def integrator_blocks(folder, vdd, caps, blocks):
-    """One conversion of the integrator path a temperature, VCORE at the mean of the states."""
+    """One conversion of the integrator path on the core in state 0, a temperature.
+
+    It gives the Cs kick residue at the sampling edges, the summing-node parasitic from the
+    REF step and the charge that the switches leave in Ci.
+    """
     top = (ROOT / "analog" / "coeta.sp").read_text()
+    rotation, lines = rotation_pins(vdd)
     deck = BLOCK_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                              settings=trim.SETTINGS, path=integrator_path(top), half=f"{trim.PERIOD / 2:.6e}",
                              low=f"{trim.PERIOD / 2 - 3e-9:.6e}", period=f"{trim.PERIOD:.6e}", trim=trim_lines(),
-                             pins=" ".join(f"trim{bit}" for bit in range(BITS)))
+                             pins=" ".join(f"trim{bit}" for bit in range(BITS)), rotation=rotation, lines=lines)
     ci_units = caps["ci_fixed_units"] + sum(caps[f"cdac_bit{bit}_units"] for bit in range(BITS) if not MID_CODE >> bit & 1)
     step = trim.tran_step()
-    precharge = {}
 
     def body(session):
-        session.send("save v(out) v(xdut.sum) v(xdut.otaout) v(xdut.vz) v(xdut.hold) v(vcore) v(xdut.vcm) "
+        session.send("save v(out) v(xdut.sum) v(xdut.otaout) v(xdut.vz) v(xdut.hold) v(vcore) "
                      + " ".join(f"v(xdut.b{bit})" for bit in range(BITS)))
         set_code(session, MID_CODE, vdd)
         for temp in TEMPS:
             one = blocks[temp]
-            level = np.mean([one[f"vcore_s{s}"] for s in range(STATES)])
             start = time.monotonic()
-            session.send(f"alterparam vcore_level={level:.9f}")
-            session.send(f"alterparam pgate_level={one['pgate']:.9f}")
-            session.send("reset")
             session.send(f"option temp={temp:g}")
             session.send(f"tran {step} {trim.STOP:.6e}")
             label = f"the integrator path at {temp:g} C"
             check_code(session, MID_CODE, vdd, label)
-            session.send(f"meas tran vout find v(out) at={trim.READ_AT:.6e}")
-            session.send(f"meas tran vcore_mean avg v(vcore) from={trim.PERIOD:.6e} to={trim.LAST_SAMPLE:.6e}")
-            session.send(f"meas tran tz when v(xdut.vz)={vdd / 2} rise=1")
+
+            # VCORE at the 16 sampling edges
+            sampled = []
+            for sample in range(16):
+                session.send(f"meas tran vs{sample} find v(vcore) at={(sample + 0.5) * trim.PERIOD:.6e}")
+                sampled.append(session.value(f"vs{sample}"))
+            vcore = float(np.mean(sampled))
+            one["kick"] = vcore - one["vcore_s0"]
+
+            # Summing node and OTA output across the REF step
             before = 16 * trim.PERIOD - 0.2e-6
             after = 17 * trim.PERIOD - 0.5e-6
-            session.send(f"meas tran sum_before find v(xdut.sum) at={before:.6e}")
-            session.send(f"meas tran sum_after find v(xdut.sum) at={after:.6e}")
-            session.send(f"meas tran ota_before find v(xdut.otaout) at={before:.6e}")
-            session.send(f"meas tran ota_after find v(xdut.otaout) at={after:.6e}")
-            session.send(f"meas tran vcm_step find v(xdut.vcm) at={before:.6e}")
+            session.send(f"meas tran tz when v(xdut.vz)={vdd / 2} rise=1")
             tz = session.value("tz")
             if not before < tz < after:
                 raise MeasureError(f"the REF step at {tz * 1e6:.2f} us is outside period 16 in {label}")
-            out, vcore = session.value("vout"), session.value("vcore_mean")
-            cp = step_capacitance(session.value("sum_before"), session.value("sum_after"),
-                                  session.value("ota_before"), session.value("ota_after"), ci_units)
+            levels = {}
+            for node, name in (("xdut.sum", "sum"), ("xdut.otaout", "ota")):
+                for moment, at in (("before", before), ("after", after)):
+                    session.send(f"meas tran {name}_{moment} find v({node}) at={at:.6e}")
+                    levels[f"{name}_{moment}"] = session.value(f"{name}_{moment}")
+            cp = step_capacitance(levels["sum_before"], levels["sum_after"], levels["ota_before"], levels["ota_after"],
+                                  ci_units)
+
+            session.send(f"meas tran vout find v(out) at={trim.READ_AT:.6e}")
+            out = session.value("vout")
             one["cp_units"] = cp
             one["injection"] = injection_units(out, vcore, one["vos"], one["ota_gain"], cp, one["vcm"], ci_units,
                                                caps["cs_units"])
             one["block_out"] = out
-            if temp == 27.0:
-                session.send(f"meas tran tpre when v(out)={(1 - np.exp(-1)) * vcore:.6f} rise=1")
-                precharge["tau"] = session.value("tpre")
-            log(f"{label}: OUT {out:.6f} V with VCORE {vcore:.6f} V, Cp {cp:.2f} units "
-                f"({cp * one['unit_cap_f'] * 1e15:.1f} fF), injection {one['injection'] / ci_units * 1e3:.3f} mV "
-                f"({time.monotonic() - start:.0f} s)")
-        return precharge["tau"]
+            log(f"{label}: OUT {out:.6f} V, VCORE {vcore:.6f} V at the sampling edges against {one['vcore_s0']:.6f} V "
+                f"static (kick residue {one['kick'] * 1e6:.1f} uV), Cp {cp:.2f} units ({cp * one['unit_cap_f'] * 1e15:.1f} fF), "
+                f"injection {one['injection'] / ci_units * 1e3:.3f} mV ({time.monotonic() - start:.0f} s)")
 
-    return run_session(folder, "blocks_integrator", deck, body)
+    run_session(folder, "blocks_integrator", deck, body)
 
 
-def write_params(path, caps, blocks, precharge_tau, temps=TEMPS):
+def write_params(path, caps, blocks, temps=TEMPS):
     lines = [f"# Coeta model parameters from the block simulations of benches/model.py at {os.environ.get('SIGNOFF_CORNER', '')}",
              f"temp_points = {len(temps)}"]
     for index, temp in enumerate(temps):
         one = blocks[temp]
         lines.append(f"temp_{index} = {temp:g}")
         lines += [f"vcore_t{index}_s{s} = {one[f'vcore_s{s}']:.9f}" for s in range(STATES)]
-        for name in ("vcm", "vos", "ota_gain", "cp_units", "injection", "core_rout"):
+        for name in ("vcm", "vos", "ota_gain", "cp_units", "injection", "core_rout", "kick"):
             lines.append(f"{name}_t{index} = {one[name]:.9g}")
     unit = blocks[27.0]["unit_cap_f"] if 27.0 in blocks else blocks[temps[0]]["unit_cap_f"]
     lines.append(f"unit_cap_f = {unit:.6g}")
     lines.append(f"core_load_units = {caps['vcore_wire_f'] / unit:.6g}")
     for name in ["cs_units", "ci_fixed_units"] + [f"cdac_bit{bit}_units" for bit in range(BITS)]:
         lines.append(f"{name} = {caps[name]}")
-    lines.append(f"precharge_tau_s = {precharge_tau:.6g}")
+    lines.append(f"precharge_tau_s = {blocks[27.0 if 27.0 in blocks else temps[0]]['precharge_tau']:.6g}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -405,11 +441,11 @@ def main():
 
     # Block simulations
     caps = capacitors(netlist, top)
-    log("capacitors from the netlist: " + ", ".join(f"{name} {value:g}" for name, value in caps.items()))
-    blocks = dc_blocks(folder, vdd)
-    precharge_tau = integrator_blocks(folder, vdd, caps, blocks)
+    log("capacitors from the netlist: " + ", ".join(f"{name} {value}" for name, value in caps.items()))
+    blocks = dc_blocks(folder, vdd, caps)
+    integrator_blocks(folder, vdd, caps, blocks)
     params = folder / "coeta_params.txt"
-    write_params(params, caps, blocks, precharge_tau)
+    write_params(params, caps, blocks)
     log(f"wrote {params}")
 
     # Model

@@ -16,7 +16,8 @@ from model import BITS, STATES, build_model, capacitors, run_model  # noqa: E402
 # The steps over the mean step depend on Ci(code) alone, so the core level and the
 # integrator's level terms are set to a plain 1 V and zero here. The model bench's own
 # parameter file gives the transfer in volts (make model-transfer).
-NEUTRAL = {"vcm": 0.0, "vos": 0.0, "ota_gain": 1e12, "cp_units": 0.0, "injection": 0.0, "core_rout": 1.0}
+NEUTRAL = {"vcm": 0.0, "vos": 0.0, "ota_gain": 1e12, "cp_units": 0.0, "injection": 0.0, "core_rout": 1.0,
+           "kick": 0.0}
 
 
 def write_params(path, caps):
@@ -34,7 +35,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     caps = capacitors(netlist, (ROOT / "analog" / "coeta.sp").read_text())
-    print("capacitors from the netlist: " + ", ".join(f"{name} {value:g}" for name, value in caps.items()), flush=True)
+    print("capacitors from the netlist: " + ", ".join(f"{name} {value}" for name, value in caps.items()), flush=True)
     params = folder / "coeta_params.txt"
     write_params(params, caps)
     binary = build_model(folder)

@@ -26,14 +26,20 @@ model-params: $(MODEL_PARAMS)
 # 512-code trim transfer at 27 C, each step scaled to a part trimmed at its code
 model-transfer: model-params $(MODEL_BUILD)/coeta_model_tb.vvp setup
 	vvp -n $(MODEL_BUILD)/coeta_model_tb.vvp +coeta_params=$(MODEL_PARAMS) +mode=transfer > $(MODEL_BUILD)/transfer.txt
-	$(PYTHON) -m measure.model transfer $(MODEL_BUILD)/transfer.txt | tee $(MODEL_BUILD)/transfer_figures.txt
+	$(PYTHON) -m measure.model transfer $(MODEL_BUILD)/transfer.txt > $(MODEL_BUILD)/transfer_figures.txt 2>&1 \
+	  || { cat $(MODEL_BUILD)/transfer_figures.txt; exit 1; }
+	cat $(MODEL_BUILD)/transfer_figures.txt
 
 # OUT over 0 C to 70 C at mid-code
 model-temperature: model-params $(MODEL_BUILD)/coeta_model_tb.vvp setup
-	vvp -n $(MODEL_BUILD)/coeta_model_tb.vvp +coeta_params=$(MODEL_PARAMS) +mode=temperature +step=2.5 > $(MODEL_BUILD)/temperature.txt
-	$(PYTHON) -m measure.model temperature $(MODEL_BUILD)/temperature.txt | tee $(MODEL_BUILD)/temperature_figures.txt
+	vvp -n $(MODEL_BUILD)/coeta_model_tb.vvp +coeta_params=$(MODEL_PARAMS) +mode=temperature +step=1 > $(MODEL_BUILD)/temperature.txt
+	$(PYTHON) -m measure.model temperature $(MODEL_BUILD)/temperature.txt > $(MODEL_BUILD)/temperature_figures.txt 2>&1 \
+	  || { cat $(MODEL_BUILD)/temperature_figures.txt; exit 1; }
+	cat $(MODEL_BUILD)/temperature_figures.txt
 
 # A thousand power-down and wake cycles at 27 C
 model-cycles: model-params $(MODEL_BUILD)/coeta_model_tb.vvp setup
 	vvp -n $(MODEL_BUILD)/coeta_model_tb.vvp +coeta_params=$(MODEL_PARAMS) +mode=cycles +count=1000 > $(MODEL_BUILD)/cycles.txt
-	$(PYTHON) -m measure.model cycles $(MODEL_BUILD)/cycles.txt | tee $(MODEL_BUILD)/cycles_figures.txt
+	$(PYTHON) -m measure.model cycles $(MODEL_BUILD)/cycles.txt > $(MODEL_BUILD)/cycles_figures.txt 2>&1 \
+	  || { cat $(MODEL_BUILD)/cycles_figures.txt; exit 1; }
+	cat $(MODEL_BUILD)/cycles_figures.txt

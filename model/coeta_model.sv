@@ -59,7 +59,7 @@ module coeta_model (
 
   // Temperature table, one row a temperature point
   localparam int VCM = STATES, VOS = STATES + 1, GAIN = STATES + 2, CP = STATES + 3;
-  localparam int CHARGE = STATES + 4, ROUT = STATES + 5, QUANTITIES = STATES + 6;
+  localparam int CHARGE = STATES + 4, ROUT = STATES + 5, KICK = STATES + 6, QUANTITIES = STATES + 7;
 
   int  temps;
   real temp_at[MAX_TEMPS];
@@ -82,6 +82,7 @@ module coeta_model (
       table_at[t][CP]     = param($sformatf("cp_units_t%0d", t));
       table_at[t][CHARGE] = param($sformatf("injection_t%0d", t));
       table_at[t][ROUT]   = param($sformatf("core_rout_t%0d", t));
+      table_at[t][KICK]   = param($sformatf("kick_t%0d", t));
     end
     cs_units        = param("cs_units");
     ci_fixed_units  = param("ci_fixed_units");
@@ -135,8 +136,7 @@ module coeta_model (
   real sample_sum, kick_sum;
   int  samples;
 
-  // Rising edge: rotation step and the Cs kick
-  // Cs's left plate comes from VCM, so VCORE steps towards VCM by the charge share.
+  // Rising edge: rotation step
   always @(posedge clk or negedge rst_n) begin
     #1;
     vcore = vcore_now();
@@ -144,11 +144,12 @@ module coeta_model (
     state = rotation_state(ra_n);
     vcore_target = (pdq || state < 0 || !rst_n) ? 0.0 : at_temp(state);
     vcore_start = vcore;
-    if (smp_en) vcore_start = vcore - (vcore - at_temp(VCM)) * cs_units / (cs_units + core_load_units);
     vcore_time = seconds();
   end
 
   // Falling edge: sample and REF step
+  // The Cs kick residue comes from a block simulation of the core in one state, so the
+  // sample is the settled core level plus that residue.
   always @(negedge clk) begin
     vcore = vcore_now();
     if (rst_en) begin
@@ -157,8 +158,8 @@ module coeta_model (
       samples = 0;
     end
     if (smp_en) begin
-      sample_sum += vcore;
-      kick_sum += vcore - vcore_target;
+      sample_sum += vcore + at_temp(KICK);
+      kick_sum += vcore + at_temp(KICK) - vcore_target;
       samples++;
     end
     if (vcmz_en && !hold_en) begin
