@@ -597,3 +597,7 @@ The leakage at ff is an upper bound for 70 C, since the kit's hottest ff view is
 ### The sequencer misses its current budget
 
 The budget allows the sequencer 0.1 uA at typical, and the routed design draws 0.35 uA (run above). The 118 flip-flops cause most of it. Their clock pins and the clock tree take 0.24 uW of internal power at the clock rate, and the flip-flops alone leak 0.32 uW at tt. At ff and 100 C the flip-flops leak 4.4 uW of the 7.6 uW total, and the 98 delay cells (clkdlybuf4s15_1 and dlygate4sd3_1) that the flow's hold repair puts on the inputs add 1.4 uW, because the SDC gives the inputs no minimum delay. This build does not fix it. Two things would lower it: fewer flip-flops (48 of the 118 register the rotation lines, which a decoder after the 4-bit state could drive if it is shown glitch-free at the switches), and a minimum input delay that matches the always-on domain's own clock-to-output time.
+
+### Sequencer bench
+
+tests/rtl/sequencer_tb.sv runs the model (model/coeta_model.sv) around the RTL, with the parameter file tests/cases/sequencer_params.txt that `make sequencer-params` writes from the model bench at tt. It checks each phase of every conversion, READY's cycle, PD at every cycle of a wake-up and of two conversions (held and as one-period pulses), an RST_N pulse at every cycle of a wake-up and a conversion, and TRIM moved at every cycle. With the model it also checks that OUT is at VSS in power-down, moves only in the precharge and the hold, lies in its band at each READY and within 0.5% of its value three conversions later. The run of 2026-12-24 (`signoff sim signoff/coeta.toml sequencer --corner tt`) made 365030 checks with no failure, and the reset test left no output unknown. The planted fault tests/faults/trim_single_sample.patch, applied to a copy and run through the same command, gave 40 failures.
