@@ -3,8 +3,8 @@
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 build=${BUILD_DIR:-$root/build/rtl}
-model=${COETA_MODEL_SV:-$root/model/coeta_model.sv}
-params=${COETA_PARAMS:-$root/tests/cases/sequencer_params.txt}
+model=$root/model/coeta_model.sv
+params=$root/tests/cases/sequencer_params.txt
 mkdir -p "$build"
 
 # The model and its parameters are part of the bench, so neither may be missing
