@@ -89,3 +89,27 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | Device bypass (`.option bypass=1`) took 30% off a wake run but moved VCORE at the end of phase 2 by up to 0.87 mV | Bypassed devices hold stale currents through the core's slow settling | Not used | wake cut to 0.6 ms at tt |
 
 Device evaluation takes about 70% of a whole-macro transient, and at the 0.1 us bound about half of a settled period's 557 time points lie in its quiet part, where the bound sets the step. The other half fall around the eight switching events of a period.
+
+## Sequencer flow
+
+`bash flow/run_flow.sh` takes rtl/coeta_sequencer.sv through the stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc) and reads the routed design back in one OpenROAD session (flow/report.tcl). The flow repairs and times two views, sky130_fd_sc_hd__ss_100C_1v60 (slow) and sky130_fd_sc_hd__ff_n40C_1v95 (fast), with the 32.768 kHz clock and a 5% derate, early and late. RST_N reaches only the reset synchroniser's asynchronous clears, so the SDC sets it false. The other inputs have a minimum input delay of zero. The clock tree is built from clkbuf_2 and clkbuf_4, since the flow's own choice (a clkbuf_16 root and 16 clkbuf_16 branches for 118 flip-flops) drew 0.40 uA in all at typical. The figures below come from the routed layout of the run of 2026-12-24 (`signoff sim signoff/coeta.toml flow --corner tt`, the `flow` bench, which runs the same script).
+
+| Figure | Value | Source |
+|---|---|---|
+| Routing DRC and antenna violations | 0 | detailed router's report, check_antennas |
+| Worst setup slack | 24409.58 ns (slow), 24412.77 ns (fast) | report_checks on the routed netlist with its SPEF |
+| Worst hold slack | 0.5662 ns (slow), 0.1031 ns (fast) | same |
+| Standard cells | 593, taps included, fill excluded | flow metrics |
+| Cell area | 5770.5 um2 on a die of 11316.7 um2 | flow metrics |
+| Current from VDD at 32.768 kHz | 0.35 uA (internal 237 nW, switching 74 nW, leakage 325 nW) | report_power at sky130_fd_sc_hd__tt_025C_1v80, 0.1 transitions a clock period on every input |
+| Leakage at ff | 3.88 uA | cell_leakage_power of sky130_fd_sc_hd__ff_100C_1v95 summed over the 1442 placed cells |
+
+The leakage at ff is an upper bound for 70 C, since the kit's hottest ff view is at 100 C. You add it, with the current above, to the analog macro's own figures to get the VDD pin's total.
+
+### The sequencer misses its current budget
+
+The budget allows the sequencer 0.1 uA at typical, and the routed design draws 0.35 uA (run above). The 118 flip-flops cause most of it. Their clock pins and the clock tree take 0.24 uW of internal power at the clock rate, and the flip-flops alone leak 0.32 uW at tt. At ff and 100 C the flip-flops leak 4.4 uW of the 7.6 uW total, and the 98 delay cells (clkdlybuf4s15_1 and dlygate4sd3_1) that the flow's hold repair puts on the inputs add 1.4 uW, because the SDC gives the inputs no minimum delay. This build does not fix it. Two things would lower it: fewer flip-flops (48 of the 118 register the rotation lines, which a decoder after the 4-bit state could drive if it is shown glitch-free at the switches), and a minimum input delay that matches the always-on domain's own clock-to-output time.
+
+### Sequencer bench
+
+tests/rtl/sequencer_tb.sv runs the model (model/coeta_model.sv) around the RTL, with the parameter file tests/cases/sequencer_params.txt that `make sequencer-params` writes from the model bench at tt. It checks each phase of every conversion, READY's cycle, PD at every cycle of a wake-up and of two conversions (held and as one-period pulses), an RST_N pulse at every cycle of a wake-up and a conversion, and TRIM moved at every cycle. With the model it also checks that OUT is at VSS in power-down, moves only in the precharge and the hold, lies in its band at each READY and within 0.5% of its value three conversions later. The run of 2026-12-24 (`signoff sim signoff/coeta.toml sequencer --corner tt`) made 365030 checks with no failure, and the reset test left no output unknown. The planted fault tests/faults/trim_single_sample.patch, applied to a copy and run through the same command, gave 40 failures.
