@@ -104,9 +104,11 @@ def check_conversions(time, signal):
     return records
 
 
-def check_segments(time, signal, power_down, supply_low):
+def check_segments(time, signal, power_down, supply_low, start=0.0):
     """Latched code and VZ in a run that has no REF step: returns the number of segments checked.
 
+    Nothing before start is judged: a run starts from an operating point in which the
+    sequencer's outputs are undefined until reset has been released.
     From each close of LAT to the next opening, a power-down (power_down above half the
     supply) or the supply falling below supply_low, the latched code must equal the code on
     TQ when LAT closed. No conversion reaches its REF step, so VZ must stay low wherever
@@ -114,7 +116,7 @@ def check_segments(time, signal, power_down, supply_low):
     """
     vdd = signal["vdd"]
     lat, vz = share(signal["lat"], vdd), share(signal["vz"], vdd)
-    down = share(power_down, vdd) > 0.5
+    down = (share(power_down, vdd) > 0.5) | (time < start)
     low = vdd < supply_low
     latched = codes([share(signal[f"b{bit}"], vdd) for bit in range(BITS)])
     released = codes([share(signal[f"tq{bit}"], vdd) for bit in range(BITS)])

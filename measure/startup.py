@@ -159,7 +159,10 @@ def main(argv):
     latch_time, latch = read_wrdata(args.latch, LATCH_NAMES)
     if not np.array_equal(latch_time, time):
         raise MeasureError(f"{args.latch} and {args.data} have different time points")
-    segments = check_segments(time, latch, signal["pdi"], 0.9 * args.vdd)
+    releases = crossings(time, signal["rst_n"], args.vdd / 2, rising=True)
+    if releases.size == 0:
+        raise MeasureError("RST_N is never released")
+    segments = check_segments(time, latch, signal["pdi"], 0.9 * args.vdd, start=float(releases[0]))
     print(f"latch check: the code held in {segments} segments from LAT's close, VZ low throughout")
     report(startup_figures(time, signal, args.vdd))
 

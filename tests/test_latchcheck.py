@@ -191,3 +191,11 @@ def test_segments_with_a_hold_fail():
     time, signal = record(codes=(256,))
     with pytest.raises(MeasureError, match="a hold closes"):
         check_segments(time, signal, np.zeros_like(time), 0.9 * VDD)
+
+
+def test_segments_ignore_the_start():
+    print("VZ high at the operating point, before reset is released, is not judged")
+    time, signal, power_down = segments(vz_at=0.0)
+    with pytest.raises(MeasureError, match="VZ high"):
+        check_segments(time, signal, power_down, 0.9 * VDD)
+    assert check_segments(time, signal, power_down, 0.9 * VDD, start=0.2 * PERIOD) > 0
