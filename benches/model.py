@@ -24,6 +24,7 @@ STATES = 16
 BITS = 9
 HOLD_LEVEL = 0.600
 MODEL_SOURCES = ["rtl/coeta_sequencer.sv", "model/coeta_model.sv", "model/coeta_model_tb.sv"]
+SETTINGS = ROOT / "benches" / "model_settings.inc"
 
 DC_DECK = """* Coeta model bench: core states, VCM, OTA and unit cell
 .include {header}
@@ -111,6 +112,14 @@ xload vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 p
 cready ready 0 50f
 .end
 """
+
+
+def tran_step():
+    """The transient step of benches/model_settings.inc."""
+    found = re.search(r"(?m)^\.param\s+tran_step\s*=\s*(\S+)", SETTINGS.read_text())
+    if not found:
+        raise MeasureError(f"{SETTINGS} sets no tran_step")
+    return found[1]
 
 
 def log(message):
@@ -266,11 +275,14 @@ def set_code(session, code, vdd):
 
 
 def check_code(session, code, vdd, label):
-    """The latched CDAC code and VZ, read at the end of the conversion."""
+    """The latched CDAC code held through the conversion, VZ low through the samples, the hold closed."""
+    start, stop = trim.PERIOD, 18 * trim.PERIOD - 0.5e-6
     for bit in range(BITS):
-        session.send(f"meas tran b{bit}_level find v(xdut.b{bit}) at={trim.READ_AT:.6e}")
-        if (session.value(f"b{bit}_level") > vdd / 2) != bool(code >> bit & 1):
-            raise MeasureError(f"CDAC bit {bit} differs from code {code} in {label}")
+        high = bool(code >> bit & 1)
+        session.send(f"meas tran b{bit}_edge {'min' if high else 'max'} v(xdut.b{bit}) from={start:.6e} to={stop:.6e}")
+        if (session.value(f"b{bit}_edge") > vdd / 2) != high:
+            raise MeasureError(f"CDAC bit {bit} left its level for code {code} between period 1 and the end of the "
+                               f"hold in {label}")
     session.send(f"meas tran vz_early max v(xdut.vz) from=0 to={trim.LAST_SAMPLE:.6e}")
     if session.value("vz_early") > vdd / 2:
         raise MeasureError(f"VZ rose before the REF step in {label}")
@@ -313,11 +325,11 @@ def integrator_blocks(folder, vdd, caps, blocks):
     top = (ROOT / "analog" / "coeta.sp").read_text()
     rotation, lines = rotation_pins(vdd)
     deck = BLOCK_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                             settings=trim.SETTINGS, path=integrator_path(top), half=f"{trim.PERIOD / 2:.6e}",
+                             settings=SETTINGS, path=integrator_path(top), half=f"{trim.PERIOD / 2:.6e}",
                              low=f"{trim.PERIOD / 2 - 3e-9:.6e}", period=f"{trim.PERIOD:.6e}", trim=trim_lines(),
                              pins=" ".join(f"trim{bit}" for bit in range(BITS)), rotation=rotation, lines=lines)
     ci_units = caps["ci_fixed_units"] + sum(caps[f"cdac_bit{bit}_units"] for bit in range(BITS) if not MID_CODE >> bit & 1)
-    step = trim.tran_step()
+    step = tran_step()
 
     def body(session):
         session.send("save v(out) v(xdut.sum) v(xdut.otaout) v(xdut.vz) v(xdut.hold) v(vcore) "
@@ -406,10 +418,10 @@ TERMS = ["out_v", "term_core_v", "term_kick_v", "term_offset_v", "term_vcm_v", "
 def macro_conversions(folder, vdd):
     """One conversion of the whole macro from an active operating point a temperature, at mid-code."""
     deck = trim.DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                            settings=trim.SETTINGS, half=f"{trim.PERIOD / 2:.6e}", low=f"{trim.PERIOD / 2 - 3e-9:.6e}",
+                            settings=SETTINGS, half=f"{trim.PERIOD / 2:.6e}", low=f"{trim.PERIOD / 2 - 3e-9:.6e}",
                             period=f"{trim.PERIOD:.6e}", trim=trim_lines(),
                             pins=" ".join(f"trim{bit}" for bit in range(BITS)))
-    step = trim.tran_step()
+    step = tran_step()
 
     def body(session):
         session.send(trim.SAVED + " " + " ".join(f"v(xdut.b{bit})" for bit in range(BITS)))

@@ -577,3 +577,72 @@ The clean-clone CI run of 91aabd7 (this build's design) took 2806 s, 46.8 minute
 | codes, codes_change | One deck with a second conversion at 511, checked at slow_cold | about 20 job-min |
 | wake | Stop one conversion earlier, at 73.2 periods, if the ripple row can be judged on one settled conversion | about 5 job-min |
 | swdrv | One inverter a rotation line, once the failure above is traced | about a tenth of every whole-macro run |
+
+## Model
+
+The real-number model, model/coeta_model.sv, wraps the RTL sequencer (instance `sequencer`) and turns its enables into the integrator's equation. It runs in Icarus (`iverilog -g2012`) and reads its parameters from a text file named by `+coeta_params=PATH`, one `name = value` a line. A missing file, a missing name or a line it cannot read stops it with `$fatal`.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n, pd, dem_en, trim[8:0] | input | as the macro's pins |
+| temp_c | input, real | die temperature in C |
+| out | output, real | OUT in V, VSS in power-down |
+| ready | output | the sequencer's READY |
+
+At each falling edge with SMP_EN high the model takes VCORE of the rotation state that the sequencer selected, at temp_c, plus the Cs kick residue. At the REF step it forms OTAOUT from the terms below, the hold copies it to OUT, PRE_EN pulls OUT towards VCORE with the precharge time constant, and PD or RST_N clears OUT. Every parameter that depends on temperature is given at 0, 27 and 70 C and interpolated through the three points.
+
+| Term | Equation | Parameters and their block run |
+|---|---|---|
+| core | G(code)·mean(VCORE), G = 16·Cs/Ci(code) | the 16 static states, refgen with biasgen and Cs at DC (blocks_dc) |
+| kick | G·(VCORE at the sampling edge - VCORE static) | the integrator path on the core held in state 0, VCORE read at the 16 sampling edges (blocks_integrator) |
+| offset | (1 + G)·Vos | two OTA copies closed through 100 MOhm dividers at 0.55 V and 0.65 V out, INP at VSS (blocks_dc) |
+| gain | OUT·(1 + G)/A, subtracted | the same two OTA points |
+| vcm | -Cp·VCM/Ci(code) | VCM at DC; Cp from the REF step of blocks_integrator, Ci·(dOTAOUT/dSUM - 1) |
+| injection | Q/Ci(code) | what is left of the blocks_integrator result after the terms above |
+
+Cs, Ci's fixed part and the CDAC bits are unit cells counted in the netlist that the bench simulates, and the unit cell, Ch and the gate load are measured by a 1 kHz AC point. The model's core has no start-up dynamics beyond its output resistance into its load, so it says nothing about the wake-up time; READY comes from the RTL's own count.
+
+### Model bench
+
+`signoff sim signoff/coeta.toml model --corner CORNER` runs benches/model.py, which makes the parameter file in its run folder (coeta_params.txt), runs the model at 0, 27 and 70 C at mid-code, and runs one conversion of the whole macro at each temperature from an active operating point, as the trim bench does. error_mv is the largest |model - transistor| of the three, and tc_out_ppm is OUT's box coefficient, (max - min)/OUT(27 C)/70 C, from the three transistor conversions. The bench prints each term at each temperature. It fails by name when a latched CDAC bit leaves its level between period 1 and the end of the hold, when VZ rises before the REF step or the hold never closes, in the block run and in the macro conversion alike, and when an operating point needs more than ngspice's dynamic gmin stepping. Every operating point of this design (54 in the DC deck, one a transient) takes that first stepping route after the direct iteration, so the bench counts those and fails on a failed dynamic stepping, true gmin stepping, source stepping or a transient operating point.
+
+The block run that gives Cp, the kick residue and the switch charge is a conversion of the integrator path (analog/coeta.sp without refgen) on the core held in state 0, which is the DEM-off conversion of the macro. At a corner the 16 states lie within a few microvolts of each other, so the model's result there is close to that block run; the macro conversion then checks the rotation, the sequencing and the sampling of a rotating core against it.
+
+| Corner (refgen extracted) | Model OUT at 0, 27, 70 C (V) | Transistor OUT at 0, 27, 70 C (V) | error_mv | tc_out_ppm | Bench time |
+|---|---|---|---|---|---|
+| tt | 0.596922, 0.597355, 0.598853 | 0.596919, 0.597346, 0.598839 | 0.0137 | 45.9 | 7.8 min |
+
+These come from `signoff sim signoff/coeta.toml model --corner tt` on 2026-12-24.
+
+### Why OUT drifts twice as much as the core
+
+At tt OUT moves by 1.92 mV from 0 C to 70 C (45.9 ppm/C, model bench, transistor conversions), against 25.5 ppm/C for the mean of the 16 core states (tc bench). The model splits the move as follows (model bench, tt, 2026-12-24).
+
+| Term | 0 C (mV) | 70 C (mV) | Change (mV) | Share of OUT's coefficient (ppm/C) |
+|---|---|---|---|---|
+| core, G·mean(VCORE) | 602.630 | 603.689 | +1.059 | 25.2 |
+| vcm, -Cp·VCM/Ci | -4.338 | -3.538 | +0.800 | 19.0 |
+| injection | -0.059 | +0.027 | +0.086 | 2.0 |
+| offset, (1 + G)·Vos | 0.812 | 0.844 | +0.032 | 0.8 |
+| kick | -1.924 | -1.958 | -0.033 | -0.8 |
+| gain | -0.199 | -0.211 | -0.012 | -0.3 |
+
+The summing-node term carries nearly all of the difference. VCM falls from 0.3486 V at 0 C to 0.2904 V at 70 C (biasgen's lvt diode), and Cp is about 25 unit cells (230 fF, of which 150 fF is the estimated SUM wire load), 1.24% of Ci at mid-code, so the term rises by 0.80 mV. A VCM with a flat temperature coefficient, or a smaller summing node, would bring OUT's coefficient close to the core's.
+
+### Cs kick residue
+
+With the core held in state 0 under the integrator path, VCORE at the sampling edge sits 2.43 mV (tt), 3.74 mV (slow_cold) and 1.59 mV (fast_hot) below its static level at 0 C (model bench, blocks_integrator, refgen extracted). The budget is 50 uV. The residue changes by under 0.05 mV over temperature, so the trim takes it out and it moves OUT's coefficient by under 1 ppm/C, but it is 1.9 mV of OUT at tt, which a model without it would have missed against the 2 mV row.
+
+### Records on the model
+
+`make model-records` runs the 512-code transfer, OUT over 0 C to 70 C in 1 C steps and a thousand power-down and wake cycles on the model alone, writes each record and its figures to build/model/ and prints the figures. Give `MODEL_PARAMS=PATH` to take the parameters of a model bench run; without it the target runs the model bench at tt first. With the parameters of the tt run above:
+
+| Record | Result |
+|---|---|
+| transfer | OUT 0.530255 V at code 0, 0.597355 V at 256, 0.683529 V at 511; each step, scaled to a part trimmed at its own code, from 0.263 mV to 0.339 mV, 0.297 mV at code 256; steps from 0.776 to 1.289 mean steps |
+| temperature | 0.596922 V at 0 C, 0.597354 V at 27 C, 0.598851 V at 70 C, 46.1 ppm/C |
+| cycles | 1000 cycles, PD held 2 to 8 periods from 0 to 22 periods into a conversion; READY 33 rising edges after the one that samples PD low every time, OUT at READY within 0.5% of its settled value every time |
+
+### Model steps and its fault
+
+benches/model_steps.py reads the capacitors from the netlist, runs the DC block deck at the corner, and runs the model's 512-code transfer at the corner's temperature in a few seconds of Icarus. Its summing-node parasitic is the SUM wire load alone, and it leaves out the kick and the switch charge, which need the integrator's transient. The project rows model_step_low and model_step_high hold every step between 0.5 and 1.5 mean steps, so a lost, stuck or mis-sized CDAC bit fails. The fault cdac_bit4_units draws bit 4 from the 8-unit group, and the transfer then falls by about nine mean steps at code 16 (step_min_ratio -9.0 at tt).
