@@ -604,34 +604,42 @@ Cs, Ci's fixed part and the CDAC bits are unit cells counted in the netlist that
 
 ### Model bench
 
-`signoff sim signoff/coeta.toml model --corner CORNER` runs benches/model.py, which makes the parameter file in its run folder (coeta_params.txt), runs the model at 0, 27 and 70 C at mid-code, and runs one conversion of the whole macro at each temperature from an active operating point, as the trim bench does. error_mv is the largest |model - transistor| of the three, and tc_out_ppm is OUT's box coefficient, (max - min)/OUT(27 C)/70 C, from the three transistor conversions. The bench prints each term at each temperature. It fails by name when a latched CDAC bit leaves its level between period 1 and the end of the hold, when VZ rises before the REF step or the hold never closes, in the block run and in the macro conversion alike, and when an operating point needs more than ngspice's dynamic gmin stepping. Every operating point of this design (54 in the DC deck, one a transient) takes that first stepping route after the direct iteration, so the bench counts those and fails on a failed dynamic stepping, true gmin stepping, source stepping or a transient operating point.
+`signoff sim signoff/coeta.toml model --corner CORNER` runs benches/model.py, which makes the parameter file in its run folder (coeta_params.txt), runs the model at 0, 27 and 70 C at mid-code, and runs one conversion of the whole macro at each temperature from an active operating point, as the trim bench does. error_mv is the largest |model - transistor| of the three, and tc_out_ppm is OUT's box coefficient, (max - min)/OUT(27 C)/70 C, from the three transistor conversions. The bench prints each term at each temperature. It fails by name when a latched CDAC bit leaves its level between period 1 and the end of the hold, when VZ rises before the REF step or the hold never closes, in the block run and in the macro conversion alike, and when an operating point needs more than ngspice's dynamic gmin stepping. Every operating point of this design takes that first stepping route after a failed direct iteration (all 54 of the DC deck and each transient's), so the bench counts those and fails on a failed dynamic stepping, true gmin stepping, source stepping or a transient operating point.
+
+Both transient decks run at benches/model_settings.inc, Gear at trtol=1, because the trim bench's trtol=3 lost a latched CDAC bit in the macro conversion at 27 C at fast_hot (bit 8) and slow_cold (bit 0), which the bench's code check caught (Trim latch flip below). At trtol=1 each conversion takes about 1.5 to 2.5 minutes, against 1 to 1.5 at trtol=3.
 
 The block run that gives Cp, the kick residue and the switch charge is a conversion of the integrator path (analog/coeta.sp without refgen) on the core held in state 0, which is the DEM-off conversion of the macro. At a corner the 16 states lie within a few microvolts of each other, so the model's result there is close to that block run; the macro conversion then checks the rotation, the sequencing and the sampling of a rotating core against it.
 
 | Corner (refgen extracted) | Model OUT at 0, 27, 70 C (V) | Transistor OUT at 0, 27, 70 C (V) | error_mv | tc_out_ppm | Bench time |
 |---|---|---|---|---|---|
-| tt | 0.596922, 0.597355, 0.598853 | 0.596919, 0.597346, 0.598839 | 0.0137 | 45.9 | 7.8 min |
+| tt | 0.597058, 0.597534, 0.598933 | 0.597060, 0.597530, 0.598930 | 0.0041 | 44.7 | 8.7 min |
+| slow_cold | 0.604734, 0.604848, 0.605886 | 0.604755, 0.604815, 0.605873 | 0.0337 | 26.4 | 10.9 min |
+| fast_hot | 0.589692, 0.590646, 0.592770 | 0.589690, 0.590643, 0.592766 | 0.0036 | 74.4 | 10.9 min |
 
-These come from `signoff sim signoff/coeta.toml model --corner tt` on 2026-12-24.
+These come from `signoff sim signoff/coeta.toml model --corner CORNER` on 2026-12-24, slow_cold and fast_hot run side by side, with the settings above. The bench takes about 11 minutes a corner, over the 8 job-minutes that the CI budget gives it, because of trtol=1; the trim latch's fix would let it return to trtol=3 (about 8 minutes at tt). OUT's coefficient at fast_hot, 74.4 ppm/C, is above the 60 ppm/C stretch row, which the tc bench judges on the core alone.
 
 ### Why OUT drifts twice as much as the core
 
-At tt OUT moves by 1.92 mV from 0 C to 70 C (45.9 ppm/C, model bench, transistor conversions), against 25.5 ppm/C for the mean of the 16 core states (tc bench). The model splits the move as follows (model bench, tt, 2026-12-24).
+At tt OUT moves by 1.87 mV from 0 C to 70 C (44.7 ppm/C, model bench, transistor conversions), against 25.5 ppm/C for the mean of the 16 core states (tc bench). The model splits the move as follows (model bench, tt, 2026-12-24).
 
 | Term | 0 C (mV) | 70 C (mV) | Change (mV) | Share of OUT's coefficient (ppm/C) |
 |---|---|---|---|---|
-| core, G·mean(VCORE) | 602.630 | 603.689 | +1.059 | 25.2 |
-| vcm, -Cp·VCM/Ci | -4.338 | -3.538 | +0.800 | 19.0 |
-| injection | -0.059 | +0.027 | +0.086 | 2.0 |
+| core, G·mean(VCORE) | 602.630 | 603.689 | +1.059 | 25.3 |
+| vcm, -Cp·VCM/Ci | -4.329 | -3.546 | +0.783 | 18.7 |
+| injection | 0.065 | 0.111 | +0.046 | 1.1 |
 | offset, (1 + G)·Vos | 0.812 | 0.844 | +0.032 | 0.8 |
-| kick | -1.924 | -1.958 | -0.033 | -0.8 |
+| kick | -1.921 | -1.954 | -0.032 | -0.8 |
 | gain | -0.199 | -0.211 | -0.012 | -0.3 |
 
-The summing-node term carries nearly all of the difference. VCM falls from 0.3486 V at 0 C to 0.2904 V at 70 C (biasgen's lvt diode), and Cp is about 25 unit cells (230 fF, of which 150 fF is the estimated SUM wire load), 1.24% of Ci at mid-code, so the term rises by 0.80 mV. A VCM with a flat temperature coefficient, or a smaller summing node, would bring OUT's coefficient close to the core's.
+The summing-node term carries nearly all of the difference. VCM falls from 0.3486 V at 0 C to 0.2904 V at 70 C (biasgen's lvt diode), and Cp is about 25 unit cells (230 fF, of which 150 fF is the estimated SUM wire load), 1.23% of Ci at mid-code, so the term rises by 0.78 mV. A VCM with a flat temperature coefficient, or a smaller summing node, would bring OUT's coefficient close to the core's. At fast_hot the same two terms give 74.4 ppm/C at OUT.
 
 ### Cs kick residue
 
 With the core held in state 0 under the integrator path, VCORE at the sampling edge sits 2.43 mV (tt), 3.74 mV (slow_cold) and 1.59 mV (fast_hot) below its static level at 0 C (model bench, blocks_integrator, refgen extracted). The budget is 50 uV. The residue changes by under 0.05 mV over temperature, so the trim takes it out and it moves OUT's coefficient by under 1 ppm/C, but it is 1.9 mV of OUT at tt, which a model without it would have missed against the 2 mV row.
+
+### Trim latch flip at trtol=3
+
+In the macro conversion at fast_hot and 27 C (model bench deck, trim bench settings, refgen extracted, code 256), B8 fell from 1.98 V to 0.04 V at 6.0056 periods, about 170 ns after the rising edge of period 6, within one time step of about 10 ns. LAT and lat_en stayed at 0 V, lat_en_n and TQ8 at 1.98 V, and the latch's storage node fell with B8, so the rest of the conversion ran at code 0. The same deck at 0 C kept the bit, and slow_cold lost bit 0 at 27 C. The run was the bench's own macro deck, rerun alone in ngspice's pipe mode with B8, LAT, lat_en, TQ8 and the storage node saved. Rerun at trtol=1 (Gear, 0.2 us bound), B8 stayed between 1.925 V and 1.989 V and OUT came out at 0.590643 V. The flip is in swdrv's sd_latch with its enable low and its input still, as in the D1 runs of the design review, so the trim bench, which runs at trtol=3, can meet it too; it needs the latch's own fix, and until then the model bench keeps trtol=1.
 
 ### Records on the model
 
@@ -639,10 +647,12 @@ With the core held in state 0 under the integrator path, VCORE at the sampling e
 
 | Record | Result |
 |---|---|
-| transfer | OUT 0.530255 V at code 0, 0.597355 V at 256, 0.683529 V at 511; each step, scaled to a part trimmed at its own code, from 0.263 mV to 0.339 mV, 0.297 mV at code 256; steps from 0.776 to 1.289 mean steps |
-| temperature | 0.596922 V at 0 C, 0.597354 V at 27 C, 0.598851 V at 70 C, 46.1 ppm/C |
+| transfer | OUT 0.530414 V at code 0, 0.597534 V at 256, 0.683734 V at 511; each step, scaled to a part trimmed at its own code, from 0.263 mV to 0.339 mV, 0.297 mV at code 256; steps from 0.776 to 1.289 mean steps |
+| temperature | 0.597058 V at 0 C, 0.597533 V at 27 C, 0.598931 V at 70 C, 44.8 ppm/C |
 | cycles | 1000 cycles, PD held 2 to 8 periods from 0 to 22 periods into a conversion; READY 33 rising edges after the one that samples PD low every time, OUT at READY within 0.5% of its settled value every time |
+
+The model's first conversion after a wake-up gives the settled result, so the cycle record checks READY's count, the precharge, the hold and the clear rather than any settling of the core.
 
 ### Model steps and its fault
 
-benches/model_steps.py reads the capacitors from the netlist, runs the DC block deck at the corner, and runs the model's 512-code transfer at the corner's temperature in a few seconds of Icarus. Its summing-node parasitic is the SUM wire load alone, and it leaves out the kick and the switch charge, which need the integrator's transient. The project rows model_step_low and model_step_high hold every step between 0.5 and 1.5 mean steps, so a lost, stuck or mis-sized CDAC bit fails. The fault cdac_bit4_units draws bit 4 from the 8-unit group, and the transfer then falls by about nine mean steps at code 16 (step_min_ratio -9.0 at tt).
+benches/model_steps.py reads the capacitors from the netlist, runs the DC block deck at the corner, and runs the model's 512-code transfer at the corner's temperature in Icarus, about 15 s a corner in all. Its summing-node parasitic is the SUM wire load alone, and it leaves out the kick and the switch charge, which need the integrator's transient. The project rows model_step_low and model_step_high hold every step between 0.5 and 1.5 mean steps, so a lost, stuck or mis-sized CDAC bit fails. The fault cdac_bit4_units draws bit 4 from the 8-unit group, and the transfer then falls by about nine mean steps at code 16 (step_min_ratio -9.0 at tt).
