@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 import trim  # noqa: E402
 from measure.model import (agreement, box_tc_ppm, check_solver, dynamic_gmin_count, injection_units, offset_at_zero,  # noqa: E402
-                           ota_point, read_values, step_capacitance)
+                           ota_point, read_values, solver_fallbacks, step_capacitance)
 from measure.trimcode import MID_CODE, capacitor_units  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -185,7 +185,7 @@ def run_batch(folder, name, deck):
         raise MeasureError(f"ngspice exited with {result.returncode} in {name}; see {name}.log")
     check_solver(text, name)
     log(f"{name}: done in {time.monotonic() - start:.0f} s, {dynamic_gmin_count(text)} operating points "
-        "by dynamic gmin stepping and none further")
+        f"by dynamic gmin stepping, {len(solver_fallbacks(text))} lines of further routes, each search completed")
     return text
 
 
@@ -301,7 +301,8 @@ def run_session(folder, name, deck, body):
         session.close()
         text = (folder / f"{name}.log").read_text()
         check_solver(text, name)
-        log(f"{name}: {dynamic_gmin_count(text)} operating points by dynamic gmin stepping and none further")
+        log(f"{name}: {dynamic_gmin_count(text)} operating points by dynamic gmin stepping, "
+        f"{len(solver_fallbacks(text))} lines of further routes, each search completed")
 
 
 def rotation_pins(vdd, state=0):

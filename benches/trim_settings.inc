@@ -4,15 +4,13 @@
 * 2.2 mV at 27 C (seed 1, tt). It runs at trtol=3: against trtol=1 that moved the DEM-on
 * error figures of seeds 1 and 3 at tt by 0.027 points or less, under 4% of the accuracy
 * rows' margin of about 0.7 points, and took a fifth to a third off each conversion.
-.option klu trtol=3 method=gear gmin=1e-15
-
-* gmin is 1e-15 S as in the whole-macro decks, since 1e-12 S across every junction moved
-* the held OUT by -37 uV a period at slow_cold (droop bench).
-
-* Gear integration, because the trapezoidal rule at 0.2 us left a point-to-point ringing on
-* phasegen's VZ latch that flipped it with its set and clear idle (samples 2 and 15 of the
-* clean-clone run of e44ee95). Gear at 0.2 us kept the latch at rest in both, and moved a
-* first conversion by 41 uV or less against the trapezoidal rule.
+* Gear with chgtol at 1e-15 C, as in the whole-macro decks, because a minimum latch node
+* holds less charge than the default chgtol of 1e-14 C, so the truncation check did not
+* watch it: with the trapezoidal rule, and with Gear at the default chgtol, trim and VZ
+* latches took their other state within one step with every input still (samples 2 and 15
+* of e44ee95, samples 11 and 16 of 8b9fe19). gmin is 1e-15 S as in the whole-macro decks,
+* since 1e-12 S across every junction moved the held OUT by -37 uV a period at slow_cold.
+.option klu trtol=3 method=gear chgtol=1e-15 gmin=1e-15
 
 * The step is a bound only, since the truncation error sets the step. At 0.5 us and 1 us
 * OUT moved by 9 uV and 16 uV against 0.2 us and the conversion took no less time.

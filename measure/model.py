@@ -26,13 +26,39 @@ def dynamic_gmin_count(text):
     return len(re.findall(r"(?m)^(?:Note: )?Dynamic gmin stepping completed\s*$", text))
 
 
+# Events of ngspice's operating-point search: each search that needs help starts with dynamic
+# gmin stepping, and a failed route must be followed by a completed one before the next search
+SEARCH_EVENT = re.compile(r"(?mi)^.*?(starting dynamic gmin stepping|gmin stepping failed|source stepping failed"
+                          r"|stepping completed)")
+
+
+def unfinished_searches(text):
+    """Lines of failed stepping routes after which the same search completed no other route."""
+    unfinished, pending = [], None
+    for found in SEARCH_EVENT.finditer(text):
+        event = found[1].lower()
+        if event.startswith("starting dynamic"):
+            if pending:
+                unfinished.append(pending)
+            pending = None
+        elif event.endswith("failed"):
+            pending = found[0].strip()
+        else:
+            pending = None
+    if pending:
+        unfinished.append(pending)
+    return unfinished
+
+
 def check_solver(text, what):
-    """Fail on an ngspice error or on an operating point that fell back to stepping."""
+    """Fail on an ngspice error, a transient operating point, or a search that ended on a failed route."""
     if re.search(r"(?mi)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted", text):
         raise MeasureError(f"ngspice failed in {what}")
-    fallen = solver_fallbacks(text)
-    if fallen:
-        raise MeasureError(f"the operating point of {what} fell back to stepping: {fallen[0]}")
+    if re.search(r"(?i)transient op started", text):
+        raise MeasureError(f"the operating point of {what} fell back to a transient start")
+    unfinished = unfinished_searches(text)
+    if unfinished:
+        raise MeasureError(f"the operating point search of {what} ended on '{unfinished[0]}'")
 
 
 def read_values(text, names):

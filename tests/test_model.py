@@ -18,9 +18,29 @@ def test_fallback_lines_found():
     assert len(solver_fallbacks("Note: Transient op started\n")) == 1
     assert solver_fallbacks("Doing analysis at TEMP = 27\nNo. of Data Rows : 1\n") == []
     with pytest.raises(MeasureError):
-        check_solver("Note: Starting source stepping\n", "a deck")
+        check_solver("Note: Transient op started\n", "a deck")
     with pytest.raises(MeasureError):
         check_solver("Warning: Dynamic gmin stepping failed\n", "a deck")
+
+
+@pytest.mark.parametrize("log, fails", [
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+     "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", False),
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+     "Note: Starting source stepping\nWarning: source stepping failed\n", True),
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+     "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", True),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+     "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+     "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", False),
+])
+def test_search_judged_by_its_end(log, fails):
+    print("a search whose failed route another route completes passes; one that ends failed does not")
+    if fails:
+        with pytest.raises(MeasureError, match="ended on"):
+            check_solver(log, "a deck")
+    else:
+        check_solver(log, "a deck")
 
 
 def test_dynamic_gmin_counted_not_failed():
