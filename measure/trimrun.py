@@ -13,7 +13,7 @@ FAILURES = re.compile(r"(?mi)^\s*(error|fatal)\b|error:|timestep too small|simul
 STEPPING = re.compile(r"(?mi)^.*?\b(gmin stepping|source stepping) (failed|completed)")
 
 
-class TrimError(Exception):
+class TrimError(RuntimeError):
     """A conversion whose result cannot be used."""
 
 
