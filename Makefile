@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all setup tools rtl test wake signoff reference crossings plots clean
+.PHONY: all setup tools rtl test wake signoff reference crossings plot-runs plots clean
 
 all: setup rtl
 
@@ -54,9 +54,13 @@ signoff: tools rtl layout
 clean:
 	rm -rf build
 
-# Datasheet plots: tc and line at three corners, noise and wake at tt, the model's transfer
-PLOT_RUNS ?= build/plots
-plots: tools rtl layout
-	signoff sim $(CONFIG) tc line --corner tt,slow_cold,fast_hot -j $(JOBS) --out $(PLOT_RUNS)/corners
-	signoff sim $(CONFIG) noise wake --corner tt -j $(JOBS) --out $(PLOT_RUNS)/tt
-	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUNS)/corners $(PLOT_RUNS)/tt --transfer $(TRANSFER)
+# Datasheet plots
+# plot-runs simulates tc and line at three corners and noise and wake at tt; plots draws
+# from PLOT_RUNS, which can also be the output folder of a whole sign-off run.
+PLOT_RUNS ?= build/plots/corners build/plots/tt
+TRANSFER ?= build/model/transfer.txt
+plot-runs: tools rtl layout
+	signoff sim $(CONFIG) tc line --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/plots/corners
+	signoff sim $(CONFIG) noise wake --corner tt -j $(JOBS) --out build/plots/tt
+plots: setup
+	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUNS) --transfer $(TRANSFER)

@@ -103,7 +103,7 @@ echo "vcore_v = $&vcore"
 if icore_ua < 0.02
   echo "noise: the core sits at $&icore_ua uA a unit; no figure"
 else
-  noise v(VCORE) vdd dec 20 0.1 10 161
+  noise v(VCORE) vdd dec 20 0.1 10
   setplot noise1
   wrdata noise.dat onoise_spectrum
   setplot noise2

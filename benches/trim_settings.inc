@@ -10,7 +10,7 @@
 * latches took their other state within one step with every input still (samples 2 and 15
 * of e44ee95, samples 11 and 16 of 8b9fe19). gmin is 1e-15 S as in the whole-macro decks,
 * since 1e-12 S across every junction moved the held OUT by -37 uV a period at slow_cold.
-.option klu trtol=3 method=gear chgtol=1e-15 gmin=1e-15
+.option klu trtol=3 chgtol=1e-15 gmin=1e-15
 
 * The step is a bound only, since the truncation error sets the step. At 0.5 us and 1 us
 * OUT moved by 9 uV and 16 uV against 0.2 us and the conversion took no less time.

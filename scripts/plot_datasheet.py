@@ -111,17 +111,19 @@ def noise(runs, out):
 
 def transfer(path, out):
     """OUT over the 512 codes and the step between neighbours, from the model's record."""
-    data = np.loadtxt(path, comments="#", ndmin=2)
-    if data.shape[1] < 2 or data.shape[0] != 512:
-        raise MeasureError(f"{path} should hold 512 rows of code and OUT")
+    rows = [line.split()[1:3] for line in Path(path).read_text().splitlines() if line.startswith("code ")]
+    data = np.array(rows, dtype=float) if rows else np.zeros((0, 2))
+    if data.shape != (512, 2) or not np.array_equal(data[:, 0], np.arange(512)):
+        raise MeasureError(f"{path} should hold 512 lines 'code N OUT' for codes 0 to 511")
     codes, level = data[:, 0], data[:, 1]
-    step = np.diff(level) / level[256] * 0.600 * 1e3
+    # Each step as a part trimmed at that code sees it, with OUT there at 0.600 V
+    step = np.diff(level) / level[1:] * 0.600 * 1e3
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE, height_ratios=[3, 2])
     upper.plot(codes, level, color="tab:blue")
     upper.set_ylabel("OUT (V)")
     upper.grid(True, alpha=0.3)
     lower.plot(codes[1:], step, color="tab:red")
-    lower.set_ylabel("step (mV at 0.600 V)")
+    lower.set_ylabel("step (mV), trimmed part")
     lower.set_xlabel("trim code")
     lower.grid(True, alpha=0.3)
     upper.set_title("Trim transfer at tt, 27 C (real-number model)", fontsize=9)
