@@ -2,7 +2,7 @@
 
 REF_BENCHES ?= wake line codes startup powerdown
 REF_CORNERS ?= tt,slow_cold,fast_hot
-CROSS_BENCHES ?= tc loop ota phases
+CROSS_BENCHES ?= tc loop ota phases latch
 CROSS_CORNERS ?= ff_lowv_hot,ss_lowrc,ff_highrc
 JOBS ?= $(shell nproc)
 REF_OUT ?= build/reference
