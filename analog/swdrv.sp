@@ -15,7 +15,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps
 .ends
 
 * Inverter, trim enable line
-* Four times the minimum, for the nine latches' local enable pairs, about 100 fF of gates.
+* Four times the minimum, for the nine latches' local enable pairs, about 130 fF of gates.
 .subckt sd_enbuf a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -49,9 +49,10 @@ xna k a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 p
 * the storage nodes s_n and s, so the CDAC switch gates neither load nor kick them.
 .subckt sd_latch d lat_n q q_n vdd vss
 * enable pair, local
-* en drives two clock gates and the next inverter, about 20 fF
+* en drives two clock gates and the next inverter, about 20 fF; the 0.84 NMOS makes its
+* falling edge, which sets the overlap at the close, as fast as its rising edge
 xen_p en lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xen_n en lat_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xen_n en lat_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 * en_n drives two clock gates, about 8 fF; its delay is the overlap of the pair
 xenn_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xenn_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -191,7 +192,7 @@ xc15o c15_m SC_N15 VDD VSS sd_drv
 * Trim latch
 * The latch also follows TQ in power-down, so it never starts from an undefined state.
 * tlat_n is low while LAT or PD is high, and drives the nine local enable pairs (about
-* 100 fF of gates).
+* 130 fF of gates).
 xlen LAT_N PD_N lat_en VDD VSS sd_nand2
 xlenb lat_en tlat_n VDD VSS sd_enbuf
 xt0 TQ0 tlat_n B0 B0_N VDD VSS sd_latch

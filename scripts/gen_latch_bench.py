@@ -12,7 +12,7 @@ RESET_CODE = 256
 
 # Edge placement, from the rising clock edge that starts a period
 OUT_DELAY = 5e-9        # the stand-in's outputs move this long after a rising edge
-BEFORE_LAT = 0.6e-6     # an asynchronous event before LAT opens (LAT opens 1.2 us or later)
+BEFORE_LAT = 0.6e-6     # an asynchronous event before LAT opens (0.98 us after the edge at fast_hot)
 INSIDE_LAT = 8e-6       # the middle of LAT
 CLOSE = 20e-9           # before or after the falling clock edge that closes LAT
 LATE = 1e-6             # after a power-down release, before LAT opens

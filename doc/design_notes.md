@@ -577,3 +577,53 @@ The clean-clone CI run of 91aabd7 (this build's design) took 2806 s, 46.8 minute
 | codes, codes_change | One deck with a second conversion at 511, checked at slow_cold | about 20 job-min |
 | wake | Stop one conversion earlier, at 73.2 periods, if the ripple row can be judged on one settled conversion | about 5 job-min |
 | swdrv | One inverter a rotation line, once the failure above is traced | about a tenth of every whole-macro run |
+
+## Latches and integration settings
+
+### Why 8b9fe19 lost its trim code and VZ
+
+The clean-clone CI run of 8b9fe19 failed four runs (One inverter a rotation line, above). The cause is numerical: within one time step the simulator took a latch's other stable state as the solution. Trim samples 11 and 16 were rerun alone on 8b9fe19 (`python3 benches/trim.py` with the SIGNOFF_ variables of a `signoff sim signoff/coeta.toml trim --corner tt --samples 16` folder, the header's `.option seed` set to 11 and 16, refgen extracted, 2026-12-24) with the latch nodes saved, and gave the CI figures exactly:
+
+| Run | Time point | What moved, in one step |
+|---|---|---|
+| sample 11, 0 C, code 260: OUT 0.684782 V | 16.181 us to 16.186 us, 0.92 us after the falling clock edge of period 0 | the seven bits at 0 all went to 1; bit 0's storage node rose from 0 V to 1.10 V, and lat_en_n stood at 2.07 V, above the supply |
+| sample 16, 27 C, code 256: OUT 0.526405 V | 16.151 us to 16.157 us, 0.89 us after that edge | B8 and its storage node fell from 1.80 V to 0.08 V and 0.17 V with lat_en at 0 V and TQ8 at 1.80 V, then rang in alternating sign (5, -9, -3 mV) |
+
+Both jumps sit on phasegen's first delayed edge, with the latch closed and every input still, in a 5 ns to 6 ns step; no device in the latch can move a node that far that fast. The trim deck already ran Gear, at trtol=3. The line (tt) and codes (slow_cold) failures are the same kind of jump (design review, D1).
+
+ngspice's truncation check scales a capacitor's charge tolerance with max(|q|, chgtol), and a minimum latch node holds less than the default chgtol of 1e-14 C. Gear with trtol=1 and the default chgtol still let the new trim latch jump in the latch bench (below): at tt, bits took the new TQ code with LAT closed, 1.65 us into periods 3 and 10, each within one 5.9 ns step, and code_errors was 2. With chgtol at 1e-15 or 1e-16 no latch moved outside LAT.
+
+### Integration settings of the whole-macro decks
+
+benches/macro_settings.inc sets `method=gear chgtol=1e-15`; trtol stays at the 1 that the XSPICE devices force. The four failing runs, rerun on 8b9fe19 with these settings (refgen extracted, 2026-12-24; trim samples through benches/trim.py with TRIM_SETTINGS at trtol=1, Gear and chgtol=1e-15), kept their code and VZ at every time point:
+
+| Run on 8b9fe19 | Code at the CDAC and VZ | Figures |
+|---|---|---|
+| line, tt | 256 throughout; VZ high only in periods 16 and 17 | reg_mv_per_v 0.499 (CI 186.77) |
+| codes, slow_cold | 0, 256, 511, each taken inside LAT; VZ as above | OUT(256) 0.60711 V, ratio0 0.8881 (CI 0.5890 V, 0.9152) |
+| trim, sample 11 | 256, 260, 260, 256, 254 in its five conversions | error_0c_pct -0.039, error_70c_pct 0.252, dem_off_pct 0.213 |
+| trim, sample 16 | 256, 279, 279, 256, 302 | error_0c_pct -0.060, error_70c_pct 0.217, dem_off_pct 0.258 |
+
+With Gear alone, line at tt gave 0.3156 mV/V and codes at slow_cold OUT(256) 0.60708 V, both with the right code. The cost is in time points: line at tt on 8b9fe19 took 44,349 rows with the trapezoidal rule (CI settings), 53,040 with Gear and 76,464 with Gear and chgtol=1e-15; wake at tt on this build took 92,042 against 52,267. The trim samples went from about 7,300 to 15,000 points a conversion. benches/trim_settings.inc still runs trtol=3 with the default chgtol, the settings under which samples 11 and 16 lost their code; the trim bench has not been run on the new latches.
+
+### REF step latch (phasegen)
+
+VZ was a NAND SR latch gated by P1R. It is now a D latch of clocked inverters: the input inverter takes VCMZ_EN while P1R is high, a clocked inverter on the opposite phase holds it while P1R is low, and a NOR in the loop clears it while CLR is high. P1R_N leads P1R by one inverter, so while the two overlap only the PMOS halves (P1R rising) or only the NMOS halves (P1R falling) of input and feedback conduct, and neither edge has a fight. VZ and VZ_N are buffered from the storage nodes. VZ still changes only after P1R rises, one delay after CLK.
+
+### Trim latch (swdrv)
+
+The transmission-gate latch shared one 0.42/1 enable pair across nine latches (about 95 fF), held its state through a 0.42/2 feedback gate that beat the input NMOS when writing a 1, and had the CDAC switch gates on its storage nodes. Each bit is now a clocked-inverter latch like VZ, with its own enable pair made from one shared line (tlat_n, a 1.68/0.84 inverter after the LAT/PD NAND), so en_n lags en by one lightly loaded inverter; B and B_N are buffered from the storage nodes. The latch is still open while LAT or PD is high, so the code changes only inside LAT or in power-down. Ports and net names at the coeta level are unchanged.
+
+| Latch bench, schematic, 2026-12-24 | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| code_errors | 0 | 0 | 0 |
+| lat_overlap_ns, larger of opening and close, bits 0 and 8 | 0.56 | 0.81 | 0.44 |
+| write_open_ns, LAT rising to B0 | 5.43 | 7.70 | 4.26 |
+| write_data_ns, TQ0 inside LAT to B0 | 4.50 | 6.70 | 3.30 |
+| idd_pd_na, phasegen, swdrv and CDAC in power-down | 0.547 | 0.443 | 0.888 |
+
+The overlap is set by the close, where en_n rises through a 0.84/1 PMOS; with a 0.42 NMOS on en it was 0.86 ns at slow_cold. The phases deck meets phase_order and trim_latch_order at tt, slow_cold and fast_hot with the new blocks (schematic, 2026-12-24). Every new device is L = 1 um, like the rest of swdrv and phasegen. The old phasegen and swdrv in the same latch deck at fast_hot drew 0.895 nA in power-down against 0.888 nA, so the powerdown figure should move by about 0.01 nA or less.
+
+### Latch bench
+
+benches/latch.sp, written by scripts/gen_latch_bench.py, runs swdrv, phasegen and the CDAC with its switches on stand-in enables for 27 periods, with LAT in every period. TQ moves before LAT, inside it, and 20 ns before and after its close; PD rises at a clock edge, and RST_N (PDQ high and TQ at 256 at once) before, inside, at and just after the close of LAT; every bit is written both ways, and VDD steps by 0.18 V or 0.36 V in three holds. The deck reads the code on B and B_N and on the CDAC's bottom plates, and VZ, late in each period, and checks that none of them moves from the close of LAT until LAT_N (or P1R_N) starts to fall again. With the old phasegen and swdrv it also gives 0 errors at fast_hot. Its planted fault, tests/faults/trim_latch_neighbour_tq.patch, wires bit 3's latch to TQ2.
