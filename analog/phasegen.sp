@@ -36,6 +36,8 @@ xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 
 .ends
 
 * Two-input NOR
+* The series PMOS are twice the minimum width, so the stack pulls up like one minimum
+* PMOS; it drives only its own latch's gates.
 .subckt pg_nor2 a b y vdd vss
 xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xpb y b m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1

@@ -324,7 +324,7 @@ def control(reads, trim_windows):
              "v(xsd.xt0.en)", "v(xsd.xt0.en_n)", "v(xsd.xt8.en)", "v(xsd.xt8.en_n)"]
     saves += [f"v(B{b}) v(B{b}_N) v(xcdac.bot{b})" for b in range(9)]
     text = [".control\n", "set num_threads=1\n", "save " + " ".join(saves) + "\n",
-            f"tran 50n {stop * 1e6:.4f}u\n\n",
+            f"tran 200n {stop * 1e6:.4f}u\n\n",
             "* Threshold at half the corner's supply\n",
             f"meas tran vsupply find v(VDD) at={edge(1) * 1e6:.4f}u\n",
             "let vh = vsupply / 2\n\n",
