@@ -586,8 +586,8 @@ The clean-clone CI run of 8b9fe19 failed four runs (One inverter a rotation line
 
 | Run | Time point | What moved, in one step |
 |---|---|---|
-| sample 11, 0 C, code 260: OUT 0.684782 V | 16.181 us to 16.186 us, 0.92 us after the falling clock edge of period 0 | the seven bits at 0 all went to 1; bit 0's storage node rose from 0 V to 1.10 V, and lat_en_n stood at 2.07 V, above the supply |
-| sample 16, 27 C, code 256: OUT 0.526405 V | 16.151 us to 16.157 us, 0.89 us after that edge | B8 and its storage node fell from 1.80 V to 0.08 V and 0.17 V with lat_en at 0 V and TQ8 at 1.80 V, then rang in alternating sign (5, -9, -3 mV) |
+| sample 11, 0 C, code 260: OUT 0.684782 V | 16.181 us to 16.186 us, 0.93 us after the falling clock edge of period 0 | the seven bits at 0 all went to 1; bit 0's storage node rose from 0 V to 1.10 V, and lat_en_n stood at 2.07 V, above the supply |
+| sample 16, 27 C, code 256: OUT 0.526405 V | 16.151 us to 16.157 us, 0.89 us after that edge | B8 and its storage node fell from 1.80 V to 0.08 V and 0.17 V with lat_en at 0 V and TQ8 at 1.80 V, then rang about 0 V (5, -9, -3 mV) |
 
 Both jumps sit on phasegen's first delayed edge, with the latch closed and every input still, in a 5 ns to 6 ns step; no device in the latch can move a node that far that fast. The trim deck already ran Gear, at trtol=3. The line (tt) and codes (slow_cold) failures are the same kind of jump (design review, D1).
 
@@ -604,7 +604,7 @@ benches/macro_settings.inc sets `method=gear chgtol=1e-15`; trtol stays at the 1
 | trim, sample 11 | 256, 260, 260, 256, 254 in its five conversions | error_0c_pct -0.039, error_70c_pct 0.252, dem_off_pct 0.213 |
 | trim, sample 16 | 256, 279, 279, 256, 302 | error_0c_pct -0.060, error_70c_pct 0.217, dem_off_pct 0.258 |
 
-With Gear alone, line at tt gave 0.3156 mV/V and codes at slow_cold OUT(256) 0.60708 V, both with the right code. The cost is in time points: line at tt on 8b9fe19 took 44,349 rows with the trapezoidal rule (CI settings), 53,040 with Gear and 76,464 with Gear and chgtol=1e-15; wake at tt on this build took 92,042 against 52,267. The trim samples went from about 7,300 to 15,000 points a conversion. benches/trim_settings.inc still runs trtol=3 with the default chgtol, the settings under which samples 11 and 16 lost their code; the trim bench has not been run on the new latches.
+With Gear alone, line at tt gave 0.3156 mV/V and codes at slow_cold OUT(256) 0.60708 V, both with the right code. The cost is in time points: line at tt on 8b9fe19 took 44,349 rows with the trapezoidal rule (CI settings), 53,040 with Gear and 76,464 with Gear and chgtol=1e-15, about 45% more than Gear alone. The trim samples went from about 7,300 to 15,000 points a conversion. benches/trim_settings.inc still runs trtol=3 with the default chgtol, the settings under which samples 11 and 16 lost their code; the trim bench has not been run on the new latches.
 
 ### REF step latch (phasegen)
 
@@ -618,12 +618,22 @@ The transmission-gate latch shared one 0.42/1 enable pair across nine latches (a
 |---|---|---|---|
 | code_errors | 0 | 0 | 0 |
 | lat_overlap_ns, larger of opening and close, bits 0 and 8 | 0.56 | 0.81 | 0.44 |
-| write_open_ns, LAT rising to B0 | 5.43 | 7.70 | 4.26 |
+| write_open_ns, LAT rising to B0 | 5.43 | 7.70 | 4.25 |
 | write_data_ns, TQ0 inside LAT to B0 | 4.50 | 6.70 | 3.30 |
-| idd_pd_na, phasegen, swdrv and CDAC in power-down | 0.547 | 0.443 | 0.888 |
+| idd_pd_na, phasegen, swdrv and CDAC in power-down | 0.543 | 0.436 | 0.884 |
+| Wall time, three runs sharing eight cores with other work | 3.7 min | 3.0 min | 2.9 min |
 
-The overlap is set by the close, where en_n rises through a 0.84/1 PMOS; with a 0.42 NMOS on en it was 0.86 ns at slow_cold. The phases deck meets phase_order and trim_latch_order at tt, slow_cold and fast_hot with the new blocks (schematic, 2026-12-24). Every new device is L = 1 um, like the rest of swdrv and phasegen. The old phasegen and swdrv in the same latch deck at fast_hot drew 0.895 nA in power-down against 0.888 nA, so the powerdown figure should move by about 0.01 nA or less.
+The overlap is set by the close, where en_n rises through a 0.84/1 PMOS; with a 0.42 NMOS on en it was 0.86 ns at slow_cold. The phases deck meets phase_order and trim_latch_order at tt, slow_cold and fast_hot with the new blocks (schematic, 2026-12-24). Every new device is L = 1 um, like the rest of swdrv and phasegen. The old phasegen and swdrv in the same latch deck at fast_hot drew 0.895 nA in power-down against 0.888 nA (both at a 50 ns step bound), so the powerdown figure should move by about 0.01 nA or less; the powerdown bench has not been run.
+
+The whole macro with the new latches and settings (schematic with the extracted refgen, `signoff sim`, 2026-12-24) met every row that the two runs judge:
+
+| Run | Figures | Wall time |
+|---|---|---|
+| wake, tt | cycles 33, vout_v 0.59901, error_pct 0.00016, ripple_mv 0.2241, idd_ua 3.0735, sum_min_v -0.01665, period_us 30.518, hold_move_mv 0.0079, holds 3, vcore_min_v 0.2555, sensor_y_v 0.1453, sensor_trip_v 0.3842, sensor_margin_v 0.2389 | 16.8 min, 92,048 time points |
+| codes, slow_cold | read0 0.53918, read256 0.60713, read511 0.69565, ready_low 1.62, trim8_early 1.62, ratio0 0.88808, ratio511 1.1458, range_mv 154.63, step_mv 0.29739, step511_mv 0.39043 | 16.1 min, 91,588 time points |
+
+Both ran beside two other simulations on a shared machine; the CI run of 91aabd7 took 8.8 to 10.2 min for wake and 8.9 to 9.5 min for codes.
 
 ### Latch bench
 
-benches/latch.sp, written by scripts/gen_latch_bench.py, runs swdrv, phasegen and the CDAC with its switches on stand-in enables for 27 periods, with LAT in every period. TQ moves before LAT, inside it, and 20 ns before and after its close; PD rises at a clock edge, and RST_N (PDQ high and TQ at 256 at once) before, inside, at and just after the close of LAT; every bit is written both ways, and VDD steps by 0.18 V or 0.36 V in three holds. The deck reads the code on B and B_N and on the CDAC's bottom plates, and VZ, late in each period, and checks that none of them moves from the close of LAT until LAT_N (or P1R_N) starts to fall again. With the old phasegen and swdrv it also gives 0 errors at fast_hot. Its planted fault, tests/faults/trim_latch_neighbour_tq.patch, wires bit 3's latch to TQ2.
+benches/latch.sp, written by scripts/gen_latch_bench.py, runs swdrv, phasegen and the CDAC with its switches on stand-in enables for 27 periods, with LAT in every period. TQ moves before LAT, inside it, and 20 ns before and after its close; PD rises at a clock edge, and RST_N (PDQ high and TQ at 256 at once) before, inside, at and just after the close of LAT; every bit is written both ways, and VDD steps by 0.18 V or 0.36 V in three holds. The deck reads the code on B and B_N and on the CDAC's bottom plates, and VZ, late in each period, and checks that none of them moves from the close of LAT until LAT_N (or P1R_N) starts to fall again. With the old phasegen and swdrv it also gives 0 errors at fast_hot. Its planted fault, tests/faults/trim_latch_neighbour_tq.patch, wires bit 3's latch to TQ2; applied to a copy of this build, the bench gave code_errors = 11 at tt, slow_cold and fast_hot (2026-12-24).
