@@ -604,7 +604,7 @@ benches/macro_settings.inc sets `method=gear chgtol=1e-15`; trtol stays at the 1
 | trim, sample 11 | 256, 260, 260, 256, 254 in its five conversions | error_0c_pct -0.039, error_70c_pct 0.252, dem_off_pct 0.213 |
 | trim, sample 16 | 256, 279, 279, 256, 302 | error_0c_pct -0.060, error_70c_pct 0.217, dem_off_pct 0.258 |
 
-With Gear alone, line at tt gave 0.3156 mV/V and codes at slow_cold OUT(256) 0.60708 V, both with the right code. The cost is in time points: line at tt on 8b9fe19 took 44,349 rows with the trapezoidal rule (CI settings), 53,040 with Gear and 76,464 with Gear and chgtol=1e-15, about 45% more than Gear alone. The trim samples went from about 7,300 to 15,000 points a conversion. benches/trim_settings.inc still runs trtol=3 with the default chgtol, the settings under which samples 11 and 16 lost their code; the trim bench has not been run on the new latches.
+With Gear alone, line at tt gave 0.3156 mV/V and codes at slow_cold OUT(256) 0.60708 V, both with the right code. The cost is in time points: line at tt on 8b9fe19 took 44,349 rows with the trapezoidal rule (CI settings), 53,040 with Gear and 76,464 with Gear and chgtol=1e-15, about 45% more than Gear alone. The trim samples went from about 7,300 to 15,000 points a conversion. benches/trim_settings.inc still runs trtol=3 with the default chgtol, the settings under which samples 11 and 16 lost their code on 8b9fe19. On this build with the new latches and those settings, the same two samples (benches/trim.py run alone as above, 2026-12-24) held their code in all five conversions, with VZ high only in periods 16 and 17: sample 11 gave trim_code 247, error_0c_pct -0.070, error_70c_pct 0.273, dem_off_pct 0.215; sample 16 trim_code 248, -0.100, 0.239, 0.272. The other 18 samples have not been run.
 
 ### REF step latch (phasegen)
 
