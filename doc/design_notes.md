@@ -623,7 +623,7 @@ The transmission-gate latch shared one 0.42/1 enable pair across nine latches (a
 | idd_pd_na, phasegen, swdrv and CDAC in power-down | 0.543 | 0.436 | 0.884 |
 | Wall time, three runs sharing eight cores with other work | 3.7 min | 3.0 min | 2.9 min |
 
-The overlap is set by the close, where en_n rises through a 0.84/1 PMOS; with a 0.42 NMOS on en it was 0.86 ns at slow_cold. The phases deck meets phase_order and trim_latch_order at tt, slow_cold and fast_hot with the new blocks (schematic, 2026-12-24). Every new device is L = 1 um, like the rest of swdrv and phasegen. The old phasegen and swdrv in the same latch deck at fast_hot drew 0.895 nA in power-down against 0.888 nA (both at a 50 ns step bound), so the powerdown figure should move by about 0.01 nA or less; the powerdown bench has not been run.
+The overlap is set by the close, where en_n rises through a 0.84/1 PMOS; with a 0.42 NMOS on en it was 0.86 ns at slow_cold. The phases deck meets phase_order and trim_latch_order at tt, slow_cold and fast_hot with the new blocks (schematic, 2026-12-24). Every new device is L = 1 um, like the rest of swdrv and phasegen. The old phasegen and swdrv in the same latch deck at fast_hot drew 0.895 nA in power-down against 0.888 nA (both at a 50 ns step bound), so the powerdown figure should move by about 0.01 nA or less. The powerdown bench at fast_hot on this build (`signoff sim`, 2026-12-24, refgen extracted) gave idd_na 0.613 and sum_min_v -0.0201 V (sum_min_p15_v -0.0053, sum_min_p17_v -0.0053, sum_min_rst_v -0.0201), against 0.642 nA to 0.693 nA for the earlier window and design (powerdown, above).
 
 The whole macro with the new latches and settings (schematic with the extracted refgen, `signoff sim`, 2026-12-24) met every row that the two runs judge:
 
