@@ -12,7 +12,7 @@ RESET_CODE = 256
 
 # Edge placement, from the rising clock edge that starts a period
 OUT_DELAY = 5e-9        # the stand-in's outputs move this long after a rising edge
-BEFORE_LAT = 0.6e-6     # an asynchronous event before LAT opens (LAT opens 1.2 us or later)
+BEFORE_LAT = 0.6e-6     # an asynchronous event before LAT opens (0.98 us after the edge at fast_hot)
 INSIDE_LAT = 8e-6       # the middle of LAT
 CLOSE = 20e-9           # before or after the falling clock edge that closes LAT
 LATE = 1e-6             # after a power-down release, before LAT opens
@@ -324,7 +324,7 @@ def control(reads, trim_windows):
              "v(xsd.xt0.en)", "v(xsd.xt0.en_n)", "v(xsd.xt8.en)", "v(xsd.xt8.en_n)"]
     saves += [f"v(B{b}) v(B{b}_N) v(xcdac.bot{b})" for b in range(9)]
     text = [".control\n", "set num_threads=1\n", "save " + " ".join(saves) + "\n",
-            f"tran 50n {stop * 1e6:.4f}u\n\n",
+            f"tran 200n {stop * 1e6:.4f}u\n\n",
             "* Threshold at half the corner's supply\n",
             f"meas tran vsupply find v(VDD) at={edge(1) * 1e6:.4f}u\n",
             "let vh = vsupply / 2\n\n",
