@@ -1,12 +1,11 @@
 """Trim range, step, major carry and code change from one run at codes 0, 511, 256 and 255."""
 
-import argparse
 
 import numpy as np
 
-from measure.latchcheck import NAMES as LATCH_NAMES, check_conversions
+from measure.latchcheck import bench_arguments, check_conversions
 from measure.trimchange import code_change
-from measure.waveform import MeasureError, read_wrdata, report, run, time_average
+from measure.waveform import MeasureError, report, run, time_average
 
 NAMES = ["out", "ready", "sum", "supply"]
 
@@ -85,16 +84,7 @@ def codes_figures(time, signal, latch, period):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file of " + " ".join(NAMES))
-    parser.add_argument("--latch", required=True, help="latch record of the same run (measure.latchcheck)")
-    parser.add_argument("--period", type=float, default=30.5176e-6)
-    args = parser.parse_args(argv)
-    print(f"reading {args.data} and {args.latch}")
-    time, signal = read_wrdata(args.data, NAMES)
-    latch_time, latch = read_wrdata(args.latch, LATCH_NAMES)
-    if not np.array_equal(latch_time, time):
-        raise MeasureError(f"{args.latch} and {args.data} have different time points")
+    args, time, signal, latch = bench_arguments(__doc__, NAMES, argv)
     print(f"codes of the holds: {' '.join(str(code) for code in HOLD_CODES)}")
     report(codes_figures(time, signal, latch, args.period))
 

@@ -150,6 +150,24 @@ def check_segments(time, signal, power_down, supply_low, start=0.0):
     return checked
 
 
+def bench_arguments(description, names, argv):
+    """Parse a whole-macro post script's data, --latch and --period, and read both records.
+
+    Returns (args, time, signal, latch), the records checked to share their time points.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("data", help="wrdata file of " + " ".join(names))
+    parser.add_argument("--latch", required=True, help="latch record of the same run (measure.latchcheck)")
+    parser.add_argument("--period", type=float, default=30.5176e-6)
+    args = parser.parse_args(argv)
+    print(f"reading {args.data} and {args.latch}")
+    time, signal = read_wrdata(args.data, names)
+    latch_time, latch = read_wrdata(args.latch, NAMES)
+    if not np.array_equal(latch_time, time):
+        raise MeasureError(f"{args.latch} and {args.data} have different time points")
+    return args, time, signal, latch
+
+
 def check_file(path, expected_codes=None):
     """Read a bench's latch record and check it; expected_codes lists the code of each hold in order."""
     time, signal = read_wrdata(path, NAMES)

@@ -1,11 +1,10 @@
 """Line regulation from one run with the supply stepped from 1.62 V to 1.98 V."""
 
-import argparse
 
 import numpy as np
 
-from measure.latchcheck import NAMES as LATCH_NAMES, check_conversions
-from measure.waveform import MeasureError, crossings, read_wrdata, report, run, time_average
+from measure.latchcheck import bench_arguments, check_conversions
+from measure.waveform import MeasureError, crossings, report, run, time_average
 
 NAMES = ["out", "ready", "supply"]
 
@@ -60,16 +59,7 @@ def line_figures(time, signal, latch, period, code=256):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file of " + " ".join(NAMES))
-    parser.add_argument("--latch", required=True, help="latch record of the same run (measure.latchcheck)")
-    parser.add_argument("--period", type=float, default=30.5176e-6)
-    args = parser.parse_args(argv)
-    print(f"reading {args.data} and {args.latch}")
-    time, signal = read_wrdata(args.data, NAMES)
-    latch_time, latch = read_wrdata(args.latch, LATCH_NAMES)
-    if not np.array_equal(latch_time, time):
-        raise MeasureError(f"{args.latch} and {args.data} have different time points")
+    args, time, signal, latch = bench_arguments(__doc__, NAMES, argv)
     report(line_figures(time, signal, latch, args.period))
 
 

@@ -1,11 +1,10 @@
 """Power-down entries, the summing node around them, and the power-down current."""
 
-import argparse
 
 import numpy as np
 
-from measure.latchcheck import NAMES as LATCH_NAMES, check_conversions, share
-from measure.waveform import MeasureError, crossings, read_wrdata, report, run, time_average
+from measure.latchcheck import bench_arguments, check_conversions, share
+from measure.waveform import MeasureError, crossings, report, run, time_average
 
 NAMES = ["idd", "out", "ready", "sum", "pd", "rst_n", "smp_en", "vcmz_en", "hold_en", "pdq"]
 
@@ -82,16 +81,7 @@ def powerdown_figures(time, signal, latch, period):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file of " + " ".join(NAMES))
-    parser.add_argument("--latch", required=True, help="latch record of the same run (measure.latchcheck)")
-    parser.add_argument("--period", type=float, default=30.5176e-6)
-    args = parser.parse_args(argv)
-    print(f"reading {args.data} and {args.latch}")
-    time, signal = read_wrdata(args.data, NAMES)
-    latch_time, latch = read_wrdata(args.latch, LATCH_NAMES)
-    if not np.array_equal(latch_time, time):
-        raise MeasureError(f"{args.latch} and {args.data} have different time points")
+    args, time, signal, latch = bench_arguments(__doc__, NAMES, argv)
     report(powerdown_figures(time, signal, latch, args.period))
 
 
