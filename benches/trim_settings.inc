@@ -4,16 +4,14 @@
 * 2.2 mV at 27 C (seed 1, tt). It runs at trtol=3: against trtol=1 that moved the DEM-on
 * error figures of seeds 1 and 3 at tt by 0.027 points or less, under 4% of the accuracy
 * rows' margin of about 0.7 points, and took a fifth to a third off each conversion.
-* chgtol is 1e-15 C, because a minimum latch node holds less charge than the default of
-* 1e-14 C, so the truncation check did not watch it: trim and VZ latches took their other
-* state within one step with every input still (samples 2 and 15 of e44ee95 with the
-* trapezoidal rule, samples 11 and 16 of 8b9fe19 with Gear at trtol=3). With chgtol at
-* 1e-15 C, the trapezoidal rule kept samples 11 and 16 of 8b9fe19 right (0 C error -0.04%
-* and -0.06%), and samples 1 and 2 of this build held their codes and VZ in every conversion,
-* within 60 uV of Gear at the same chgtol in about 60% of its time.
-* gmin is 1e-15 S as in the whole-macro decks, since 1e-12 S across every junction moved
-* the held OUT by -37 uV a period at slow_cold (droop bench).
-.option klu trtol=3 chgtol=1e-15 gmin=1e-15
+* Gear with chgtol at 1e-15 C, as in the whole-macro decks, because a minimum latch node
+* holds less charge than the default chgtol of 1e-14 C, so the truncation check did not
+* watch it. Trim and VZ latches took their other state within one step with every input
+* still: samples 2 and 15 of e44ee95 (trapezoidal rule), samples 11 and 16 of 8b9fe19 (Gear
+* at the default chgtol), and samples 7 and 17 of the clean-clone CI run of f7cd76e
+* (trapezoidal rule at chgtol=1e-15). gmin is 1e-15 S as in the whole-macro decks, since
+* 1e-12 S across every junction moved the held OUT by -37 uV a period at slow_cold.
+.option klu trtol=3 method=gear chgtol=1e-15 gmin=1e-15
 
 * The step is a bound only, since the truncation error sets the step. At 0.5 us and 1 us
 * OUT moved by 9 uV and 16 uV against 0.2 us and the conversion took no less time.

@@ -26,4 +26,7 @@ if [ -z "$count" ]; then
   echo "run_sequencer: no failures figure"
   exit 2
 fi
+# With --figure the printed figure is the verdict, for signoff's row; otherwise a count
+# above zero fails, as make test needs
+[ "${1:-}" = "--figure" ] && exit 0
 [ "$count" -eq 0 ] || exit 1

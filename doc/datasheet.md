@@ -43,7 +43,13 @@ A weak-inversion core (refgen) adds the PTAT difference of two nfet_01v8 devices
 
 ## Electrical characteristics
 
-@@ELECTRICAL@@
+Unless stated, each figure comes from the clean-clone CI run of commit @@COMMIT@@ (`.ci/run`, started 08:00 UTC on 2026-12-24), with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
+
+@@ETABLE@@
+
+The output drifts about twice as much as the core at tt. The model bench splits OUT's drift into its terms: the core's 16-state mean, and the summing node's parasitic Cp, which carries -Cp·VCM/Ci into the result while VCM falls with temperature (about 0.35 V at 0 C to 0.29 V at 70 C at tt). The OTA's offset, the Cs kick residue and the switch charge add little (doc/design_notes.md, Model). The trim sets the level only, so the temperature coefficient is that of the part as built.
+
+The sequencer is not simulated at transistor level: the macro benches run it as a d_cosim view that draws no current. Its current comes from the stock OpenROAD flow's power report at the typical Liberty and 32.768 kHz, and its leakage from the kit's sky130_fd_sc_hd ff_100C_1v95 Liberty summed over the routed cells, an upper bound for 70 C since no cooler ff view exists. The VDD pin's total is the analog figure plus these.
 
 ## Wake-up and power-down timing
 
@@ -66,21 +72,31 @@ OUT is inversely proportional to Ci, and Ci(code) = 1766 + 511 - code unit cells
 2. Measure OUT as OUT256.
 3. Take code = round(2277 - 2021 x OUT256 / 0.600), limited to 0 to 511, and write it to TRIM.
 
-For example, OUT256 = 0.5950 V gives 2277 - 2004.2 = 272.8, so code 273, whose Ci is 2004 units and whose OUT is 0.5950 x 2021 / 2004 = 0.60005 V. The step is 0.600 V / Ci(code) scaled to the target, @@STEP_RANGE@@ over the code range (0.297 mV at mid-code). The trim sets the level only, not the temperature coefficient.
+For example, OUT256 = 0.5950 V gives 2277 - 2004.2 = 272.8, so code 273, whose Ci is 2004 units and whose OUT is 0.5950 x 2021 / 2004 = 0.60005 V. The step is 0.600 V / Ci(code) scaled to the target, 0.263 mV to 0.339 mV (real-number model, `make model-records`) over the code range (0.297 mV at mid-code). The trim sets the level only, not the temperature coefficient.
 
 ## Layout
 
 | Item | Value |
 |---|---|
-| refgen, drawn in Magic | @@AREA@@ |
-| refgen DRC (KLayout and Magic) and LVS | @@DRCLVS@@ |
+| refgen, drawn in Magic | 39,374 um2 (`signoff run signoff/refgen.toml` in the CI run above) |
+| refgen DRC (KLayout and Magic) and LVS | zero errors in KLayout's deck and in Magic's, LVS matched, SIGNOFF PASS in the CI run above; the extracted wiring is simulated in every macro bench |
 | Other blocks | schematic, simulated with junction areas and estimated wire loads; not drawn yet |
 
 ![refgen layout](refgen_layout.png)
 
 ## Plots
 
-@@PLOTS@@
+scripts/plot_datasheet.py draws these from the run folders of the CI run above (`make plots PLOT_RUNS=build/signoff/coeta`), and the trim transfer from the model's record (`make model-records`).
+
+![Core output over temperature, 16 rotation states and their mean at three corners](core_temperature.png)
+
+![Trim transfer and its step over the code range, real-number model at tt](trim_transfer.png)
+
+![Wake-up at tt](wake_tt.png)
+
+![Line regulation at three corners](line.png)
+
+![Noise density at OUT, an estimate from .noise of refgen at tt](noise_estimate.png)
 
 ## Open items
 
