@@ -398,7 +398,9 @@ stays open with its reason.
        and flow benches.
      - medium
      - refgen is signed off first; codes and codes_change are one deck;
-       startup is shorter. The README records each bench's time.
+       startup is shorter. The README records each bench's time. Open: the
+       clean-clone run of f7cd76e took 74.8 minutes, since Gear integration
+       at chgtol=1e-15, which D2 needs, costs about 75% more time points.
      - the clean-clone CI run in the README
    * - D10
      - The README misplaced the trim latch and the reset in the boundary order

@@ -2,7 +2,7 @@
 
 Coeta is a MOS-only voltage reference hard macro in SKY130 for the always-on domain of a chip. It gives 0.600 V after a single-point trim on a gate load of up to 1 pF, draws under 4 uA, and returns from power-down with READY at a fixed 33 cycles of its 32.768 kHz clock.
 
-A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequal current density, taken across a high-resistance poly resistor, to the Vgs of an output transistor. Its PTAT current comes from 16 matched pfet_01v8 units in a 1:10:5 ratio, which rotate one position every clock cycle (dynamic element matching, DEM), so their mismatch becomes a ripple at the clock rate. A switched-capacitor integrator samples the core once in each of the 16 rotation states, sums the samples on Ci, and hands G times their mean to a hold capacitor that drives OUT. The core is flat in temperature at its own level of about 0.761 V, and G = 16 Cs / Ci = 1600/2021 = 0.792 at mid-code takes that to 0.600 V, less about 3 mV that the summing node's parasitic carries in. Ci includes a 9-bit CDAC of 9.25 fF unit cells, which is the trim. A SystemVerilog sequencer steps the rotation, the integrator's phases and power-down. The core, refgen, is drawn in Magic and every macro bench simulates its extracted layout.
+A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequal current density, taken across a high-resistance poly resistor, to the Vgs of an output transistor. Its PTAT current comes from 16 matched pfet_01v8 units in a 1:10:5 ratio, which rotate one position every clock cycle (dynamic element matching, DEM), so their mismatch becomes a ripple at the clock rate. A switched-capacitor integrator samples the core once in each of the 16 rotation states, sums the samples on Ci, and hands G times their mean to a hold capacitor that drives OUT. The core is flat in temperature at its own level of about 0.761 V, and G = 16 Cs / Ci = 1600/2021 = 0.792 at mid-code takes that to 0.600 V, less about 3 mV that the summing node's parasitic carries in. Ci includes a 9-bit CDAC of 9.25 fF unit cells, which is the trim. A SystemVerilog sequencer steps the rotation, the integrator's phases and power-down. The core, refgen, is drawn in Magic and every macro bench simulates its extracted layout. A real-number model in SystemVerilog wraps the RTL sequencer and takes its parameters from block simulations.
 
 ```
                                  VCORE                                        OUT
@@ -20,76 +20,116 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 91aabd7, started at 00:05 UTC on 2026-12-24, with an empty HOME. It ran `signoff run signoff/coeta.toml` whole, which ended SIGNOFF OPEN with only the parts listed in signoff/pending open, and `signoff run signoff/refgen.toml`, which ended SIGNOFF PASS. The whole run took 2806 s (46.8 minutes) on eight cores. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). No figure comes from a model yet.
+The figures below come from `.ci/run` on a clean clone of commit f7cd76e, started at 08:00 UTC on 2026-12-24, with an empty HOME. It ran `signoff run signoff/refgen.toml`, which ended SIGNOFF PASS, and then `signoff run signoff/coeta.toml` whole, which ended SIGNOFF FAIL, on the trim samples and one planted fault described below. The whole run took 4488 s (74.8 minutes) on eight cores. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5991 V | 0.6071 V | 0.5935 V |
+| Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5990 V | 0.6072 V | 0.5938 V |
 | READY after PD release (wake) | 48 cycles or fewer | 33 | 33 | 33 |
-| OUT at READY against settled (wake) | 0.5% or less | 0.008% | 0.021% | 0.009% |
-| Supply current, one conversion (wake) | 4 uA or less at tt | 3.07 uA | 2.58 uA | 3.88 uA |
-| Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.25 mV | 0.19 mV | 0.34 mV |
+| OUT at READY against settled (wake) | 0.5% or less | 0.0005% | 0.017% | 0.004% |
+| Supply current of the analog macro, one conversion (wake) | 4 uA or less at tt | 3.07 uA | 2.58 uA | 3.88 uA |
+| Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.22 mV | 0.19 mV | 0.33 mV |
 | Box TC, mean of 16 states, 0 C to 70 C (tc, extracted refgen) | 150 ppm/C or less (stretch 60) | 25.5 ppm/C | 12.4 ppm/C | 48.7 ppm/C |
-| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 1.35 mV/V | 1.79 mV/V | 0.30 mV/V |
-| Power-down current, CLK running (powerdown) | 100 nA or less at fast_hot | 0.24 nA | 0.15 nA | 0.58 nA |
-| Core start-up, worst of ramp, dip, slow ramp and PD release (startup) | 300 us or less | 204.4 us | 173.9 us | 173.9 us |
+| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 0.49 mV/V | 0.98 mV/V | 0.18 mV/V |
+| Power-down current of the analog macro, CLK running (powerdown) | 100 nA or less at fast_hot | 0.24 nA | 0.15 nA | 0.61 nA |
+| Core start-up, worst event (startup) | 300 us or less | 265.5 us | 265.5 us | 234.9 us |
 | Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 59.5 | 67.8 | 50.1 |
 | OTA phase margin, worst of 8 configurations (ota) | 60 degrees or more | 81.9 | 80.2 | 79.8 |
+| Model against transistors, settled OUT at 0, 27 and 70 C (model) | 2 mV or less | 0.003 mV | 0.013 mV | 0.008 mV |
+| Sequencer bench around the model (sequencer, Icarus) | 0 failures | 0 | | |
+| Sequencer outputs unknown after reset (sequencer, Icarus) | 0 | 0 | | |
+| Routed sequencer: violations, worst setup and hold slack at slow and fast with a 5% derate (flow) | 0, and no negative slack | 0; 24409.58 ns; 0.103 ns | | |
 | 0.1 Hz to 10 Hz noise, estimate from .noise (noise) | 15 uVrms or less, stretch | 28.7 uVrms (missed) | | |
 
 | Start-up event (startup) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 50 us supply ramp | 158.1 us | 158.1 us | 127.5 us |
-| Supply dip to 0 V | 188.6 us | 158.1 us | 127.5 us |
-| 1.5 ms ramp, from its end | 71.3 us | 71.3 us | 71.3 us |
+| 50 us supply ramp, RST_N held, from RST_N's release | 265.5 us | 265.5 us | 234.9 us |
+| Supply dip to 0 V, RST_N held, from RST_N's release | 265.5 us | 265.5 us | 234.9 us |
 | PD release | 204.4 us | 173.9 us | 173.9 us |
-| Cs kick residue at the sampling edge | 0.77 mV | 0.87 mV | 0.92 mV |
+| Core alone, SU and PD low: 1.5 ms ramp, from its end | 43.0 us | 62.0 us | 50.0 us |
+| Core alone, SU and PD low: dip to 0 V, from the supply's rise | 167.5 us | 149.5 us | 142.5 us |
+| Cs kick residue at the sampling edge | 0.80 mV | 0.92 mV | 0.85 mV |
 
-The trim bench ran 20 fixed-seed mismatch samples at tt. Each is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C, with OUT read 2 us after the hold opens. The DEM-off figures run the untrimmed, trim and 70 C path with the rotation frozen in state 0.
+The times from RST_N's release include the reset synchroniser's two edges.
 
-| Figure (trim, 20 samples) | Limit | Mean and 3 sigma, worse side | Mean | 3 sigma | Range |
+The trim bench ran 20 fixed-seed mismatch samples at tt. Each is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C; the DEM-off figures run the same path with the rotation frozen in state 0. In this run the bench used the trapezoidal rule at chgtol=1e-15, and samples 7 and 17 stopped on a latch that jumped (B3 rose with code 263 latched; VZ rose before the REF step), so accuracy_0c and accuracy_70c gave no value and the configuration ended SIGNOFF FAIL. The figures below are those of the other 18 samples. The bench now runs Gear at chgtol=1e-15, under which samples 7 and 17, rerun alone from this run's headers, held their codes and VZ in every conversion (`python3 benches/trim.py` with the run's SIGNOFF_ variables, 2026-12-24); its 20-sample figures come from the next CI run.
+
+| Figure (trim, 18 of 20 samples, trapezoidal rule) | Limit | Mean and 3 sigma, worse side | Mean | 3 sigma | Range |
 |---|---|---|---|---|---|
-| Error at 0 C after trim | within 1.0% | -0.20% | -0.078% | 0.12% | -0.169% to -0.013% |
-| Error at 70 C after trim | within 1.0% | 0.32% | 0.244% | 0.07% | 0.198% to 0.281% |
-| Untrimmed error at 27 C | reported only | -2.40% | -0.421% | 1.98% | -1.555% to 1.060% |
-| Untrimmed error at 27 C, DEM off | reported only | -3.39% | -0.595% | 2.80% | -2.163% to 0.980% |
-| Error at 70 C after trim, DEM off | reported only | 0.32% | 0.243% | 0.08% | 0.204% to 0.290% |
+| Error at 0 C after trim | within 1.0% | -0.14% | -0.061% | 0.08% | -0.110% to -0.013% |
+| Error at 70 C after trim | within 1.0% | 0.31% | 0.243% | 0.07% | 0.192% to 0.277% |
+| Untrimmed error at 27 C | reported only | -1.90% | -0.392% | 1.51% | -1.154% to 0.451% |
+| Untrimmed error at 27 C, DEM off | reported only | -4.35% | -0.389% | 3.96% | -2.814% to 1.841% |
+| Error at 70 C after trim, DEM off | reported only | 0.32% | 0.237% | 0.09% | 0.187% to 0.291% |
 
 | Project row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Ripple at every corner (wake) | 1 mV or less | 0.25 mV | 0.19 mV | 0.34 mV |
-| Start-up sensor margin under the Cs kick (wake) | 0.05 V or more | 0.238 V | 0.197 V | 0.228 V |
+| Ripple at every corner (wake) | 1 mV or less | 0.22 mV | 0.19 mV | 0.33 mV |
+| Start-up sensor margin under the Cs kick (wake) | 0.05 V or more | 0.239 V | 0.198 V | 0.228 V |
 | Lowest summing node, code 256, from PD release (wake) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
 | Lowest summing node, PD in periods 15 and 17 and RST_N in the hold (powerdown) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
-| Lowest summing node, first conversion at code 0 (codes_change) | -0.2 V or higher | -0.087 V | -0.086 V | -0.090 V |
-| Lowest summing node, first conversion at 511 after a change from 0 (codes_change) | -0.2 V or higher | -0.051 V | -0.040 V | -0.057 V |
-| OUT at code 0 (codes) | 0.58 V or less | 0.5318 V | 0.5391 V | 0.5269 V |
-| OUT at code 511 (codes) | 0.62 V or more | 0.6855 V | 0.6956 V | 0.6792 V |
-| Trim range, scaled to 0.600 V (codes) | 150 mV or more | 154.0 mV | 154.7 mV | 154.0 mV |
-| Trim step at mid-code, scaled to 0.600 V (codes) | 0.3 mV or less | 0.297 mV | 0.298 mV | 0.297 mV |
-| OUT(0)/OUT(256) (codes) | 0.889 or less | 0.8878 | 0.8880 | 0.8876 |
-| OUT(511)/OUT(256) (codes) | 1.143 or more | 1.1444 | 1.1458 | 1.1442 |
-| TRIM 0 to 511 with READY high, against the same run two conversions earlier (codes_change) | 1 mV or less | 0.084 mV | 0.012 mV | 0.015 mV |
+| Lowest summing node, first conversion at code 0 (codes) | -0.2 V or higher | -0.088 V | -0.086 V | -0.091 V |
+| Lowest summing node, first conversion at 511 after a change from 0 (codes) | -0.2 V or higher | -0.052 V | -0.040 V | -0.058 V |
+| OUT at code 0 (codes) | 0.58 V or less | 0.5317 V | 0.5392 V | 0.5271 V |
+| OUT at code 511 (codes) | 0.62 V or more | 0.6854 V | 0.6962 V | 0.6795 V |
+| Trim range, scaled to 0.600 V (codes) | 150 mV or more | 154.0 mV | 155.1 mV | 154.0 mV |
+| Trim step at mid-code from the span, scaled to 0.600 V (codes) | 0.3 mV or less | 0.2966 mV | 0.2982 mV | 0.2967 mV |
+| Major carry, OUT(256) - OUT(255) in mean steps (codes) | 0.5 to 1.5 | 1.012 | 1.003 | 1.000 |
+| OUT(0)/OUT(256) (codes) | 0.889 or less | 0.8877 | 0.8880 | 0.8876 |
+| OUT(511)/OUT(256) (codes) | 1.143 or more | 1.1443 | 1.1466 | 1.1443 |
+| TRIM 0 to 511 with READY high, against the same run two conversions earlier (codes) | 1 mV or less | 0.005 mV | 0.005 mV | 0.006 mV |
 | Boundary order and trim latch order (phases) | both 1 | 1, 1 | 1, 1 | 1, 1 |
+| Latched-code and VZ errors on stand-in enables (latch) | 0 | 0 | 0 | 0 |
+| Model's 512-code transfer, least and largest step over the mean step (model_steps) | 0.5 or more, 1.5 or less | 0.776, 1.289 | 0.776, 1.289 | 0.776, 1.289 |
 
-Every row that was measured was met, except the noise stretch row, which gates nothing. DEM takes the untrimmed spread at 3 sigma from 2.80% to 1.98%. After trim at 70 C both spreads are small, since the error there is set by the core's curvature and the integrator, which DEM does not touch. The trim margins are thin, 0.1% to 0.3% on the two ratios. The step grows towards code 511 (about 0.39 mV there), since OUT follows 1/Ci.
+The first result after a move from code 0 to 511 stood within 0.002% of the second at tt and fast_hot and 0.157% short at slow_cold; the first after 511 to 256 within 0.01%. The latch bench's enable overlap is 0.56 ns, 0.81 ns and 0.44 ns, and its write delay from LAT 5.4 ns, 7.7 ns and 4.3 ns, at tt, slow_cold and fast_hot.
 
-signoff/refgen.toml passed every check in the same run. DRC has zero errors in KLayout's deck and in Magic's, LVS matches, the extracted wiring comes to 3.00 pF, the area is 39,374 um2, and the tc row on the extracted refgen alone gives the tc figures above. Its planted fault (refgen_wrong_branch, a B switch strapped to branch A) is caught by LVS. The macro's planted circuit fault (ota_zero_resistor, Rz netlisted at l = 40) is caught by ota_stability.
+Planted faults, each a patch applied to a copy: refgen_wrong_branch (a B switch strapped to branch A) is caught by LVS in signoff/refgen.toml; ota_zero_resistor (Rz at l = 40) by ota_stability; trim_latch_neighbour_tq (bit 3's latch wired to TQ2) by latched_code; cdac_bit4_units (bit 4 drawn from the 8-unit group), which moves the model's transfer, by model_step_low. All four were caught in this run. trim_single_sample (the trim filter loading on one sample) made the sequencer bench print 40 failures, but its command exited non-zero, which signoff counts as a crash, not a catch; the command now prints the figure as its verdict, and the patched copy then gives failures = 40 and exits 0 (`bash tests/rtl/run_sequencer.sh --figure` on a patched copy, 2026-12-24).
 
-![OUT and READY at wake-up, tt, from a wake run of an earlier design (commit 3d360be), not redrawn for this build](doc/wake_tt.png)
+| Model bench (model, extracted refgen) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Model OUT at 0, 27, 70 C | 0.597151, 0.597544, 0.598968 V | 0.604722, 0.604880, 0.605855 V | 0.589846, 0.590652, 0.592848 V |
+| Transistor OUT at 0, 27, 70 C | 0.597149, 0.597542, 0.598965 V | 0.604718, 0.604880, 0.605868 V | 0.589843, 0.590647, 0.592840 V |
+| error_mv (row model_agreement, 2 mV or less) | 0.003 mV | 0.013 mV | 0.008 mV |
+| OUT's box TC from the three transistor conversions | 43.4 ppm/C | 27.2 ppm/C | 72.5 ppm/C |
+| Summing-node term -Cp·VCM/Ci at 0 and 70 C | -4.33, -3.54 mV | -3.78, -3.13 mV | -4.98, -4.06 mV |
+| Kick term at 27 C, offset term at 27 C | -1.92 mV, +0.81 mV | -2.93 mV, +0.82 mV | -1.26 mV, +0.82 mV |
+
+At tt the core's 16-state mean drifts 25.5 ppm/C; the summing-node term rises by 0.78 mV over 0 C to 70 C as VCM falls, which adds about 18.6 ppm/C, and the other terms add under 1 ppm/C. The model's long records, on the parameters of this run's tt model bench (`make model-records MODEL_PARAMS=...`, 2026-12-24, model figures): the 512-code transfer steps from 0.263 mV to 0.339 mV scaled to a part trimmed at its code (0.297 mV at 256); OUT over 0 C to 70 C gives 43.4 ppm/C; a thousand power-down and wake cycles gave READY at its count and OUT within its band every time.
+
+| Sequencer, routed by the stock flow (flow) | Value |
+|---|---|
+| Cells, area | 593 cells, 5770.5 um2 |
+| Violations (routing DRC and antenna) | 0 |
+| Worst setup slack, slow and fast, 5% derate | 24409.58 ns |
+| Worst hold slack, slow and fast, 5% derate | 0.103 ns |
+| Current from VDD at 32.768 kHz (tt Liberty) | 0.35 uA |
+| Leakage, ff_100C_1v95 Liberty, an upper bound for 70 C | 3.88 uA |
+
+The transistor benches simulate the sequencer as a d_cosim view that draws no current. The VDD pin's active current is therefore the analog macro's 3.07 uA at tt plus the sequencer's 0.35 uA, 3.42 uA in all. In power-down the pin draws the analog macro's 0.61 nA at fast_hot plus the sequencer's leakage, at most 3.88 uA by the kit's 100 C ff Liberty.
+
+Every whole-macro bench reads the trim code latched on B0..B8 and VZ at every conversion, against the code that the sequencer released on TQ0..TQ8, and gives no figure when either is wrong. Each also checks that its own stimulus landed (the holds, READY, the codes, the PD entry periods, each start-up event's final level), so a figure above is one whose run went as planned.
+
+![OUT and READY at wake-up, tt (wake bench, extracted refgen, clean-clone CI run above)](doc/wake_tt.png)
+
+The datasheet, doc/datasheet.md, gives the figures over corners and mismatch for a designer who integrates the macro, with the plots that scripts/plot_datasheet.py draws from the same run.
 
 ## Set-up and use
 
-You need the SKY130 kit in $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, a python3 with its venv module, and `signoff`, the project's sign-off command. Only `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. Both commands below make a venv in build/venv from the first python3 on PATH and install numpy, pytest and matplotlib into it (requirements.txt), so they work on a fresh machine and with an empty HOME.
+You need the SKY130 kit in $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts in $FLOW_HOME, a python3 with its venv module, and `signoff`, the project's sign-off command. Only `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. The commands below make a venv in build/venv from the first python3 on PATH and install numpy, pytest and matplotlib into it (requirements.txt), so they work on a fresh machine and with an empty HOME. Every target that simulates the macro builds the refgen layout first.
 
 | Command | What it does |
 |---|---|
 | `make wake` | the main job: checks the tools, builds the sequencer and the refgen layout, runs the whole macro from power-down release at tt, prints READY's cycle and OUT, and writes build/wake.png |
-| `make test` | passes the tests: the measurement code's tests, and the sequencer's reset test and self-checking bench in Icarus |
+| `make test` | passes the tests: the measurement code's tests, the model's tests in Icarus, and the sequencer's reset test and self-checking bench around the model |
 | `make signoff` | `signoff run signoff/coeta.toml`, every bench at every corner; `signoff run signoff/refgen.toml` signs off the drawn core |
-| `make layout`, `make layout-png` | build/gds/refgen.gds from layout/refgen.tcl, and doc/refgen_layout.png from it |
+| `make layout`, `make layout-png` | build/gds/refgen.gds from layout/refgen.tcl, and doc/refgen_layout.png from it with the python that has klayout (KLAYOUT_PYTHON) |
+| `make model-records` | the model's long records: the 512-code transfer, OUT over 0 C to 70 C and a thousand power-down and wake cycles (MODEL_PARAMS names a parameter file of a model bench run; without it the model bench runs at tt first) |
+| `make sequencer-params` | tests/cases/sequencer_params.txt, the sequencer bench's model parameters, from the model bench at tt |
+| `make plot-runs`, `make plots` | the bench runs that the datasheet plots need, and the plots themselves from PLOT_RUNS (which can be a whole sign-off run's folder) |
 | `make reference` | the whole-macro benches at the CI settings and at reltol=1e-4, and their differences (REF_BENCHES and REF_CORNERS narrow it) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/crossings.toml) |
+| `bash flow/run_flow.sh` | the sequencer through the kit's stock OpenROAD flow on sky130hd, with its slack, violations, current and leakage |
 
 ## Conditions of use
 
@@ -120,6 +160,8 @@ Hold PD or RST_N asserted until VDD is within 1.62 V to 1.98 V, since READY is a
 
 One conversion takes 18 clock periods and exactly 16 samples. Cs (100 unit cells, 0.925 pF) samples VCORE while CLK is high and is emptied into Ci while CLK is low, in periods 0 to 15, one in each rotation state. REF steps from VCM to VSS at the start of period 16, which removes VCM from the result, and stays there through period 17, whose low half closes the hold and copies the OTA's output to Ch and OUT. The OTA thus settles for about 46 us after the step. phasegen orders the conversion boundary from delayed copies of CLK, with d about 0.44 us at tt: the hold opens at the rising edge, REF returns to VCM at d, the Ci reset closes at 3d, and the trim latch opens at 4d, inside the reset, and closes at the falling edge just before the reset opens.
 
+VZ and the trim code change only at phasegen's delayed edges. Each is held in a static latch of clocked inverters, whose input and feedback conduct on opposite phases of a local enable pair, so neither edge has a fight, and whose outputs are buffered apart from the storage nodes.
+
 Wake-up counts from the rising edge that samples PD low. The start-up pulse SU is high in cycles 1 and 2, OUT and Ch are precharged towards VCORE through 3.6 MOhm in cycles 2 to 14, Ci is held in reset from cycle 0 to 14, the first conversion runs in cycles 15 to 32, and READY rises at cycle 33. A level-sensing injector also starts the core whenever a copy of the unit current falls below about a fifth of nominal, so a supply dip or a slow ramp needs no pulse.
 
 ## Blocks
@@ -131,10 +173,12 @@ Wake-up counts from the rising edge that samples PD low. The start-up pulse SU i
 | ota | analog/ota.sp | two-stage Miller OTA, lvt PMOS input pair |
 | cdac | analog/cdac.sp | 9-bit binary array of unit MIM cells and their switches |
 | integrator | analog/integrator.sp | Cs, fixed part of Ci, sampling, reset, REF, hold, current-limited precharge and clear switches, Ch |
-| phasegen | analog/phasegen.sp | non-overlapping phases from CLK, and the power-down order |
-| swdrv | analog/swdrv.sp | rotation line drivers and the trim latch |
+| phasegen | analog/phasegen.sp | non-overlapping phases from CLK, the REF-step latch VZ (clocked inverters on P1R, cleared by CLR) and the power-down order |
+| swdrv | analog/swdrv.sp | rotation line drivers and the nine trim latches, clocked-inverter latches with a local enable pair each and buffered outputs |
 | sequencer | rtl/coeta_sequencer.sv, analog/sequencer.sp | the logic, and its d_cosim view for ngspice at the macro's own supply |
 | coeta | analog/coeta.sp | the top level, with estimated loads on the wires between blocks |
+| model | model/coeta_model.sv | the real-number model around the RTL sequencer, with parameters from block simulations (benches/model.py) |
+| flow | flow/ | the stock OpenROAD flow script for the sequencer and its report |
 
 The refgen layout keeps the estimated loads of analog/coeta.sp on VCORE (200 fF) and PGATE (100 fF). They stand for the wires from refgen to biasgen and the integrator, which the extraction of refgen alone does not hold.
 
@@ -144,73 +188,73 @@ layout/refgen.tcl places the kit's own device generators in Magic and draws the 
 
 ![refgen layout](doc/refgen_layout.png)
 
-## Accuracy of the deck settings
+## Simulator settings
 
-Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.1 us, ngspice's default reltol and gmin of 1e-15 S. gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold, which the droop bench traced (doc/design_notes.md). The trim bench runs at 0.2 us with trtol=3 and Gear integration (benches/trim_settings.inc). Against trtol=1 with the trapezoidal rule, trtol=3 moved the error figures of two seeded samples by 0.027 points or less, and Gear moved a conversion by 41 uV or less. The trapezoidal rule at 0.2 us flipped phasegen's VZ latch in two samples.
+Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.1 us, ngspice's default reltol, gmin of 1e-15 S, and Gear integration with chgtol at 1e-15 C. A minimum latch node holds less charge than ngspice's default chgtol of 1e-14 C, so the truncation check did not watch it, and in the clean-clone CI run of 8b9fe19 a trim latch and VZ took their other state within one 2 ns to 7 ns step with every input still. Those four runs, rerun on 8b9fe19 with these settings, kept their code and VZ at every time point and gave their right figures (line at tt 0.499 mV/V against 186.77; doc/design_notes.md, Latches and integration settings). The settings cost about 75% more time points than the trapezoidal rule (wake at tt: 92,058 against 52,267). gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold (droop bench).
 
-`make reference` runs the whole-macro benches at the CI settings and at reltol=1e-4 and prints each figure's difference. For this build, the reltol=1e-4 half ran at all three corners (`signoff sim sweeps/reference.toml wake line codes codes_change startup powerdown --corner tt,slow_cold,fast_hot -j 8`, started 01:49 UTC on 2026-12-24, design of 91aabd7, refgen extracted, the other blocks schematic), and the CI settings' figures are those of the clean-clone CI run above. Each cell gives the CI figure, the reltol=1e-4 figure and the difference.
+The trim bench runs the trapezoidal rule at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. With those trim settings samples 11 and 16 of 8b9fe19 kept their codes, and samples 1 and 2 of this build held their codes and VZ in every conversion, within 60 uV of Gear at the same chgtol in about 60% of its time. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
 
-| Figure (bench) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Settled OUT (wake) | 0.599059 to 0.598979, -0.080 mV | 0.607099 to 0.607173, +0.074 mV | 0.593537 to 0.593745, +0.208 mV |
-| Supply current (wake) | 3.07442 to 3.07403, -0.39 nA | 2.58204 to 2.58196, -0.08 nA | 3.88026 to 3.87986, -0.40 nA |
-| OUT at READY against settled (wake) | 0.00838102 to 0.000153274, -0.0082 points | 0.0211949 to 0.0162255, -0.0050 points | 0.00919007 to 0.00447309, -0.0047 points |
-| Ripple (wake) | 0.248569 to 0.225228, -0.023 mV | 0.187058 to 0.185175, -0.002 mV | 0.339248 to 0.328098, -0.011 mV |
-| Lowest summing node (wake) | -0.0166505 to -0.0164207, +0.23 mV | -0.0122467 to -0.0117419, +0.50 mV | -0.0200732 to -0.0198952, +0.18 mV |
-| Start-up sensor margin (wake) | 0.238115 to 0.238037, -0.08 mV | 0.19728 to 0.197453, +0.17 mV | 0.228185 to 0.227783, -0.40 mV |
-| Line regulation (line) | 1.34556 to 0.484167, -0.86 mV/V | 1.78722 to 0.971667, -0.82 mV/V | 0.303611 to 0.161667, -0.14 mV/V |
-| Core start-up, worst event (startup) | 204.418 to 204.418, +0.0 us | 173.9 to 204.418, +30.5 us | 173.9 to 173.9, +0.0 us |
-| Cs kick residue (startup) | 0.766271 to 0.763529, -2.7 uV | 0.867233 to 0.868292, +1.1 uV | 0.92079 to 0.915854, -4.9 uV |
-| Power-down current (powerdown) | 0.236231 to 0.225527, -0.011 nA | 0.148981 to 0.143994, -0.005 nA | 0.578647 to 0.567165, -0.011 nA |
-| Lowest summing node at entry (powerdown) | -0.0166483 to -0.0164212, +0.23 mV | -0.0122477 to -0.011742, +0.51 mV | -0.0200759 to -0.0198955, +0.18 mV |
-| OUT at code 256 (codes) | 0.59901 to 0.598977, -0.033 mV | 0.60706 to 0.607116, +0.056 mV | 0.593592 to 0.593768, +0.176 mV |
-| OUT(0)/OUT(256) (codes) | 0.88776 to 0.887652, -0.00011 | 0.887998 to 0.888022, +0.00002 | 0.887586 to 0.88761, +0.00002 |
-| OUT(511)/OUT(256) (codes) | 1.1444 to 1.14427, -0.00013 | 1.14581 to 1.14577, -0.00004 | 1.14422 to 1.14433, +0.00011 |
-| Trim range (codes) | 153.986 to 153.972, -0.014 mV | 154.687 to 154.65, -0.037 mV | 153.983 to 154.034, +0.051 mV |
-| Trim step (codes) | 0.296611 to 0.296653, +0.04 uV | 0.297514 to 0.297446, -0.07 uV | 0.29671 to 0.29677, +0.06 uV |
-| trim_change (codes_change) | 0.0839975 to 0.00705699, -76.9 uV | 0.0118139 to 0.00741334, -4.4 uV | 0.0149091 to 0.00601168, -8.9 uV |
+The trim bench's two seeds at the reference settings (benches/trim_reference.inc: reltol=1e-4, trtol=1, Gear, chgtol=1e-15, a 0.1 us bound; `TRIM_SETTINGS=benches/trim_reference.inc signoff sim signoff/coeta.toml trim --corner tt --samples 2`, 2026-12-24, design of f7cd76e) against the same two samples at the CI settings (`signoff sim ... trim --corner tt --samples 2`, the same design and day):
 
-No row changes its verdict. Settled OUT moves by up to 0.21 mV (fast_hot), which is more than the 50 uV agreement that the architecture asks of the deck settings, so the whole-macro decks' settings are still open on that point; it is within the trim's own step of 0.3 mV, and line regulation, a difference of two such levels, moves by up to 0.86 mV/V against a 20 mV/V limit. The trim ratios move by 0.00013 or less, about a tenth of their thinnest margin. The start-up figure moves in whole clock periods (30.5 us), since it reads VCORE once a period.
+| Figure (%) | Seed 1, CI settings | Seed 1, reference | Seed 2, CI settings | Seed 2, reference |
+|---|---|---|---|---|
+| Untrimmed error at 27 C | -0.9890 | -1.0015 | -0.3229 | -0.3295 |
+| Error at 0 C after trim | -0.0737 | -0.0777 | -0.0194 | -0.0296 |
+| Error at 70 C after trim | 0.2647 | 0.2528 | 0.2259 | 0.2274 |
+| Error at 70 C after trim, DEM off | 0.2765 | 0.2680 | 0.1810 | 0.1916 |
+| Trim codes, DEM on and off | 276, 304 | 276, 304 | 263, 250 | 263, 250 |
+
+The settings move an error figure by 0.012 points or less, about 2% of the accuracy rows' margin of 0.7 points, and no trim code moves. A reference sample took 27 minutes against 8.7 at the CI settings.
+
+`make reference` (the whole-macro benches at reltol=1e-4) has not been run on this build. On the build of 91aabd7, with the trapezoidal rule, it moved settled OUT by up to 0.21 mV (fast_hot), over the architecture's 50 uV agreement, and changed no verdict.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block (tc and loop for refgen, ota for the OTA, integrator and CDAC, and phases for phasegen and swdrv) at the crossings of the ranges: ff at 1.62 V and 70 C, ss with its passives low, and ff with its passives high. Slow and cold at low supply is the slow_cold corner itself. The run below (`make crossings JOBS=3`) was made at commit 552707e with refgen extracted, before this build's netlist changes in swdrv, the integrator and the CDAC, and has not been rerun since. Every block worked and every row was met. The tc stretch goal (60 ppm/C) is missed at ss_lowrc, as it is not a bound.
+`make crossings` runs the shortest bench of each block at the crossings of the ranges: ff at 1.62 V and 70 C (ff_lowv_hot), ss with its passives low (ss_lowrc), and ff with its passives high (ff_highrc). Slow and cold at low supply is the slow_cold corner itself. phases and latch ran on this build's phasegen and swdrv (`make crossings CROSS_BENCHES="phases latch" JOBS=4`, 2026-12-24, schematic); tc, loop and ota come from commit 552707e, with refgen extracted, and have not been rerun since the CDAC and Ci groups became single kit instances, which the ota bench holds.
 
 | Bench | ff_lowv_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|
-| tc (extracted refgen) | 48.7 ppm/C | 62.0 ppm/C | 14.6 ppm/C |
-| loop (extracted refgen) | 50.2 degrees | 61.5 degrees | 57.6 degrees |
-| ota | 80.4 degrees | 79.4 degrees | 83.1 degrees |
-| phases | order 1, latch 1 | order 1, latch 1 | order 1, latch 1 |
+| phases (this build) | order 1, latch 1 | order 1, latch 1 | order 1, latch 1 |
+| latch (this build) | 0 code errors, overlap 0.68 ns | 0 code errors, overlap 0.81 ns | 0 code errors, overlap 0.44 ns |
+| tc (552707e, extracted refgen) | 48.7 ppm/C | 62.0 ppm/C | 14.6 ppm/C |
+| loop (552707e, extracted refgen) | 50.2 degrees | 61.5 degrees | 57.6 degrees |
+| ota (552707e) | 80.4 degrees | 79.4 degrees | 83.1 degrees |
+
+Every block worked and every row was met. The tc stretch goal (60 ppm/C) is missed at ss_lowrc; it is not a bound.
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45, so this run is 1.8 minutes over the bound. The clean-clone run of 91aabd7 above took 2806 s (46.8 minutes) in all: 26 s to install, build and test, 45.0 minutes for signoff/coeta.toml and 1.3 minutes for signoff/refgen.toml. signoff ran up to eight simulations at once on the eight cores. The table gives each bench's wall time a run in that run, read from its run folder, and its job-minutes.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45. The clean-clone run of f7cd76e took 4488 s (74.8 minutes): 23 s to install, build and test, 76 s for signoff/refgen.toml and 73 minutes for signoff/coeta.toml, of which 5.7 minutes were the planted faults' reruns. Its trim samples ran the trapezoidal rule; with the Gear integration that the bench now uses they take about twice as long, about 100 job-minutes more, which puts the next run near 88 minutes, inside CI's 120 but over the 45-minute bound. The table gives each bench's wall time a run in the CI run above, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes.
 
 | Bench | Runs | Length | Wall time a run | Job-minutes |
 |---|---|---|---|---|
-| trim | 20 | five conversions of 18 periods a sample | 5.8 to 7.7 min | 133.7 |
-| wake | 3 | 91 periods | 8.8 to 10.2 min | 28.0 |
-| startup | 3 | 129 periods | 10.2 to 11.5 min | 33.1 |
-| powerdown | 3 | 126 periods | 9.5 to 11.6 min | 31.3 |
-| codes_change | 3 | 109 periods | 9.3 to 11.1 min | 31.2 |
-| codes | 3 | 92 periods | 8.9 to 9.5 min | 27.6 |
-| line | 3 | 76 periods | 7.0 to 7.4 min | 21.9 |
-| tc | 3 |  | 1.1 to 1.7 min | 4.0 |
-| phases | 3 |  | 1.0 to 1.2 min | 3.3 |
-| ota | 3 |  | 0.7 to 0.8 min | 2.2 |
-| loop | 3 |  | 0.2 min | 0.6 |
-| noise | 1 |  | under 0.1 min | 0.0 |
-| sequencer | 1 |  | under 0.1 min | 0.0 |
-| Total | | | | 317 |
+| trim (trapezoidal rule) | 20 | five conversions a sample, two stopped early | 1.3 to 6.1 min | 97.0 |
+| codes | 3 | 182 periods | 30.2 to 32.3 min | 93.0 |
+| startup | 3 | 72 periods, macro and core alone | 20.6 to 22.2 min | 63.9 |
+| powerdown | 3 | 126 periods | 19.5 to 20.9 min | 60.7 |
+| wake | 3 | 91 periods | 15.7 to 16.1 min | 47.8 |
+| line | 3 | 76 periods | 12.6 to 13.7 min | 39.7 |
+| model | 3 | block runs, three macro conversions | 12.2 to 12.7 min | 37.5 |
+| latch | 3 | 27 periods on stand-ins | 2.9 to 3.0 min | 8.8 |
+| phases | 3 | | 1.3 to 1.4 min | 4.1 |
+| tc | 3 | | 1.0 to 1.1 min | 3.2 |
+| flow | 1 | stock OpenROAD flow | 2.0 min | 2.0 |
+| ota | 3 | | 0.6 min | 1.9 |
+| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.3 min | 1.3 |
+| Total | | | | 461 |
 
-The planted fault's reruns of the ota bench are not in the table. The landing CI of 3d1afe5, whose design is that of 552707e, took 6358 s (106 minutes), and a clean-clone run of 552707e had trim samples of 13.5 to 17.9 minutes and whole-macro runs of 23 to 29 minutes. Since then the CDAC and Ci groups are single kit instances, swdrv has a transmission-gate trim latch (777 MOS devices in the macro down to 653), codes_change ends 18 periods sooner and powerdown 24. doc/design_notes.md (CI time) gives where a whole-macro transient spends its time.
+The faults' reruns (ota, latch, model_steps and sequencer benches at their corners) took 343 s of wall time after the benches. The whole-macro benches run Gear at chgtol=1e-15, which took wake at tt from 52,267 time points to 92,058.
 
 ## Open items
 
-signoff/pending, which CI prints, lists what is not built yet: the real-number model and its row, the sequencer's bench around the model, the OpenROAD flow and its rows, the logic fault and the model-moving fault. These items are open outside signoff:
+signoff/pending is empty: every row and part of the specification is built. The last clean-clone CI run ended SIGNOFF FAIL on two trim samples and one planted fault (Results); the fixes were run on those cases alone, and the whole configuration has not been rerun on them. These items are open outside signoff:
 
-- CI took 46.8 minutes, over the 45-minute bound and the 30-minute aim (see Bench times). The powerdown runs at tt and slow_cold started about 31 minutes in and set the end.
-- At reltol=1e-4 settled OUT moves by up to 0.21 mV, over the architecture's 50 uV agreement (see Accuracy of the deck settings). The crossings have not been rerun on this build.
-- The Cs kick leaves 0.7 mV to 0.9 mV on VCORE at the sampling edge (startup bench, `kick_residue_mv`), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the accuracy rows and the model carry the rest and its drift over temperature.
-- A one-inverter rotation driver on top of this build failed a clean-clone CI run: in two trim samples, the line run at tt and the codes run at slow_cold, OUT sat at the level of another trim code, so a code reached the CDAC wrong. The cause is not traced, and it may lie in the transmission-gate trim latch, which this build keeps (doc/design_notes.md, CI time).
+- CI time. The clean-clone CI run of f7cd76e took 74.8 minutes, over the 45-minute bound and the 30-minute aim, and the trim bench at Gear adds about 13 minutes. Gear integration with chgtol=1e-15, which keeps the latches from jumping, costs about 75% more time points in every whole-macro run, and the trim bench's conversions take about twice as long at chgtol=1e-15. The cuts that remain are a shorter wake bench (one settled conversion) and fewer switching events a period.
+- `make reference` has not been run on this build. On 91aabd7, with the trapezoidal rule, reltol=1e-4 moved settled OUT by up to 0.21 mV, over the architecture's 50 uV agreement, without changing a verdict. Only the trim bench's two seeds were compared on this build.
+- The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge against the end of phase 2 (startup bench, `kick_residue_mv`), and VCORE stands 1.6 mV to 3.7 mV below its static level at the sampling edges (model bench), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the model carries the rest as its kick term.
+- The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.88 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.
+- OUT drifts more than the core: 43.4, 27.2 and 72.5 ppm/C at tt, slow_cold and fast_hot against 25.5, 12.4 and 48.7 ppm/C for the core (model bench), because the summing node's share of VCM falls with VCM. The stretch row of 60 ppm/C is judged on the core's 16-state mean.
+- The noise stretch row is missed, 28.7 uVrms against 15 (an estimate from .noise); the unit PMOS need about four times their gate area.
+- The model's integrator terms (Cp, the kick and the switch charge) come from a block run of the integrator path on the core frozen in state 0, so its agreement with the macro, tens of microvolts, checks the rotation, the sequencing and the core's 16-state model rather than the integrator's physics on their own.
+- The trim bench's trapezoidal rule at chgtol=1e-15 rests on four samples: two of 8b9fe19 that failed before and two of this build. The latch bench's enable overlap is 0.81 ns at slow_cold against the 1 ns bound, with no mismatch run.
+- Only refgen is drawn; every other block is a schematic with estimated wire loads. The crossings of tc, loop and ota have not been rerun on this build.

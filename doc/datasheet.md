@@ -43,9 +43,34 @@ A weak-inversion core (refgen) adds the PTAT difference of two nfet_01v8 devices
 
 ## Electrical characteristics
 
-Unless stated, each figure comes from the clean-clone CI run of commit @@COMMIT@@ (`.ci/run`, started 08:00 UTC on 2026-12-24), with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
+Unless stated, each figure comes from the clean-clone CI run of commit f7cd76e (`.ci/run`, started 08:00 UTC on 2026-12-24), with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from fixed-seed samples at tt, given as the mean and three standard deviations; in that run 18 of the 20 samples gave figures, since two stopped on a latch that jumped under the trapezoidal rule, which the trim bench no longer uses (README, Results).
 
-@@ETABLE@@
+| Parameter | Condition | Min | Typ | Max | Source |
+|---|---|---|---|---|---|
+| OUT, untrimmed, code 256 | corners | 0.5938 V | 0.5990 V | 0.6072 V | wake bench, extracted refgen |
+| OUT, untrimmed, code 256, mismatch | tt, 3 sigma about the mean | -1.90% | -0.39% | | trim bench, 18 samples |
+| OUT error after trim at 27 C | 0 C, mismatch, mean and 3 sigma | -0.14% | -0.061% | | trim bench, 18 samples |
+| OUT error after trim at 27 C | 70 C, mismatch, mean and 3 sigma | | 0.243% | 0.31% | trim bench, 18 samples |
+| OUT error after trim, DEM off | 70 C, mismatch, mean and 3 sigma | | 0.237% | 0.32% | trim bench, 18 samples |
+| OUT temperature coefficient, box, 0 C to 70 C | corners, code 256 | 27.2 ppm/C | 43.4 ppm/C | 72.5 ppm/C | model bench, three transistor conversions |
+| Core temperature coefficient, mean of 16 states | corners | 12.4 ppm/C | 25.5 ppm/C | 48.7 ppm/C | tc bench, extracted refgen |
+| Active current, analog macro | corners, one conversion | 2.58 uA | 3.07 uA | 3.88 uA | wake bench |
+| Active current, sequencer | 32.768 kHz, tt Liberty | | 0.35 uA | | flow power report |
+| Active current, VDD pin | tt | | 3.42 uA | | analog plus sequencer |
+| Power-down current, analog macro | corners, CLK running | 0.15 nA | 0.24 nA | 0.61 nA | powerdown bench |
+| Power-down current, sequencer leakage | ff_100C_1v95 Liberty | | | 3.88 uA | flow bench, an upper bound for 70 C |
+| Line regulation, 1.62 V to 1.98 V | corners | 0.18 mV/V | 0.49 mV/V | 0.98 mV/V | line bench |
+| Ripple at OUT, peak to peak | corners, settled conversions | 0.19 mV | 0.22 mV | 0.33 mV | wake bench |
+| Noise, 0.1 Hz to 10 Hz | tt | | 28.7 uVrms | | noise bench, an estimate from .noise of refgen |
+| Wake-up, PD sampled low to READY | every corner | 33 cycles | 33 cycles | 33 cycles | wake bench |
+| OUT at READY against settled | corners | 0.0005% | | 0.017% | wake bench |
+| Core start-up, worst event | corners | 234.9 us | 265.5 us | 265.5 us | startup bench |
+| Trim range, scaled to 0.600 V | corners | 154.0 mV | 154.0 mV | 155.1 mV | codes bench |
+| Trim step at mid-code, scaled to 0.600 V | corners | 0.2966 mV | 0.2966 mV | 0.2982 mV | codes bench |
+| Trim step over the code range, trimmed part | tt | 0.263 mV | 0.297 mV | 0.339 mV | model, `make model-records` |
+| Major carry, 255 to 256 | corners | 1.000 steps | 1.012 steps | 1.003 steps | codes bench |
+| First result after a 0 to 511 move | corners, against the second | -0.157% | 0.002% | 0.002% | codes bench |
+| Load on OUT | | | | 1 pF | gate load in every bench |
 
 The output drifts about twice as much as the core at tt. The model bench splits OUT's drift into its terms: the core's 16-state mean, and the summing node's parasitic Cp, which carries -Cp·VCM/Ci into the result while VCM falls with temperature (about 0.35 V at 0 C to 0.29 V at 70 C at tt). The OTA's offset, the Cs kick residue and the switch charge add little (doc/design_notes.md, Model). The trim sets the level only, so the temperature coefficient is that of the part as built.
 
@@ -57,12 +82,12 @@ Wake-up counts from the rising edge that samples PD low (cycle 0). SU pulses the
 
 | Event | READY | OUT |
 |---|---|---|
-| PD sampled low (cycle 0) | rises at cycle 33 (1.007 ms) | first result at cycle 33, within @@WAKE_ERROR@@ of the settled value |
+| PD sampled low (cycle 0) | rises at cycle 33 (1.007 ms) | first result at cycle 33, within 0.017% of the settled value |
 | RST_N released with PD low | rises 36 rising edges after the release (two synchroniser edges, then cycle 0) | as above |
 | PD sampled high while active | falls at once | a clearing period, then power-down at the next edge; OUT to VSS |
 | PD high for one period while active | clearing period, then a new wake-up from the edge that samples PD low, READY at cycle 33 | |
 | RST_N low | falls at once | power-down at once, OUT to VSS |
-| TRIM changed with READY high | stays high | moves only at the hold of the first conversion that starts after two agreeing samples; that result is within @@FIRST_ERROR@@ of the new code's settled level, and the next one settled |
+| TRIM changed with READY high | stays high | moves only at the hold of the first conversion that starts after two agreeing samples; that result is within 0.16% of the new code's settled level, and the next one settled |
 
 ## Trim
 
@@ -100,4 +125,9 @@ scripts/plot_datasheet.py draws these from the run folders of the CI run above (
 
 ## Open items
 
-@@OPEN@@
+- The accuracy figures come from 18 of 20 samples, at integration settings that the bench no longer uses; the 20-sample figures at Gear come from the next CI run.
+- The sequencer's current (0.35 uA) is over its 0.1 uA budget, and its leakage bound (3.88 uA at the kit's 100 C ff view) dominates the VDD pin in power-down.
+- OUT's temperature coefficient at fast_hot, 72.5 ppm/C, is above the 60 ppm/C stretch goal that the specification sets for the core.
+- The noise estimate, 28.7 uVrms, misses the 15 uVrms stretch goal.
+- The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge, against a budget of 50 uV; the trim removes its common part.
+- Only refgen is drawn; the other blocks are schematics with estimated wire loads.

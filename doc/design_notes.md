@@ -79,6 +79,10 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | A merged codes and codes_change deck read OUT(511)/OUT(256) as 1.1416 at slow_cold, under 1.143 | Its 511 result was the first after a move from 0, 3.1 mV low, with the trim latch still opening before the reset | The merged deck of this build reads 511 from a second conversion and checks the first against the level that codes 0 and 256 predict | codes at three corners |
 | The line, startup, powerdown and codes_change figures stayed good when their stimulus missed (a missed conversion read 0.005 mV/V, a core stuck at 0.70 V passed) | No bench checked that its stimulus landed | measure.line, measure.startup, measure.powerdown and measure.codes check the holds, READY, the codes, the entry periods and each event's final level against the PD release, and print no figure otherwise | tests/test_line.py, test_startup.py, test_powerdown.py, test_codes.py |
 | The trim bench went on after a transient operating point or a failed gmin or source stepping | Its log was searched only for errors | measure/trimrun.py stops the sample on either | tests/test_trimrun.py |
+| The new solver check stopped trim sample 1 at tt, whose dynamic gmin stepping failed before true gmin stepping completed | It stopped on any failed route, though the search then converged | A sample stops only where the search ends on a failed route or falls back to a transient start; the model bench judges its searches the same way | tests/test_trimrun.py, tests/test_model.py |
+| The start-up bench's latch check found VZ high at t = 0 | The operating point is solved with the sequencer's outputs undefined, before reset is released | The check starts at RST_N's first release | startup at three corners |
+| Trim samples 7 and 17 stopped in the clean-clone CI run of f7cd76e: B3 rose with code 263 latched, and VZ rose before the REF step | The trapezoidal rule at chgtol=1e-15, taken for its speed on four samples, still let latches jump | Gear at chgtol=1e-15, as in the whole-macro decks; both samples rerun alone from that run's headers held their codes and VZ | `python3 benches/trim.py` on samples 7 and 17, 2026-12-24 |
+| The planted trim_single_sample fault was counted as a crash, not a catch, in the same run | The sequencer command exited 1 after printing failures = 40 | With --figure, run_reset.sh and run_sequencer.sh exit 0 once they print their figure, so signoff judges it; make test still fails on a count | the patched copy gives failures = 40 and exits 0 |
 
 ## CI time
 
