@@ -257,4 +257,5 @@ signoff/pending is empty: every row and part of the specification is built. The 
 - The noise stretch row is missed, 28.7 uVrms against 15 (an estimate from .noise); the unit PMOS need about four times their gate area.
 - The model's integrator terms (Cp, the kick and the switch charge) come from a block run of the integrator path on the core frozen in state 0, so its agreement with the macro, tens of microvolts, checks the rotation, the sequencing and the core's 16-state model rather than the integrator's physics on their own.
 - The trim bench's trapezoidal rule at chgtol=1e-15 rests on four samples: two of 8b9fe19 that failed before and two of this build. The latch bench's enable overlap is 0.81 ns at slow_cold against the 1 ns bound, with no mismatch run.
+- A supply step reaches the held OUT until the next refresh: in the line bench's waveforms (CI run of f7cd76e, extracted refgen) the 0.36 V step moved OUT by 80 mV to 100 mV at the three corners through the 1 pF PMOS gate load, which couples OUT to VDD, for up to one conversion (549 us). The line regulation figure is read after the next hold and does not show it.
 - Only refgen is drawn; every other block is a schematic with estimated wire loads. The crossings of tc, loop and ota have not been rerun on this build.

@@ -130,4 +130,5 @@ scripts/plot_datasheet.py draws these from the run folders of the CI run above (
 - OUT's temperature coefficient at fast_hot, 72.5 ppm/C, is above the 60 ppm/C stretch goal that the specification sets for the core.
 - The noise estimate, 28.7 uVrms, misses the 15 uVrms stretch goal.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge, against a budget of 50 uV; the trim removes its common part.
+- A supply step reaches the held OUT until the next refresh: in the line bench's waveforms (CI run of f7cd76e, extracted refgen) the 0.36 V step moved OUT by 80 mV to 100 mV at the three corners through the 1 pF PMOS gate load, which couples OUT to VDD, for up to one conversion (549 us). The line regulation figure is read after the next hold and does not show it.
 - Only refgen is drawn; the other blocks are schematics with estimated wire loads.

@@ -82,6 +82,9 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | The new solver check stopped trim sample 1 at tt, whose dynamic gmin stepping failed before true gmin stepping completed | It stopped on any failed route, though the search then converged | A sample stops only where the search ends on a failed route or falls back to a transient start; the model bench judges its searches the same way | tests/test_trimrun.py, tests/test_model.py |
 | The start-up bench's latch check found VZ high at t = 0 | The operating point is solved with the sequencer's outputs undefined, before reset is released | The check starts at RST_N's first release | startup at three corners |
 | Trim samples 7 and 17 stopped in the clean-clone CI run of f7cd76e: B3 rose with code 263 latched, and VZ rose before the REF step | The trapezoidal rule at chgtol=1e-15, taken for its speed on four samples, still let latches jump | Gear at chgtol=1e-15, as in the whole-macro decks; both samples rerun alone from that run's headers held their codes and VZ | `python3 benches/trim.py` on samples 7 and 17, 2026-12-24 |
+| The carry read 1.29 mean steps at slow_cold in the merged codes deck, 0.21 steps from the row's bound | Its 256 result was the first after a move from 511, and two conversions at one code differ by up to about 70 uV | Code 256 is read from its second conversion too; the carry then read 0.97 at slow_cold and 1.00 to 1.01 in the CI run | codes at three corners |
+| The noise bench wrote a spectrum of one point | `noise ... 161` asked for summaries every 161 points, and the spectrum plot then held only the first | The summary count is dropped; the integrated figure is unchanged (28.679 uVrms at tt) | noise at tt |
+| A supply step moved the held OUT by 80 mV to 100 mV until the next hold (line bench waveform, all three corners, CI run of f7cd76e) | OUT is held on Ch between refreshes, and the bench's 1 pF PMOS gate load couples it to VDD | Open: the line figure is read after the next hold and is not affected, but a supply step reaches a held OUT for up to one conversion (549 us); a larger Ch or the buffered output that the specification names as later work would reduce it | line |
 | The planted trim_single_sample fault was counted as a crash, not a catch, in the same run | The sequencer command exited 1 after printing failures = 40 | With --figure, run_reset.sh and run_sequencer.sh exit 0 once they print their figure, so signoff judges it; make test still fails on a count | the patched copy gives failures = 40 and exits 0 |
 
 ## CI time
