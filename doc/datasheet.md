@@ -60,6 +60,7 @@ Unless stated, each figure comes from the clean-clone CI run of commit f7cd76e (
 | Power-down current, analog macro | corners, CLK running | 0.15 nA | 0.24 nA | 0.61 nA | powerdown bench |
 | Power-down current, sequencer leakage | ff_100C_1v95 Liberty | | | 3.88 uA | flow bench, an upper bound for 70 C |
 | Line regulation, 1.62 V to 1.98 V | corners | 0.18 mV/V | 0.49 mV/V | 0.98 mV/V | line bench |
+| Held OUT moved by a 0.36 V supply step, until the next refresh | corners, 1 pF PMOS gate load to VDD | 80 mV | | 100 mV | line bench waveform |
 | Ripple at OUT, peak to peak | corners, settled conversions | 0.19 mV | 0.22 mV | 0.33 mV | wake bench |
 | Noise, 0.1 Hz to 10 Hz | tt | | 28.7 uVrms | | noise bench, an estimate from .noise of refgen |
 | Wake-up, PD sampled low to READY | every corner | 33 cycles | 33 cycles | 33 cycles | wake bench |
