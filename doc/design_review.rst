@@ -398,10 +398,13 @@ stays open with its reason.
        and flow benches.
      - medium
      - refgen is signed off first; codes and codes_change are one deck;
-       startup is shorter. The README records each bench's time. Open: the
-       clean-clone run of f7cd76e took 74.8 minutes, since Gear integration
-       at chgtol=1e-15, which D2 needs, costs about 75% more time points.
-     - the clean-clone CI run in the README
+       startup is shorter; wake ends one conversion earlier. The README
+       records each bench's time. Open: the clean-clone run of 3ce97f8 took
+       107.9 minutes (694 job-minutes), since Gear integration at
+       chgtol=1e-15, which D2 needs, costs about 75% more time points, and the
+       trim bench alone takes 243 job-minutes. trtol=3 in the whole-macro
+       decks let VZ jump; trtol=7 in the trim bench moved its figures.
+     - the clean-clone CI run in the README; doc/design_notes.md, CI time
    * - D10
      - The README misplaced the trim latch and the reset in the boundary order
        and called the Cs kick the same in every period; the design notes ran to
@@ -411,8 +414,8 @@ stays open with its reason.
        and run.
      - reading
 
-Review of the plan for the last issue
-=====================================
+Review of the plan for the model, logic and datasheet
+=====================================================
 
 .. list-table::
    :header-rows: 1

@@ -20,15 +20,15 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit f7cd76e, started at 08:00 UTC on 2026-12-24, with an empty HOME. It ran `signoff run signoff/refgen.toml`, which ended SIGNOFF PASS, and then `signoff run signoff/coeta.toml` whole, which ended SIGNOFF FAIL, on the trim samples and one planted fault described below. The whole run took 4488 s (74.8 minutes) on eight cores. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
+The figures below come from `.ci/run` on a clean clone of commit 3ce97f8, started at 15:53 UTC on 2026-12-24, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught. The whole run took 6475 s (107.9 minutes) on eight cores. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5990 V | 0.6072 V | 0.5938 V |
 | READY after PD release (wake) | 48 cycles or fewer | 33 | 33 | 33 |
-| OUT at READY against settled (wake) | 0.5% or less | 0.0005% | 0.017% | 0.004% |
+| OUT at READY against settled (wake) | 0.5% or less | 0.0004% | 0.017% | 0.004% |
 | Supply current of the analog macro, one conversion (wake) | 4 uA or less at tt | 3.07 uA | 2.58 uA | 3.88 uA |
-| Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.22 mV | 0.19 mV | 0.33 mV |
+| Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.22 mV | 0.18 mV | 0.33 mV |
 | Box TC, mean of 16 states, 0 C to 70 C (tc, extracted refgen) | 150 ppm/C or less (stretch 60) | 25.5 ppm/C | 12.4 ppm/C | 48.7 ppm/C |
 | Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 0.49 mV/V | 0.98 mV/V | 0.18 mV/V |
 | Power-down current of the analog macro, CLK running (powerdown) | 100 nA or less at fast_hot | 0.24 nA | 0.15 nA | 0.61 nA |
@@ -52,19 +52,19 @@ The figures below come from `.ci/run` on a clean clone of commit f7cd76e, starte
 
 The times from RST_N's release include the reset synchroniser's two edges.
 
-The trim bench ran 20 fixed-seed mismatch samples at tt. Each is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C; the DEM-off figures run the same path with the rotation frozen in state 0. In this run the bench used the trapezoidal rule at chgtol=1e-15, and samples 7 and 17 stopped on a latch that jumped (B3 rose with code 263 latched; VZ rose before the REF step), so accuracy_0c and accuracy_70c gave no value and the configuration ended SIGNOFF FAIL. The figures below are those of the other 18 samples. The bench now runs Gear at chgtol=1e-15, under which samples 7 and 17, rerun alone from this run's headers, held their codes and VZ in every conversion (`python3 benches/trim.py` with the run's SIGNOFF_ variables, 2026-12-24); its 20-sample figures come from the next CI run.
+The trim bench ran 20 fixed-seed mismatch samples at tt, at Gear integration with chgtol=1e-15. Each is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C; the DEM-off figures run the same path with the rotation frozen in state 0. Every sample held its latched code and VZ in all five conversions.
 
-| Figure (trim, 18 of 20 samples, trapezoidal rule) | Limit | Mean and 3 sigma, worse side | Mean | 3 sigma | Range |
+| Figure (trim, 20 samples) | Limit | Mean and 3 sigma, worse side | Mean | 3 sigma | Range |
 |---|---|---|---|---|---|
-| Error at 0 C after trim | within 1.0% | -0.14% | -0.061% | 0.08% | -0.110% to -0.013% |
-| Error at 70 C after trim | within 1.0% | 0.31% | 0.243% | 0.07% | 0.192% to 0.277% |
-| Untrimmed error at 27 C | reported only | -1.90% | -0.392% | 1.51% | -1.154% to 0.451% |
-| Untrimmed error at 27 C, DEM off | reported only | -4.35% | -0.389% | 3.96% | -2.814% to 1.841% |
-| Error at 70 C after trim, DEM off | reported only | 0.32% | 0.237% | 0.09% | 0.187% to 0.291% |
+| Error at 0 C after trim | within 1.0% | -0.12% | -0.066% | 0.06% | -0.097% to -0.027% |
+| Error at 70 C after trim | within 1.0% | 0.32% | 0.242% | 0.08% | 0.196% to 0.283% |
+| Untrimmed error at 27 C | reported only | -2.02% | -0.323% | 1.70% | -1.150% to 0.984% |
+| Untrimmed error at 27 C, DEM off | reported only | -4.12% | -0.333% | 3.79% | -2.809% to 1.839% |
+| Error at 70 C after trim, DEM off | reported only | 0.32% | 0.237% | 0.09% | 0.191% to 0.295% |
 
 | Project row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Ripple at every corner (wake) | 1 mV or less | 0.22 mV | 0.19 mV | 0.33 mV |
+| Ripple at every corner (wake) | 1 mV or less | 0.22 mV | 0.18 mV | 0.33 mV |
 | Start-up sensor margin under the Cs kick (wake) | 0.05 V or more | 0.239 V | 0.198 V | 0.228 V |
 | Lowest summing node, code 256, from PD release (wake) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
 | Lowest summing node, PD in periods 15 and 17 and RST_N in the hold (powerdown) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
@@ -84,7 +84,7 @@ The trim bench ran 20 fixed-seed mismatch samples at tt. Each is converted at co
 
 The first result after a move from code 0 to 511 stood within 0.002% of the second at tt and fast_hot and 0.157% short at slow_cold; the first after 511 to 256 within 0.01%. The latch bench's enable overlap is 0.56 ns, 0.81 ns and 0.44 ns, and its write delay from LAT 5.4 ns, 7.7 ns and 4.3 ns, at tt, slow_cold and fast_hot.
 
-Planted faults, each a patch applied to a copy: refgen_wrong_branch (a B switch strapped to branch A) is caught by LVS in signoff/refgen.toml; ota_zero_resistor (Rz at l = 40) by ota_stability; trim_latch_neighbour_tq (bit 3's latch wired to TQ2) by latched_code; cdac_bit4_units (bit 4 drawn from the 8-unit group), which moves the model's transfer, by model_step_low. All four were caught in this run. trim_single_sample (the trim filter loading on one sample) made the sequencer bench print 40 failures, but its command exited non-zero, which signoff counts as a crash, not a catch; the command now prints the figure as its verdict, and the patched copy then gives failures = 40 and exits 0 (`bash tests/rtl/run_sequencer.sh --figure` on a patched copy, 2026-12-24).
+Planted faults, each a patch applied to a copy: refgen_wrong_branch (a B switch strapped to branch A) is caught by LVS in signoff/refgen.toml; ota_zero_resistor (Rz at l = 40) by ota_stability; trim_latch_neighbour_tq (bit 3's latch wired to TQ2) by latched_code; cdac_bit4_units (bit 4 drawn from the 8-unit group), which moves the model's transfer, by model_step_low; trim_single_sample (the trim filter loading on one sample) by sequencer_bench. All five were caught in this run.
 
 | Model bench (model, extracted refgen) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -192,19 +192,19 @@ layout/refgen.tcl places the kit's own device generators in Magic and draws the 
 
 Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.1 us, ngspice's default reltol, gmin of 1e-15 S, and Gear integration with chgtol at 1e-15 C. A minimum latch node holds less charge than ngspice's default chgtol of 1e-14 C, so the truncation check did not watch it, and in the clean-clone CI run of 8b9fe19 a trim latch and VZ took their other state within one 2 ns to 7 ns step with every input still. Those four runs, rerun on 8b9fe19 with these settings, kept their code and VZ at every time point and gave their right figures (line at tt 0.499 mV/V against 186.77; doc/design_notes.md, Latches and integration settings). The settings cost about 75% more time points than the trapezoidal rule (wake at tt: 92,058 against 52,267). gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold (droop bench).
 
-The trim bench runs the trapezoidal rule at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. With those trim settings samples 11 and 16 of 8b9fe19 kept their codes, and samples 1 and 2 of this build held their codes and VZ in every conversion, within 60 uV of Gear at the same chgtol in about 60% of its time. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
+The trim bench runs Gear at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17); at Gear all 20 held their codes and VZ in the CI run of 3ce97f8. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
 
-The trim bench's two seeds at the reference settings (benches/trim_reference.inc: reltol=1e-4, trtol=1, Gear, chgtol=1e-15, a 0.1 us bound; `TRIM_SETTINGS=benches/trim_reference.inc signoff sim signoff/coeta.toml trim --corner tt --samples 2`, 2026-12-24, design of f7cd76e) against the same two samples at the CI settings (`signoff sim ... trim --corner tt --samples 2`, the same design and day):
+The trim bench's two seeds at the reference settings (benches/trim_reference.inc: reltol=1e-4, trtol=1, Gear, chgtol=1e-15, a 0.1 us bound; `TRIM_SETTINGS=benches/trim_reference.inc signoff sim signoff/coeta.toml trim --corner tt --samples 2`, 2026-12-24, design of f7cd76e, which the later commits leave unchanged) against samples 1 and 2 of the CI run of 3ce97f8 (Gear, trtol=3):
 
 | Figure (%) | Seed 1, CI settings | Seed 1, reference | Seed 2, CI settings | Seed 2, reference |
 |---|---|---|---|---|
-| Untrimmed error at 27 C | -0.9890 | -1.0015 | -0.3229 | -0.3295 |
-| Error at 0 C after trim | -0.0737 | -0.0777 | -0.0194 | -0.0296 |
-| Error at 70 C after trim | 0.2647 | 0.2528 | 0.2259 | 0.2274 |
-| Error at 70 C after trim, DEM off | 0.2765 | 0.2680 | 0.1810 | 0.1916 |
+| Untrimmed error at 27 C | -0.9988 | -1.0015 | -0.3274 | -0.3295 |
+| Error at 0 C after trim | -0.0724 | -0.0777 | -0.0271 | -0.0296 |
+| Error at 70 C after trim | 0.2570 | 0.2528 | 0.2265 | 0.2274 |
+| Error at 70 C after trim, DEM off | 0.2723 | 0.2680 | 0.1909 | 0.1916 |
 | Trim codes, DEM on and off | 276, 304 | 276, 304 | 263, 250 | 263, 250 |
 
-The settings move an error figure by 0.012 points or less, about 2% of the accuracy rows' margin of 0.7 points, and no trim code moves. A reference sample took 27 minutes against 8.7 at the CI settings.
+The settings move an error figure by 0.0054 points (32 uV) or less, under 1% of the accuracy rows' margin of 0.7 points, and no trim code moves. A reference sample took 27 minutes against 10.5 to 13.5 in the CI run.
 
 `make reference` (the whole-macro benches at reltol=1e-4) has not been run on this build. On the build of 91aabd7, with the trapezoidal rule, it moved settled OUT by up to 0.21 mV (fast_hot), over the architecture's 50 uV agreement, and changed no verdict.
 
@@ -224,38 +224,38 @@ Every block worked and every row was met. The tc stretch goal (60 ppm/C) is miss
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45. The clean-clone run of f7cd76e took 4488 s (74.8 minutes): 23 s to install, build and test, 76 s for signoff/refgen.toml and 73 minutes for signoff/coeta.toml, of which 5.7 minutes were the planted faults' reruns. Its trim samples ran the trapezoidal rule; with the Gear integration that the bench now uses they take about twice as long, about 100 job-minutes more, which puts the next run near 88 minutes, inside CI's 120 but over the 45-minute bound. The table gives each bench's wall time a run in the CI run above, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of 3ce97f8 took 6475 s (107.9 minutes): 31 s to install, build and test, 99 s for signoff/refgen.toml and 105.7 minutes for signoff/coeta.toml, of which 7.1 minutes were the planted faults' reruns. The table gives each bench's wall time a run in that run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes. The same benches ran 10% to 20% slower a run than in the CI run of f7cd76e, with the machine's other load unknown.
 
 | Bench | Runs | Length | Wall time a run | Job-minutes |
 |---|---|---|---|---|
-| trim (trapezoidal rule) | 20 | five conversions a sample, two stopped early | 1.3 to 6.1 min | 97.0 |
-| codes | 3 | 182 periods | 30.2 to 32.3 min | 93.0 |
-| startup | 3 | 72 periods, macro and core alone | 20.6 to 22.2 min | 63.9 |
-| powerdown | 3 | 126 periods | 19.5 to 20.9 min | 60.7 |
-| wake | 3 | 91 periods | 15.7 to 16.1 min | 47.8 |
-| line | 3 | 76 periods | 12.6 to 13.7 min | 39.7 |
-| model | 3 | block runs, three macro conversions | 12.2 to 12.7 min | 37.5 |
-| latch | 3 | 27 periods on stand-ins | 2.9 to 3.0 min | 8.8 |
-| phases | 3 | | 1.3 to 1.4 min | 4.1 |
-| tc | 3 | | 1.0 to 1.1 min | 3.2 |
-| flow | 1 | stock OpenROAD flow | 2.0 min | 2.0 |
-| ota | 3 | | 0.6 min | 1.9 |
-| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.3 min | 1.3 |
-| Total | | | | 461 |
+| trim (Gear, chgtol=1e-15) | 20 | five conversions a sample | 10.5 to 13.5 min | 243.2 |
+| codes | 3 | 182 periods | 36.9 to 37.5 min | 111.4 |
+| startup | 3 | 72 periods, macro and core alone | 25.6 to 26.9 min | 78.9 |
+| powerdown | 3 | 126 periods | 23.8 to 27.8 min | 78.0 |
+| wake | 3 | 73 periods | 18.7 to 19.7 min | 57.3 |
+| line | 3 | 76 periods | 16.7 to 19.7 min | 54.8 |
+| model | 3 | block runs, three macro conversions | 14.2 to 14.8 min | 43.5 |
+| latch | 3 | 27 periods on stand-ins | 3.5 to 3.9 min | 11.4 |
+| phases | 3 | | 1.5 to 1.7 min | 4.8 |
+| tc | 3 | | 1.4 to 1.5 min | 4.3 |
+| flow | 1 | stock OpenROAD flow | 2.1 min | 2.1 |
+| ota | 3 | | 0.8 to 0.9 min | 2.4 |
+| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.3 min | 1.6 |
+| Total | | | | 694 |
 
-The faults' reruns (ota, latch, model_steps and sequencer benches at their corners) took 343 s of wall time after the benches. The whole-macro benches run Gear at chgtol=1e-15, which took wake at tt from 52,267 time points to 92,058.
+The trim bench alone needs 30 minutes of eight cores. signoff starts the runs in the order of the rows, the specification's first, so the codes bench, whose rows are the project's, started 62 minutes into the run and ended it 37 minutes later. The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, and trtol=7 in the trim bench moved its error figures by up to 0.055 points (doc/design_notes.md, CI time).
 
 ## Open items
 
-signoff/pending is empty: every row and part of the specification is built. The last clean-clone CI run ended SIGNOFF FAIL on two trim samples and one planted fault (Results); the fixes were run on those cases alone, and the whole configuration has not been rerun on them. These items are open outside signoff:
+signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI run of 3ce97f8 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
 
-- CI time. The clean-clone CI run of f7cd76e took 74.8 minutes, over the 45-minute bound and the 30-minute aim, and the trim bench at Gear adds about 13 minutes. Gear integration with chgtol=1e-15, which keeps the latches from jumping, costs about 75% more time points in every whole-macro run, and the trim bench's conversions take about twice as long at chgtol=1e-15. The cuts that remain are a shorter wake bench (one settled conversion) and fewer switching events a period.
+- CI time. The clean-clone CI run of 3ce97f8 took 107.9 minutes, inside CI's 120 but over the 45-minute bound and the 30-minute aim, and near enough to 120 that a slower machine could reach it. The trim bench (243 job-minutes) and the codes bench's late start set it (Bench times). The next cut is to run the codes stimulus inside a bench that the specification's rows start first, and to find a latch-safe setting cheaper than Gear at chgtol=1e-15.
 - `make reference` has not been run on this build. On 91aabd7, with the trapezoidal rule, reltol=1e-4 moved settled OUT by up to 0.21 mV, over the architecture's 50 uV agreement, without changing a verdict. Only the trim bench's two seeds were compared on this build.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge against the end of phase 2 (startup bench, `kick_residue_mv`), and VCORE stands 1.6 mV to 3.7 mV below its static level at the sampling edges (model bench), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the model carries the rest as its kick term.
 - The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.88 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.
 - OUT drifts more than the core: 43.4, 27.2 and 72.5 ppm/C at tt, slow_cold and fast_hot against 25.5, 12.4 and 48.7 ppm/C for the core (model bench), because the summing node's share of VCM falls with VCM. The stretch row of 60 ppm/C is judged on the core's 16-state mean.
 - The noise stretch row is missed, 28.7 uVrms against 15 (an estimate from .noise); the unit PMOS need about four times their gate area.
 - The model's integrator terms (Cp, the kick and the switch charge) come from a block run of the integrator path on the core frozen in state 0, so its agreement with the macro, tens of microvolts, checks the rotation, the sequencing and the core's 16-state model rather than the integrator's physics on their own.
-- The trim bench's trapezoidal rule at chgtol=1e-15 rests on four samples: two of 8b9fe19 that failed before and two of this build. The latch bench's enable overlap is 0.81 ns at slow_cold against the 1 ns bound, with no mismatch run.
+- The latch bench's enable overlap is 0.81 ns at slow_cold against the 1 ns bound, with no mismatch run.
 - A supply step reaches the held OUT until the next refresh: in the line bench's waveforms (CI run of f7cd76e, extracted refgen) the 0.36 V step moved OUT by 80 mV to 100 mV at the three corners through the 1 pF PMOS gate load, which couples OUT to VDD, for up to one conversion (549 us). The line regulation figure is read after the next hold and does not show it.
 - Only refgen is drawn; every other block is a schematic with estimated wire loads. The crossings of tc, loop and ota have not been rerun on this build.

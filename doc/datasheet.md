@@ -43,15 +43,15 @@ A weak-inversion core (refgen) adds the PTAT difference of two nfet_01v8 devices
 
 ## Electrical characteristics
 
-Unless stated, each figure comes from the clean-clone CI run of commit f7cd76e (`.ci/run`, started 08:00 UTC on 2026-12-24), with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from fixed-seed samples at tt, given as the mean and three standard deviations; in that run 18 of the 20 samples gave figures, since two stopped on a latch that jumped under the trapezoidal rule, which the trim bench no longer uses (README, Results).
+Unless stated, each figure comes from the clean-clone CI run of commit 3ce97f8 (`.ci/run`, started 15:53 UTC on 2026-12-24, SIGNOFF PASS), with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
 
 | Parameter | Condition | Min | Typ | Max | Source |
 |---|---|---|---|---|---|
 | OUT, untrimmed, code 256 | corners | 0.5938 V | 0.5990 V | 0.6072 V | wake bench, extracted refgen |
-| OUT, untrimmed, code 256, mismatch | tt, 3 sigma about the mean | -1.90% | -0.39% | | trim bench, 18 samples |
-| OUT error after trim at 27 C | 0 C, mismatch, mean and 3 sigma | -0.14% | -0.061% | | trim bench, 18 samples |
-| OUT error after trim at 27 C | 70 C, mismatch, mean and 3 sigma | | 0.243% | 0.31% | trim bench, 18 samples |
-| OUT error after trim, DEM off | 70 C, mismatch, mean and 3 sigma | | 0.237% | 0.32% | trim bench, 18 samples |
+| OUT, untrimmed, code 256, mismatch | tt, 3 sigma about the mean | -2.02% | -0.32% | | trim bench, 20 samples |
+| OUT error after trim at 27 C | 0 C, mismatch, mean and 3 sigma | -0.12% | -0.066% | | trim bench, 20 samples |
+| OUT error after trim at 27 C | 70 C, mismatch, mean and 3 sigma | | 0.242% | 0.32% | trim bench, 20 samples |
+| OUT error after trim, DEM off | 70 C, mismatch, mean and 3 sigma | | 0.237% | 0.32% | trim bench, 20 samples |
 | OUT temperature coefficient, box, 0 C to 70 C | corners, code 256 | 27.2 ppm/C | 43.4 ppm/C | 72.5 ppm/C | model bench, three transistor conversions |
 | Core temperature coefficient, mean of 16 states | corners | 12.4 ppm/C | 25.5 ppm/C | 48.7 ppm/C | tc bench, extracted refgen |
 | Active current, analog macro | corners, one conversion | 2.58 uA | 3.07 uA | 3.88 uA | wake bench |
@@ -61,10 +61,10 @@ Unless stated, each figure comes from the clean-clone CI run of commit f7cd76e (
 | Power-down current, sequencer leakage | ff_100C_1v95 Liberty | | | 3.88 uA | flow bench, an upper bound for 70 C |
 | Line regulation, 1.62 V to 1.98 V | corners | 0.18 mV/V | 0.49 mV/V | 0.98 mV/V | line bench |
 | Held OUT moved by a 0.36 V supply step, until the next refresh | corners, 1 pF PMOS gate load to VDD | 80 mV | | 100 mV | line bench waveform |
-| Ripple at OUT, peak to peak | corners, settled conversions | 0.19 mV | 0.22 mV | 0.33 mV | wake bench |
+| Ripple at OUT, peak to peak | corners, one settled conversion | 0.18 mV | 0.22 mV | 0.33 mV | wake bench |
 | Noise, 0.1 Hz to 10 Hz | tt | | 28.7 uVrms | | noise bench, an estimate from .noise of refgen |
 | Wake-up, PD sampled low to READY | every corner | 33 cycles | 33 cycles | 33 cycles | wake bench |
-| OUT at READY against settled | corners | 0.0005% | | 0.017% | wake bench |
+| OUT at READY against settled | corners | 0.0004% | | 0.017% | wake bench |
 | Core start-up, worst event | corners | 234.9 us | 265.5 us | 265.5 us | startup bench |
 | Trim range, scaled to 0.600 V | corners | 154.0 mV | 154.0 mV | 155.1 mV | codes bench |
 | Trim step at mid-code, scaled to 0.600 V | corners | 0.2966 mV | 0.2966 mV | 0.2982 mV | codes bench |
@@ -126,7 +126,6 @@ scripts/plot_datasheet.py draws these from the run folders of the CI run above (
 
 ## Open items
 
-- The accuracy figures come from 18 of 20 samples, at integration settings that the bench no longer uses; the 20-sample figures at Gear come from the next CI run.
 - The sequencer's current (0.35 uA) is over its 0.1 uA budget, and its leakage bound (3.88 uA at the kit's 100 C ff view) dominates the VDD pin in power-down.
 - OUT's temperature coefficient at fast_hot, 72.5 ppm/C, is above the 60 ppm/C stretch goal that the specification sets for the core.
 - The noise estimate, 28.7 uVrms, misses the 15 uVrms stretch goal.
