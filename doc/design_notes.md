@@ -93,7 +93,7 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 |---|---|---|---|
 | CI took 76 minutes (clean-clone CI of e44ee95) | trim (20 samples of six conversions) and codes with codes_change carried 400 of 500 job-minutes | trim drops the DEM-off 0 C conversion and runs at trtol=3; line reads its 1.62 V result one conversion earlier | clean-clone CI |
 | CI took 106 minutes (landing CI of 3d1afe5) | Device evaluation of the whole macro: swdrv's idle logic (406 of 777 MOS devices) and 2400 single MIM cells at every time point | CDAC and Ci groups as single kit instances, a transmission-gate trim latch, codes_change and powerdown shorter | clean-clone CI of 91aabd7, 46.8 minutes |
-| CI took 107 minutes (landing CI of bc900ca, inside CI's 120 but over the 45-minute bound) | The trim bench at Gear with chgtol=1e-15 takes about 13.6 CPU-minutes a sample (samples 1 and 2 at tt, 2026-12-24), about 270 of the run's 630 job-minutes; the whole-macro decks take most of the rest | The wake bench ends one conversion earlier (73.2 periods); the cuts below were tried and not taken. Open: the clean-clone CI of 3ce97f8 took 107.9 minutes, with codes, whose rows come after the specification's, starting 62 minutes in | clean-clone CI of 3ce97f8 |
+| CI took 107 minutes (landing CI of bc900ca, inside CI's 120 but over the 45-minute bound) | The trim bench at Gear with chgtol=1e-15: 10.4 to 13.5 CPU-minutes a sample, 243 of the 694 job-minutes in the clean-clone CI of 3ce97f8; the whole-macro decks take most of the rest | The wake bench ends one conversion earlier (73.2 periods); the cuts below were tried and not taken. Open: the clean-clone CI of 3ce97f8 took 107.9 minutes, with codes, whose rows come after the specification's, starting 62 minutes in | clean-clone CI of 3ce97f8 |
 | trtol=3 in the whole-macro decks (`set xtrtol=3`, which overrides the trtol=1 that ngspice forces with XSPICE devices) with a 0.2 us bound took wake at tt from 119,864 to 75,033 time points and moved OUT by 20 uV, but wake at slow_cold gave no figure: VZ's storage node fell from 1.62 V to 0.12 V in one 6 ns step at 702.747 us (period 23, 0.84 us after the rising edge, before phasegen's first delayed edge) with P1R low, CLR low and VCMZ_EN low | Numerical, the latch jump of 8b9fe19 again: the closed latch took its other state within one converged step. `itl4=100` gave the same iterations and the same jump, so it is not a restart after a failed Newton step; trtol=1 at the same bound kept VZ low | Not used: the decks keep trtol=1. trtol=7 ended at 0.85 ms with 'time reversal' from the Icarus link, which cannot take back a rejected step | `signoff sim` of wake at slow_cold, 25 periods, refgen extracted, 2026-12-24 |
 | trtol=7 in the trim bench took 23% off a sample (10.5 against 13.6 CPU-minutes) | A looser truncation check after each clock edge, where most of a period's time points lie | Not used: it moved the error figures of samples 1 and 2 by up to 0.055 points, through a one-code change of sample 2's trim, over the architecture's 50 uV agreement | `signoff sim signoff/coeta.toml trim --corner tt --samples 2` with TRIM_SETTINGS at trtol=7, 2026-12-24 |
 | Device bypass (`.option bypass=1`) took 30% off a wake run but moved VCORE at the end of phase 2 by up to 0.87 mV | Bypassed devices hold stale currents through the core's slow settling | Not used | wake cut to 0.6 ms at tt |
