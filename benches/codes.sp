@@ -24,6 +24,7 @@ rpd pd_src pd 1k
 * first after a move of 157 mV stood 0.13% short at slow_cold, which would move the carry
 * step by more than a third of a step.
 .control
+set num_threads=1
 save v(out) v(ready) v(xdut.sum)
 save v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 

@@ -27,6 +27,7 @@ rpd pd_src pd 1k
 * The first result after wake-up serves as the 1.62 V one: the wake bench puts it within
 * 0.02% of the settled output at every corner, which is 0.3 mV/V here.
 .control
+set num_threads=1
 save v(out) v(ready) v(vdd)
 save v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 tran $&tran_step 2.326m

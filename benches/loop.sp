@@ -96,6 +96,7 @@ vbrk PGATE xdut.ao dc 0 ac 1
 iinj 0 PGATE dc 0 ac 0
 
 .control
+set num_threads=1
 set numdgt=7
 let idc = 0
 

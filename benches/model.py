@@ -74,6 +74,7 @@ vpre PRE0 0 dc 0.1
 {precharge}
 
 .control
+set num_threads=1
 set numdgt=9
 {commands}
 .endc

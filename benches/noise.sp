@@ -90,6 +90,7 @@ cw_pgate PGATE 0 100f
 cw_vcore VCORE 0 200f
 
 .control
+set num_threads=1
 set numdgt=7
 op
 let vcore = v(VCORE)

@@ -121,6 +121,7 @@ vinj_h511 ot_h511 oo_h511 dc 0 ac {vac}
 iinj_h511 0 oo_h511 dc 0 ac {iac}
 
 .control
+set num_threads=1
 set wr_vecnames
 save v(oo_r0) v(oo_r511) v(oo_i0) v(oo_i511) v(oo_s0) v(oo_s511) v(oo_h0) v(oo_h511)
 save v(ot_r0) v(ot_r511) v(ot_i0) v(ot_i511) v(ot_s0) v(ot_s511) v(ot_h0) v(ot_h511)

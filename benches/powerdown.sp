@@ -31,6 +31,7 @@ rpd pd_src pd 1k
 * The current window starts and ends a quarter period after a rising edge, because i(vdd)
 * alternates by about 200 nA between time points just after each edge.
 .control
+set num_threads=1
 save i(vdd) v(out) v(ready) v(xdut.sum) v(pd) v(rst_n) v(xdut.smp_en) v(xdut.vcmz_en) v(xdut.hold_en) v(xdut.pdq)
 save v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 tran $&tran_step 3.846m

@@ -52,6 +52,7 @@ ccw_vcore cvcore 0 200f
 
 * 72 periods
 .control
+set num_threads=1
 save v(xdut.vcore) v(clk) v(vdd) v(pd) v(rst_n) v(xdut.xref.y) v(xdut.pdi) v(vddc) v(cvcore) v(xcore.y)
 save v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 tran $&tran_step 2.1973m

@@ -62,6 +62,9 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.count = 0
+        # One device-load thread: ngspice's OpenMP build runs two by default, which took 1.9
+        # times the CPU of one thread for the same time points and no less wall time
+        self.send("set num_threads=1")
 
     def send(self, command):
         """Run one command and return what it printed; any error stops the bench."""

@@ -26,6 +26,7 @@ xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 
 * Wake-up and three conversions, 73.2 periods
 .control
+set num_threads=1
 save v(out) v(ready) v(clk) v(pd) i(vdd) v(xdut.sum) v(xdut.xref.y) v(xdut.vcore) i(vrepd) v(rep_g)
 * Latched code and VZ at each conversion
 save v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)

@@ -97,6 +97,7 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | trtol=3 in the whole-macro decks (`set xtrtol=3`, which overrides the trtol=1 that ngspice forces with XSPICE devices) with a 0.2 us bound took wake at tt from 119,864 to 75,033 time points and moved OUT by 20 uV, but wake at slow_cold gave no figure: VZ's storage node fell from 1.62 V to 0.12 V in one 6 ns step at 702.747 us (period 23, 0.84 us after the rising edge, before phasegen's first delayed edge) with P1R low, CLR low and VCMZ_EN low | Numerical, the latch jump of 8b9fe19 again: the closed latch took its other state within one converged step. `itl4=100` gave the same iterations and the same jump, so it is not a restart after a failed Newton step; trtol=1 at the same bound kept VZ low | Not used: the decks keep trtol=1. trtol=7 ended at 0.85 ms with 'time reversal' from the Icarus link, which cannot take back a rejected step | `signoff sim` of wake at slow_cold, 25 periods, refgen extracted, 2026-12-24 |
 | trtol=7 in the trim bench took 23% off a sample (10.5 against 13.6 CPU-minutes) | A looser truncation check after each clock edge, where most of a period's time points lie | Not used: it moved the error figures of samples 1 and 2 by up to 0.055 points, through a one-code change of sample 2's trim, over the architecture's 50 uV agreement | `signoff sim signoff/coeta.toml trim --corner tt --samples 2` with TRIM_SETTINGS at trtol=7, 2026-12-24 |
 | Device bypass (`.option bypass=1`) took 30% off a wake run but moved VCORE at the end of phase 2 by up to 0.87 mV | Bypassed devices hold stale currents through the core's slow settling | Not used | wake cut to 0.6 ms at tt |
+| Every run of the CI of 3ce97f8 except latch, phases and droop ran ngspice on two threads | ngspice's OpenMP build loads devices on two threads unless a deck sets num_threads, and the second thread spins: eight runs side by side had sixteen threads on eight cores | `set num_threads=1` in every deck's control section and in the trim and model benches' ngspice sessions. Wake at tt cut to 0.25 ms took 62.5 s of CPU and 63.5 s of wall time on one thread against 118.6 s and 64.9 s on two, with the same 8,004 accepted points; codes at slow_cold, run alone, took 31.0 minutes against 36.9 to 37.5 in the CI run, with the same figures | wake at tt cut to 0.25 ms, run from that CI run's folder; `signoff sim signoff/coeta.toml codes --corner slow_cold`, 2026-12-24 |
 
 Device evaluation takes about 70% of a whole-macro transient, and at the 0.1 us bound about half of a settled period's 557 time points lie in its quiet part, where the bound sets the step. The other half fall around the eight switching events of a period.
 
@@ -262,3 +263,19 @@ Both ran beside two other simulations on a shared machine; the CI run of 91aabd7
 ### Latch bench
 
 benches/latch.sp, written by scripts/gen_latch_bench.py, runs swdrv, phasegen and the CDAC with its switches on stand-in enables for 27 periods, with LAT in every period. TQ moves before LAT, inside it, and 20 ns before and after its close; PD rises at a clock edge, and RST_N (PDQ high and TQ at 256 at once) before, inside, at and just after the close of LAT; every bit is written both ways, and VDD steps by 0.18 V or 0.36 V in three holds. The deck reads the code on B and B_N and on the CDAC's bottom plates, and VZ, late in each period, and checks that none of them moves from the close of LAT until LAT_N (or P1R_N) starts to fall again. With the old phasegen and swdrv it also gives 0 errors at fast_hot. Its planted fault, tests/faults/trim_latch_neighbour_tq.patch, wires bit 3's latch to TQ2; applied to a copy of this build, the bench gave code_errors = 11 at tt, slow_cold and fast_hot (2026-12-24).
+
+### What the default chgtol lets through
+
+The latch bench at tt with Gear, trtol=1 and the default chgtol gave code_errors = 7 over its 27 periods (schematic, rerun with every node saved, 2026-12-24). Each jump in it was a write about 80 ns early: at 98.18 us, 311.80 us, 525.43 us and 617.01 us the latches whose TQ differed from their stored bit all took TQ within one 6 ns to 8 ns step, with LAT at 0 V at both ends of the step and LAT rising 81 ns to 85 ns later. Each such step followed steps of 50 ns to 70 ns, which points to a retry after a rejected step that had reached LAT's opening edge; ngspice does not report rejected steps, so this was not seen directly. The charge check lets the jump through because its third divided difference spans the long steps before: a 1.45 V jump of a 5 fC gate charge in a 7.9 ns step after 65 ns and 70 ns steps gives a new step of 9.5 ns at chgtol=1e-14 (over 0.9 of the step, so accepted) and 6.7 ns at 1e-15 (rejected).
+
+| Setting, latch bench at tt cut to 130 us | Jumps of bits 0, 1 and 8 with LAT low | Accepted and rejected points | CPU |
+|---|---|---|---|
+| Gear, trtol=1 | 2 | 2,977 and 999 | 35 s |
+| Gear, trtol=1, chgtol=1e-15 (the decks' setting) | 0 | 4,725 and 1,731 | 37 s |
+| Gear, trtol=1, step bound 60 ns | 0 | 4,357 and 975 | 29 s |
+| Gear, trtol=1, reltol=1e-4 | 0 | 5,868 and 2,080 | 35 s |
+| Gear, trtol=1, maxord=1 | 0 | 10,317 and 8,605 | 81 s |
+| trapezoidal rule, trtol=1 | 5 | 2,177 and 654 | 19 s |
+| Gear, trtol=1, with itl4=100, rshunt=1e12, gmin=1e-15 or the Sparse solver | 2 each | as Gear, trtol=1 | 28 s to 30 s |
+
+An early write of the data that LAT is about to take would be harmless in the macro, where TQ settles long before LAT opens, but the jumps of 8b9fe19 and of wake at trtol=3 were not of this kind. The 60 ns bound and reltol=1e-4 were tried on this bench alone, not on the whole-macro decks, so the decks keep Gear at chgtol=1e-15.
