@@ -224,7 +224,7 @@ Every block worked and every row was met. The tc stretch goal (60 ppm/C) is miss
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of 3ce97f8 took 6475 s (107.9 minutes): 31 s to install, build and test, 99 s for signoff/refgen.toml and 105.7 minutes for signoff/coeta.toml, of which 7.1 minutes were the planted faults' reruns. The table gives each bench's wall time a run in that run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes. The same decks ran 16% to 38% longer a run than in the CI run of f7cd76e (codes 19%, line 38%), and wake 50% longer a period; this session ran nothing heavy beside it, and the machine's other load is unknown.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of 3ce97f8 took 6475 s (107.9 minutes): 31 s to install, build and test, 99 s for signoff/refgen.toml and 105.7 minutes for signoff/coeta.toml, of which 7.1 minutes were the planted faults' reruns. The table gives each bench's wall time a run in that run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes. The same decks ran 16% to 38% longer a run than in the CI run of f7cd76e (codes 19%, line 38%), and wake 50% longer a period; nothing else heavy was started on the machine during the run, and its other load is unknown.
 
 | Bench | Runs | Length | Wall time a run | Job-minutes |
 |---|---|---|---|---|
