@@ -399,10 +399,11 @@ stays open with its reason.
      - medium
      - refgen is signed off first; codes and codes_change are one deck;
        startup is shorter; wake ends one conversion earlier. The README
-       records each bench's time. Open: the clean-clone run of 3ce97f8 took
-       107.9 minutes (694 job-minutes), since Gear integration at
+       records each bench's time. Open: the clean-clone runs of 3ce97f8 and
+       058a474 took 107.9 and 127.9 minutes (694 and 822 job-minutes; the
+       second ran one thread a run, on a slower machine), since Gear integration at
        chgtol=1e-15, which D2 needs, costs about 75% more time points, and the
-       trim bench alone takes 243 job-minutes. trtol=3 in the whole-macro
+       trim bench alone takes 243 to 301 job-minutes. trtol=3 in the whole-macro
        decks let VZ jump; trtol=7 in the trim bench moved its figures.
      - the clean-clone CI run in the README; doc/design_notes.md, CI time
    * - D10

@@ -20,7 +20,7 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 3ce97f8, started at 15:53 UTC on 2026-12-24, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught. The whole run took 6475 s (107.9 minutes) on eight cores. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
+The figures below come from `.ci/run` on a clean clone of commit 058a474, started at 23:22 UTC on 2026-12-24, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 7671 s (127.9 minutes) on eight cores. Every figure in the tables below, the trim bench's means, spreads and ranges included, is the same at the digits shown as in the clean-clone run of 3ce97f8 (15:53 UTC on 2026-12-24), whose decks differed only in running ngspice on two threads. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -192,7 +192,7 @@ layout/refgen.tcl places the kit's own device generators in Magic and draws the 
 
 Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.1 us, ngspice's default reltol, gmin of 1e-15 S, and Gear integration with chgtol at 1e-15 C. A minimum latch node holds less charge than ngspice's default chgtol of 1e-14 C, so the truncation check did not watch it, and in the clean-clone CI run of 8b9fe19 a trim latch and VZ took their other state within one 2 ns to 7 ns step with every input still. Those four runs, rerun on 8b9fe19 with these settings, kept their code and VZ at every time point and gave their right figures (line at tt 0.499 mV/V against 186.77; doc/design_notes.md, Latches and integration settings). The settings cost about 75% more time points than the trapezoidal rule (wake at tt: 92,058 against 52,267). gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold (droop bench).
 
-The trim bench runs Gear at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17); at Gear all 20 held their codes and VZ in the CI run of 3ce97f8. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
+The trim bench runs Gear at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17); at Gear all 20 held their codes and VZ in the CI runs of 3ce97f8 and 058a474. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
 
 The trim bench's two seeds at the reference settings (benches/trim_reference.inc: reltol=1e-4, trtol=1, Gear, chgtol=1e-15, a 0.1 us bound; `TRIM_SETTINGS=benches/trim_reference.inc signoff sim signoff/coeta.toml trim --corner tt --samples 2`, 2026-12-24, design of f7cd76e, which the later commits leave unchanged) against samples 1 and 2 of the CI run of 3ce97f8 (Gear, trtol=3):
 
@@ -224,32 +224,32 @@ Every block worked and every row was met. The tc stretch goal (60 ppm/C) is miss
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of 3ce97f8 took 6475 s (107.9 minutes): 31 s to install, build and test, 99 s for signoff/refgen.toml and 105.7 minutes for signoff/coeta.toml, of which 7.1 minutes were the planted faults' reruns. The table gives each bench's wall time a run in that run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes. The same decks ran 16% to 38% longer a run than in the CI run of f7cd76e (codes 19%, line 38%), and wake 50% longer a period; nothing else heavy was started on the machine during the run, and its other load is unknown.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of 058a474 took 7671 s (127.9 minutes): 27 s to install, build and test, 101 s for signoff/refgen.toml and 125.7 minutes for signoff/coeta.toml, of which 7.8 minutes were the planted faults' reruns. That is over the 120 minutes that CI allows. The table gives each bench's wall time a run in that run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside the job-minutes of the clean-clone run of 3ce97f8. Every ngspice run of 058a474 has one thread, where those of 3ce97f8 had two; the figures are the same, and most decks took 13% to 24% more job-minutes (trim 24%, codes 16%), the latch and tc benches about the same. Nothing else heavy was started on the machine during either run, and its other load is unknown.
 
-| Bench | Runs | Length | Wall time a run | Job-minutes |
-|---|---|---|---|---|
-| trim (Gear, chgtol=1e-15) | 20 | five conversions a sample | 10.5 to 13.5 min | 243.2 |
-| codes | 3 | 182 periods | 36.9 to 37.5 min | 111.4 |
-| startup | 3 | 72 periods, macro and core alone | 25.6 to 26.9 min | 78.9 |
-| powerdown | 3 | 126 periods | 23.8 to 27.8 min | 78.0 |
-| wake | 3 | 73 periods | 18.7 to 19.7 min | 57.3 |
-| line | 3 | 76 periods | 16.7 to 19.7 min | 54.8 |
-| model | 3 | block runs, three macro conversions | 14.2 to 14.8 min | 43.5 |
-| latch | 3 | 27 periods on stand-ins | 3.5 to 3.9 min | 11.4 |
-| phases | 3 | | 1.5 to 1.7 min | 4.8 |
-| tc | 3 | | 1.4 to 1.5 min | 4.3 |
-| flow | 1 | stock OpenROAD flow | 2.1 min | 2.1 |
-| ota | 3 | | 0.8 to 0.9 min | 2.4 |
-| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.3 min | 1.6 |
-| Total | | | | 694 |
+| Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, 3ce97f8 |
+|---|---|---|---|---|---|
+| trim (Gear, chgtol=1e-15) | 20 | five conversions a sample | 13.0 to 17.2 min | 300.9 | 243.2 |
+| codes | 3 | 182 periods | 41.9 to 44.8 min | 128.9 | 111.4 |
+| startup | 3 | 72 periods, macro and core alone | 30.9 to 31.3 min | 93.2 | 78.9 |
+| powerdown | 3 | 126 periods | 27.5 to 34.3 min | 90.8 | 78.0 |
+| line | 3 | 76 periods | 21.4 to 22.2 min | 64.9 | 54.8 |
+| wake | 3 | 73 periods | 20.4 to 23.5 min | 64.6 | 57.3 |
+| model | 3 | block runs, three macro conversions | 15.6 to 19.2 min | 50.7 | 43.5 |
+| latch | 3 | 27 periods on stand-ins | 3.7 to 4.0 min | 11.4 | 11.4 |
+| phases | 3 | | 1.7 to 2.3 min | 5.7 | 4.8 |
+| tc | 3 | | 1.4 to 1.5 min | 4.4 | 4.3 |
+| ota | 3 | | 0.8 to 0.9 min | 2.6 | 2.4 |
+| flow | 1 | stock OpenROAD flow | 2.2 min | 2.2 | 2.1 |
+| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.3 min | 1.7 | 1.6 |
+| Total | | | | 822 | 694 |
 
-The trim bench alone needs 30 minutes of eight cores. signoff starts the runs in the order of the rows, the specification's first, so the codes bench, whose rows are the project's, started 62 minutes into the run and ended it 37 minutes later. The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, and trtol=7 in the trim bench moved its error figures by up to 0.055 points (doc/design_notes.md, CI time).
+822 job-minutes need at least 103 minutes of eight cores, and the trim bench alone needs 38. signoff starts the runs in the order of the rows, the specification's first, so the codes bench, whose rows are the project's, started 72 minutes into signoff/coeta.toml and ended the bench runs 45 minutes later; the faults' reruns follow. The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, and trtol=7 in the trim bench moved its error figures by up to 0.055 points (doc/design_notes.md, CI time).
 
 ## Open items
 
-signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI run of 3ce97f8 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
+signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8 and 058a474 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
 
-- CI time. The clean-clone CI run of 3ce97f8 took 107.9 minutes, inside CI's 120 but over the 45-minute bound and the 30-minute aim, and near enough to 120 that a slower machine could reach it. The trim bench (243 job-minutes) and the codes bench's late start set it (Bench times). The next cut is to run the codes stimulus inside a bench that the specification's rows start first, and to find a latch-safe setting cheaper than Gear at chgtol=1e-15.
+- CI time. The clean-clone CI run of 058a474 took 127.9 minutes, over the 45-minute bound, the 30-minute aim and the 120 minutes that CI allows; the same decks took 107.9 minutes in the run of 3ce97f8, so the machine's speed alone decides whether CI ends inside 120. The trim bench (301 job-minutes) and the codes bench's late start set it (Bench times). The next cuts are to run the codes stimulus inside a bench that the specification's rows start first, and to find a latch-safe integration setting cheaper than Gear at chgtol=1e-15, judged on the four decks of 8b9fe19 and on the latch bench.
 - `make reference` has not been run on this build. On 91aabd7, with the trapezoidal rule, reltol=1e-4 moved settled OUT by up to 0.21 mV, over the architecture's 50 uV agreement, without changing a verdict. Only the trim bench's two seeds were compared on this build.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge against the end of phase 2 (startup bench, `kick_residue_mv`), and VCORE stands 1.6 mV to 3.7 mV below its static level at the sampling edges (model bench), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the model carries the rest as its kick term.
 - The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.88 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.

@@ -98,6 +98,7 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | trtol=7 in the trim bench took 23% off a sample (10.5 against 13.6 CPU-minutes) | A looser truncation check after each clock edge, where most of a period's time points lie | Not used: it moved the error figures of samples 1 and 2 by up to 0.055 points, through a one-code change of sample 2's trim, over the architecture's 50 uV agreement | `signoff sim signoff/coeta.toml trim --corner tt --samples 2` with TRIM_SETTINGS at trtol=7, 2026-12-24 |
 | Device bypass (`.option bypass=1`) took 30% off a wake run but moved VCORE at the end of phase 2 by up to 0.87 mV | Bypassed devices hold stale currents through the core's slow settling | Not used | wake cut to 0.6 ms at tt |
 | Every run of the CI of 3ce97f8 except latch, phases and droop ran ngspice on two threads | ngspice's OpenMP build loads devices on two threads unless a deck sets num_threads, and the second thread spins: eight runs side by side had sixteen threads on eight cores | `set num_threads=1` in every deck's control section and in the trim and model benches' ngspice sessions. Wake at tt cut to 0.25 ms took 62.5 s of CPU and 63.5 s of wall time on one thread against 118.6 s and 64.9 s on two, with the same 8,004 accepted points; codes at slow_cold, run alone, took 31.0 minutes against 36.9 to 37.5 in the CI run, with the same figures | wake at tt cut to 0.25 ms, run from that CI run's folder; `signoff sim signoff/coeta.toml codes --corner slow_cold`, 2026-12-24 |
+| CI took 127.9 minutes on one thread a run (clean-clone CI of 058a474), over CI's 120 | One thread changed no figure, but the long decks took 13% to 24% more job-minutes than in the run of 3ce97f8 (822 against 694 in all) while the latch and tc benches took the same, so the machine was slower; 822 job-minutes need at least 103 minutes of eight cores, and codes, started 72 minutes in, ended the bench runs 45 minutes later | Open: about half the job-minutes must go, through a latch-safe setting cheaper than Gear at chgtol=1e-15, and codes must start with the specification's rows | clean-clone CI of 058a474, 2026-12-24 |
 
 Device evaluation takes about 70% of a whole-macro transient, and at the 0.1 us bound about half of a settled period's 557 time points lie in its quiet part, where the bound sets the step. The other half fall around the eight switching events of a period.
 
