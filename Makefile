@@ -43,8 +43,9 @@ test: setup rtl
 	bash tests/rtl/run_sequencer.sh
 
 # Wake-up of the whole macro at typical, with a plot
+# WAKE_DECKS=wake leaves out the trim-code deck that the wake bench runs after the wake-up
 wake: tools rtl layout
-	signoff sim $(CONFIG) wake --corner tt
+	WAKE_DECKS=wake signoff sim $(CONFIG) wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/coeta.sim.wake/spec/wake/tt/wake.dat build/wake.png
 
 # Every check of the sign-off
@@ -61,6 +62,6 @@ PLOT_RUNS ?= build/plots/corners build/plots/tt
 TRANSFER ?= build/model/transfer.txt
 plot-runs: tools rtl layout
 	signoff sim $(CONFIG) tc line --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/plots/corners
-	signoff sim $(CONFIG) noise wake --corner tt -j $(JOBS) --out build/plots/tt
+	WAKE_DECKS=wake signoff sim $(CONFIG) noise wake --corner tt -j $(JOBS) --out build/plots/tt
 plots: setup
 	$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUNS) --transfer $(TRANSFER)

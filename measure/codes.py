@@ -80,7 +80,7 @@ def codes_figures(time, signal, latch, period):
             "step511_mv": step * (out[511] / out[256]) ** 2, "carry_step_mv": carry, "carry_steps": carry / step,
             "out511_first_v": first, "first_511_error_pct": (first - out[511]) / out[511] * 100,
             "out256_first_v": first_256, "first_256_error_pct": (first_256 - out[256]) / out[256] * 100,
-            "ripple_mv": ripple * 1e3, "glitch_mv": glitch * 1e3, "trim_change_mv": alone * 1e3, **sums}
+            "change_ripple_mv": ripple * 1e3, "glitch_mv": glitch * 1e3, "trim_change_mv": alone * 1e3, **sums}
 
 
 def main(argv):

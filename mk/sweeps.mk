@@ -1,6 +1,7 @@
 # Sweeps too long for CI, whose results go in the README
 
-REF_BENCHES ?= wake line codes startup powerdown
+# wake runs the trim-code deck too
+REF_BENCHES ?= wake line startup powerdown
 REF_CORNERS ?= tt,slow_cold,fast_hot
 CROSS_BENCHES ?= tc loop ota phases latch
 CROSS_CORNERS ?= ff_lowv_hot,ss_lowrc,ff_highrc

@@ -280,3 +280,19 @@ The latch bench at tt with Gear, trtol=1 and the default chgtol gave code_errors
 | Gear, trtol=1, with itl4=100, rshunt=1e12, gmin=1e-15 or the Sparse solver | 2 each | as Gear, trtol=1 | 28 s to 30 s |
 
 An early write of the data that LAT is about to take would be harmless in the macro, where TQ settles long before LAT opens, but the jumps of 8b9fe19 and of wake at trtol=3 were not of this kind. The 60 ns bound and reltol=1e-4 were tried on this bench alone, not on the whole-macro decks, so the decks keep Gear at chgtol=1e-15.
+
+### Cheaper settings tried on this build
+
+Each run below is a copy of a `signoff sim` run folder of commit a10cdfc (2026-12-25), rerun with plain `ngspice -b` and `rusage all`: the latch bench at tt whole (schematic), and wake at fast_hot cut to 0.7 ms (23 periods, refgen extracted). None of them is taken, and the decks keep Gear at chgtol=1e-15.
+
+| Setting | Latch bench at tt, code_errors | Wake at fast_hot to 0.7 ms: accepted and rejected points, analysis time |
+|---|---|---|
+| Gear, chgtol=1e-15 (the decks' setting) | 0 | 25,943 and 8,166, 250 s |
+| Gear, default chgtol | 7 | 17,853 and 4,741, 165 s |
+| Gear, default chgtol, a 20 fF MIM capacitor on each storage node of the trim and VZ latches | 4 (write delays 8.8 ns and 7.9 ns against 3.9 ns and 4.4 ns) | |
+| Gear, chgtol=2e-15 | 2 | 23,133 and 6,810 |
+| Gear, chgtol=3e-15 | 0 | 21,800 and 6,347 |
+| Gear, chgtol=5e-15 | 0 | |
+| Gear, chgtol=1e-15, 0.2 us bound | | 22,719 and 8,039, 253 s |
+
+The errors do not fall steadily with chgtol (2 at 2e-15, none at 3e-15 and 5e-15), so no setting between 1e-15 and the default is shown safe by one bench, and the default chgtol would take a third off the whole-macro decks only if their latches held. The extra capacitance does not cure it: the jumps are Newton solutions that land on a latch's other state, and 20 fF at a 6 ns step is still weak against the latch's own gain. In the wake run at the decks' setting about 80% of the accepted points lie in the first microsecond after each clock edge, which holds phasegen's delayed edges and where steps fall to 10 ps to 50 ps; between the edges the 0.1 us bound holds. The analysis times of chgtol=2e-15 and 3e-15 (496 s and 558 s) are left out: the machine had slowed meanwhile, and a rerun of the decks' setting half an hour after the first took 590 s for the same 25,943 points.
