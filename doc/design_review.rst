@@ -31,7 +31,7 @@ step named there.
      - high
      - OUT and Ch are precharged to VCORE in cycles 2 to 14. In phase 2 the
        right plate of Cs joins the summing node before its left plate moves.
-     - ``codes.sum_min_0_v`` and ``codes.sum_min_511_v`` (the first hold
+     - ``wake.sum_min_0_v`` and ``wake.sum_min_511_v`` (the first hold
        after wake-up at each end of the code range) and ``wake.sum_min_v`` at
        mid-code, each at three corners, against the project rows
        ``summing_node_*`` (no lower than -0.2 V)
@@ -55,7 +55,7 @@ step named there.
        agreeing samples, released at the start of a conversion, and latched
        into the CDAC inside the reset phase.
      - the sequencer's self-checking bench in ``make test`` (TRIM changed at
-       every cycle of a conversion, and one-cycle glitches); ``codes.glitch_mv``
+       every cycle of a conversion, and one-cycle glitches); ``wake.glitch_mv``
    * - R5
      - A one-shot start-up pulse leaves the zero-current state reachable
        after a supply ramp or dip, and DC decks can converge to it.
@@ -99,8 +99,8 @@ step named there.
      - The trim bits pass a latch in swdrv that is transparent only in the
        LAT phase (period 0, from 2d to half a period), after the hold has
        opened and REF is back at VCM.
-     - ``codes`` bench: TRIM moves from 0 to 511, every bit, in the middle of
-       a conversion with READY high; ``codes.glitch_mv`` against the project
+     - trim-code deck of the ``wake`` bench: TRIM moves from 0 to 511, every bit, in the middle of
+       a conversion with READY high; ``wake.glitch_mv`` against the project
        row ``trim_change``, at three corners
 
 Review of the first build
@@ -190,7 +190,8 @@ built yet.
        because the OTA slewed too slowly after the latch's kick. The OTA tail
        is doubled (same total current), biasgen has a follower that pulls VCM
        back after REF returns, Cs is 100 units and Ci(mid) 2021 units.
-     - ``codes`` bench at three corners against the project rows
+     - trim-code deck of the ``wake`` bench at three corners against the
+       project rows
        ``trim_range``, ``trim_step``, ``trim_ratio_low``, ``trim_ratio_high``,
        ``trim_range_low`` and ``trim_range_high``
    * - Q8
@@ -337,8 +338,8 @@ stays open with its reason.
        the REF step. The trim bench reads the bits and VZ in every conversion
        (measure.trimrun). The four runs were rerun on 8b9fe19 and their cause
        is in doc/design_notes.md.
-     - tests/test_latchcheck.py, tests/test_trimrun.py; wake, line, codes,
-       powerdown, startup and trim in every CI run
+     - tests/test_latchcheck.py, tests/test_trimrun.py; wake with its
+       trim-code deck, line, powerdown, startup and trim in every CI run
    * - D2
      - The bistables of the switching path were not robust: VZ was a gated SR
        latch that flipped numerically, and the nine trim latches shared one
@@ -397,14 +398,17 @@ stays open with its reason.
      - CI took 46.8 minutes, over its 45-minute bound, before the model, latch
        and flow benches.
      - medium
-     - refgen is signed off first; codes and codes_change are one deck;
-       startup is shorter; wake ends one conversion earlier. The README
-       records each bench's time. Open: the clean-clone runs of 3ce97f8 and
-       058a474 took 107.9 and 127.9 minutes (694 and 822 job-minutes; the
-       second ran one thread a run, on a slower machine), since Gear integration at
-       chgtol=1e-15, which D2 needs, costs about 75% more time points, and the
-       trim bench alone takes 243 to 301 job-minutes. trtol=3 in the whole-macro
-       decks let VZ jump; trtol=7 in the trim bench moved its figures.
+     - refgen is signed off first; codes and codes_change are one deck,
+       which runs in the wake bench's worker from the start; startup is
+       shorter; wake ends one conversion earlier. The README records each
+       bench's time. Open: the clean-clone runs of 3ce97f8, 058a474 and
+       f4d4741 took 107.9, 127.9 and 155.7 minutes (694, 822 and 970
+       job-minutes; the later two ran one thread a run, and the machine was
+       slower in each), since Gear integration at chgtol=1e-15, which D2
+       needs, costs about 75% more time points, and the trim bench alone
+       takes 243 to 360 job-minutes. trtol=3 in the whole-macro decks let VZ
+       jump; trtol=7 in the trim bench moved its figures; no chgtol between
+       1e-15 and the default held the latch bench's latches.
      - the clean-clone CI run in the README; doc/design_notes.md, CI time
    * - D10
      - The README misplaced the trim latch and the reset in the boundary order
@@ -438,7 +442,7 @@ Review of the plan for the model, logic and datasheet
        (3 uV inside the limit).
      - high
      - trim_step stays on the span; the carry is judged in mean steps.
-     - codes at three corners
+     - the trim-code deck at three corners
    * - V3
      - A latch bench driven by the sequencer cannot place its own edges and
        needs about 430 periods a corner.

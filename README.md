@@ -20,7 +20,7 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 058a474, started at 23:22 UTC on 2026-12-24, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 7671 s (127.9 minutes) on eight cores. Every figure in the tables below, the trim bench's means, spreads and ranges included, is the same at the digits shown as in the clean-clone run of 3ce97f8 (15:53 UTC on 2026-12-24), whose decks differed only in running ngspice on two threads. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
+The figures below come from `.ci/run` on a clean clone of commit f4d4741, started at 02:54 UTC on 2026-12-25, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 9343 s (155.7 minutes) on eight cores, over the 120 minutes that CI allows (Bench times). Every figure in the tables below, the trim bench's means, spreads and ranges included, is the same at the digits shown as in the clean-clone runs of 058a474 (23:22 UTC on 2026-12-24) and 3ce97f8 (15:53 UTC on 2026-12-24): f4d4741 runs the same decks, with the trim-code deck moved into the wake bench's worker, and 3ce97f8 differed only in running ngspice on two threads. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -68,16 +68,16 @@ The trim bench ran 20 fixed-seed mismatch samples at tt, at Gear integration wit
 | Start-up sensor margin under the Cs kick (wake) | 0.05 V or more | 0.239 V | 0.198 V | 0.228 V |
 | Lowest summing node, code 256, from PD release (wake) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
 | Lowest summing node, PD in periods 15 and 17 and RST_N in the hold (powerdown) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
-| Lowest summing node, first conversion at code 0 (codes) | -0.2 V or higher | -0.088 V | -0.086 V | -0.091 V |
-| Lowest summing node, first conversion at 511 after a change from 0 (codes) | -0.2 V or higher | -0.052 V | -0.040 V | -0.058 V |
-| OUT at code 0 (codes) | 0.58 V or less | 0.5317 V | 0.5392 V | 0.5271 V |
-| OUT at code 511 (codes) | 0.62 V or more | 0.6854 V | 0.6962 V | 0.6795 V |
-| Trim range, scaled to 0.600 V (codes) | 150 mV or more | 154.0 mV | 155.1 mV | 154.0 mV |
-| Trim step at mid-code from the span, scaled to 0.600 V (codes) | 0.3 mV or less | 0.2966 mV | 0.2982 mV | 0.2967 mV |
-| Major carry, OUT(256) - OUT(255) in mean steps (codes) | 0.5 to 1.5 | 1.012 | 1.003 | 1.000 |
-| OUT(0)/OUT(256) (codes) | 0.889 or less | 0.8877 | 0.8880 | 0.8876 |
-| OUT(511)/OUT(256) (codes) | 1.143 or more | 1.1443 | 1.1466 | 1.1443 |
-| TRIM 0 to 511 with READY high, against the same run two conversions earlier (codes) | 1 mV or less | 0.005 mV | 0.005 mV | 0.006 mV |
+| Lowest summing node, first conversion at code 0 (wake, trim-code deck) | -0.2 V or higher | -0.088 V | -0.086 V | -0.091 V |
+| Lowest summing node, first conversion at 511 after a change from 0 (wake, trim-code deck) | -0.2 V or higher | -0.052 V | -0.040 V | -0.058 V |
+| OUT at code 0 (wake, trim-code deck) | 0.58 V or less | 0.5317 V | 0.5392 V | 0.5271 V |
+| OUT at code 511 (wake, trim-code deck) | 0.62 V or more | 0.6854 V | 0.6962 V | 0.6795 V |
+| Trim range, scaled to 0.600 V (wake, trim-code deck) | 150 mV or more | 154.0 mV | 155.1 mV | 154.0 mV |
+| Trim step at mid-code from the span, scaled to 0.600 V (wake, trim-code deck) | 0.3 mV or less | 0.2966 mV | 0.2982 mV | 0.2967 mV |
+| Major carry, OUT(256) - OUT(255) in mean steps (wake, trim-code deck) | 0.5 to 1.5 | 1.012 | 1.003 | 1.000 |
+| OUT(0)/OUT(256) (wake, trim-code deck) | 0.889 or less | 0.8877 | 0.8880 | 0.8876 |
+| OUT(511)/OUT(256) (wake, trim-code deck) | 1.143 or more | 1.1443 | 1.1466 | 1.1443 |
+| TRIM 0 to 511 with READY high, against the same run two conversions earlier (wake, trim-code deck) | 1 mV or less | 0.005 mV | 0.005 mV | 0.006 mV |
 | Boundary order and trim latch order (phases) | both 1 | 1, 1 | 1, 1 | 1, 1 |
 | Latched-code and VZ errors on stand-in enables (latch) | 0 | 0 | 0 | 0 |
 | Model's 512-code transfer, least and largest step over the mean step (model_steps) | 0.5 or more, 1.5 or less | 0.776, 1.289 | 0.776, 1.289 | 0.776, 1.289 |
@@ -120,7 +120,7 @@ You need the SKY130 kit in $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, M
 
 | Command | What it does |
 |---|---|
-| `make wake` | the main job: checks the tools, builds the sequencer and the refgen layout, runs the whole macro from power-down release at tt, prints READY's cycle and OUT, and writes build/wake.png |
+| `make wake` | the main job: checks the tools, builds the sequencer and the refgen layout, runs the whole macro from power-down release at tt, prints READY's cycle and OUT, and writes build/wake.png; it sets WAKE_DECKS=wake, so the wake bench leaves out the trim-code deck (benches/codes.sp) that it runs after the wake-up in sign-off |
 | `make test` | passes the tests: the measurement code's tests, the model's tests in Icarus, and the sequencer's reset test and self-checking bench around the model |
 | `make signoff` | `signoff run signoff/coeta.toml`, every bench at every corner; `signoff run signoff/refgen.toml` signs off the drawn core |
 | `make layout`, `make layout-png` | build/gds/refgen.gds from layout/refgen.tcl, and doc/refgen_layout.png from it with the python that has klayout (KLAYOUT_PYTHON) |
@@ -192,7 +192,7 @@ layout/refgen.tcl places the kit's own device generators in Magic and draws the 
 
 Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.1 us, ngspice's default reltol, gmin of 1e-15 S, and Gear integration with chgtol at 1e-15 C. A minimum latch node holds less charge than ngspice's default chgtol of 1e-14 C, so the truncation check did not watch it, and in the clean-clone CI run of 8b9fe19 a trim latch and VZ took their other state within one 2 ns to 7 ns step with every input still. Those four runs, rerun on 8b9fe19 with these settings, kept their code and VZ at every time point and gave their right figures (line at tt 0.499 mV/V against 186.77; doc/design_notes.md, Latches and integration settings). The settings cost about 75% more time points than the trapezoidal rule (wake at tt: 92,058 against 52,267). gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold (droop bench).
 
-The trim bench runs Gear at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17); at Gear all 20 held their codes and VZ in the CI runs of 3ce97f8 and 058a474. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
+The trim bench runs Gear at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17); at Gear all 20 held their codes and VZ in the CI runs of 3ce97f8, 058a474 and f4d4741. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
 
 The trim bench's two seeds at the reference settings (benches/trim_reference.inc: reltol=1e-4, trtol=1, Gear, chgtol=1e-15, a 0.1 us bound; `TRIM_SETTINGS=benches/trim_reference.inc signoff sim signoff/coeta.toml trim --corner tt --samples 2`, 2026-12-24, design of f7cd76e, which the later commits leave unchanged) against samples 1 and 2 of the CI run of 3ce97f8 (Gear, trtol=3):
 
@@ -206,7 +206,19 @@ The trim bench's two seeds at the reference settings (benches/trim_reference.inc
 
 The settings move an error figure by 0.0054 points (32 uV) or less, under 1% of the accuracy rows' margin of 0.7 points, and no trim code moves. A reference sample took 27 minutes against 10.5 to 13.5 in the CI run.
 
-`make reference` (the whole-macro benches at reltol=1e-4) has not been run on this build. On the build of 91aabd7, with the trapezoidal rule, it moved settled OUT by up to 0.21 mV (fast_hot), over the architecture's 50 uV agreement, and changed no verdict.
+`make reference` in full (every whole-macro bench at reltol=1e-4 at three corners) has not been run on this build. Its wake deck at fast_hot was compared, on commit a10cdfc before the trim-code deck joined the wake bench (`signoff sim signoff/coeta.toml wake --corner fast_hot` against `signoff sim sweeps/reference.toml wake --corner fast_hot`, 2026-12-25, refgen extracted):
+
+| Figure, wake at fast_hot | CI settings | reltol=1e-4 | Difference |
+|---|---|---|---|
+| Settled OUT | 0.593782 V | 0.593774 V | -8 uV |
+| OUT at READY against settled | 0.00433% | 0.00448% | +0.00015 points |
+| Ripple | 0.3277 mV | 0.3289 mV | +1.1 uV |
+| Lowest summing node | -20.18 mV | -19.88 mV | +0.29 mV |
+| Start-up sensor margin | 228.45 mV | 227.89 mV | -0.56 mV |
+| Current | 3.87893 uA | 3.87898 uA | +0.05 nA |
+| READY | 33 cycles | 33 cycles | 0 |
+
+Settled OUT and the ripple agree within the architecture's 50 uV, and the summing node and the sensor margin within a tenth of their rows' margins (18 mV and 17.8 mV). The reference run took 40 minutes against 15 at the CI settings, side by side. On the build of 91aabd7, with the trapezoidal rule, the reference moved settled OUT by up to 0.21 mV (fast_hot) and changed no verdict.
 
 ## Crossings
 
@@ -224,33 +236,32 @@ Every block worked and every row was met. The tc stretch goal (60 ppm/C) is miss
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of 058a474 took 7671 s (127.9 minutes): 27 s to install, build and test, 101 s for signoff/refgen.toml and 125.7 minutes for signoff/coeta.toml, of which 7.8 minutes were the planted faults' reruns. That is over the 120 minutes that CI allows. The table gives each bench's wall time a run in that run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside the job-minutes of the clean-clone run of 3ce97f8. Every ngspice run of 058a474 has one thread, where those of 3ce97f8 had two; the figures are the same, and most decks took 13% to 24% more job-minutes (trim 24%, codes 16%), the latch and tc benches about the same. Nothing else heavy was started on the machine during either run, and its other load is unknown.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of f4d4741 took 9343 s (155.7 minutes): 34 s to install, build and test, 97 s for signoff/refgen.toml and 153.5 minutes for signoff/coeta.toml, of which 10.0 minutes were the planted faults' reruns. That is over the 120 minutes that CI allows. The table gives each bench's wall time a run in that run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside those of the clean-clone run of 058a474 (127.9 minutes). Nothing else heavy ran on the machine during either run, and its other load is unknown.
 
-| Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, 3ce97f8 |
+| Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, 058a474 |
 |---|---|---|---|---|---|
-| trim (Gear, chgtol=1e-15) | 20 | five conversions a sample | 13.0 to 17.2 min | 300.9 | 243.2 |
-| codes | 3 | 182 periods | 41.9 to 44.8 min | 128.9 | 111.4 |
-| startup | 3 | 72 periods, macro and core alone | 30.9 to 31.3 min | 93.2 | 78.9 |
-| powerdown | 3 | 126 periods | 27.5 to 34.3 min | 90.8 | 78.0 |
-| line | 3 | 76 periods | 21.4 to 22.2 min | 64.9 | 54.8 |
-| wake | 3 | 73 periods | 20.4 to 23.5 min | 64.6 | 57.3 |
-| model | 3 | block runs, three macro conversions | 15.6 to 19.2 min | 50.7 | 43.5 |
-| latch | 3 | 27 periods on stand-ins | 3.7 to 4.0 min | 11.4 | 11.4 |
-| phases | 3 | | 1.7 to 2.3 min | 5.7 | 4.8 |
-| tc | 3 | | 1.4 to 1.5 min | 4.4 | 4.3 |
-| ota | 3 | | 0.8 to 0.9 min | 2.6 | 2.4 |
-| flow | 1 | stock OpenROAD flow | 2.2 min | 2.2 | 2.1 |
-| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.3 min | 1.7 | 1.6 |
-| Total | | | | 822 | 694 |
+| wake, with the trim-code deck | 3 | 73 periods, then 182 | 84.1 to 87.2 min (wake-up deck 27.8 to 31.1, trim-code deck 55.1 to 56.7) | 257.5 | 193.5 (wake 64.6, codes 128.9) |
+| trim (Gear, chgtol=1e-15) | 20 | five conversions a sample | 12.2 to 21.6 min | 359.8 | 300.9 |
+| powerdown | 3 | 126 periods | 36.0 to 37.0 min | 109.9 | 90.8 |
+| startup | 3 | 72 periods, macro and core alone | 29.8 to 32.1 min | 93.4 | 93.2 |
+| line | 3 | 76 periods | 22.6 to 23.7 min | 69.6 | 64.9 |
+| model | 3 | block runs, three macro conversions | 14.9 to 19.2 min | 52.3 | 50.7 |
+| latch | 3 | 27 periods on stand-ins | 3.6 to 4.5 min | 12.0 | 11.4 |
+| phases | 3 | | 1.4 to 2.4 min | 5.3 | 5.7 |
+| tc | 3 | | 1.2 to 1.4 min | 4.0 | 4.4 |
+| ota | 3 | | 0.8 to 1.0 min | 2.7 | 2.6 |
+| flow | 1 | stock OpenROAD flow | 2.3 min | 2.3 | 2.2 |
+| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.3 min | 1.7 | 1.7 |
+| Total | | | | 970 | 822 |
 
-822 job-minutes need at least 103 minutes of eight cores, and the trim bench alone needs 38. signoff starts the runs in the order of the rows, the specification's first, so the codes bench, whose rows are the project's, started 72 minutes into signoff/coeta.toml and ended the bench runs 45 minutes later; the faults' reruns follow. The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, and trtol=7 in the trim bench moved its error figures by up to 0.055 points (doc/design_notes.md, CI time).
+signoff starts the runs in the order of the rows, the specification's first. In the run of 058a474 the codes bench, whose rows are the project's, started 72 minutes in and ended the bench runs 45 minutes later. The wake bench holds the first row, so f4d4741 runs the unchanged trim-code deck (benches/codes.sp) after the wake-up deck in the wake bench's worker (benches/wake.py), which started at once and ended 84 to 87 minutes in. The machine was slower in this run: the wake-up decks took 27.8 to 31.1 minutes against 20.4 to 23.5, the trim samples of the first hour 16.4 to 21.6 minutes against 13.0 to 17.2, while startup and model took the same as in 058a474; a fixed wake run had taken 250 s and then 590 s on the same machine that morning (doc/design_notes.md, Cheaper settings tried). 970 job-minutes need at least 121 minutes of eight cores, so no order of the runs could have brought this run under 120. The last bench runs were powerdown at tt and slow_cold, which only the project's row powerdown_entry_sum asks for, so they started 105 minutes in. The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, trtol=7 in the trim bench moved its error figures by up to 0.055 points, and no chgtol between 1e-15 and the default was shown latch-safe (doc/design_notes.md, CI time and Cheaper settings tried).
 
 ## Open items
 
-signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8 and 058a474 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
+signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8, 058a474 and f4d4741 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
 
-- CI time. The clean-clone CI run of 058a474 took 127.9 minutes, over the 45-minute bound, the 30-minute aim and the 120 minutes that CI allows; the same decks took 107.9 minutes in the run of 3ce97f8, so the machine's speed alone decides whether CI ends inside 120. The trim bench (301 job-minutes) and the codes bench's late start set it (Bench times). The next cuts are to run the codes stimulus inside a bench that the specification's rows start first, and to find a latch-safe integration setting cheaper than Gear at chgtol=1e-15, judged on the four decks of 8b9fe19 and on the latch bench.
-- `make reference` has not been run on this build. On 91aabd7, with the trapezoidal rule, reltol=1e-4 moved settled OUT by up to 0.21 mV, over the architecture's 50 uV agreement, without changing a verdict. Only the trim bench's two seeds were compared on this build.
+- CI time. The clean-clone CI runs of f4d4741 and 058a474 took 155.7 and 127.9 minutes (970 and 822 job-minutes), over the 45-minute bound, the 30-minute aim and the 120 minutes that CI allows; the decks of 058a474 took 107.9 minutes in the run of 3ce97f8, so the machine's speed decides how far over 120 a run ends. Half the job-minutes must go: the trim bench takes 301 to 360, and no latch-safe integration setting cheaper than Gear at chgtol=1e-15 has been found (Bench times). The powerdown runs at tt and slow_cold start after every specification row, because only a project row asks for them.
+- `make reference` has been run on this build for the wake deck at fast_hot only (settled OUT within 8 uV, Simulator settings) and for the trim bench's two seeds; line, startup, powerdown, the trim-code deck and the other corners have not been compared at reltol=1e-4.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge against the end of phase 2 (startup bench, `kick_residue_mv`), and VCORE stands 1.6 mV to 3.7 mV below its static level at the sampling edges (model bench), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the model carries the rest as its kick term.
 - The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.88 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.
 - OUT drifts more than the core: 43.4, 27.2 and 72.5 ppm/C at tt, slow_cold and fast_hot against 25.5, 12.4 and 48.7 ppm/C for the core (model bench), because the summing node's share of VCM falls with VCM. The stretch row of 60 ppm/C is judged on the core's 16-state mean.

@@ -43,7 +43,7 @@ A weak-inversion core (refgen) adds the PTAT difference of two nfet_01v8 devices
 
 ## Electrical characteristics
 
-Unless stated, each figure comes from the clean-clone CI run of commit 058a474 (`.ci/run`, started 23:22 UTC on 2026-12-24, SIGNOFF PASS), which repeated every figure of the run of 3ce97f8 at the digits shown, with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
+Unless stated, each figure comes from the clean-clone CI run of commit f4d4741 (`.ci/run`, started 02:54 UTC on 2026-12-25, SIGNOFF PASS), which repeated every figure of the runs of 058a474 and 3ce97f8 at the digits shown, with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
 
 | Parameter | Condition | Min | Typ | Max | Source |
 |---|---|---|---|---|---|
@@ -66,11 +66,11 @@ Unless stated, each figure comes from the clean-clone CI run of commit 058a474 (
 | Wake-up, PD sampled low to READY | every corner | 33 cycles | 33 cycles | 33 cycles | wake bench |
 | OUT at READY against settled | corners | 0.0004% | | 0.017% | wake bench |
 | Core start-up, worst event | corners | 234.9 us | 265.5 us | 265.5 us | startup bench |
-| Trim range, scaled to 0.600 V | corners | 154.0 mV | 154.0 mV | 155.1 mV | codes bench |
-| Trim step at mid-code, scaled to 0.600 V | corners | 0.2966 mV | 0.2966 mV | 0.2982 mV | codes bench |
+| Trim range, scaled to 0.600 V | corners | 154.0 mV | 154.0 mV | 155.1 mV | wake bench, trim-code deck |
+| Trim step at mid-code, scaled to 0.600 V | corners | 0.2966 mV | 0.2966 mV | 0.2982 mV | wake bench, trim-code deck |
 | Trim step over the code range, trimmed part | tt | 0.263 mV | 0.297 mV | 0.339 mV | model, `make model-records` |
-| Major carry, 255 to 256 | corners | 1.000 steps | 1.012 steps | 1.003 steps | codes bench |
-| First result after a 0 to 511 move | corners, against the second | -0.157% | 0.002% | 0.002% | codes bench |
+| Major carry, 255 to 256 | corners | 1.000 steps | 1.012 steps | 1.003 steps | wake bench, trim-code deck |
+| First result after a 0 to 511 move | corners, against the second | -0.157% | 0.002% | 0.002% | wake bench, trim-code deck |
 | Load on OUT | | | | 1 pF | gate load in every bench |
 
 The output drifts about twice as much as the core at tt. The model bench splits OUT's drift into its terms: the core's 16-state mean, and the summing node's parasitic Cp, which carries -Cp·VCM/Ci into the result while VCM falls with temperature (about 0.35 V at 0 C to 0.29 V at 70 C at tt). The OTA's offset, the Cs kick residue and the switch charge add little (doc/design_notes.md, Model). The trim sets the level only, so the temperature coefficient is that of the part as built.
