@@ -254,13 +254,13 @@ CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does no
 | loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.3 min | 1.7 | 1.7 |
 | Total | | | | 970 | 822 |
 
-signoff starts the runs in the order of the rows, the specification's first. In the run of 058a474 the codes bench, whose rows are the project's, started 72 minutes in and ended the bench runs 45 minutes later. The wake bench holds the first row, so f4d4741 runs the unchanged trim-code deck (benches/codes.sp) after the wake-up deck in the wake bench's worker (benches/wake.py), which started at once and ended 84 to 87 minutes in. The machine was slower in this run: the wake-up decks took 27.8 to 31.1 minutes against 20.4 to 23.5, the trim samples of the first hour 16.4 to 21.6 minutes against 13.0 to 17.2, while startup and model took the same as in 058a474; a fixed wake run had taken 250 s and then 590 s on the same machine that morning (doc/design_notes.md, Cheaper settings tried). 970 job-minutes need at least 121 minutes of eight cores, so no order of the runs could have brought this run under 120. The last bench runs were powerdown at tt and slow_cold, which only the project's row powerdown_entry_sum asks for, so they started 105 minutes in. The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, trtol=7 in the trim bench moved its error figures by up to 0.055 points, and no chgtol between 1e-15 and the default was shown latch-safe (doc/design_notes.md, CI time and Cheaper settings tried).
+signoff starts the runs in the order of the rows, the specification's first. In the run of 058a474 the codes bench, whose rows are the project's, started 72 minutes in and ended the bench runs 45 minutes later. The wake bench holds the first row, so f4d4741 runs the unchanged trim-code deck (benches/codes.sp) after the wake-up deck in the wake bench's worker (benches/wake.py), which started at once and ended 84 to 87 minutes in. The machine was slower in this run: the wake-up decks took 27.8 to 31.1 minutes against 20.4 to 23.5, the trim samples of the first hour 16.4 to 21.6 minutes against 13.0 to 17.2, while startup and model took the same as in 058a474; a fixed wake run had taken 250 s and then 590 s on the same machine that morning (doc/design_notes.md, Cheaper settings tried). 970 job-minutes need at least 121 minutes of eight cores, so no order of the runs could have brought this run under 120. The last bench runs were powerdown at tt and slow_cold, which only the project's row powerdown_entry_sum asks for, so they started 105 minutes in. That row now comes first among the project's, so that these two runs take the slots that the phases runs took at 100 to 103 minutes, about 5 minutes earlier; that order has not yet been through a CI run. The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, trtol=7 in the trim bench moved its error figures by up to 0.055 points, and no chgtol between 1e-15 and the default was shown latch-safe (doc/design_notes.md, CI time and Cheaper settings tried).
 
 ## Open items
 
 signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8, 058a474 and f4d4741 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
 
-- CI time. The clean-clone CI runs of f4d4741 and 058a474 took 155.7 and 127.9 minutes (970 and 822 job-minutes), over the 45-minute bound, the 30-minute aim and the 120 minutes that CI allows; the decks of 058a474 took 107.9 minutes in the run of 3ce97f8, so the machine's speed decides how far over 120 a run ends. Half the job-minutes must go: the trim bench takes 301 to 360, and no latch-safe integration setting cheaper than Gear at chgtol=1e-15 has been found (Bench times). The powerdown runs at tt and slow_cold start after every specification row, because only a project row asks for them.
+- CI time. The clean-clone CI runs of f4d4741 and 058a474 took 155.7 and 127.9 minutes (970 and 822 job-minutes), over the 45-minute bound, the 30-minute aim and the 120 minutes that CI allows; the decks of 058a474 took 107.9 minutes in the run of 3ce97f8, so the machine's speed decides how far over 120 a run ends. Half the job-minutes must go: the trim bench takes 301 to 360, and no latch-safe integration setting cheaper than Gear at chgtol=1e-15 has been found (Bench times). The powerdown runs at tt and slow_cold start after every specification row, because only a project row asks for them; that row is now the first of the project's.
 - `make reference` has been run on this build for the wake deck at fast_hot only (settled OUT within 8 uV, Simulator settings) and for the trim bench's two seeds; line, startup, powerdown, the trim-code deck and the other corners have not been compared at reltol=1e-4.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge against the end of phase 2 (startup bench, `kick_residue_mv`), and VCORE stands 1.6 mV to 3.7 mV below its static level at the sampling edges (model bench), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the model carries the rest as its kick term.
 - The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.88 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.

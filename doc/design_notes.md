@@ -99,7 +99,7 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | Device bypass (`.option bypass=1`) took 30% off a wake run but moved VCORE at the end of phase 2 by up to 0.87 mV | Bypassed devices hold stale currents through the core's slow settling | Not used | wake cut to 0.6 ms at tt |
 | Every run of the CI of 3ce97f8 except latch, phases and droop ran ngspice on two threads | ngspice's OpenMP build loads devices on two threads unless a deck sets num_threads, and the second thread spins: eight runs side by side had sixteen threads on eight cores | `set num_threads=1` in every deck's control section and in the trim and model benches' ngspice sessions. Wake at tt cut to 0.25 ms took 62.5 s of CPU and 63.5 s of wall time on one thread against 118.6 s and 64.9 s on two, with the same 8,004 accepted points; codes at slow_cold, run alone, took 31.0 minutes against 36.9 to 37.5 in the CI run, with the same figures | wake at tt cut to 0.25 ms, run from that CI run's folder; `signoff sim signoff/coeta.toml codes --corner slow_cold`, 2026-12-24 |
 | CI took 127.9 minutes on one thread a run (clean-clone CI of 058a474), over CI's 120 | One thread changed no figure, but the long decks took 13% to 24% more job-minutes than in the run of 3ce97f8 (822 against 694 in all) while the latch and tc benches took the same, so the machine was slower; 822 job-minutes need at least 103 minutes of eight cores, and codes, started 72 minutes in, ended the bench runs 45 minutes later | Open: about half the job-minutes must go, through a latch-safe setting cheaper than Gear at chgtol=1e-15, and codes must start with the specification's rows | clean-clone CI of 058a474, 2026-12-24 |
-| CI took 155.7 minutes (clean-clone CI of f4d4741, 2026-12-25), over CI's 120 | The trim-code deck ran in the wake bench's worker from the start, as below, but the machine was slower for the first 90 minutes (wake-up decks 27.8 to 31.1 min against 20.4 to 23.5, trim samples 16.4 to 21.6 against 13.0 to 17.2), so the run took 970 job-minutes, at least 121 minutes of eight cores; powerdown at tt and slow_cold, asked for only by a project row, started 105 minutes in and ended the bench runs | Open: the job-minutes must fall by half (Cheaper settings tried, below, found no cheaper latch-safe setting) | clean-clone CI of f4d4741 |
+| CI took 155.7 minutes (clean-clone CI of f4d4741, 2026-12-25), over CI's 120 | The trim-code deck ran in the wake bench's worker from the start, as below, but the machine was slower for the first 90 minutes (wake-up decks 27.8 to 31.1 min against 20.4 to 23.5, trim samples 16.4 to 21.6 against 13.0 to 17.2), so the run took 970 job-minutes, at least 121 minutes of eight cores; powerdown at tt and slow_cold, asked for only by a project row, started 105 minutes in and ended the bench runs | powerdown_entry_sum is now the first project row, so those two runs take the phases runs' slots, about 5 minutes earlier (not yet through CI). Open: the job-minutes must fall by half (Cheaper settings tried, below, found no cheaper latch-safe setting) | clean-clone CI of f4d4741 |
 | The codes bench, whose rows are the project's, started 72 minutes into the run of 058a474 and ended the bench runs 45 minutes later | signoff starts runs in row order, the specification's rows first | benches/wake.py runs the wake-up deck and then the unchanged trim-code deck in the wake bench's worker, which holds the first row; the codes rows read wake.* figures, and measure.codes' ripple is renamed change_ripple_mv so that it cannot stand for wake.ripple_mv. In the run of f4d4741 the worker started at once and ended 84 to 87 minutes in, with every figure as in the run of 058a474 | clean-clone CI of f4d4741 |
 
 Device evaluation takes about 70% of a whole-macro transient, and at the 0.1 us bound about half of a settled period's 557 time points lie in its quiet part, where the bound sets the step. The other half fall around the eight switching events of a period.
