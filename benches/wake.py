@@ -10,15 +10,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
+sys.path.insert(0, str(ROOT))
+
+# ngspice's own words for a failed run are the trim bench's
+from measure.trimrun import TrimError, check_printed  # noqa: E402
+
 # Cells that $SIGNOFF_NETLIST brings; the decks' own copies of them are left out
 CELLS = ("refgen", "biasgen", "ota", "cdac", "integrator", "phasegen", "swdrv", "sequencer")
 VVP = ROOT / "build" / "rtl" / "coeta_sequencer.vvp"
 VVP_LINK = "sequencer.vvp"
-
-# ngspice's own words for a run that went wrong, as in the trim bench
-FAILURES = re.compile(r"(?mi)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted"
-                      r"|transient op started")
-STEPPING = re.compile(r"(?mi)^.*?\b(gmin stepping|source stepping) (failed|completed)")
 
 # Deck, folder inside the run folder, and the post script's arguments after the record
 DECKS = {
@@ -63,12 +63,10 @@ def compose(deck, header, netlist):
 
 def check_log(name, log):
     """Raise on an ngspice error, a transient operating point or a stepping search that ended failed."""
-    found = FAILURES.search(log)
-    if found:
-        raise BenchError(f"{name} deck: ngspice reported '{found[0].strip()}'")
-    steps = STEPPING.findall(log)
-    if steps and steps[-1][1].lower() == "failed":
-        raise BenchError(f"{name} deck: the operating point search ended with {steps[-1][0]} failed")
+    try:
+        check_printed(f"the {name} deck", log)
+    except TrimError as problem:
+        raise BenchError(str(problem)) from None
 
 
 def run_deck(name, run_folder, header, netlist, vdd):
