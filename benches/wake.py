@@ -1,4 +1,4 @@
-"""Wake bench: the wake-up at code 256, then the trim-code run"""
+"""Wake bench: the wake-up at code 256, then the trim-code run, with the power-down entries beside them"""
 
 import os
 import re
@@ -20,11 +20,18 @@ CELLS = ("refgen", "biasgen", "ota", "cdac", "integrator", "phasegen", "swdrv", 
 VVP = ROOT / "build" / "rtl" / "coeta_sequencer.vvp"
 VVP_LINK = "sequencer.vvp"
 
-# Deck, folder inside the run folder, and the post script's arguments after the record
+# Deck, folder inside the run folder, the post script's arguments after the record, and
+# the prefix of its figures
 DECKS = {
-    "wake": ("wake.sp", ".", ["-m", "measure.wake", "wake.dat", "--latch", "latch.dat", "--vdd", "{vdd}"]),
-    "codes": ("codes.sp", "codes", ["-m", "measure.codes", "codes.dat", "--latch", "latch.dat"]),
+    "wake": ("wake.sp", ".", ["-m", "measure.wake", "wake.dat", "--latch", "latch.dat", "--vdd", "{vdd}"], ""),
+    "codes": ("codes.sp", "codes", ["-m", "measure.codes", "codes.dat", "--latch", "latch.dat"], ""),
+    "powerdown": ("powerdown.sp", "powerdown", ["-m", "measure.powerdown", "powerdown.dat", "--latch", "latch.dat"],
+                  "pd_"),
 }
+
+# The power-down entry deck runs here at these corners only. At fast_hot the powerdown
+# bench runs the same deck for the power-down current row, and its entries are judged there.
+POWERDOWN_CORNERS = ("tt", "slow_cold")
 
 
 class BenchError(RuntimeError):
@@ -69,31 +76,53 @@ def check_log(name, log):
         raise BenchError(str(problem)) from None
 
 
-def run_deck(name, run_folder, header, netlist, vdd):
-    """Simulate one deck in its own folder and print its post script's figures."""
-    deck_file, sub, post = DECKS[name]
-    folder = (run_folder / sub).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    link = folder / VVP_LINK
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(VVP)
-    (folder / "run.sp").write_text(compose(BENCHES / deck_file, header, netlist))
-    print(f"{name} deck: ngspice in {folder}", flush=True)
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    minutes = (time.monotonic() - start) / 60
-    check_log(name, (folder / "run.log").read_text(errors="replace"))
-    if status.returncode != 0:
-        raise BenchError(f"{name} deck: ngspice exited {status.returncode} after {minutes:.1f} min")
-    print(f"{name} deck: simulated in {minutes:.1f} min", flush=True)
-    arguments = [argument.format(vdd=vdd) for argument in post]
-    result = subprocess.run([sys.executable, *arguments], cwd=folder, env=dict(os.environ, PYTHONPATH=str(ROOT)),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    print(result.stdout, end="", flush=True)
-    if result.returncode != 0:
-        raise BenchError(f"{name} deck: {' '.join(arguments[:2])} gave no figures")
+class Deck:
+    """One deck's ngspice process in its own folder, started at once and finished later."""
+
+    def __init__(self, name, run_folder, header, netlist):
+        deck_file, sub, self.post, self.prefix = DECKS[name]
+        self.name = name
+        self.folder = (run_folder / sub).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        link = self.folder / VVP_LINK
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(VVP)
+        (self.folder / "run.sp").write_text(compose(BENCHES / deck_file, header, netlist))
+        print(f"{name} deck: ngspice in {self.folder}", flush=True)
+        self.start = time.monotonic()
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder, stdout=self.log,
+                                        stderr=subprocess.STDOUT)
+
+    def stop(self):
+        """End the deck's own ngspice process, after another deck has failed."""
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+    def finish(self, vdd):
+        """Wait for the run, check its log and print its post script's figures."""
+        status = self.process.wait()
+        self.log.close()
+        minutes = (time.monotonic() - self.start) / 60
+        check_log(self.name, (self.folder / "run.log").read_text(errors="replace"))
+        if status != 0:
+            raise BenchError(f"{self.name} deck: ngspice exited {status} after {minutes:.1f} min")
+        print(f"{self.name} deck: simulated in {minutes:.1f} min", flush=True)
+        arguments = [argument.format(vdd=vdd) for argument in self.post]
+        result = subprocess.run([sys.executable, *arguments], cwd=self.folder,
+                                env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        print(prefixed(result.stdout, self.prefix), end="", flush=True)
+        if result.returncode != 0:
+            raise BenchError(f"{self.name} deck: {' '.join(arguments[:2])} gave no figures")
+
+
+def prefixed(text, prefix):
+    """A post script's output with the prefix put before each figure's name."""
+    return re.sub(r"(?m)^(\w+ = )", lambda found: prefix + found[1], text)
 
 
 def chosen_decks(setting):
@@ -110,17 +139,32 @@ def main():
     run_folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = os.environ.get("SIGNOFF_VDD", "1.8")
-    # The decks run one after the other in one worker, so that the long trim-code run
-    # starts with the first specification rows instead of after them
-    chosen = chosen_decks(os.environ.get("WAKE_DECKS", "wake,codes"))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    chosen = chosen_decks(os.environ.get("WAKE_DECKS", ",".join(DECKS)))
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing: make rtl builds it")
     for name in DECKS:
-        if name in chosen:
-            run_deck(name, run_folder, header, netlist, vdd)
-        else:
+        if name not in chosen:
             print(f"{name} deck: not run, since WAKE_DECKS is {','.join(chosen)}; its rows have no figure",
                   flush=True)
+    if "powerdown" in chosen and corner not in POWERDOWN_CORNERS:
+        print(f"powerdown deck: not run at {corner}, where the powerdown bench runs it", flush=True)
+        chosen.remove("powerdown")
+
+    # The power-down entry deck runs beside the other two, which run one after the other,
+    # so that all three start with the first specification rows; as the powerdown bench's
+    # runs at tt and slow_cold, asked for only by a project row, they started after every
+    # specification row's run and ended the bench runs half an hour later
+    beside = Deck("powerdown", run_folder, header, netlist) if "powerdown" in chosen else None
+    try:
+        for name in ("wake", "codes"):
+            if name in chosen:
+                Deck(name, run_folder, header, netlist).finish(vdd)
+        if beside:
+            beside.finish(vdd)
+    finally:
+        if beside:
+            beside.stop()
 
 
 if __name__ == "__main__":
