@@ -156,7 +156,7 @@ built yet.
        to 0.38 mV off on OUT.
      - high
      - Every whole-macro deck takes its settings from
-       ``benches/macro_settings.inc``: 0.1 us, the default reltol and
+       ``benches/macro_settings.inc``: a 0.2 us bound, the default reltol and
        gmin=1e-15. The trim bench has its own settings file, with trtol=1 and
        0.2 us from a comparison against 0.1 us. ``make reference`` reruns the
        whole-macro benches at reltol=1e-4 and compares.
@@ -171,9 +171,10 @@ built yet.
        still on. phasegen also closes the reset whenever PD is high and cuts
        the OTA and biasgen two ramp delays later (one until M4), which orders
        an entry by RST_N too.
-     - ``powerdown`` bench entering by PD in periods 15 and 17 and by RST_N
-       inside the hold, at three corners, against the project row
-       ``powerdown_entry_sum``
+     - ``benches/powerdown.sp`` entering by PD in periods 15 and 17 and by
+       RST_N inside the hold, at three corners (the powerdown bench at
+       fast_hot, the wake bench at tt and slow_cold), against the project rows
+       ``powerdown_entry_sum`` and ``powerdown_entry_sum_wake``
    * - Q6
      - The logic ran at 1.8 V at every corner.
      - medium
@@ -303,8 +304,8 @@ the plan.
        fast_hot, less than the 0.4 us the reset needs to empty Ci.
      - medium
      - PDD follows PD through two ramp delays (529 ns at fast_hot).
-     - ``powerdown`` bench entry by RST_N inside the hold, against
-       ``powerdown_entry_sum``
+     - ``benches/powerdown.sp`` entry by RST_N inside the hold, against
+       ``powerdown_entry_sum`` and ``powerdown_entry_sum_wake``
 
 
 Review of the drawn build
@@ -401,12 +402,14 @@ stays open with its reason.
      - refgen is signed off first; codes and codes_change are one deck,
        which runs in the wake bench's worker from the start; startup is
        shorter; wake ends one conversion earlier. The README records each
-       bench's time. Open: the clean-clone runs of 3ce97f8, 058a474 and
-       f4d4741 took 107.9, 127.9 and 155.7 minutes (694, 822 and 970
-       job-minutes; the later two ran one thread a run, and the machine was
-       slower in each), since Gear integration at chgtol=1e-15, which D2
-       needs, costs about 75% more time points, and the trim bench alone
-       takes 243 to 360 job-minutes. trtol=3 in the whole-macro decks let VZ
+       bench's time. The whole-macro decks take a 0.2 us bound, and the
+       power-down entry deck runs beside the wake bench's decks at tt and
+       slow_cold. Open: the clean-clone runs of 3ce97f8, 058a474, f4d4741
+       and a99685c took 107.9, 127.9, 155.7 and 161.5 minutes (the
+       later three ran one thread a run, and the machine was slower in
+       each), since Gear integration at chgtol=1e-15, which D2 needs, costs
+       about 75% more time points, and the trim bench alone takes 243 to
+       448 job-minutes. trtol=3 in the whole-macro decks let VZ
        jump; trtol=7 in the trim bench moved its figures; no chgtol between
        1e-15 and the default held the latch bench's latches.
      - the clean-clone CI run in the README; doc/design_notes.md, CI time

@@ -20,18 +20,18 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit f4d4741, started at 02:54 UTC on 2026-12-25, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 9343 s (155.7 minutes) on eight cores, over the 120 minutes that CI allows (Bench times). Every figure in the tables below, the trim bench's means, spreads and ranges included, is the same at the digits shown as in the clean-clone runs of 058a474 (23:22 UTC on 2026-12-24) and 3ce97f8 (15:53 UTC on 2026-12-24): f4d4741 runs the same decks, with the trim-code deck moved into the wake bench's worker, and 3ce97f8 differed only in running ngspice on two threads. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
+The figures below come from `.ci/run` on a clean clone of commit a99685c, started at 09:25 UTC on 2026-12-25, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 9688 s (161.5 minutes) on eight cores, over the 120 minutes that CI allows (Bench times). a99685c runs the whole-macro decks at a 0.2 us step bound instead of 0.1 us; against the clean-clone run of f4d4741 (02:54 UTC on 2026-12-25) this moved OUT at every code and corner by 10 uV or less and the carry by 0.004 steps or less, and the trim and model benches, whose settings did not change, gave the same figures. At the digits shown it moved OUT at READY at tt to 0.0003%, line regulation to 0.48 and 1.00 mV/V at tt and slow_cold, the trim range to 153.9 and 155.2 mV at tt and slow_cold, the carry to 1.009, 1.000 and 1.004 steps, OUT(0)/OUT(256) at fast_hot to 0.8877, the trim-change figure at fast_hot to 0.003 mV and the sensor margin at slow_cold to 0.200 V; every other figure below is as in the run of f4d4741. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5990 V | 0.6072 V | 0.5938 V |
 | READY after PD release (wake) | 48 cycles or fewer | 33 | 33 | 33 |
-| OUT at READY against settled (wake) | 0.5% or less | 0.0004% | 0.017% | 0.004% |
+| OUT at READY against settled (wake) | 0.5% or less | 0.0003% | 0.017% | 0.004% |
 | Supply current of the analog macro, one conversion (wake) | 4 uA or less at tt | 3.07 uA | 2.58 uA | 3.88 uA |
 | Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.22 mV | 0.18 mV | 0.33 mV |
 | Box TC, mean of 16 states, 0 C to 70 C (tc, extracted refgen) | 150 ppm/C or less (stretch 60) | 25.5 ppm/C | 12.4 ppm/C | 48.7 ppm/C |
-| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 0.49 mV/V | 0.98 mV/V | 0.18 mV/V |
-| Power-down current of the analog macro, CLK running (powerdown) | 100 nA or less at fast_hot | 0.24 nA | 0.15 nA | 0.61 nA |
+| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 0.48 mV/V | 1.00 mV/V | 0.18 mV/V |
+| Power-down current of the analog macro, CLK running (powerdown deck: powerdown at fast_hot, wake at tt and slow_cold) | 100 nA or less at fast_hot | 0.24 nA | 0.15 nA | 0.61 nA |
 | Core start-up, worst event (startup) | 300 us or less | 265.5 us | 265.5 us | 234.9 us |
 | Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 59.5 | 67.8 | 50.1 |
 | OTA phase margin, worst of 8 configurations (ota) | 60 degrees or more | 81.9 | 80.2 | 79.8 |
@@ -65,24 +65,24 @@ The trim bench ran 20 fixed-seed mismatch samples at tt, at Gear integration wit
 | Project row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Ripple at every corner (wake) | 1 mV or less | 0.22 mV | 0.18 mV | 0.33 mV |
-| Start-up sensor margin under the Cs kick (wake) | 0.05 V or more | 0.239 V | 0.198 V | 0.228 V |
+| Start-up sensor margin under the Cs kick (wake) | 0.05 V or more | 0.239 V | 0.200 V | 0.228 V |
 | Lowest summing node, code 256, from PD release (wake) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
-| Lowest summing node, PD in periods 15 and 17 and RST_N in the hold (powerdown) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
+| Lowest summing node, PD in periods 15 and 17 and RST_N in the hold (powerdown deck: powerdown at fast_hot, wake at tt and slow_cold) | -0.2 V or higher | -0.017 V | -0.012 V | -0.020 V |
 | Lowest summing node, first conversion at code 0 (wake, trim-code deck) | -0.2 V or higher | -0.088 V | -0.086 V | -0.091 V |
 | Lowest summing node, first conversion at 511 after a change from 0 (wake, trim-code deck) | -0.2 V or higher | -0.052 V | -0.040 V | -0.058 V |
 | OUT at code 0 (wake, trim-code deck) | 0.58 V or less | 0.5317 V | 0.5392 V | 0.5271 V |
 | OUT at code 511 (wake, trim-code deck) | 0.62 V or more | 0.6854 V | 0.6962 V | 0.6795 V |
-| Trim range, scaled to 0.600 V (wake, trim-code deck) | 150 mV or more | 154.0 mV | 155.1 mV | 154.0 mV |
+| Trim range, scaled to 0.600 V (wake, trim-code deck) | 150 mV or more | 153.9 mV | 155.2 mV | 154.0 mV |
 | Trim step at mid-code from the span, scaled to 0.600 V (wake, trim-code deck) | 0.3 mV or less | 0.2966 mV | 0.2982 mV | 0.2967 mV |
-| Major carry, OUT(256) - OUT(255) in mean steps (wake, trim-code deck) | 0.5 to 1.5 | 1.012 | 1.003 | 1.000 |
-| OUT(0)/OUT(256) (wake, trim-code deck) | 0.889 or less | 0.8877 | 0.8880 | 0.8876 |
+| Major carry, OUT(256) - OUT(255) in mean steps (wake, trim-code deck) | 0.5 to 1.5 | 1.009 | 1.000 | 1.004 |
+| OUT(0)/OUT(256) (wake, trim-code deck) | 0.889 or less | 0.8877 | 0.8880 | 0.8877 |
 | OUT(511)/OUT(256) (wake, trim-code deck) | 1.143 or more | 1.1443 | 1.1466 | 1.1443 |
-| TRIM 0 to 511 with READY high, against the same run two conversions earlier (wake, trim-code deck) | 1 mV or less | 0.005 mV | 0.005 mV | 0.006 mV |
+| TRIM 0 to 511 with READY high, against the same run two conversions earlier (wake, trim-code deck) | 1 mV or less | 0.005 mV | 0.005 mV | 0.003 mV |
 | Boundary order and trim latch order (phases) | both 1 | 1, 1 | 1, 1 | 1, 1 |
 | Latched-code and VZ errors on stand-in enables (latch) | 0 | 0 | 0 | 0 |
 | Model's 512-code transfer, least and largest step over the mean step (model_steps) | 0.5 or more, 1.5 or less | 0.776, 1.289 | 0.776, 1.289 | 0.776, 1.289 |
 
-The first result after a move from code 0 to 511 stood within 0.002% of the second at tt and fast_hot and 0.157% short at slow_cold; the first after 511 to 256 within 0.01%. The latch bench's enable overlap is 0.56 ns, 0.81 ns and 0.44 ns, and its write delay from LAT 5.4 ns, 7.7 ns and 4.3 ns, at tt, slow_cold and fast_hot.
+The first result after a move from code 0 to 511 stood within 0.002% of the second at tt and fast_hot and 0.159% short at slow_cold; the first after 511 to 256 within 0.01%. The latch bench's enable overlap is 0.56 ns, 0.81 ns and 0.44 ns, and its write delay from LAT 5.4 ns, 7.7 ns and 4.3 ns, at tt, slow_cold and fast_hot.
 
 Planted faults, each a patch applied to a copy: refgen_wrong_branch (a B switch strapped to branch A) is caught by LVS in signoff/refgen.toml; ota_zero_resistor (Rz at l = 40) by ota_stability; trim_latch_neighbour_tq (bit 3's latch wired to TQ2) by latched_code; cdac_bit4_units (bit 4 drawn from the 8-unit group), which moves the model's transfer, by model_step_low; trim_single_sample (the trim filter loading on one sample) by sequencer_bench. All five were caught in this run.
 
@@ -190,7 +190,9 @@ layout/refgen.tcl places the kit's own device generators in Magic and draws the 
 
 ## Simulator settings
 
-Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.1 us, ngspice's default reltol, gmin of 1e-15 S, and Gear integration with chgtol at 1e-15 C. A minimum latch node holds less charge than ngspice's default chgtol of 1e-14 C, so the truncation check did not watch it, and in the clean-clone CI run of 8b9fe19 a trim latch and VZ took their other state within one 2 ns to 7 ns step with every input still. Those four runs, rerun on 8b9fe19 with these settings, kept their code and VZ at every time point and gave their right figures (line at tt 0.499 mV/V against 186.77; doc/design_notes.md, Latches and integration settings). The settings cost about 75% more time points than the trapezoidal rule (wake at tt: 92,058 against 52,267). gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold (droop bench).
+Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.2 us, ngspice's default reltol, gmin of 1e-15 S, and Gear integration with chgtol at 1e-15 C. A minimum latch node holds less charge than ngspice's default chgtol of 1e-14 C, so the truncation check did not watch it, and in the clean-clone CI run of 8b9fe19 a trim latch and VZ took their other state within one 2 ns to 7 ns step with every input still. Those four runs, rerun on 8b9fe19 with these settings, kept their code and VZ at every time point and gave their right figures (line at tt 0.499 mV/V against 186.77; doc/design_notes.md, Latches and integration settings). The settings cost about 75% more time points than the trapezoidal rule (wake at tt: 92,058 against 52,267). gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold (droop bench).
+
+The bound was 0.1 us before commit a99685c. Between the clock edges the bound sets the step, and at 0.2 us the wake deck at tt took 65,252 time points and 15.2 minutes against 74,671 and 22.2 minutes at 0.1 us, both started together on one machine, and moved settled OUT by -4 uV, the ripple by +0.6 uV, the summing node by -1 uV and the sensor margin by -0.12 mV (`WAKE_DECKS=wake signoff sim signoff/coeta.toml wake --corner tt` on two clones of 979b974, one with the bound at 0.2 us, 2026-12-25, refgen extracted).
 
 The trim bench runs Gear at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17); at Gear all 20 held their codes and VZ in the CI runs of 3ce97f8, 058a474 and f4d4741. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
 
@@ -218,7 +220,7 @@ The settings move an error figure by 0.0054 points (32 uV) or less, under 1% of 
 | Current | 3.87893 uA | 3.87898 uA | +0.05 nA |
 | READY | 33 cycles | 33 cycles | 0 |
 
-Settled OUT and the ripple agree within the architecture's 50 uV, and the summing node and the sensor margin within a tenth of their rows' margins (18 mV and 17.8 mV). The reference run took 40 minutes against 15 at the CI settings, side by side. On the build of 91aabd7, with the trapezoidal rule, the reference moved settled OUT by up to 0.21 mV (fast_hot) and changed no verdict.
+Settled OUT and the ripple agree within the architecture's 50 uV, and the summing node and the sensor margin within a tenth of their rows' margins (18 mV and 17.8 mV). The reference run took 40 minutes against 15 at the CI settings, side by side. The reference run kept the 0.1 us bound of that commit. At the 0.2 us bound, the clean-clone CI run of a99685c gave wake at fast_hot settled OUT 0.593775 V (1 uV above the reference), ripple 0.3298 mV (+0.9 uV), the summing node -20.18 mV and the sensor margin 228.45 mV, within the same bounds of that reference. On the build of 91aabd7, with the trapezoidal rule, the reference moved settled OUT by up to 0.21 mV (fast_hot) and changed no verdict.
 
 ## Crossings
 
@@ -236,31 +238,33 @@ Every block worked and every row was met. The tc stretch goal (60 ppm/C) is miss
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of f4d4741 took 9343 s (155.7 minutes): 34 s to install, build and test, 97 s for signoff/refgen.toml and 153.5 minutes for signoff/coeta.toml, of which 10.0 minutes were the planted faults' reruns. That is over the 120 minutes that CI allows. The table gives each bench's wall time a run in that run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside those of the clean-clone run of 058a474 (127.9 minutes). Nothing else heavy ran on the machine during either run, and its other load is unknown.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of a99685c took 9688 s (161.5 minutes): 29 s to install, build and test, 99 s for signoff/refgen.toml and 159.3 minutes for signoff/coeta.toml, of which 9.8 minutes were the planted faults' reruns. That is over the 120 minutes that CI allows. The table gives each bench's wall time a run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside those of the clean-clone run of f4d4741 (155.7 minutes). Nothing else heavy ran on the machine during either run, and its other load is unknown.
 
-| Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, 058a474 |
+| Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, f4d4741 |
 |---|---|---|---|---|---|
-| wake, with the trim-code deck | 3 | 73 periods, then 182 | 84.1 to 87.2 min (wake-up deck 27.8 to 31.1, trim-code deck 55.1 to 56.7) | 257.5 | 193.5 (wake 64.6, codes 128.9) |
-| trim (Gear, chgtol=1e-15) | 20 | five conversions a sample | 12.2 to 21.6 min | 359.8 | 300.9 |
-| powerdown | 3 | 126 periods | 36.0 to 37.0 min | 109.9 | 90.8 |
-| startup | 3 | 72 periods, macro and core alone | 29.8 to 32.1 min | 93.4 | 93.2 |
-| line | 3 | 76 periods | 22.6 to 23.7 min | 69.6 | 64.9 |
-| model | 3 | block runs, three macro conversions | 14.9 to 19.2 min | 52.3 | 50.7 |
-| latch | 3 | 27 periods on stand-ins | 3.6 to 4.5 min | 12.0 | 11.4 |
-| phases | 3 | | 1.4 to 2.4 min | 5.3 | 5.7 |
-| tc | 3 | | 1.2 to 1.4 min | 4.0 | 4.4 |
-| ota | 3 | | 0.8 to 1.0 min | 2.7 | 2.6 |
-| flow | 1 | stock OpenROAD flow | 2.3 min | 2.3 | 2.2 |
-| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.3 min | 1.7 | 1.7 |
-| Total | | | | 970 | 822 |
+| wake, with the trim-code deck, and the entry deck beside them at tt and slow_cold | 3 | 73 periods, then 182; 126 beside | 102.2 to 107.7 min (wake-up deck 30.8 to 33.2, trim-code deck 68.9 to 76.8; entry deck under 58) | 313.8, and under 116 of the entry deck beside | 257.5 |
+| trim (Gear, chgtol=1e-15) | 20 | five conversions a sample | 19.1 to 25.5 min | 447.5 | 359.8 |
+| powerdown | 1 (3 in f4d4741) | 126 periods | 49.8 min | 49.8 | 109.9 |
+| startup | 3 | 72 periods, macro and core alone | 40.5 to 43.8 min | 126.6 | 93.4 |
+| line | 3 | 76 periods | 27.8 to 32.8 min | 91.8 | 69.6 |
+| model | 3 | block runs, three macro conversions | 27.9 to 28.9 min | 85.6 | 52.3 |
+| latch | 3 | 27 periods on stand-ins | 5.4 to 6.9 min | 18.8 | 12.0 |
+| phases | 3 | | 1.8 to 2.9 min | 7.2 | 5.3 |
+| tc | 3 | | 1.7 to 1.8 min | 5.2 | 4.0 |
+| ota | 3 | | 1.0 to 1.2 min | 3.2 | 2.7 |
+| flow | 1 | stock OpenROAD flow | 2.6 min | 2.6 | 2.3 |
+| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.4 min | 1.8 | 1.7 |
+| Total | | | | 1154, and under 116 beside | 970 |
 
-signoff starts the runs in the order of the rows, the specification's first. In the run of 058a474 the codes bench, whose rows are the project's, started 72 minutes in and ended the bench runs 45 minutes later. The wake bench holds the first row, so f4d4741 runs the unchanged trim-code deck (benches/codes.sp) after the wake-up deck in the wake bench's worker (benches/wake.py), which started at once and ended 84 to 87 minutes in. The machine was slower in this run: the wake-up decks took 27.8 to 31.1 minutes against 20.4 to 23.5, the trim samples of the first hour 16.4 to 21.6 minutes against 13.0 to 17.2, while startup and model took the same as in 058a474; a fixed wake run had taken 250 s and then 590 s on the same machine that morning (doc/design_notes.md, Cheaper settings tried). 970 job-minutes need at least 121 minutes of eight cores, so no order of the runs could have brought this run under 120. The last bench runs were powerdown at tt and slow_cold, which only the project's row powerdown_entry_sum asks for, so they started 105 minutes in. That row now comes first among the project's, so that these two runs take the slots that the phases runs took at 100 to 103 minutes, about 5 minutes earlier; that order has not yet been through a CI run. The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, trtol=7 in the trim bench moved its error figures by up to 0.055 points, and no chgtol between 1e-15 and the default was shown latch-safe (doc/design_notes.md, CI time and Cheaper settings tried).
+The entry deck's two ngspice processes had ended 58 minutes into the run, after about 42 CPU-minutes each; their wall time counts in no run folder, so it is given apart.
+
+In a99685c the whole-macro decks take a 0.2 us step bound instead of 0.1 us (Simulator settings), and the wake bench's worker runs the power-down entry deck (benches/powerdown.sp) beside its wake-up and trim-code decks at tt and slow_cold, so that those two runs, which only the project's rows ask for, start with the first specification rows instead of 105 minutes in; the powerdown bench now runs at fast_hot alone, for the power-down current. The machine was slower throughout this run than in the first hour of f4d4741's: the trim samples took 16.5 to 22.7 CPU-minutes each against 12.2 to 21.6, on the same decks, and eight copies of one trim conversion run side by side took 158 s to 200 s each against 84 s alone, since the runs are bound by the shared cache and memory rather than by the cores (doc/design_notes.md, CI time). The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, trtol=7 in the trim bench moved its error figures by up to 0.055 points, and no chgtol between 1e-15 and the default was shown latch-safe (doc/design_notes.md, CI time and Cheaper settings tried).
 
 ## Open items
 
-signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8, 058a474 and f4d4741 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
+signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8, 058a474, f4d4741 and a99685c ended SIGNOFF PASS on both configurations. These items are open outside signoff:
 
-- CI time. The clean-clone CI runs of f4d4741 and 058a474 took 155.7 and 127.9 minutes (970 and 822 job-minutes), over the 45-minute bound, the 30-minute aim and the 120 minutes that CI allows; the decks of 058a474 took 107.9 minutes in the run of 3ce97f8, so the machine's speed decides how far over 120 a run ends. Half the job-minutes must go: the trim bench takes 301 to 360, and no latch-safe integration setting cheaper than Gear at chgtol=1e-15 has been found (Bench times). The powerdown runs at tt and slow_cold start after every specification row, because only a project row asks for them; that row is now the first of the project's.
+- CI time. The clean-clone CI runs of a99685c, f4d4741 and 058a474 took 161.5, 155.7 and 127.9 minutes, over the 45-minute bound, the 30-minute aim and the 120 minutes that CI allows; a trim sample's CPU time ranged from 12.2 to 22.7 minutes over the last two runs on the same decks, so the machine's speed decides how far over 120 a run ends. Most of the job-minutes are the trim bench (448 in this run) and the whole-macro decks, and no latch-safe integration setting cheaper than Gear at chgtol=1e-15 has been found (Bench times).
 - `make reference` has been run on this build for the wake deck at fast_hot only (settled OUT within 8 uV, Simulator settings) and for the trim bench's two seeds; line, startup, powerdown, the trim-code deck and the other corners have not been compared at reltol=1e-4.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge against the end of phase 2 (startup bench, `kick_residue_mv`), and VCORE stands 1.6 mV to 3.7 mV below its static level at the sampling edges (model bench), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the model carries the rest as its kick term.
 - The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.88 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.

@@ -43,7 +43,7 @@ A weak-inversion core (refgen) adds the PTAT difference of two nfet_01v8 devices
 
 ## Electrical characteristics
 
-Unless stated, each figure comes from the clean-clone CI run of commit f4d4741 (`.ci/run`, started 02:54 UTC on 2026-12-25, SIGNOFF PASS), which repeated every figure of the runs of 058a474 and 3ce97f8 at the digits shown, with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
+Unless stated, each figure comes from the clean-clone CI run of commit a99685c (`.ci/run`, started 09:25 UTC on 2026-12-25, SIGNOFF PASS), whose whole-macro decks ran at a 0.2 us step bound and moved OUT by 10 uV or less against the 0.1 us of the run of f4d4741, with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
 
 | Parameter | Condition | Min | Typ | Max | Source |
 |---|---|---|---|---|---|
@@ -57,20 +57,20 @@ Unless stated, each figure comes from the clean-clone CI run of commit f4d4741 (
 | Active current, analog macro | corners, one conversion | 2.58 uA | 3.07 uA | 3.88 uA | wake bench |
 | Active current, sequencer | 32.768 kHz, tt Liberty | | 0.35 uA | | flow power report |
 | Active current, VDD pin | tt | | 3.42 uA | | analog plus sequencer |
-| Power-down current, analog macro | corners, CLK running | 0.15 nA | 0.24 nA | 0.61 nA | powerdown bench |
+| Power-down current, analog macro | corners, CLK running | 0.15 nA | 0.24 nA | 0.61 nA | powerdown deck (powerdown bench at fast_hot, wake bench at tt and slow_cold) |
 | Power-down current, sequencer leakage | ff_100C_1v95 Liberty | | | 3.88 uA | flow bench, an upper bound for 70 C |
-| Line regulation, 1.62 V to 1.98 V | corners | 0.18 mV/V | 0.49 mV/V | 0.98 mV/V | line bench |
+| Line regulation, 1.62 V to 1.98 V | corners | 0.18 mV/V | 0.48 mV/V | 1.00 mV/V | line bench |
 | Held OUT moved by a 0.36 V supply step, until the next refresh | corners, 1 pF PMOS gate load to VDD | 80 mV | | 100 mV | line bench waveform |
 | Ripple at OUT, peak to peak | corners, one settled conversion | 0.18 mV | 0.22 mV | 0.33 mV | wake bench |
 | Noise, 0.1 Hz to 10 Hz | tt | | 28.7 uVrms | | noise bench, an estimate from .noise of refgen |
 | Wake-up, PD sampled low to READY | every corner | 33 cycles | 33 cycles | 33 cycles | wake bench |
-| OUT at READY against settled | corners | 0.0004% | | 0.017% | wake bench |
+| OUT at READY against settled | corners | 0.0003% | | 0.017% | wake bench |
 | Core start-up, worst event | corners | 234.9 us | 265.5 us | 265.5 us | startup bench |
-| Trim range, scaled to 0.600 V | corners | 154.0 mV | 154.0 mV | 155.1 mV | wake bench, trim-code deck |
+| Trim range, scaled to 0.600 V | corners | 153.9 mV | 153.9 mV | 155.2 mV | wake bench, trim-code deck |
 | Trim step at mid-code, scaled to 0.600 V | corners | 0.2966 mV | 0.2966 mV | 0.2982 mV | wake bench, trim-code deck |
 | Trim step over the code range, trimmed part | tt | 0.263 mV | 0.297 mV | 0.339 mV | model, `make model-records` |
-| Major carry, 255 to 256 | corners | 1.000 steps | 1.012 steps | 1.003 steps | wake bench, trim-code deck |
-| First result after a 0 to 511 move | corners, against the second | -0.157% | 0.002% | 0.002% | wake bench, trim-code deck |
+| Major carry, 255 to 256 | corners | 1.000 steps | 1.009 steps | 1.004 steps | wake bench, trim-code deck |
+| First result after a 0 to 511 move | corners, against the second | -0.159% | 0.002% | 0.002% | wake bench, trim-code deck |
 | Load on OUT | | | | 1 pF | gate load in every bench |
 
 The output drifts about twice as much as the core at tt. The model bench splits OUT's drift into its terms: the core's 16-state mean, and the summing node's parasitic Cp, which carries -Cp·VCM/Ci into the result while VCM falls with temperature (about 0.35 V at 0 C to 0.29 V at 70 C at tt). The OTA's offset, the Cs kick residue and the switch charge add little (doc/design_notes.md, Model). The trim sets the level only, so the temperature coefficient is that of the part as built.
