@@ -192,7 +192,7 @@ layout/refgen.tcl places the kit's own device generators in Magic and draws the 
 
 Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran` steps of at most 0.2 us, ngspice's default reltol, gmin of 1e-15 S, and Gear integration with chgtol at 1e-15 C. A minimum latch node holds less charge than ngspice's default chgtol of 1e-14 C, so the truncation check did not watch it, and in the clean-clone CI run of 8b9fe19 a trim latch and VZ took their other state within one 2 ns to 7 ns step with every input still. Those four runs, rerun on 8b9fe19 with these settings, kept their code and VZ at every time point and gave their right figures (line at tt 0.499 mV/V against 186.77; doc/design_notes.md, Latches and integration settings). The settings cost about 75% more time points than the trapezoidal rule (wake at tt: 92,058 against 52,267). gmin of 1e-12 S made OUT drift by -37 uV a period at slow_cold (droop bench).
 
-The bound was 0.1 us before commit a99685c. Between the clock edges the bound sets the step, and at 0.2 us the wake deck at tt took 65,252 time points and 15.2 minutes against 74,671 and 22.2 minutes at 0.1 us, both started together on one machine, and moved settled OUT by -4 uV, the ripple by +0.6 uV, the summing node by -1 uV and the sensor margin by -0.12 mV (`WAKE_DECKS=wake signoff sim signoff/coeta.toml wake --corner tt` on two clones of 979b974, one with the bound at 0.2 us, 2026-12-25, refgen extracted).
+The bound was 0.1 us before commit a99685c. Between the clock edges the bound sets the step, and at 0.2 us the wake deck at tt took 65,252 time points and 15.2 minutes against 74,671 and 22.2 minutes at 0.1 us, both started together on one machine, and moved settled OUT by -4 uV, the ripple by +0.6 uV, the summing node by -1 uV and the sensor margin by -0.12 mV (`WAKE_DECKS=wake signoff sim signoff/coeta.toml wake --corner tt` on two clones of 979b974, one with the bound at 0.2 us, 2026-12-25, refgen extracted). The minutes overstate the saving, since runs side by side on this machine differ in speed by up to a third: the same deck cut to 0.7 ms took 102,012 Newton iterations against 108,158, 6% fewer (doc/design_notes.md, CI time).
 
 The trim bench runs Gear at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17); at Gear all 20 held their codes and VZ in the CI runs of 3ce97f8, 058a474 and f4d4741. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
 
