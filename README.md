@@ -265,7 +265,7 @@ In a99685c the whole-macro decks take a 0.2 us step bound instead of 0.1 us (Sim
 signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8, 058a474, f4d4741 and a99685c ended SIGNOFF PASS on both configurations. These items are open outside signoff:
 
 - CI time. The clean-clone CI runs of a99685c, f4d4741 and 058a474 took 161.5, 155.7 and 127.9 minutes, over the 45-minute bound, the 30-minute aim and the 120 minutes that CI allows; a trim sample's CPU time ranged from 12.2 to 22.7 minutes over the last two runs on the same decks, so the machine's speed decides how far over 120 a run ends. Most of the job-minutes are the trim bench (448 in this run) and the whole-macro decks, and no latch-safe integration setting cheaper than Gear at chgtol=1e-15 has been found (Bench times).
-- `make reference` has been run on this build for the wake deck at fast_hot only (settled OUT within 8 uV, Simulator settings) and for the trim bench's two seeds; line, startup, powerdown, the trim-code deck and the other corners have not been compared at reltol=1e-4.
+- `make reference` has been run for the wake deck at fast_hot only, on a10cdfc at the old 0.1 us bound (settled OUT within 8 uV; this build's CI figure at 0.2 us is within 1 uV of that reference, Simulator settings), and for the trim bench's two seeds; line, startup, powerdown, the trim-code deck and the other corners have not been compared at reltol=1e-4.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge against the end of phase 2 (startup bench, `kick_residue_mv`), and VCORE stands 1.6 mV to 3.7 mV below its static level at the sampling edges (model bench), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the model carries the rest as its kick term.
 - The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.88 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.
 - OUT drifts more than the core: 43.4, 27.2 and 72.5 ppm/C at tt, slow_cold and fast_hot against 25.5, 12.4 and 48.7 ppm/C for the core (model bench), because the summing node's share of VCM falls with VCM. The stretch row of 60 ppm/C is judged on the core's 16-state mean.

@@ -100,11 +100,11 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | Every run of the CI of 3ce97f8 except latch, phases and droop ran ngspice on two threads | ngspice's OpenMP build loads devices on two threads unless a deck sets num_threads, and the second thread spins: eight runs side by side had sixteen threads on eight cores | `set num_threads=1` in every deck's control section and in the trim and model benches' ngspice sessions. Wake at tt cut to 0.25 ms took 62.5 s of CPU and 63.5 s of wall time on one thread against 118.6 s and 64.9 s on two, with the same 8,004 accepted points; codes at slow_cold, run alone, took 31.0 minutes against 36.9 to 37.5 in the CI run, with the same figures | wake at tt cut to 0.25 ms, run from that CI run's folder; `signoff sim signoff/coeta.toml codes --corner slow_cold`, 2026-12-24 |
 | CI took 127.9 minutes on one thread a run (clean-clone CI of 058a474), over CI's 120 | One thread changed no figure, but the long decks took 13% to 24% more job-minutes than in the run of 3ce97f8 (822 against 694 in all) while the latch and tc benches took the same, so the machine was slower; 822 job-minutes need at least 103 minutes of eight cores, and codes, started 72 minutes in, ended the bench runs 45 minutes later | Open: about half the job-minutes must go, through a latch-safe setting cheaper than Gear at chgtol=1e-15, and codes must start with the specification's rows | clean-clone CI of 058a474, 2026-12-24 |
 | CI took 155.7 minutes (clean-clone CI of f4d4741, 2026-12-25), over CI's 120 | The trim-code deck ran in the wake bench's worker from the start, as below, but the machine was slower for the first 90 minutes (wake-up decks 27.8 to 31.1 min against 20.4 to 23.5, trim samples 16.4 to 21.6 against 13.0 to 17.2), so the run took 970 job-minutes, at least 121 minutes of eight cores; powerdown at tt and slow_cold, asked for only by a project row, started 105 minutes in and ended the bench runs | powerdown_entry_sum was made the first project row (df00a47), which would have started those two runs about 5 minutes earlier; the entry deck now runs in the wake bench's worker instead (row below). Open: the job-minutes must fall by half (Cheaper settings tried, below, found no cheaper latch-safe setting) | clean-clone CI of f4d4741 |
-| CI took 161.5 minutes (clean-clone CI of a99685c, 2026-12-25), over CI's 120 | The machine was slower throughout (trim samples 16.5 to 22.7 CPU-minutes against 12.2 to 21.6 in the run of f4d4741, with the same decks), and the wake bench's worker held two ngspice processes for its first hour at tt and slow_cold, ten processes on eight cores, which stretched the first trim samples' wall time by about a fifth at the same CPU time; the run took 1154 (and under 116 of the entry deck beside the wake bench's) job-minutes | Open: the job-minutes must fall by half; the two changes of a99685c (the 0.2 us bound and the entry deck beside the wake bench's) changed no verdict and moved OUT by 10 uV or less | clean-clone CI of a99685c |
+| CI took 161.5 minutes (clean-clone CI of a99685c), over CI's 120 | The machine was slower throughout: unchanged benches took 24% to 64% more job-minutes than in f4d4741's run (trim 448 against 360); the entry deck beside the wake decks put ten processes on eight cores for the first hour, which moves work earlier and removes none | Open: the job-minutes must fall by half; a99685c's two changes changed no verdict and moved OUT by 10 uV or less | clean-clone CI of a99685c |
 | The codes bench, whose rows are the project's, started 72 minutes into the run of 058a474 and ended the bench runs 45 minutes later | signoff starts runs in row order, the specification's rows first | benches/wake.py runs the wake-up deck and then the unchanged trim-code deck in the wake bench's worker, which holds the first row; the codes rows read wake.* figures, and measure.codes' ripple is renamed change_ripple_mv so that it cannot stand for wake.ripple_mv. In the run of f4d4741 the worker started at once and ended 84 to 87 minutes in, with every figure as in the run of 058a474 | clean-clone CI of f4d4741 |
-| Powerdown at tt and slow_cold started 105 minutes into the run of f4d4741 and ended its bench runs | Only the project row powerdown_entry_sum asks for those runs, and signoff starts runs in row order, the specification's first | benches/wake.py starts benches/powerdown.sp beside its two decks at tt and slow_cold, a second ngspice process from the first minute; powerdown_entry_sum now judges fast_hot, from the powerdown bench's run of the same deck, and powerdown_entry_sum_wake judges tt and slow_cold from the wake bench's | `WAKE_DECKS=powerdown signoff sim signoff/coeta.toml wake --corner tt` (2026-12-25) gave pd_sum_min_v = -0.0166475 V, as the powerdown bench at tt in the CI run of f4d4741; in the clean-clone CI run of a99685c the wake bench gave pd_sum_min_v = -0.0166 V at tt and -0.0122 V at slow_cold, the powerdown bench -0.0202 V at fast_hot |
-| At the 0.1 us bound about 29% of a settled period's accepted points lay between the clock edges, where the bound sets the step (wake at tt in the CI run of f4d4741: 275 of 945 a period) | The bound, not the truncation error, sets the step there | Bound of 0.2 us in benches/macro_settings.inc. Wake at tt moved settled OUT by -4 uV, the ripple by +0.6 uV, the summing node by -1 uV and the sensor margin by -0.12 mV against 0.1 us; wake at tt cut to 0.7 ms took 22,779 accepted and 8,521 rejected points and 102,012 iterations against 25,876, 8,532 and 108,158, 6% fewer | `WAKE_DECKS=wake signoff sim signoff/coeta.toml wake --corner tt` on two clones of 979b974, one at 0.2 us, and the same deck cut to 0.7 ms run with plain `ngspice -b` and `rusage all`, side by side (2026-12-25, refgen extracted) |
-| Trim sample 1's conversion at 27 C took 242 s in the CI run of f4d4741, and its deck took 84 s alone (10,789 accepted points) run by plain ngspice from that run's folder | The runs are bound by the shared cache and memory, not by the cores: eight copies of that conversion side by side took 158 s to 200 s each, four took 124 s to 158 s, while eight copies of a compute loop took 2.83 s each against 2.81 s alone | None: eight runs at once still give 3.4 times the throughput of one and four 2.1 times, so signoff's eight workers are the fastest. Job-minutes depend on the load and on the machine's neighbours, and the runs of one deck in one CI run differ by up to 30% | plain `ngspice -b` runs of that conversion from the CI run's folder, 1, 4 and 8 copies at once (2026-12-25) |
+| Powerdown at tt and slow_cold started 105 minutes into the run of f4d4741 and ended its bench runs | Only a project row asks for them, and signoff starts runs in row order, the specification's first | benches/wake.py runs benches/powerdown.sp beside its decks at tt and slow_cold (row powerdown_entry_sum_wake); the powerdown bench keeps fast_hot (powerdown_entry_sum) | a single wake run at tt with WAKE_DECKS=powerdown gave -0.0166475 V, as the powerdown bench at tt in f4d4741's run; clean-clone CI of a99685c |
+| At the 0.1 us bound about 29% of a settled period's accepted points lay between the clock edges (wake at tt, f4d4741: 275 of 945) | The bound, not the truncation error, sets the step there | A 0.2 us bound in benches/macro_settings.inc: wake at tt moved OUT by -4 uV; cut to 0.7 ms it took 6% fewer Newton iterations (102,012 against 108,158) | two clones of 979b974 side by side, 2026-12-25, refgen extracted |
+| Trim sample 1's conversion at 27 C took 242 s in f4d4741's CI run and 84 s alone | The runs are bound by shared cache and memory: eight copies side by side took 158 s to 200 s each, four 124 s to 158 s, while a compute loop did not slow | None: eight at once still give 3.4 times one run's throughput; job-minutes depend on the load | plain `ngspice -b` copies of that deck, 2026-12-25 |
 
 Device evaluation takes about 70% of a whole-macro transient, and at the 0.1 us bound about half of a settled period's 557 time points lie in its quiet part, where the bound sets the step. The other half fall around the eight switching events of a period.
 
