@@ -2,18 +2,18 @@
 
 .subckt coeta VDD VSS CLK RST_N PD DEM_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 OUT READY
 * Sequencer, d_cosim view
-xseq VDD VSS CLK RST_N PD DEM_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 RA_N0 RA_N1
-+ RA_N2 RA_N3 RA_N4 RA_N5 RA_N6 RA_N7 RA_N8 RA_N9 RA_N10 RA_N11 RA_N12 RA_N13 RA_N14 RA_N15 RB_N0
-+ RB_N1 RB_N2 RB_N3 RB_N4 RB_N5 RB_N6 RB_N7 RB_N8 RB_N9 RB_N10 RB_N11 RB_N12 RB_N13 RB_N14 RB_N15
-+ RC_N0 RC_N1 RC_N2 RC_N3 RC_N4 RC_N5 RC_N6 RC_N7 RC_N8 RC_N9 RC_N10 RC_N11 RC_N12 RC_N13 RC_N14
-+ RC_N15 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 TQ8 SMP_EN RST_EN VCMZ_EN HOLD_EN PRE_EN SUQ PDQ READYQ
+xseq VDD VSS CLK RST_N PD DEM_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 RA0 RA1
++ RA2 RA3 RA4 RA5 RA6 RA7 RA8 RA9 RA10 RA11 RA12 RA13 RA14 RA15 RB0
++ RB1 RB2 RB3 RB4 RB5 RB6 RB7 RB8 RB9 RB10 RB11 RB12 RB13 RB14 RB15
++ RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 RC8 RC9 RC10 RC11 RC12 RC13 RC14
++ RC15 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 TQ8 SMP_EN RST_EN VCMZ_EN HOLD_EN PRE_EN SUQ PDQ READYQ
 + sequencer
 
 * Line drivers and trim latch
-xswdrv VDD VSS PDQ SUQ READYQ RA_N0 RA_N1 RA_N2 RA_N3 RA_N4 RA_N5 RA_N6 RA_N7 RA_N8 RA_N9 RA_N10
-+ RA_N11 RA_N12 RA_N13 RA_N14 RA_N15 RB_N0 RB_N1 RB_N2 RB_N3 RB_N4 RB_N5 RB_N6 RB_N7 RB_N8 RB_N9
-+ RB_N10 RB_N11 RB_N12 RB_N13 RB_N14 RB_N15 RC_N0 RC_N1 RC_N2 RC_N3 RC_N4 RC_N5 RC_N6 RC_N7 RC_N8
-+ RC_N9 RC_N10 RC_N11 RC_N12 RC_N13 RC_N14 RC_N15 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 TQ8 LAT LAT_N PDI
+xswdrv VDD VSS PDQ SUQ READYQ RA0 RA1 RA2 RA3 RA4 RA5 RA6 RA7 RA8 RA9 RA10
++ RA11 RA12 RA13 RA14 RA15 RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7 RB8 RB9
++ RB10 RB11 RB12 RB13 RB14 RB15 RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 RC8
++ RC9 RC10 RC11 RC12 RC13 RC14 RC15 TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 TQ8 LAT LAT_N PDI
 + PDI_N SU READY SA_N0 SA_N1 SA_N2 SA_N3 SA_N4 SA_N5 SA_N6 SA_N7 SA_N8 SA_N9 SA_N10 SA_N11 SA_N12
 + SA_N13 SA_N14 SA_N15 SB_N0 SB_N1 SB_N2 SB_N3 SB_N4 SB_N5 SB_N6 SB_N7 SB_N8 SB_N9 SB_N10 SB_N11
 + SB_N12 SB_N13 SB_N14 SB_N15 SC_N0 SC_N1 SC_N2 SC_N3 SC_N4 SC_N5 SC_N6 SC_N7 SC_N8 SC_N9 SC_N10

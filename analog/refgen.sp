@@ -305,7 +305,8 @@ xcl da da vg VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * replica of M6 on VCORE. VCORE carries the PTAT drop on Rout, so xs2 grows faster than the
 * copy and holds Y at VSS down to 0.20 to 0.34 of the nominal current (over the corners).
 * Below that Y rises and xs4 pulls PGATE down. The threshold rests on Rout and the
-* xs2/M6 ratio, not on an absolute Vth.
+* xs2/M6 ratio, not on an absolute Vth. At zero current xs1 is off too, so only xs3 on a
+* rising supply or xs7 in power-down raises Y.
 xs1 y PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xs2 y VCORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * Hold Y to VDD with about 0.2 pF. Y then follows a supply ramp or dip upwards and starts the

@@ -16,9 +16,9 @@
 
 .subckt sequencer VDD VSS CLK RST_N PD DEM_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8
-+ RA_N0 RA_N1 RA_N2 RA_N3 RA_N4 RA_N5 RA_N6 RA_N7 RA_N8 RA_N9 RA_N10 RA_N11 RA_N12 RA_N13 RA_N14 RA_N15
-+ RB_N0 RB_N1 RB_N2 RB_N3 RB_N4 RB_N5 RB_N6 RB_N7 RB_N8 RB_N9 RB_N10 RB_N11 RB_N12 RB_N13 RB_N14 RB_N15
-+ RC_N0 RC_N1 RC_N2 RC_N3 RC_N4 RC_N5 RC_N6 RC_N7 RC_N8 RC_N9 RC_N10 RC_N11 RC_N12 RC_N13 RC_N14 RC_N15
++ RA0 RA1 RA2 RA3 RA4 RA5 RA6 RA7 RA8 RA9 RA10 RA11 RA12 RA13 RA14 RA15
++ RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7 RB8 RB9 RB10 RB11 RB12 RB13 RB14 RB15
++ RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 RC8 RC9 RC10 RC11 RC12 RC13 RC14 RC15
 + TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 TQ8
 + SMP_EN RST_EN VCMZ_EN HOLD_EN PRE_EN SUQ PDQ READYQ
 
@@ -43,61 +43,61 @@ ain [%vd(s_clk VSS) %vd(s_rst_n VSS) %vd(s_pd VSS) %vd(s_dem_en VSS) %vd(s_trim0
 
 * Logic
 alogic [d_trim8 d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_dem_en d_pd d_rst_n d_clk]
-+ [q_readyq q_pdq q_suq q_pre_en q_hold_en q_vcmz_en q_rst_en q_smp_en q_tq8 q_tq7 q_tq6 q_tq5 q_tq4 q_tq3 q_tq2 q_tq1 q_tq0 q_rc_n15 q_rc_n14 q_rc_n13 q_rc_n12 q_rc_n11 q_rc_n10 q_rc_n9 q_rc_n8 q_rc_n7 q_rc_n6 q_rc_n5 q_rc_n4 q_rc_n3 q_rc_n2 q_rc_n1 q_rc_n0 q_rb_n15 q_rb_n14 q_rb_n13 q_rb_n12 q_rb_n11 q_rb_n10 q_rb_n9 q_rb_n8 q_rb_n7 q_rb_n6 q_rb_n5 q_rb_n4 q_rb_n3 q_rb_n2 q_rb_n1 q_rb_n0 q_ra_n15 q_ra_n14 q_ra_n13 q_ra_n12 q_ra_n11 q_ra_n10 q_ra_n9 q_ra_n8 q_ra_n7 q_ra_n6 q_ra_n5 q_ra_n4 q_ra_n3 q_ra_n2 q_ra_n1 q_ra_n0] coeta_seq
++ [q_readyq q_pdq q_suq q_pre_en q_hold_en q_vcmz_en q_rst_en q_smp_en q_tq8 q_tq7 q_tq6 q_tq5 q_tq4 q_tq3 q_tq2 q_tq1 q_tq0 q_rc15 q_rc14 q_rc13 q_rc12 q_rc11 q_rc10 q_rc9 q_rc8 q_rc7 q_rc6 q_rc5 q_rc4 q_rc3 q_rc2 q_rc1 q_rc0 q_rb15 q_rb14 q_rb13 q_rb12 q_rb11 q_rb10 q_rb9 q_rb8 q_rb7 q_rb6 q_rb5 q_rb4 q_rb3 q_rb2 q_rb1 q_rb0 q_ra15 q_ra14 q_ra13 q_ra12 q_ra11 q_ra10 q_ra9 q_ra8 q_ra7 q_ra6 q_ra5 q_ra4 q_ra3 q_ra2 q_ra1 q_ra0] coeta_seq
 
 * Output drivers
 * Edges of a standard-cell output at VDD; the 2 kOhm stands for its drive and the wire.
-aout [q_ra_n0 q_ra_n1 q_ra_n2 q_ra_n3 q_ra_n4 q_ra_n5 q_ra_n6 q_ra_n7 q_ra_n8 q_ra_n9 q_ra_n10 q_ra_n11 q_ra_n12 q_ra_n13 q_ra_n14 q_ra_n15 q_rb_n0 q_rb_n1 q_rb_n2 q_rb_n3 q_rb_n4 q_rb_n5 q_rb_n6 q_rb_n7 q_rb_n8 q_rb_n9 q_rb_n10 q_rb_n11 q_rb_n12 q_rb_n13 q_rb_n14 q_rb_n15 q_rc_n0 q_rc_n1 q_rc_n2 q_rc_n3 q_rc_n4 q_rc_n5 q_rc_n6 q_rc_n7 q_rc_n8 q_rc_n9 q_rc_n10 q_rc_n11 q_rc_n12 q_rc_n13 q_rc_n14 q_rc_n15 q_tq0 q_tq1 q_tq2 q_tq3 q_tq4 q_tq5 q_tq6 q_tq7 q_tq8 q_smp_en q_rst_en q_vcmz_en q_hold_en q_pre_en q_suq q_pdq q_readyq]
-+ [u_ra_n0 u_ra_n1 u_ra_n2 u_ra_n3 u_ra_n4 u_ra_n5 u_ra_n6 u_ra_n7 u_ra_n8 u_ra_n9 u_ra_n10 u_ra_n11 u_ra_n12 u_ra_n13 u_ra_n14 u_ra_n15 u_rb_n0 u_rb_n1 u_rb_n2 u_rb_n3 u_rb_n4 u_rb_n5 u_rb_n6 u_rb_n7 u_rb_n8 u_rb_n9 u_rb_n10 u_rb_n11 u_rb_n12 u_rb_n13 u_rb_n14 u_rb_n15 u_rc_n0 u_rc_n1 u_rc_n2 u_rc_n3 u_rc_n4 u_rc_n5 u_rc_n6 u_rc_n7 u_rc_n8 u_rc_n9 u_rc_n10 u_rc_n11 u_rc_n12 u_rc_n13 u_rc_n14 u_rc_n15 u_tq0 u_tq1 u_tq2 u_tq3 u_tq4 u_tq5 u_tq6 u_tq7 u_tq8 u_smp_en u_rst_en u_vcmz_en u_hold_en u_pre_en u_suq u_pdq u_readyq] seq_out
+aout [q_ra0 q_ra1 q_ra2 q_ra3 q_ra4 q_ra5 q_ra6 q_ra7 q_ra8 q_ra9 q_ra10 q_ra11 q_ra12 q_ra13 q_ra14 q_ra15 q_rb0 q_rb1 q_rb2 q_rb3 q_rb4 q_rb5 q_rb6 q_rb7 q_rb8 q_rb9 q_rb10 q_rb11 q_rb12 q_rb13 q_rb14 q_rb15 q_rc0 q_rc1 q_rc2 q_rc3 q_rc4 q_rc5 q_rc6 q_rc7 q_rc8 q_rc9 q_rc10 q_rc11 q_rc12 q_rc13 q_rc14 q_rc15 q_tq0 q_tq1 q_tq2 q_tq3 q_tq4 q_tq5 q_tq6 q_tq7 q_tq8 q_smp_en q_rst_en q_vcmz_en q_hold_en q_pre_en q_suq q_pdq q_readyq]
++ [u_ra0 u_ra1 u_ra2 u_ra3 u_ra4 u_ra5 u_ra6 u_ra7 u_ra8 u_ra9 u_ra10 u_ra11 u_ra12 u_ra13 u_ra14 u_ra15 u_rb0 u_rb1 u_rb2 u_rb3 u_rb4 u_rb5 u_rb6 u_rb7 u_rb8 u_rb9 u_rb10 u_rb11 u_rb12 u_rb13 u_rb14 u_rb15 u_rc0 u_rc1 u_rc2 u_rc3 u_rc4 u_rc5 u_rc6 u_rc7 u_rc8 u_rc9 u_rc10 u_rc11 u_rc12 u_rc13 u_rc14 u_rc15 u_tq0 u_tq1 u_tq2 u_tq3 u_tq4 u_tq5 u_tq6 u_tq7 u_tq8 u_smp_en u_rst_en u_vcmz_en u_hold_en u_pre_en u_suq u_pdq u_readyq] seq_out
 .model seq_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1.5n t_fall=1.5n
-b_ra_n0 v_ra_n0 VSS v=v(u_ra_n0)*v(VDD,VSS)
-b_ra_n1 v_ra_n1 VSS v=v(u_ra_n1)*v(VDD,VSS)
-b_ra_n2 v_ra_n2 VSS v=v(u_ra_n2)*v(VDD,VSS)
-b_ra_n3 v_ra_n3 VSS v=v(u_ra_n3)*v(VDD,VSS)
-b_ra_n4 v_ra_n4 VSS v=v(u_ra_n4)*v(VDD,VSS)
-b_ra_n5 v_ra_n5 VSS v=v(u_ra_n5)*v(VDD,VSS)
-b_ra_n6 v_ra_n6 VSS v=v(u_ra_n6)*v(VDD,VSS)
-b_ra_n7 v_ra_n7 VSS v=v(u_ra_n7)*v(VDD,VSS)
-b_ra_n8 v_ra_n8 VSS v=v(u_ra_n8)*v(VDD,VSS)
-b_ra_n9 v_ra_n9 VSS v=v(u_ra_n9)*v(VDD,VSS)
-b_ra_n10 v_ra_n10 VSS v=v(u_ra_n10)*v(VDD,VSS)
-b_ra_n11 v_ra_n11 VSS v=v(u_ra_n11)*v(VDD,VSS)
-b_ra_n12 v_ra_n12 VSS v=v(u_ra_n12)*v(VDD,VSS)
-b_ra_n13 v_ra_n13 VSS v=v(u_ra_n13)*v(VDD,VSS)
-b_ra_n14 v_ra_n14 VSS v=v(u_ra_n14)*v(VDD,VSS)
-b_ra_n15 v_ra_n15 VSS v=v(u_ra_n15)*v(VDD,VSS)
-b_rb_n0 v_rb_n0 VSS v=v(u_rb_n0)*v(VDD,VSS)
-b_rb_n1 v_rb_n1 VSS v=v(u_rb_n1)*v(VDD,VSS)
-b_rb_n2 v_rb_n2 VSS v=v(u_rb_n2)*v(VDD,VSS)
-b_rb_n3 v_rb_n3 VSS v=v(u_rb_n3)*v(VDD,VSS)
-b_rb_n4 v_rb_n4 VSS v=v(u_rb_n4)*v(VDD,VSS)
-b_rb_n5 v_rb_n5 VSS v=v(u_rb_n5)*v(VDD,VSS)
-b_rb_n6 v_rb_n6 VSS v=v(u_rb_n6)*v(VDD,VSS)
-b_rb_n7 v_rb_n7 VSS v=v(u_rb_n7)*v(VDD,VSS)
-b_rb_n8 v_rb_n8 VSS v=v(u_rb_n8)*v(VDD,VSS)
-b_rb_n9 v_rb_n9 VSS v=v(u_rb_n9)*v(VDD,VSS)
-b_rb_n10 v_rb_n10 VSS v=v(u_rb_n10)*v(VDD,VSS)
-b_rb_n11 v_rb_n11 VSS v=v(u_rb_n11)*v(VDD,VSS)
-b_rb_n12 v_rb_n12 VSS v=v(u_rb_n12)*v(VDD,VSS)
-b_rb_n13 v_rb_n13 VSS v=v(u_rb_n13)*v(VDD,VSS)
-b_rb_n14 v_rb_n14 VSS v=v(u_rb_n14)*v(VDD,VSS)
-b_rb_n15 v_rb_n15 VSS v=v(u_rb_n15)*v(VDD,VSS)
-b_rc_n0 v_rc_n0 VSS v=v(u_rc_n0)*v(VDD,VSS)
-b_rc_n1 v_rc_n1 VSS v=v(u_rc_n1)*v(VDD,VSS)
-b_rc_n2 v_rc_n2 VSS v=v(u_rc_n2)*v(VDD,VSS)
-b_rc_n3 v_rc_n3 VSS v=v(u_rc_n3)*v(VDD,VSS)
-b_rc_n4 v_rc_n4 VSS v=v(u_rc_n4)*v(VDD,VSS)
-b_rc_n5 v_rc_n5 VSS v=v(u_rc_n5)*v(VDD,VSS)
-b_rc_n6 v_rc_n6 VSS v=v(u_rc_n6)*v(VDD,VSS)
-b_rc_n7 v_rc_n7 VSS v=v(u_rc_n7)*v(VDD,VSS)
-b_rc_n8 v_rc_n8 VSS v=v(u_rc_n8)*v(VDD,VSS)
-b_rc_n9 v_rc_n9 VSS v=v(u_rc_n9)*v(VDD,VSS)
-b_rc_n10 v_rc_n10 VSS v=v(u_rc_n10)*v(VDD,VSS)
-b_rc_n11 v_rc_n11 VSS v=v(u_rc_n11)*v(VDD,VSS)
-b_rc_n12 v_rc_n12 VSS v=v(u_rc_n12)*v(VDD,VSS)
-b_rc_n13 v_rc_n13 VSS v=v(u_rc_n13)*v(VDD,VSS)
-b_rc_n14 v_rc_n14 VSS v=v(u_rc_n14)*v(VDD,VSS)
-b_rc_n15 v_rc_n15 VSS v=v(u_rc_n15)*v(VDD,VSS)
+b_ra0 v_ra0 VSS v=v(u_ra0)*v(VDD,VSS)
+b_ra1 v_ra1 VSS v=v(u_ra1)*v(VDD,VSS)
+b_ra2 v_ra2 VSS v=v(u_ra2)*v(VDD,VSS)
+b_ra3 v_ra3 VSS v=v(u_ra3)*v(VDD,VSS)
+b_ra4 v_ra4 VSS v=v(u_ra4)*v(VDD,VSS)
+b_ra5 v_ra5 VSS v=v(u_ra5)*v(VDD,VSS)
+b_ra6 v_ra6 VSS v=v(u_ra6)*v(VDD,VSS)
+b_ra7 v_ra7 VSS v=v(u_ra7)*v(VDD,VSS)
+b_ra8 v_ra8 VSS v=v(u_ra8)*v(VDD,VSS)
+b_ra9 v_ra9 VSS v=v(u_ra9)*v(VDD,VSS)
+b_ra10 v_ra10 VSS v=v(u_ra10)*v(VDD,VSS)
+b_ra11 v_ra11 VSS v=v(u_ra11)*v(VDD,VSS)
+b_ra12 v_ra12 VSS v=v(u_ra12)*v(VDD,VSS)
+b_ra13 v_ra13 VSS v=v(u_ra13)*v(VDD,VSS)
+b_ra14 v_ra14 VSS v=v(u_ra14)*v(VDD,VSS)
+b_ra15 v_ra15 VSS v=v(u_ra15)*v(VDD,VSS)
+b_rb0 v_rb0 VSS v=v(u_rb0)*v(VDD,VSS)
+b_rb1 v_rb1 VSS v=v(u_rb1)*v(VDD,VSS)
+b_rb2 v_rb2 VSS v=v(u_rb2)*v(VDD,VSS)
+b_rb3 v_rb3 VSS v=v(u_rb3)*v(VDD,VSS)
+b_rb4 v_rb4 VSS v=v(u_rb4)*v(VDD,VSS)
+b_rb5 v_rb5 VSS v=v(u_rb5)*v(VDD,VSS)
+b_rb6 v_rb6 VSS v=v(u_rb6)*v(VDD,VSS)
+b_rb7 v_rb7 VSS v=v(u_rb7)*v(VDD,VSS)
+b_rb8 v_rb8 VSS v=v(u_rb8)*v(VDD,VSS)
+b_rb9 v_rb9 VSS v=v(u_rb9)*v(VDD,VSS)
+b_rb10 v_rb10 VSS v=v(u_rb10)*v(VDD,VSS)
+b_rb11 v_rb11 VSS v=v(u_rb11)*v(VDD,VSS)
+b_rb12 v_rb12 VSS v=v(u_rb12)*v(VDD,VSS)
+b_rb13 v_rb13 VSS v=v(u_rb13)*v(VDD,VSS)
+b_rb14 v_rb14 VSS v=v(u_rb14)*v(VDD,VSS)
+b_rb15 v_rb15 VSS v=v(u_rb15)*v(VDD,VSS)
+b_rc0 v_rc0 VSS v=v(u_rc0)*v(VDD,VSS)
+b_rc1 v_rc1 VSS v=v(u_rc1)*v(VDD,VSS)
+b_rc2 v_rc2 VSS v=v(u_rc2)*v(VDD,VSS)
+b_rc3 v_rc3 VSS v=v(u_rc3)*v(VDD,VSS)
+b_rc4 v_rc4 VSS v=v(u_rc4)*v(VDD,VSS)
+b_rc5 v_rc5 VSS v=v(u_rc5)*v(VDD,VSS)
+b_rc6 v_rc6 VSS v=v(u_rc6)*v(VDD,VSS)
+b_rc7 v_rc7 VSS v=v(u_rc7)*v(VDD,VSS)
+b_rc8 v_rc8 VSS v=v(u_rc8)*v(VDD,VSS)
+b_rc9 v_rc9 VSS v=v(u_rc9)*v(VDD,VSS)
+b_rc10 v_rc10 VSS v=v(u_rc10)*v(VDD,VSS)
+b_rc11 v_rc11 VSS v=v(u_rc11)*v(VDD,VSS)
+b_rc12 v_rc12 VSS v=v(u_rc12)*v(VDD,VSS)
+b_rc13 v_rc13 VSS v=v(u_rc13)*v(VDD,VSS)
+b_rc14 v_rc14 VSS v=v(u_rc14)*v(VDD,VSS)
+b_rc15 v_rc15 VSS v=v(u_rc15)*v(VDD,VSS)
 b_tq0 v_tq0 VSS v=v(u_tq0)*v(VDD,VSS)
 b_tq1 v_tq1 VSS v=v(u_tq1)*v(VDD,VSS)
 b_tq2 v_tq2 VSS v=v(u_tq2)*v(VDD,VSS)
@@ -115,54 +115,54 @@ b_pre_en v_pre_en VSS v=v(u_pre_en)*v(VDD,VSS)
 b_suq v_suq VSS v=v(u_suq)*v(VDD,VSS)
 b_pdq v_pdq VSS v=v(u_pdq)*v(VDD,VSS)
 b_readyq v_readyq VSS v=v(u_readyq)*v(VDD,VSS)
-r_ra_n0 v_ra_n0 RA_N0 2k
-r_ra_n1 v_ra_n1 RA_N1 2k
-r_ra_n2 v_ra_n2 RA_N2 2k
-r_ra_n3 v_ra_n3 RA_N3 2k
-r_ra_n4 v_ra_n4 RA_N4 2k
-r_ra_n5 v_ra_n5 RA_N5 2k
-r_ra_n6 v_ra_n6 RA_N6 2k
-r_ra_n7 v_ra_n7 RA_N7 2k
-r_ra_n8 v_ra_n8 RA_N8 2k
-r_ra_n9 v_ra_n9 RA_N9 2k
-r_ra_n10 v_ra_n10 RA_N10 2k
-r_ra_n11 v_ra_n11 RA_N11 2k
-r_ra_n12 v_ra_n12 RA_N12 2k
-r_ra_n13 v_ra_n13 RA_N13 2k
-r_ra_n14 v_ra_n14 RA_N14 2k
-r_ra_n15 v_ra_n15 RA_N15 2k
-r_rb_n0 v_rb_n0 RB_N0 2k
-r_rb_n1 v_rb_n1 RB_N1 2k
-r_rb_n2 v_rb_n2 RB_N2 2k
-r_rb_n3 v_rb_n3 RB_N3 2k
-r_rb_n4 v_rb_n4 RB_N4 2k
-r_rb_n5 v_rb_n5 RB_N5 2k
-r_rb_n6 v_rb_n6 RB_N6 2k
-r_rb_n7 v_rb_n7 RB_N7 2k
-r_rb_n8 v_rb_n8 RB_N8 2k
-r_rb_n9 v_rb_n9 RB_N9 2k
-r_rb_n10 v_rb_n10 RB_N10 2k
-r_rb_n11 v_rb_n11 RB_N11 2k
-r_rb_n12 v_rb_n12 RB_N12 2k
-r_rb_n13 v_rb_n13 RB_N13 2k
-r_rb_n14 v_rb_n14 RB_N14 2k
-r_rb_n15 v_rb_n15 RB_N15 2k
-r_rc_n0 v_rc_n0 RC_N0 2k
-r_rc_n1 v_rc_n1 RC_N1 2k
-r_rc_n2 v_rc_n2 RC_N2 2k
-r_rc_n3 v_rc_n3 RC_N3 2k
-r_rc_n4 v_rc_n4 RC_N4 2k
-r_rc_n5 v_rc_n5 RC_N5 2k
-r_rc_n6 v_rc_n6 RC_N6 2k
-r_rc_n7 v_rc_n7 RC_N7 2k
-r_rc_n8 v_rc_n8 RC_N8 2k
-r_rc_n9 v_rc_n9 RC_N9 2k
-r_rc_n10 v_rc_n10 RC_N10 2k
-r_rc_n11 v_rc_n11 RC_N11 2k
-r_rc_n12 v_rc_n12 RC_N12 2k
-r_rc_n13 v_rc_n13 RC_N13 2k
-r_rc_n14 v_rc_n14 RC_N14 2k
-r_rc_n15 v_rc_n15 RC_N15 2k
+r_ra0 v_ra0 RA0 2k
+r_ra1 v_ra1 RA1 2k
+r_ra2 v_ra2 RA2 2k
+r_ra3 v_ra3 RA3 2k
+r_ra4 v_ra4 RA4 2k
+r_ra5 v_ra5 RA5 2k
+r_ra6 v_ra6 RA6 2k
+r_ra7 v_ra7 RA7 2k
+r_ra8 v_ra8 RA8 2k
+r_ra9 v_ra9 RA9 2k
+r_ra10 v_ra10 RA10 2k
+r_ra11 v_ra11 RA11 2k
+r_ra12 v_ra12 RA12 2k
+r_ra13 v_ra13 RA13 2k
+r_ra14 v_ra14 RA14 2k
+r_ra15 v_ra15 RA15 2k
+r_rb0 v_rb0 RB0 2k
+r_rb1 v_rb1 RB1 2k
+r_rb2 v_rb2 RB2 2k
+r_rb3 v_rb3 RB3 2k
+r_rb4 v_rb4 RB4 2k
+r_rb5 v_rb5 RB5 2k
+r_rb6 v_rb6 RB6 2k
+r_rb7 v_rb7 RB7 2k
+r_rb8 v_rb8 RB8 2k
+r_rb9 v_rb9 RB9 2k
+r_rb10 v_rb10 RB10 2k
+r_rb11 v_rb11 RB11 2k
+r_rb12 v_rb12 RB12 2k
+r_rb13 v_rb13 RB13 2k
+r_rb14 v_rb14 RB14 2k
+r_rb15 v_rb15 RB15 2k
+r_rc0 v_rc0 RC0 2k
+r_rc1 v_rc1 RC1 2k
+r_rc2 v_rc2 RC2 2k
+r_rc3 v_rc3 RC3 2k
+r_rc4 v_rc4 RC4 2k
+r_rc5 v_rc5 RC5 2k
+r_rc6 v_rc6 RC6 2k
+r_rc7 v_rc7 RC7 2k
+r_rc8 v_rc8 RC8 2k
+r_rc9 v_rc9 RC9 2k
+r_rc10 v_rc10 RC10 2k
+r_rc11 v_rc11 RC11 2k
+r_rc12 v_rc12 RC12 2k
+r_rc13 v_rc13 RC13 2k
+r_rc14 v_rc14 RC14 2k
+r_rc15 v_rc15 RC15 2k
 r_tq0 v_tq0 TQ0 2k
 r_tq1 v_tq1 TQ1 2k
 r_tq2 v_tq2 TQ2 2k

@@ -21,6 +21,14 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 .ends
 
+* Inverter, rotation line
+* The NMOS at L = 2 um slows the falling edge, so that a unit's new switch closes only after
+* its old one has opened, as with the two-stage driver.
+.subckt sd_rot a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends
+
 * Two-input NAND
 .subckt sd_nand2 a b y vdd vss
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -71,9 +79,9 @@ xqnn q_n s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 .ends
 
 .subckt swdrv VDD VSS PDQ SUQ READYQ
-+ RA_N0 RA_N1 RA_N2 RA_N3 RA_N4 RA_N5 RA_N6 RA_N7 RA_N8 RA_N9 RA_N10 RA_N11 RA_N12 RA_N13 RA_N14 RA_N15
-+ RB_N0 RB_N1 RB_N2 RB_N3 RB_N4 RB_N5 RB_N6 RB_N7 RB_N8 RB_N9 RB_N10 RB_N11 RB_N12 RB_N13 RB_N14 RB_N15
-+ RC_N0 RC_N1 RC_N2 RC_N3 RC_N4 RC_N5 RC_N6 RC_N7 RC_N8 RC_N9 RC_N10 RC_N11 RC_N12 RC_N13 RC_N14 RC_N15
++ RA0 RA1 RA2 RA3 RA4 RA5 RA6 RA7 RA8 RA9 RA10 RA11 RA12 RA13 RA14 RA15
++ RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7 RB8 RB9 RB10 RB11 RB12 RB13 RB14 RB15
++ RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 RC8 RC9 RC10 RC11 RC12 RC13 RC14 RC15
 + TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 TQ8 LAT LAT_N PD PD_N SU READY
 + SA_N0 SA_N1 SA_N2 SA_N3 SA_N4 SA_N5 SA_N6 SA_N7 SA_N8 SA_N9 SA_N10 SA_N11 SA_N12 SA_N13 SA_N14 SA_N15
 + SB_N0 SB_N1 SB_N2 SB_N3 SB_N4 SB_N5 SB_N6 SB_N7 SB_N8 SB_N9 SB_N10 SB_N11 SB_N12 SB_N13 SB_N14 SB_N15
@@ -92,102 +100,55 @@ xrd1 READYQ ready_n VDD VSS sd_inv
 xrd2 ready_n READY VDD VSS sd_drv
 
 * Rotation lines
-xa0i RA_N0 a0_m VDD VSS sd_inv
-xa0o a0_m SA_N0 VDD VSS sd_drv
-xa1i RA_N1 a1_m VDD VSS sd_inv
-xa1o a1_m SA_N1 VDD VSS sd_drv
-xa2i RA_N2 a2_m VDD VSS sd_inv
-xa2o a2_m SA_N2 VDD VSS sd_drv
-xa3i RA_N3 a3_m VDD VSS sd_inv
-xa3o a3_m SA_N3 VDD VSS sd_drv
-xa4i RA_N4 a4_m VDD VSS sd_inv
-xa4o a4_m SA_N4 VDD VSS sd_drv
-xa5i RA_N5 a5_m VDD VSS sd_inv
-xa5o a5_m SA_N5 VDD VSS sd_drv
-xa6i RA_N6 a6_m VDD VSS sd_inv
-xa6o a6_m SA_N6 VDD VSS sd_drv
-xa7i RA_N7 a7_m VDD VSS sd_inv
-xa7o a7_m SA_N7 VDD VSS sd_drv
-xa8i RA_N8 a8_m VDD VSS sd_inv
-xa8o a8_m SA_N8 VDD VSS sd_drv
-xa9i RA_N9 a9_m VDD VSS sd_inv
-xa9o a9_m SA_N9 VDD VSS sd_drv
-xa10i RA_N10 a10_m VDD VSS sd_inv
-xa10o a10_m SA_N10 VDD VSS sd_drv
-xa11i RA_N11 a11_m VDD VSS sd_inv
-xa11o a11_m SA_N11 VDD VSS sd_drv
-xa12i RA_N12 a12_m VDD VSS sd_inv
-xa12o a12_m SA_N12 VDD VSS sd_drv
-xa13i RA_N13 a13_m VDD VSS sd_inv
-xa13o a13_m SA_N13 VDD VSS sd_drv
-xa14i RA_N14 a14_m VDD VSS sd_inv
-xa14o a14_m SA_N14 VDD VSS sd_drv
-xa15i RA_N15 a15_m VDD VSS sd_inv
-xa15o a15_m SA_N15 VDD VSS sd_drv
-xb0i RB_N0 b0_m VDD VSS sd_inv
-xb0o b0_m SB_N0 VDD VSS sd_drv
-xb1i RB_N1 b1_m VDD VSS sd_inv
-xb1o b1_m SB_N1 VDD VSS sd_drv
-xb2i RB_N2 b2_m VDD VSS sd_inv
-xb2o b2_m SB_N2 VDD VSS sd_drv
-xb3i RB_N3 b3_m VDD VSS sd_inv
-xb3o b3_m SB_N3 VDD VSS sd_drv
-xb4i RB_N4 b4_m VDD VSS sd_inv
-xb4o b4_m SB_N4 VDD VSS sd_drv
-xb5i RB_N5 b5_m VDD VSS sd_inv
-xb5o b5_m SB_N5 VDD VSS sd_drv
-xb6i RB_N6 b6_m VDD VSS sd_inv
-xb6o b6_m SB_N6 VDD VSS sd_drv
-xb7i RB_N7 b7_m VDD VSS sd_inv
-xb7o b7_m SB_N7 VDD VSS sd_drv
-xb8i RB_N8 b8_m VDD VSS sd_inv
-xb8o b8_m SB_N8 VDD VSS sd_drv
-xb9i RB_N9 b9_m VDD VSS sd_inv
-xb9o b9_m SB_N9 VDD VSS sd_drv
-xb10i RB_N10 b10_m VDD VSS sd_inv
-xb10o b10_m SB_N10 VDD VSS sd_drv
-xb11i RB_N11 b11_m VDD VSS sd_inv
-xb11o b11_m SB_N11 VDD VSS sd_drv
-xb12i RB_N12 b12_m VDD VSS sd_inv
-xb12o b12_m SB_N12 VDD VSS sd_drv
-xb13i RB_N13 b13_m VDD VSS sd_inv
-xb13o b13_m SB_N13 VDD VSS sd_drv
-xb14i RB_N14 b14_m VDD VSS sd_inv
-xb14o b14_m SB_N14 VDD VSS sd_drv
-xb15i RB_N15 b15_m VDD VSS sd_inv
-xb15o b15_m SB_N15 VDD VSS sd_drv
-xc0i RC_N0 c0_m VDD VSS sd_inv
-xc0o c0_m SC_N0 VDD VSS sd_drv
-xc1i RC_N1 c1_m VDD VSS sd_inv
-xc1o c1_m SC_N1 VDD VSS sd_drv
-xc2i RC_N2 c2_m VDD VSS sd_inv
-xc2o c2_m SC_N2 VDD VSS sd_drv
-xc3i RC_N3 c3_m VDD VSS sd_inv
-xc3o c3_m SC_N3 VDD VSS sd_drv
-xc4i RC_N4 c4_m VDD VSS sd_inv
-xc4o c4_m SC_N4 VDD VSS sd_drv
-xc5i RC_N5 c5_m VDD VSS sd_inv
-xc5o c5_m SC_N5 VDD VSS sd_drv
-xc6i RC_N6 c6_m VDD VSS sd_inv
-xc6o c6_m SC_N6 VDD VSS sd_drv
-xc7i RC_N7 c7_m VDD VSS sd_inv
-xc7o c7_m SC_N7 VDD VSS sd_drv
-xc8i RC_N8 c8_m VDD VSS sd_inv
-xc8o c8_m SC_N8 VDD VSS sd_drv
-xc9i RC_N9 c9_m VDD VSS sd_inv
-xc9o c9_m SC_N9 VDD VSS sd_drv
-xc10i RC_N10 c10_m VDD VSS sd_inv
-xc10o c10_m SC_N10 VDD VSS sd_drv
-xc11i RC_N11 c11_m VDD VSS sd_inv
-xc11o c11_m SC_N11 VDD VSS sd_drv
-xc12i RC_N12 c12_m VDD VSS sd_inv
-xc12o c12_m SC_N12 VDD VSS sd_drv
-xc13i RC_N13 c13_m VDD VSS sd_inv
-xc13o c13_m SC_N13 VDD VSS sd_drv
-xc14i RC_N14 c14_m VDD VSS sd_inv
-xc14o c14_m SC_N14 VDD VSS sd_drv
-xc15i RC_N15 c15_m VDD VSS sd_inv
-xc15o c15_m SC_N15 VDD VSS sd_drv
+* The sequencer drives RA, RB and RC active high, so one inverter gives each active-low line.
+xa0 RA0 SA_N0 VDD VSS sd_rot
+xa1 RA1 SA_N1 VDD VSS sd_rot
+xa2 RA2 SA_N2 VDD VSS sd_rot
+xa3 RA3 SA_N3 VDD VSS sd_rot
+xa4 RA4 SA_N4 VDD VSS sd_rot
+xa5 RA5 SA_N5 VDD VSS sd_rot
+xa6 RA6 SA_N6 VDD VSS sd_rot
+xa7 RA7 SA_N7 VDD VSS sd_rot
+xa8 RA8 SA_N8 VDD VSS sd_rot
+xa9 RA9 SA_N9 VDD VSS sd_rot
+xa10 RA10 SA_N10 VDD VSS sd_rot
+xa11 RA11 SA_N11 VDD VSS sd_rot
+xa12 RA12 SA_N12 VDD VSS sd_rot
+xa13 RA13 SA_N13 VDD VSS sd_rot
+xa14 RA14 SA_N14 VDD VSS sd_rot
+xa15 RA15 SA_N15 VDD VSS sd_rot
+xb0 RB0 SB_N0 VDD VSS sd_rot
+xb1 RB1 SB_N1 VDD VSS sd_rot
+xb2 RB2 SB_N2 VDD VSS sd_rot
+xb3 RB3 SB_N3 VDD VSS sd_rot
+xb4 RB4 SB_N4 VDD VSS sd_rot
+xb5 RB5 SB_N5 VDD VSS sd_rot
+xb6 RB6 SB_N6 VDD VSS sd_rot
+xb7 RB7 SB_N7 VDD VSS sd_rot
+xb8 RB8 SB_N8 VDD VSS sd_rot
+xb9 RB9 SB_N9 VDD VSS sd_rot
+xb10 RB10 SB_N10 VDD VSS sd_rot
+xb11 RB11 SB_N11 VDD VSS sd_rot
+xb12 RB12 SB_N12 VDD VSS sd_rot
+xb13 RB13 SB_N13 VDD VSS sd_rot
+xb14 RB14 SB_N14 VDD VSS sd_rot
+xb15 RB15 SB_N15 VDD VSS sd_rot
+xc0 RC0 SC_N0 VDD VSS sd_rot
+xc1 RC1 SC_N1 VDD VSS sd_rot
+xc2 RC2 SC_N2 VDD VSS sd_rot
+xc3 RC3 SC_N3 VDD VSS sd_rot
+xc4 RC4 SC_N4 VDD VSS sd_rot
+xc5 RC5 SC_N5 VDD VSS sd_rot
+xc6 RC6 SC_N6 VDD VSS sd_rot
+xc7 RC7 SC_N7 VDD VSS sd_rot
+xc8 RC8 SC_N8 VDD VSS sd_rot
+xc9 RC9 SC_N9 VDD VSS sd_rot
+xc10 RC10 SC_N10 VDD VSS sd_rot
+xc11 RC11 SC_N11 VDD VSS sd_rot
+xc12 RC12 SC_N12 VDD VSS sd_rot
+xc13 RC13 SC_N13 VDD VSS sd_rot
+xc14 RC14 SC_N14 VDD VSS sd_rot
+xc15 RC15 SC_N15 VDD VSS sd_rot
 
 * Trim latch
 * The latch also follows TQ in power-down, so it never starts from an undefined state.

@@ -1,6 +1,6 @@
 Coeta trim codes 0, 511, 256 and 255, each moved in with READY high, and the summing node at both ends of the range
 
-* benches/wake.py runs this deck after the wake-up deck, in the wake bench's worker
+* benches/wake.py runs this deck beside the wake-up deck, in the wake bench's worker
 
 * Code 0 from the start, then 511, 256 and 255, each moved in the middle of a conversion
 .param period=30.5176u

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -435,7 +436,7 @@ def macro_conversions(folder, vdd):
             session.send(f"tran {step} {trim.STOP:.6e}")
             label = f"the macro conversion at {temp:g} C"
             check_code(session, MID_CODE, vdd, label)
-            session.send("meas tran rotation pp v(xdut.ra_n1)")
+            session.send("meas tran rotation pp v(xdut.ra1)")
             if session.value("rotation") < vdd / 2:
                 raise MeasureError(f"the rotation stood still in {label}")
             session.send(f"meas tran vout find v(out) at={trim.READ_AT:.6e}")
@@ -453,26 +454,32 @@ def main():
     top = (ROOT / "analog" / "coeta.sp").read_text()
     log(f"model bench at {os.environ.get('SIGNOFF_CORNER', '')} in {folder}")
 
-    # Block simulations
-    caps = capacitors(netlist, top)
-    log("capacitors from the netlist: " + ", ".join(f"{name} {value}" for name, value in caps.items()))
-    blocks = dc_blocks(folder, vdd, caps)
-    integrator_blocks(folder, vdd, caps, blocks)
-    params = folder / "coeta_params.txt"
-    write_params(params, caps, blocks)
-    log(f"wrote {params}")
+    # Macro conversions beside the block runs
+    # The two ngspice processes share nothing but the netlist, so the worker's wall time is
+    # the longer of the two rather than their sum.
+    with ThreadPoolExecutor(1) as beside:
+        macro = beside.submit(macro_conversions, folder, vdd)
 
-    # Model
-    binary = build_model(folder)
-    model, terms = {}, {}
-    for temp in TEMPS:
-        text = run_model(binary, params, "+mode=conversion", f"+temp_c={temp:g}", f"+trim={MID_CODE}")
-        terms[temp] = read_values(text, TERMS)
-        model[temp] = terms[temp]["out_v"]
-        log(f"model at {temp:g} C: OUT {model[temp]:.6f} V")
+        # Block simulations
+        caps = capacitors(netlist, top)
+        log("capacitors from the netlist: " + ", ".join(f"{name} {value}" for name, value in caps.items()))
+        blocks = dc_blocks(folder, vdd, caps)
+        integrator_blocks(folder, vdd, caps, blocks)
+        params = folder / "coeta_params.txt"
+        write_params(params, caps, blocks)
+        log(f"wrote {params}")
 
-    # Transistors
-    transistor = macro_conversions(folder, vdd)
+        # Model
+        binary = build_model(folder)
+        model, terms = {}, {}
+        for temp in TEMPS:
+            text = run_model(binary, params, "+mode=conversion", f"+temp_c={temp:g}", f"+trim={MID_CODE}")
+            terms[temp] = read_values(text, TERMS)
+            model[temp] = terms[temp]["out_v"]
+            log(f"model at {temp:g} C: OUT {model[temp]:.6f} V")
+
+        # Transistors
+        transistor = macro.result()
 
     error_mv, worst = agreement(model, transistor)
     figures = {"error_mv": error_mv, "worst_temp_c": worst}

@@ -1,4 +1,4 @@
-Coeta core start-up from a supply ramp, power-down release and a supply dip, and the core alone on a slow ramp and a dip
+Coeta core start-up from a supply ramp, power-down release and a supply dip
 
 * Mid trim code throughout
 .param code_first=256 code_next=256 t_code=1
@@ -27,36 +27,13 @@ vpd pd_n 0 pwl(0 0 {31.3*period} 0 {31.3*period+3n} 1 {35.3*period} 1 {35.3*peri
 bpd pd_src 0 v=v(vdd)*v(pd_n)
 rpd pd_src pd 1k
 
-* Core alone on its own supply, SU and PD low
-* The level-sensing start-up acts alone here: a 1.5 ms ramp from 2 periods, then a dip
-* to 0 V from 56 to 57 with a 50 us ramp back. Rotation frozen in state 0, as the tc bench.
-.param slow=1.5m
-vddc vddc 0 pwl(0 {vdd} {1*period} {vdd} {1*period+5u} 0 {2*period} 0 {2*period+slow} {vdd}
-+ {56*period} {vdd} {56*period+5u} 0 {57*period} 0 {57*period+ramp} {vdd})
-rcpd cpd 0 1k
-bcpdn cpdn_src 0 v=v(vddc)
-rcpdn cpdn_src cpdn 1k
-rcsu csu 0 1k
-bcoff coff_src 0 v=v(vddc)
-rcoff coff_src coff 1k
-rcon con 0 1k
-xcore vddc 0 cpd cpdn csu
-+ con coff coff coff coff coff coff coff coff coff coff coff coff coff coff coff
-+ coff con con con con con con con con con con coff coff coff coff coff
-+ coff coff coff coff coff coff coff coff coff coff coff con con con con con
-+ cvcore cpgate refgen
-xcbias vddc 0 cpd cpdn cpgate cnbias cvcm biasgen
-xccs cvcore 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-ccw_pgate cpgate 0 100f
-ccw_vcore cvcore 0 200f
-
 * 72 periods
 .control
 set num_threads=1
-save v(xdut.vcore) v(clk) v(vdd) v(pd) v(rst_n) v(xdut.xref.y) v(xdut.pdi) v(vddc) v(cvcore) v(xcore.y)
+save v(xdut.vcore) v(clk) v(vdd) v(pd) v(rst_n) v(xdut.xref.y) v(xdut.pdi)
 save v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 tran $&tran_step 2.1973m
-wrdata startup.dat v(xdut.vcore) v(clk) v(vdd) v(pd) v(rst_n) v(xdut.xref.y) v(xdut.pdi) v(vddc) v(cvcore) v(xcore.y)
+wrdata startup.dat v(xdut.vcore) v(clk) v(vdd) v(pd) v(rst_n) v(xdut.xref.y) v(xdut.pdi)
 wrdata latch.dat v(vdd) v(clk) v(xdut.lat) v(xdut.hold) v(xdut.vz) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7) v(xdut.b8) v(xdut.tq0) v(xdut.tq1) v(xdut.tq2) v(xdut.tq3) v(xdut.tq4) v(xdut.tq5) v(xdut.tq6) v(xdut.tq7) v(xdut.tq8)
 .endc
 .end

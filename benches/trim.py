@@ -10,12 +10,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.trimcode import MID_CODE, trim_code  # noqa: E402
+from measure.trimcode import MID_CODE, capacitor_units, frozen_output, predicted_output, trim_code  # noqa: E402
 from measure.trimrun import TrimError, check_conversion, check_printed, measures, value  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
+from scripts.gen_trim_sequencer import ROTATION  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = Path(os.environ.get("TRIM_SETTINGS", ROOT / "benches" / "trim_settings.inc")).resolve()
 TARGET = 0.600
+# Rotation states, one a period
+STATES = 16
 PERIOD = 30.5176e-6
 
 # The hold opens at the rising edge that ends period 17; OUT is read 2 us later, after the
@@ -26,7 +30,7 @@ STOP = CONVERSION + 2.5e-6
 LAST_SAMPLE = 16 * PERIOD
 # LAT closes at the falling edge that ends the high half of period 0
 LAT_CLOSE = PERIOD / 2 + 1e-6
-SAVED = "save v(out) v(xdut.hold) v(xdut.vz) v(xdut.ra_n1) " + " ".join(f"v(xdut.b{bit})" for bit in range(9))
+SAVED = "save v(out) v(xdut.hold) v(xdut.vz) v(xdut.ra1) " + " ".join(f"v(xdut.b{bit})" for bit in range(9))
 
 DECK = """* Coeta trim sample
 .include {header}
@@ -125,6 +129,34 @@ def conversion(session, temp, step, vdd, code, label, rotating):
     return vout
 
 
+def rotation_held(session, state, vdd):
+    """Hold the stand-in's rotation buses in one state, as constant levels at every time."""
+    for name, first, length, _ in ROTATION:
+        for unit in range(STATES):
+            level = vdd if (state - unit - first) % STATES < length else 0
+            session.send(f"alter @v.xdut.xseq.v{name}{unit}[pulse] = [ {level} {level} 0 2n 2n 1u 2u ]")
+
+
+def core_states(session, temp, vdd):
+    """VCORE in each of the 16 rotation states, each solved as an operating point."""
+    start = time.monotonic()
+    session.send(f"option temp={temp}")
+    levels = []
+    for state in range(STATES):
+        rotation_held(session, state, vdd)
+        session.send("op")
+        # Only the state's own RA line may be high
+        for unit in (state, (state + 1) % STATES):
+            line = session.value(f"v(xdut.ra{unit})")
+            if (line > vdd / 2) != (unit == state):
+                raise TrimError(f"RA{unit} at {line:.3g} V in state {state} at {temp} C")
+        levels.append(session.value("v(xdut.vcore)"))
+    mean = sum(levels) / len(levels)
+    print(f"VCORE at {temp} C: state 0 {levels[0]:.7f} V, mean of the 16 states {mean:.7f} V, spread "
+          f"{(max(levels) - min(levels)) * 1e3:.3f} mV ({time.monotonic() - start:.0f} s)", flush=True)
+    return levels[0], mean
+
+
 def error(vout):
     return (vout - TARGET) / TARGET * 100
 
@@ -149,6 +181,10 @@ def main():
                        settings=SETTINGS, half=f"{PERIOD / 2:.6e}", low=f"{PERIOD / 2 - 3e-9:.6e}",
                        period=f"{PERIOD:.6e}", trim=trim_lines, pins=" ".join(f"trim{bit}" for bit in range(9)))
     (folder / "trim.sp").write_text(deck)
+    try:
+        cs_units = capacitor_units(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "integrator", "CR", "CL")
+    except MeasureError as problem:
+        raise TrimError(str(problem)) from None
     print(f"sample seed {os.environ.get('SIGNOFF_SEED', '')} in {folder}, tran step {step}", flush=True)
 
     session = Session(folder, folder / "trim.log")
@@ -159,17 +195,27 @@ def main():
         # DEM on, trimmed at 0 C and 70 C
         on_mid, on_code, (on_cold, on_hot) = trimmed_path(session, temp, step, vdd, "DEM on", True, (0, 70))
 
-        # Rotation frozen in state 0, as with DEM_EN low
-        session.send("alterparam dem=0")
-        session.send("reset")
-        session.send(SAVED)
-        # DEM off, trimmed at 70 C only
-        # No row reads the DEM-off error at 0 C, so that conversion is left out.
-        off_mid, off_code, (off_hot,) = trimmed_path(session, temp, step, vdd, "DEM off", False, (70,))
+        # Rotation frozen in state 0, as with DEM_EN low, from the static core states
+        # Each conversion samples VCORE in every state once, so freezing the rotation moves OUT by
+        # 16 Cs/Ci times state 0 less the mean of the states. Against the frozen-rotation
+        # conversions of the 20 samples of a clean-clone CI run of a99685c's benches, OUT
+        # differed by 0.21 mV or less and one trim code of 20 by one step; those two
+        # conversions took about 30% of a sample's time.
+        session.send("save " + " ".join(["v(xdut.vcore)"] + [f"v(xdut.ra{unit})" for unit in range(STATES)]))
+        states = {trim_temp: core_states(session, trim_temp, vdd) for trim_temp in (temp, 70)}
     finally:
         session.close()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.2f} min for five conversions")
+    print(f"ngspice CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.2f} min for three conversions and "
+          f"{2 * STATES} operating points")
+
+    # DEM off, trimmed at 27 C and read at 70 C only
+    # No row reads the DEM-off error at 0 C, so that temperature is left out.
+    off_mid = frozen_output(on_mid, MID_CODE, cs_units, *states[temp])
+    off_code, _ = trim_code(off_mid, TARGET, MID_CODE)
+    off_hot = predicted_output(frozen_output(on_hot, on_code, cs_units, *states[70]), on_code, off_code)
+    print(f"DEM off: OUT {off_mid:.6f} V at {temp:g} C and code {MID_CODE}, trim code {off_code}, "
+          f"OUT {off_hot:.6f} V at 70 C (static core states, Cs {cs_units} units)")
 
     print(f"untrimmed_pct = {error(on_mid):.6g}")
     print(f"trim_code = {on_code}")
@@ -183,6 +229,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, KeyError, OSError) as problem:
+    except (TrimError, MeasureError, KeyError, OSError) as problem:
         print(f"trim bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,4 @@
-"""Wake bench: the wake-up at code 256, then the trim-code run, with the power-down entries beside them"""
+"""Wake bench: the wake-up at code 256, the trim-code run and the power-down entries, side by side"""
 
 import os
 import re
@@ -32,6 +32,9 @@ DECKS = {
 # The power-down entry deck runs here at these corners only. At fast_hot the powerdown
 # bench runs the same deck for the power-down current row, and its entries are judged there.
 POWERDOWN_CORNERS = ("tt", "slow_cold")
+
+# Seconds between looks at the running decks; a deck's time is read to within this
+POLL = 5
 
 
 class BenchError(RuntimeError):
@@ -96,17 +99,16 @@ class Deck:
                                         stderr=subprocess.STDOUT)
 
     def stop(self):
-        """End the deck's own ngspice process, after another deck has failed."""
+        """End the deck's own ngspice process if it still runs, as after another deck has failed."""
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait()
         self.log.close()
 
-    def finish(self, vdd):
-        """Wait for the run, check its log and print its post script's figures."""
+    def finish(self, vdd, minutes):
+        """Check the ended run's log and print its post script's figures."""
         status = self.process.wait()
         self.log.close()
-        minutes = (time.monotonic() - self.start) / 60
         check_log(self.name, (self.folder / "run.log").read_text(errors="replace"))
         if status != 0:
             raise BenchError(f"{self.name} deck: ngspice exited {status} after {minutes:.1f} min")
@@ -151,20 +153,22 @@ def main():
         print(f"powerdown deck: not run at {corner}, where the powerdown bench runs it", flush=True)
         chosen.remove("powerdown")
 
-    # The power-down entry deck runs beside the other two, which run one after the other,
-    # so that all three start with the first specification rows; as the powerdown bench's
-    # runs at tt and slow_cold, asked for only by a project row, they started after every
-    # specification row's run and ended the bench runs half an hour later
-    beside = Deck("powerdown", run_folder, header, netlist) if "powerdown" in chosen else None
+    # Every deck starts at once, each an ngspice process of its own
+    # Run one after the other, the wake-up and trim-code decks made this worker the longest
+    # of the run; side by side, the trim-code deck alone sets its length. Each deck is
+    # finished as it ends, so a failed one stops the others at once.
+    decks = [Deck(name, run_folder, header, netlist) for name in chosen]
     try:
-        for name in ("wake", "codes"):
-            if name in chosen:
-                Deck(name, run_folder, header, netlist).finish(vdd)
-        if beside:
-            beside.finish(vdd)
+        running = list(decks)
+        while running:
+            for deck in [deck for deck in running if deck.process.poll() is not None]:
+                deck.finish(vdd, (time.monotonic() - deck.start) / 60)
+                running.remove(deck)
+            if running:
+                time.sleep(POLL)
     finally:
-        if beside:
-            beside.stop()
+        for deck in decks:
+            deck.stop()
 
 
 if __name__ == "__main__":

@@ -61,9 +61,10 @@ step named there.
        after a supply ramp or dip, and DC decks can converge to it.
      - high
      - A level-sensing device injects current while a mirrored unit current
-       is below about a fifth of nominal. SU stays as an accelerator. The tc
-       and loop benches print the core current and give no figure at zero
-       current.
+       is below about a fifth of nominal but above zero; at zero current only
+       a rising supply or power-down raises the sensor node. SU stays as an
+       accelerator. The tc and loop benches print the core current and give
+       no figure at zero current.
      - ``startup.settle_us`` from a ramp, a dip and PD release at three
        corners, with the sequencer running so that SU is over before the
        ramp; ``tc.icore_ua`` and ``loop.icore_ua``
@@ -161,8 +162,8 @@ built yet.
        0.2 us from a comparison against 0.1 us. ``make reference`` reruns the
        whole-macro benches at reltol=1e-4 and compares.
      - ``make reference``; the README's accuracy section gives the runs that
-       were made and those that were not. The trim bench now runs at trtol=3
-       with Gear integration (M2 and P5)
+       were made and those that were not. The trim bench runs at trtol=1
+       with Gear integration (M2, P5 and D9)
    * - Q5, P1
      - Power-down entered after k samples took SUM about 33 mV lower for each
        sample, and to about -0.53 V from the hold.
@@ -207,8 +208,11 @@ built yet.
      - The DEM-off figure was the core's static change in one state, not a
        trimmed output.
      - low
-     - The trim bench runs the same untrimmed, trim, 0 C and 70 C path with
-       the rotation frozen.
+     - The DEM-off path is untrimmed at 27 C, trimmed by the ratio of Ci and
+       read at 70 C. Its outputs are the DEM-on conversions moved by 16 Cs/Ci
+       times state 0's VCORE less the mean of the 16 states, each solved as an
+       operating point: 0.21 mV or less from frozen-rotation conversions on
+       20 samples, with one trim code a step off.
      - ``trim.dem_off_pct`` over 20 samples
    * - Q10
      - The trim bench read OUT with the hold still closed.
@@ -244,10 +248,10 @@ built yet.
      - The trim bench carried half of CI's CPU time.
      - medium
      - The 27 C check conversion and the DEM-off 0 C conversion, which no row
-       reads, are dropped, and the bench runs at trtol=3 (error figures moved
-       by 0.027 points or less on two samples) with Gear integration. A sample
-       takes 7 to 10 CPU minutes. The whole CI is still over the 45-minute
-       bound; this finding stays open.
+       reads, are dropped, and the bench ran at trtol=3 (error figures moved
+       by 0.027 points or less on two samples) with Gear integration, until
+       a VZ jump at trtol=3 put it back at trtol=1 (D9). The whole CI is
+       still over the 45-minute bound; this finding stays open.
      - CI time in the README
 
 Review of the merged build
@@ -364,9 +368,11 @@ stays open with its reason.
      - medium
      - Bridges read and drive a share of the VDD node. Whole-macro supply
        events hold RST_N; the slow ramp and the dip with SU and PD low run on
-       the core alone in the same deck. The sequencer's leakage is stated
+       the core alone, in a deck of its own that the startup bench runs beside
+       the macro's. The sequencer's leakage is stated
        beside the power-down row.
-     - line and startup at three corners; tests/test_startup.py
+     - line and startup at three corners; tests/test_startup.py and
+       tests/test_startup_bench.py
    * - D5
      - The trim step was computed, never simulated across the major carry.
      - medium
@@ -404,14 +410,19 @@ stays open with its reason.
        shorter; wake ends one conversion earlier. The README records each
        bench's time. The whole-macro decks take a 0.2 us bound, and the
        power-down entry deck runs beside the wake bench's decks at tt and
-       slow_cold. Open: the clean-clone runs of 3ce97f8, 058a474, f4d4741
-       and a99685c took 107.9, 127.9, 155.7 and 161.5 minutes (the
-       later three ran one thread a run, and the machine was slower in
-       each), since Gear integration at chgtol=1e-15, which D2 needs, costs
-       about 75% more time points, and the trim bench alone takes 243 to
-       448 job-minutes. trtol=3 in the whole-macro decks let VZ
-       jump; trtol=7 in the trim bench moved its figures; no chgtol between
-       1e-15 and the default held the latch bench's latches.
+       slow_cold; the trim bench takes its DEM-off figures from operating
+       points; the wake bench's decks run side by side; each rotation line
+       has one inverter; the core alone runs in a deck of its own; the
+       model bench runs its macro conversions beside its block runs. Open:
+       the clean-clone runs from 3ce97f8 to dbef551 took 107.9 to 204.5
+       minutes, bound by their total work, as the machine's speed varied,
+       since Gear integration at chgtol=1e-15, which D2 needs, costs about
+       75% more time points, and the trim bench alone takes 243 to 514
+       job-minutes. trtol=3 in the whole-macro decks let VZ jump, and in
+       the trim deck it let sample 19's VZ jump, so the trim deck runs at
+       trtol=1; trtol=7 in the trim bench moved its figures; no chgtol
+       between 1e-15 and the default held the latch bench's latches;
+       device bypass moved the first held OUT by 0.30 mV.
      - the clean-clone CI run in the README; doc/design_notes.md, CI time
    * - D10
      - The README misplaced the trim latch and the reset in the boundary order
@@ -420,6 +431,13 @@ stays open with its reason.
      - low
      - Sentences corrected; the notes condensed to failures with cause, fix
        and run.
+     - reading
+   * - D11
+     - The injector was said to restart the core below a fifth of nominal
+       current; a core at zero current, with the supply steady and PD low,
+       stays off.
+     - low
+     - Statements narrowed; circuit unchanged.
      - reading
 
 Review of the plan for the model, logic and datasheet

@@ -7,7 +7,8 @@ import numpy as np
 from measure.latchcheck import NAMES as LATCH_NAMES, check_segments
 from measure.waveform import MeasureError, crossings, read_wrdata, report, run
 
-NAMES = ["vcore", "clk", "supply", "pd", "rst_n", "y", "pdi", "core_supply", "core_vcore", "core_y"]
+NAMES = ["vcore", "clk", "supply", "pd", "rst_n", "y", "pdi"]
+CORE_NAMES = ["core_supply", "core_vcore", "core_y"]
 
 # Fraction of the supply at which a slow ramp counts as finished
 RAMP_END = 0.99
@@ -90,11 +91,16 @@ def core_events(time, signal, vdd):
     return {"slow_ramp": (ends[0], drops[0]), "core_dip": (rises[1], time[-1])}, rises[0]
 
 
-def startup_figures(time, signal, vdd, tolerance=1e-3):
-    """settle_us, the worst event; each event's own time and level, the kick residue and the slow ramp's figures."""
+def startup_figures(time, signal, vdd, tolerance=1e-3, core=None):
+    """settle_us, the worst event; each event's own time and level, the kick residue and the slow ramp's figures.
+
+    core is the core alone's record as (time, signals) when it comes from a run of its own;
+    without it the core's signals are read from signal.
+    """
     half = vdd / 2
+    core_time, core_signal = (time, signal) if core is None else core
     events = macro_events(time, signal, vdd)
-    alone, slow_start = core_events(time, signal, vdd)
+    alone, slow_start = core_events(core_time, core_signal, vdd)
 
     # Read the macro's core 50 ns before each rising edge, at the end of phase 2, when Cs has
     # been off VCORE for half a period. At the sampling edge (the falling one) VCORE still
@@ -109,10 +115,10 @@ def startup_figures(time, signal, vdd, tolerance=1e-3):
         settle, final = sampled_settle(instants, samples, start, stop, tolerance)
         figures[f"settle_{name}_us"] = settle * 1e6
         figures[f"vcore_{name}_v"] = final
-    grid = np.arange(time[0], time[-1], CORE_GRID)
-    core = np.interp(grid, time, signal["core_vcore"])
+    grid = np.arange(core_time[0], core_time[-1], CORE_GRID)
+    sampled = np.interp(grid, core_time, core_signal["core_vcore"])
     for name, (start, stop) in alone.items():
-        settle, final = sampled_settle(grid, core, start, stop, tolerance)
+        settle, final = sampled_settle(grid, sampled, start, stop, tolerance)
         figures[f"settle_{name}_us"] = settle * 1e6
         figures[f"vcore_{name}_v"] = final
     figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in list(events) + list(alone))
@@ -138,24 +144,28 @@ def startup_figures(time, signal, vdd, tolerance=1e-3):
     figures["kick_residue_mv"] = float(np.max(free - loaded)) * 1e3
 
     # Supply at which the core alone reaches 90% of its level on the slow ramp
-    keep = (time > slow_start - 0.5 * CORE_GRID) & (time < alone["slow_ramp"][0])
-    up = np.nonzero(signal["core_vcore"][keep] > 0.9 * figures["vcore_slow_ramp_v"])[0]
+    keep = (core_time > slow_start - 0.5 * CORE_GRID) & (core_time < alone["slow_ramp"][0])
+    up = np.nonzero(core_signal["core_vcore"][keep] > 0.9 * figures["vcore_slow_ramp_v"])[0]
     if up.size == 0:
         raise MeasureError("the core stays below 90% of its level over the whole slow ramp")
-    figures["slow_ramp_core_on_supply_v"] = float(signal["core_supply"][keep][up[0]])
-    figures["slow_ramp_y_max_v"] = float(signal["core_y"][keep].max())
+    figures["slow_ramp_core_on_supply_v"] = float(core_signal["core_supply"][keep][up[0]])
+    figures["slow_ramp_y_max_v"] = float(core_signal["core_y"][keep].max())
     return figures
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file of " + " ".join(NAMES))
+    parser.add_argument("--core", required=True, help="wrdata file of the core alone's " + " ".join(CORE_NAMES))
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--latch", required=True, help="latch record of the same run (measure.latchcheck)")
     args = parser.parse_args(argv)
     print(f"reading {args.data}")
     time, signal = read_wrdata(args.data, NAMES)
     print(f"{time.size} time points to {time[-1] * 1e3:.4g} ms")
+    print(f"reading {args.core}")
+    core_time, core_signal = read_wrdata(args.core, CORE_NAMES)
+    print(f"{core_time.size} time points of the core alone to {core_time[-1] * 1e3:.4g} ms")
     latch_time, latch = read_wrdata(args.latch, LATCH_NAMES)
     if not np.array_equal(latch_time, time):
         raise MeasureError(f"{args.latch} and {args.data} have different time points")
@@ -164,7 +174,7 @@ def main(argv):
         raise MeasureError("RST_N is never released")
     segments = check_segments(time, latch, signal["pdi"], 0.9 * args.vdd, start=float(releases[0]))
     print(f"latch check: the code held in {segments} segments from LAT's close, VZ low throughout")
-    report(startup_figures(time, signal, args.vdd))
+    report(startup_figures(time, signal, args.vdd, core=(core_time, core_signal)))
 
 
 if __name__ == "__main__":

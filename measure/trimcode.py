@@ -83,6 +83,17 @@ def predicted_output(out_measured, code_measured, code):
     return out_measured * integration_units(code_measured) / integration_units(code)
 
 
+def frozen_output(out_rotating, code, cs_units, state0, mean, samples=16):
+    """Output with the rotation frozen in state 0, from one taken with it running.
+
+    Each of the samples puts Cs times the core voltage on Ci, so freezing the rotation moves the
+    output by samples * Cs / Ci(code) times state 0's core voltage less the mean of the states.
+    """
+    if cs_units <= 0 or samples <= 0:
+        raise MeasureError(f"Cs of {cs_units} units and {samples} samples must both be positive")
+    return out_rotating + samples * cs_units / integration_units(code) * (state0 - mean)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=float, help="output (V) measured at --code")

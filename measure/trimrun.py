@@ -44,7 +44,7 @@ def value(name, printed):
 def measures(read_at, last_sample, lat_close):
     """The .meas commands of one conversion, and the names that check_conversion reads."""
     commands = [f"meas tran vout find v(out) at={read_at:.6e}", "meas tran vhold max v(xdut.hold)",
-                f"meas tran vz_early max v(xdut.vz) from=0 to={last_sample:.6e}", "meas tran rotation pp v(xdut.ra_n1)"]
+                f"meas tran vz_early max v(xdut.vz) from=0 to={last_sample:.6e}", "meas tran rotation pp v(xdut.ra1)"]
     for bit in range(BITS):
         for kind in ("min", "max"):
             commands.append(f"meas tran b{bit}_{kind} {kind} v(xdut.b{bit}) from={lat_close:.6e} to={read_at:.6e}")

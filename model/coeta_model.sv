@@ -15,13 +15,13 @@ module coeta_model (
   localparam int MAX_TEMPS = 5;
 
   // Sequencer
-  logic [15:0] ra_n, rb_n, rc_n;
+  logic [15:0] ra, rb, rc;
   logic [8:0]  tq;
   logic        smp_en, rst_en, vcmz_en, hold_en, pre_en, su, pdq;
 
   coeta_sequencer sequencer (
     .clk, .rst_n, .pd, .dem_en, .trim,
-    .ra_n, .rb_n, .rc_n, .tq,
+    .ra, .rb, .rc, .tq,
     .smp_en, .rst_en, .vcmz_en, .hold_en, .pre_en, .su, .pdq, .ready
   );
 
@@ -122,8 +122,8 @@ module coeta_model (
   real vcore_start, vcore_target, vcore_time, tau_core;
   real vcore;
 
-  function automatic int rotation_state(input logic [15:0] a_n);
-    for (int u = 0; u < STATES; u++) if (!a_n[u]) return u;
+  function automatic int rotation_state(input logic [15:0] a);
+    for (int u = 0; u < STATES; u++) if (a[u]) return u;
     return -1;
   endfunction
 
@@ -141,7 +141,7 @@ module coeta_model (
     #1;
     vcore = vcore_now();
     tau_core = at_temp(ROUT) * (core_load_units + cs_units) * unit_cap;
-    state = rotation_state(ra_n);
+    state = rotation_state(ra);
     vcore_target = (pdq || state < 0 || !rst_n) ? 0.0 : at_temp(state);
     vcore_start = vcore;
     vcore_time = seconds();

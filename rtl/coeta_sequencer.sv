@@ -19,9 +19,9 @@ module coeta_sequencer #(
     input  logic        pd,
     input  logic        dem_en,
     input  logic [8:0]  trim,
-    output logic [15:0] ra_n,
-    output logic [15:0] rb_n,
-    output logic [15:0] rc_n,
+    output logic [15:0] ra,
+    output logic [15:0] rb,
+    output logic [15:0] rc,
     output logic [8:0]  tq,
     output logic        smp_en,
     output logic        rst_en,
@@ -137,21 +137,22 @@ module coeta_sequencer #(
   end
 
   // Rotation decode of the next state
+  // Active high, since swdrv's one inverter a line gives the active-low SA_N, SB_N and SC_N
   logic [15:0] ra_next, rb_next, rc_next;
 
   for (genvar u = 0; u < 16; u++) begin : g_rotation
     wire [3:0] offset = 4'(u) - state_next;
-    assign ra_next[u] = !(offset == 4'd0);
-    assign rb_next[u] = !(offset >= 4'd1 && offset <= 4'd10);
-    assign rc_next[u] = !(offset >= 4'd11);
+    assign ra_next[u] = offset == 4'd0;
+    assign rb_next[u] = offset >= 4'd1 && offset <= 4'd10;
+    assign rc_next[u] = offset >= 4'd11;
   end
 
   // Registered outputs
   always_ff @(posedge clk or negedge arst_n) begin
     if (!arst_n) begin
-      ra_n    <= '1;
-      rb_n    <= '1;
-      rc_n    <= '1;
+      ra      <= '0;
+      rb      <= '0;
+      rc      <= '0;
       tq      <= TRIM_RESET;
       smp_en  <= 1'b0;
       rst_en  <= 1'b0;
@@ -162,9 +163,9 @@ module coeta_sequencer #(
       ready   <= 1'b0;
     end else if (entering) begin
       // Clearing period: the core keeps rotating, Ci is reset
-      ra_n    <= ra_next;
-      rb_n    <= rb_next;
-      rc_n    <= rc_next;
+      ra      <= ra_next;
+      rb      <= rb_next;
+      rc      <= rc_next;
       smp_en  <= 1'b0;
       rst_en  <= 1'b1;
       vcmz_en <= 1'b0;
@@ -173,9 +174,9 @@ module coeta_sequencer #(
       su      <= 1'b0;
       ready   <= 1'b0;
     end else if (pd) begin
-      ra_n    <= '1;
-      rb_n    <= '1;
-      rc_n    <= '1;
+      ra      <= '0;
+      rb      <= '0;
+      rc      <= '0;
       smp_en  <= 1'b0;
       rst_en  <= 1'b0;
       vcmz_en <= 1'b0;
@@ -184,9 +185,9 @@ module coeta_sequencer #(
       su      <= 1'b0;
       ready   <= 1'b0;
     end else begin
-      ra_n    <= ra_next;
-      rb_n    <= rb_next;
-      rc_n    <= rc_next;
+      ra      <= ra_next;
+      rb      <= rb_next;
+      rc      <= rc_next;
       smp_en  <= converting_next && period_next < PW'(SAMPLES);
       // Ci reset also spans the wake-up up to the last precharge cycle, since the OTA
       // leaves power-down saturated and needs more than one reset phase to settle

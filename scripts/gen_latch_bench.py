@@ -205,9 +205,9 @@ xpg VDD VSS CLK PD SMP_EN RST_EN VCMZ_EN HOLD_EN PRE_EN
 + P1R P1R_N P1L P1L_N P2A P2A_N P2B P2B_N RST RST_N VZ VZ_N HOLD HOLD_N
 + PRE PRE_N CLR CLR_N LAT LAT_N PDD PDD_N phasegen
 xsd VDD VSS PDQ SUQ READYQ
-+ RA_N0 RA_N1 RA_N2 RA_N3 RA_N4 RA_N5 RA_N6 RA_N7 RA_N8 RA_N9 RA_N10 RA_N11 RA_N12 RA_N13 RA_N14 RA_N15
-+ RB_N0 RB_N1 RB_N2 RB_N3 RB_N4 RB_N5 RB_N6 RB_N7 RB_N8 RB_N9 RB_N10 RB_N11 RB_N12 RB_N13 RB_N14 RB_N15
-+ RC_N0 RC_N1 RC_N2 RC_N3 RC_N4 RC_N5 RC_N6 RC_N7 RC_N8 RC_N9 RC_N10 RC_N11 RC_N12 RC_N13 RC_N14 RC_N15
++ RA0 RA1 RA2 RA3 RA4 RA5 RA6 RA7 RA8 RA9 RA10 RA11 RA12 RA13 RA14 RA15
++ RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7 RB8 RB9 RB10 RB11 RB12 RB13 RB14 RB15
++ RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 RC8 RC9 RC10 RC11 RC12 RC13 RC14 RC15
 + TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 TQ8 LAT LAT_N PD PD_N SU READY
 + SA_N0 SA_N1 SA_N2 SA_N3 SA_N4 SA_N5 SA_N6 SA_N7 SA_N8 SA_N9 SA_N10 SA_N11 SA_N12 SA_N13 SA_N14 SA_N15
 + SB_N0 SB_N1 SB_N2 SB_N3 SB_N4 SB_N5 SB_N6 SB_N7 SB_N8 SB_N9 SB_N10 SB_N11 SB_N12 SB_N13 SB_N14 SB_N15
@@ -411,10 +411,10 @@ def main():
             "* Sequencer stand-ins, 0/1 levels scaled by the supply\n"]
     for name in ["PDQ", "RST_EN", "VCMZ_EN"] + [f"TQ{bit}" for bit in range(9)]:
         text.append(pwl(name, points[name]))
-    text.append("\n* Idle stand-ins: rotation lines high (every unit switch open), the other enables low\n")
-    for group in ("RA_N", "RB_N", "RC_N"):
+    text.append("\n* Idle stand-ins: rotation lines low (every unit switch open), the other enables low\n")
+    for group in ("RA", "RB", "RC"):
         for unit in range(16):
-            text.append(f"r{group.lower()}{unit} VDD {group}{unit} 1k\n")
+            text.append(f"r{group.lower()}{unit} {group}{unit} 0 1k\n")
     for name in ["SUQ", "READYQ", "SMP_EN", "HOLD_EN", "PRE_EN"]:
         text.append(f"r{name.lower()} {name} 0 1k\n")
     text += [BLOCKS, loads(), "\n", control(reads, trim_windows)]

@@ -51,9 +51,10 @@ def schedule():
     code = [256 if n < 10 else 255 for n in periods]
     for bit in range(9):
         levels[f"TQ{bit}"] = [(c >> bit) & 1 for c in code]
-    for group, low in (("RA_N", lambda o: o == 0), ("RB_N", lambda o: 1 <= o <= 10), ("RC_N", lambda o: o >= 11)):
+    # Rotation active high, all low in power-down
+    for group, on in (("RA", lambda o: o == 0), ("RB", lambda o: 1 <= o <= 10), ("RC", lambda o: o >= 11)):
         for unit in range(16):
-            levels[f"{group}{unit}"] = [1 if n < 4 else int(not low((unit - (n - 4)) % 16)) for n in periods]
+            levels[f"{group}{unit}"] = [0 if n < 4 else int(on((unit - (n - 4)) % 16)) for n in periods]
     return levels
 
 
@@ -72,7 +73,7 @@ def block():
     for bit in range(9):
         lines.append(pwl(f"TQ{bit}", levels[f"TQ{bit}"]))
     lines.append("\n* Rotation lines, state = periods since edge 4\n")
-    for group in ("RA_N", "RB_N", "RC_N"):
+    for group in ("RA", "RB", "RC"):
         for unit in range(16):
             lines.append(pwl(f"{group}{unit}", levels[f"{group}{unit}"]))
     lines.append("\n")

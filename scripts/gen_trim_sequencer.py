@@ -3,10 +3,11 @@
 from pathlib import Path
 
 PORTS = (["VDD", "VSS", "CLK", "RST_N", "PD", "DEM_EN"] + [f"TRIM{i}" for i in range(9)]
-         + [f"{bus}_N{i}" for bus in ("RA", "RB", "RC") for i in range(16)] + [f"TQ{i}" for i in range(9)]
+         + [f"{bus}{i}" for bus in ("RA", "RB", "RC") for i in range(16)] + [f"TQ{i}" for i in range(9)]
          + ["SMP_EN", "RST_EN", "VCMZ_EN", "HOLD_EN", "PRE_EN", "SUQ", "PDQ", "READYQ"])
 
-# Rotation buses: offset of the first low period from the unit, its length, and the units low in state 0
+# Rotation buses, active high: offset of the first high period from the unit, its length, and
+# the units high in state 0
 ROTATION = (("ra", 0, 1, range(0, 1)), ("rb", -10, 10, range(1, 11)), ("rc", 1, 5, range(11, 16)))
 
 # Conversion of 18 periods: samples in periods 0 to 15, REF at VSS in 16 and 17, the hold in
@@ -28,13 +29,13 @@ def deck():
              "* in reset and the OTA in unity gain. Period 0 needs no warm-up before it.",
              ".subckt sequencer " + " ".join(PORTS), ".param period=30.5176u", "",
              "* Rotation, one state a period, 16 periods a turn"]
-    for name, first, length, frozen_low in ROTATION:
+    for name, first, length, frozen_on in ROTATION:
         for unit in range(16):
             start = (unit + first) % 16
-            high, low = ("{dem > 0.5 ? vdd : 0}", "0") if unit in frozen_low else ("{vdd}", "{dem > 0.5 ? 0 : vdd}")
-            lines.append(f"v{name}{unit} drive_{name}{unit} VSS pulse({high} {low} {{({start}-16)*period+5n}} 2n 2n "
+            low, high = ("{dem > 0.5 ? 0 : vdd}", "{vdd}") if unit in frozen_on else ("0", "{dem > 0.5 ? vdd : 0}")
+            lines.append(f"v{name}{unit} drive_{name}{unit} VSS pulse({low} {high} {{({start}-16)*period+5n}} 2n 2n "
                          f"{{{length}*period-2n}} {{16*period}})")
-            lines.append(f"r{name}{unit} drive_{name}{unit} {name.upper()}_N{unit} 2k")
+            lines.append(f"r{name}{unit} drive_{name}{unit} {name.upper()}{unit} 2k")
 
     lines += ["", f"* One conversion of {PERIODS} periods"]
     for name, first, last in ENABLES:

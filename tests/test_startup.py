@@ -159,4 +159,26 @@ def test_garbled_file_fails(tmp_path):
     bad = tmp_path / "startup.dat"
     bad.write_text("0 1 0 1 0 1 0 1\n1 1 1 1 1 1 1 1\n")
     with pytest.raises(MeasureError):
-        main([str(bad), "--vdd", "1.8", "--latch", str(bad)])
+        main([str(bad), "--core", str(bad), "--vdd", "1.8", "--latch", str(bad)])
+
+
+def test_core_record_of_its_own():
+    print("the core alone from a record of its own, on a grid unlike the macro's")
+    time, signal = synthetic()
+    shared = startup_figures(time, signal, VDD)
+    core_time = np.linspace(time[0], time[-1], 3 * time.size // 2)
+    core = {name: np.interp(core_time, time, signal[name]) for name in ("core_supply", "core_vcore", "core_y")}
+    macro = {name: value for name, value in signal.items() if not name.startswith("core_")}
+    split = startup_figures(time, macro, VDD, core=(core_time, core))
+    for name in ("settle_slow_ramp_us", "settle_core_dip_us", "vcore_core_dip_v", "slow_ramp_core_on_supply_v"):
+        assert split[name] == pytest.approx(shared[name], rel=1e-3, abs=0.05)
+    assert split["settle_release_us"] == shared["settle_release_us"]
+
+
+def test_core_dip_missing_from_its_own_record_fails():
+    print("a core record that stops before the dip")
+    time, signal = synthetic()
+    early = time < 50 * PERIOD
+    core = (time[early], {name: signal[name][early] for name in ("core_supply", "core_vcore", "core_y")})
+    with pytest.raises(MeasureError):
+        startup_figures(time, signal, VDD, core=core)

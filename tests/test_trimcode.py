@@ -129,3 +129,19 @@ def test_bad_netlist_fails(text, cell):
     print(f"an absent cell or group, or no cells between the nets, fails: {cell}")
     with pytest.raises(MeasureError):
         capacitor_units(text, cell, "A", "B")
+
+
+def test_frozen_output_moves_by_state_zero_less_mean():
+    print("a frozen rotation moves OUT by 16 Cs/Ci(code) times state 0 less the mean of the states")
+    from measure.trimcode import frozen_output
+    assert frozen_output(0.600, MID_CODE, 100, 0.760, 0.760) == pytest.approx(0.600)
+    moved = frozen_output(0.600, MID_CODE, 100, 0.750, 0.760)
+    assert moved == pytest.approx(0.600 - 16 * 100 / integration_units(MID_CODE) * 0.010)
+    assert frozen_output(0.600, 511, 100, 0.750, 0.760) < moved
+
+
+def test_frozen_output_refuses_no_cs():
+    print("a Cs of no units is refused")
+    from measure.trimcode import frozen_output
+    with pytest.raises(MeasureError):
+        frozen_output(0.600, MID_CODE, 0, 0.750, 0.760)

@@ -74,3 +74,72 @@ def test_powerdown_deck_runs_where_the_powerdown_bench_does_not():
     assert 'figure = "wake.pd_sum_min_v"' in config
     assert 'corners = ["tt", "slow_cold"]' in config
     assert 'corners = ["fast_hot"]' in config
+
+
+class _Process:
+    """A stand-in ngspice process that ends after a number of looks."""
+
+    def __init__(self, looks, status=0):
+        self.looks, self.status, self.killed = looks, status, False
+
+    def poll(self):
+        if self.killed:
+            return -9
+        self.looks -= 1
+        return self.status if self.looks < 0 else None
+
+    def wait(self):
+        return -9 if self.killed else self.status
+
+    def kill(self):
+        self.killed = True
+
+
+def _stand_in_decks(monkeypatch, tmp_path, looks, failing=()):
+    """Run main() on stand-in decks that end after the given looks; returns the finish order and the decks."""
+    finished, made = [], {}
+
+    class Deck:
+        def __init__(self, name, run_folder, header, netlist):
+            self.name, self.start = name, 0.0
+            self.process = _Process(looks[name], 1 if name in failing else 0)
+            made[name] = self
+
+        def finish(self, vdd, minutes):
+            finished.append(self.name)
+            if self.process.wait():
+                raise bench.BenchError(f"{self.name} deck: ngspice exited 1")
+
+        def stop(self):
+            if self.process.poll() is None:
+                self.process.kill()
+
+    monkeypatch.setattr(bench, "Deck", Deck)
+    monkeypatch.setattr(bench, "POLL", 0)
+    monkeypatch.setattr(bench, "VVP", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("WAKE_DECKS", raising=False)
+    return finished, made
+
+
+def test_decks_run_side_by_side_and_finish_as_they_end(monkeypatch, tmp_path):
+    print("three decks start together and are finished in the order they end, in both orders")
+    finished, _ = _stand_in_decks(monkeypatch, tmp_path, {"wake": 2, "codes": 6, "powerdown": 4})
+    bench.main()
+    assert finished == ["wake", "powerdown", "codes"]
+    finished, _ = _stand_in_decks(monkeypatch, tmp_path, {"wake": 5, "codes": 1, "powerdown": 3})
+    bench.main()
+    assert finished == ["codes", "powerdown", "wake"]
+
+
+def test_a_failed_deck_stops_the_others(monkeypatch, tmp_path):
+    print("the wake-up deck fails first: the bench stops and the two running decks are killed")
+    finished, made = _stand_in_decks(monkeypatch, tmp_path, {"wake": 1, "codes": 50, "powerdown": 50},
+                                     failing=("wake",))
+    with pytest.raises(bench.BenchError):
+        bench.main()
+    assert finished == ["wake"]
+    assert made["codes"].process.killed and made["powerdown"].process.killed

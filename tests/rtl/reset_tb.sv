@@ -11,14 +11,14 @@ module reset_tb;
   logic        pd = 1'b1;
   logic        dem_en = 1'b1;
   logic [8:0]  trim = 9'd256;
-  logic [15:0] ra_n, rb_n, rc_n;
+  logic [15:0] ra, rb, rc;
   logic [8:0]  tq;
   logic        smp_en, rst_en, vcmz_en, hold_en, pre_en, su, pdq, ready;
 
   coeta_sequencer dut (.*);
 
   wire [64:0] outputs = {ready, pdq, su, pre_en, hold_en, vcmz_en, rst_en, smp_en,
-                         tq, rc_n, rb_n, ra_n};
+                         tq, rc, rb, ra};
 
   logic [64:0] unknown = '0;
   int          checks = 0;

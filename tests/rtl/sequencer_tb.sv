@@ -15,7 +15,7 @@ module sequencer_tb;
   logic        pd = 1'b1;
   logic        dem_en = 1'b1;
   logic [8:0]  trim = 9'd256;
-  logic [15:0] ra_n, rb_n, rc_n;
+  logic [15:0] ra, rb, rc;
   logic [8:0]  tq;
   logic        smp_en, rst_en, vcmz_en, hold_en, pre_en, su, pdq, ready;
 
@@ -26,9 +26,9 @@ module sequencer_tb;
 
   coeta_model model (.clk, .rst_n, .pd, .dem_en, .trim, .temp_c, .out, .ready(ready_pin));
 
-  assign ra_n    = model.sequencer.ra_n;
-  assign rb_n    = model.sequencer.rb_n;
-  assign rc_n    = model.sequencer.rc_n;
+  assign ra      = model.sequencer.ra;
+  assign rb      = model.sequencer.rb;
+  assign rc      = model.sequencer.rc;
   assign tq      = model.sequencer.tq;
   assign smp_en  = model.sequencer.smp_en;
   assign rst_en  = model.sequencer.rst_en;
@@ -58,9 +58,9 @@ module sequencer_tb;
     logic [15:0] a, b, c;
     for (int u = 0; u < 16; u++) begin
       int offset = (u - s + 16) % 16;
-      a[u] = !(active && offset == 0);
-      b[u] = !(active && offset >= 1 && offset <= 10);
-      c[u] = !(active && offset >= 11);
+      a[u] = active && offset == 0;
+      b[u] = active && offset >= 1 && offset <= 10;
+      c[u] = active && offset >= 11;
     end
     return {c, b, a};
   endfunction
@@ -79,9 +79,9 @@ module sequencer_tb;
     check(rst_en === ((conv && p == 0) || n <= 14), $sformatf("%s cycle %0d rst_en=%b", tag, n, rst_en));
     check(vcmz_en === (conv && p >= SAMPLES), $sformatf("%s cycle %0d vcmz_en=%b", tag, n, vcmz_en));
     check(hold_en === (conv && p == CONV_PERIODS - 1), $sformatf("%s cycle %0d hold_en=%b", tag, n, hold_en));
-    check({rc_n, rb_n, ra_n} === rotation(state, 1'b1),
-          $sformatf("%s cycle %0d rotation state %0d: ra_n=%h rb_n=%h rc_n=%h",
-                    tag, n, state, ra_n, rb_n, rc_n));
+    check({rc, rb, ra} === rotation(state, 1'b1),
+          $sformatf("%s cycle %0d rotation state %0d: ra=%h rb=%h rc=%h",
+                    tag, n, state, ra, rb, rc));
   endtask
 
   // Everything off in power-down
@@ -90,7 +90,7 @@ module sequencer_tb;
     check(ready === 1'b0, $sformatf("%s ready=%b", tag, ready));
     check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su} === 6'b0,
           $sformatf("%s enables=%b", tag, {smp_en, rst_en, vcmz_en, hold_en, pre_en, su}));
-    check({rc_n, rb_n, ra_n} === '1, $sformatf("%s rotation lines not all high", tag));
+    check({rc, rb, ra} === '0, $sformatf("%s rotation lines not all low", tag));
   endtask
 
   // Clearing period after PD while active: Ci reset, everything else off, core still rotating
@@ -99,8 +99,8 @@ module sequencer_tb;
     check(ready === 1'b0, $sformatf("%s ready=%b", tag, ready));
     check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su} === 6'b010000,
           $sformatf("%s enables=%b", tag, {smp_en, rst_en, vcmz_en, hold_en, pre_en, su}));
-    check({rc_n, rb_n, ra_n} === rotation(state, 1'b1),
-          $sformatf("%s rotation state %0d: ra_n=%h rb_n=%h rc_n=%h", tag, state, ra_n, rb_n, rc_n));
+    check({rc, rb, ra} === rotation(state, 1'b1),
+          $sformatf("%s rotation state %0d: ra=%h rb=%h rc=%h", tag, state, ra, rb, rc));
   endtask
 
   // Count the samples of one whole conversion from period 0
@@ -112,7 +112,7 @@ module sequencer_tb;
     for (int n = 0; n < CONV_PERIODS; n++) begin
       if (smp_en === 1'b1) begin
         samples++;
-        for (int u = 0; u < 16; u++) if (ra_n[u] === 1'b0) seen[u] = 1'b1;
+        for (int u = 0; u < 16; u++) if (ra[u] === 1'b1) seen[u] = 1'b1;
       end
       @(posedge clk) #1;
     end
@@ -157,7 +157,7 @@ module sequencer_tb;
   always @(negedge rst_n) begin
     #1;
     check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su, ready} === 7'b0 && pdq === 1'b1
-          && {rc_n, rb_n, ra_n} === '1 && tq === 9'd256,
+          && {rc, rb, ra} === '0 && tq === 9'd256,
           "outputs not cleared at once by RST_N");
   end
 
@@ -167,17 +167,17 @@ module sequencer_tb;
     if (pdq === 1'b1) begin
       check({smp_en, rst_en, vcmz_en, hold_en, pre_en, su, ready} === 7'b0,
             $sformatf("enables %b in power-down", {smp_en, rst_en, vcmz_en, hold_en, pre_en, su, ready}));
-      check({rc_n, rb_n, ra_n} === '1, "rotation lines not all high in power-down");
+      check({rc, rb, ra} === '0, "rotation lines not all low in power-down");
     end else begin
       check(!(smp_en === 1'b1 && vcmz_en === 1'b1), "sample and REF step together");
       check(!(hold_en === 1'b1 && vcmz_en !== 1'b1), "hold closed with REF at VCM");
       check(!(smp_en === 1'b1 && pre_en === 1'b1), "sample during the precharge");
       for (int u = 0; u < 16; u++) begin
         int on;
-        on = (ra_n[u] === 1'b0) + (rb_n[u] === 1'b0) + (rc_n[u] === 1'b0);
+        on = (ra[u] === 1'b1) + (rb[u] === 1'b1) + (rc[u] === 1'b1);
         check(on == 1, $sformatf("unit %0d on %0d branches", u, on));
       end
-      check(ones(~ra_n) == 1 && ones(~rb_n) == 10 && ones(~rc_n) == 5, "branches not in the 1:10:5 ratio");
+      check(ones(ra) == 1 && ones(rb) == 10 && ones(rc) == 5, "branches not in the 1:10:5 ratio");
     end
   end
 

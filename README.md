@@ -20,25 +20,25 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a99685c, started at 09:25 UTC on 2026-12-25, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 9688 s (161.5 minutes) on eight cores, over the 120 minutes that CI allows (Bench times). a99685c runs the whole-macro decks at a 0.2 us step bound instead of 0.1 us; against the clean-clone run of f4d4741 (02:54 UTC on 2026-12-25) this moved OUT at every code and corner by 10 uV or less and the carry by 0.004 steps or less, and the trim and model benches, whose settings did not change, gave the same figures. At the digits shown it moved OUT at READY at tt to 0.0003%, line regulation to 0.48 and 1.00 mV/V at tt and slow_cold, the trim range to 153.9 and 155.2 mV at tt and slow_cold, the carry to 1.009, 1.000 and 1.004 steps, OUT(0)/OUT(256) at fast_hot to 0.8877, the trim-change figure at fast_hot to 0.003 mV and the sensor margin at slow_cold to 0.200 V; every other figure below is as in the run of f4d4741. refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
+The figures below come from `.ci/run` on a clean clone of commit dbef551, started at 02:17 UTC on 2026-12-27, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 9081 s (151.4 minutes) on eight cores, over the 120 minutes that CI allows (Bench times). refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5990 V | 0.6072 V | 0.5938 V |
 | READY after PD release (wake) | 48 cycles or fewer | 33 | 33 | 33 |
-| OUT at READY against settled (wake) | 0.5% or less | 0.0003% | 0.017% | 0.004% |
+| OUT at READY against settled (wake) | 0.5% or less | 0.0001% | 0.017% | 0.005% |
 | Supply current of the analog macro, one conversion (wake) | 4 uA or less at tt | 3.07 uA | 2.58 uA | 3.88 uA |
 | Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.22 mV | 0.18 mV | 0.33 mV |
 | Box TC, mean of 16 states, 0 C to 70 C (tc, extracted refgen) | 150 ppm/C or less (stretch 60) | 25.5 ppm/C | 12.4 ppm/C | 48.7 ppm/C |
-| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 0.48 mV/V | 1.00 mV/V | 0.18 mV/V |
-| Power-down current of the analog macro, CLK running (powerdown deck: powerdown at fast_hot, wake at tt and slow_cold) | 100 nA or less at fast_hot | 0.24 nA | 0.15 nA | 0.61 nA |
+| Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 0.48 mV/V | 1.00 mV/V | 0.17 mV/V |
+| Power-down current of the analog macro, CLK running (powerdown deck: powerdown at fast_hot, wake at tt and slow_cold) | 100 nA or less at fast_hot | 0.20 nA | 0.14 nA | 0.51 nA |
 | Core start-up, worst event (startup) | 300 us or less | 265.5 us | 265.5 us | 234.9 us |
 | Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 59.5 | 67.8 | 50.1 |
 | OTA phase margin, worst of 8 configurations (ota) | 60 degrees or more | 81.9 | 80.2 | 79.8 |
-| Model against transistors, settled OUT at 0, 27 and 70 C (model) | 2 mV or less | 0.003 mV | 0.013 mV | 0.008 mV |
+| Model against transistors, settled OUT at 0, 27 and 70 C (model) | 2 mV or less | 0.005 mV | 0.026 mV | 0.007 mV |
 | Sequencer bench around the model (sequencer, Icarus) | 0 failures | 0 | | |
 | Sequencer outputs unknown after reset (sequencer, Icarus) | 0 | 0 | | |
-| Routed sequencer: violations, worst setup and hold slack at slow and fast with a 5% derate (flow) | 0, and no negative slack | 0; 24409.58 ns; 0.103 ns | | |
+| Routed sequencer: violations, worst setup and hold slack at slow and fast with a 5% derate (flow) | 0, and no negative slack | 0; 24409.85 ns; 0.107 ns | | |
 | 0.1 Hz to 10 Hz noise, estimate from .noise (noise) | 15 uVrms or less, stretch | 28.7 uVrms (missed) | | |
 
 | Start-up event (startup) | tt | slow_cold | fast_hot |
@@ -48,19 +48,21 @@ The figures below come from `.ci/run` on a clean clone of commit a99685c, starte
 | PD release | 204.4 us | 173.9 us | 173.9 us |
 | Core alone, SU and PD low: 1.5 ms ramp, from its end | 43.0 us | 62.0 us | 50.0 us |
 | Core alone, SU and PD low: dip to 0 V, from the supply's rise | 167.5 us | 149.5 us | 142.5 us |
-| Cs kick residue at the sampling edge | 0.80 mV | 0.92 mV | 0.85 mV |
+| Cs kick residue at the sampling edge | 0.79 mV | 0.93 mV | 0.85 mV |
 
 The times from RST_N's release include the reset synchroniser's two edges.
 
-The trim bench ran 20 fixed-seed mismatch samples at tt, at Gear integration with chgtol=1e-15. Each is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C; the DEM-off figures run the same path with the rotation frozen in state 0. Every sample held its latched code and VZ in all five conversions.
+The trim bench ran 20 fixed-seed mismatch samples at tt, at Gear integration with chgtol=1e-15 and trtol=1. Each is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C. Every sample held its latched code and VZ in each of its three conversions. The samples are other draws than those of earlier builds' runs, since the mismatch draws follow the netlist's device order and this build has one inverter a rotation line.
+
+The DEM-off figures come from no conversion of their own; the two that a99685c's bench ran took about 30% of a sample's time. Each conversion samples VCORE once in each of the 16 rotation states, so freezing the rotation moves OUT by 16·Cs/Ci(code) times state 0's VCORE less the mean of the states. The bench solves the 16 states as operating points at 27 C and 70 C in the sample's own session, moves the DEM-on results at 27 C and 70 C by that amount, trims at 27 C by the ratio of Ci and reads the 70 C output at the new code. Against the DEM-off conversions of the 20 samples of a clean-clone CI run of a99685c's benches (2026-12-25), the estimate differed by 0.21 mV or less at 27 C and 70 C; it gave the same trim code in 19 samples and one step higher in sample 20, and moved the DEM-off error at 70 C by 0.034 points or less (the same 32 operating points as the bench's, solved on copies of that run's 20 sample decks with signoff's ngspice settings, 2026-12-26). That comparison was made on a99685c's samples; the table's DEM-off figures come from this estimate in the run above.
 
 | Figure (trim, 20 samples) | Limit | Mean and 3 sigma, worse side | Mean | 3 sigma | Range |
 |---|---|---|---|---|---|
-| Error at 0 C after trim | within 1.0% | -0.12% | -0.066% | 0.06% | -0.097% to -0.027% |
-| Error at 70 C after trim | within 1.0% | 0.32% | 0.242% | 0.08% | 0.196% to 0.283% |
-| Untrimmed error at 27 C | reported only | -2.02% | -0.323% | 1.70% | -1.150% to 0.984% |
-| Untrimmed error at 27 C, DEM off | reported only | -4.12% | -0.333% | 3.79% | -2.809% to 1.839% |
-| Error at 70 C after trim, DEM off | reported only | 0.32% | 0.237% | 0.09% | 0.191% to 0.295% |
+| Error at 0 C after trim | within 1.0% | -0.12% | -0.063% | 0.05% | -0.091% to -0.035% |
+| Error at 70 C after trim | within 1.0% | 0.31% | 0.247% | 0.07% | 0.212% to 0.287% |
+| Untrimmed error at 27 C | reported only | -1.99% | -0.131% | 1.86% | -1.485% to 0.802% |
+| Untrimmed error at 27 C, DEM off | reported only | -3.26% | -0.507% | 2.75% | -1.888% to 1.765% |
+| Error at 70 C after trim, DEM off | reported only | 0.31% | 0.244% | 0.07% | 0.213% to 0.281% |
 
 | Project row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -72,12 +74,12 @@ The trim bench ran 20 fixed-seed mismatch samples at tt, at Gear integration wit
 | Lowest summing node, first conversion at 511 after a change from 0 (wake, trim-code deck) | -0.2 V or higher | -0.052 V | -0.040 V | -0.058 V |
 | OUT at code 0 (wake, trim-code deck) | 0.58 V or less | 0.5317 V | 0.5392 V | 0.5271 V |
 | OUT at code 511 (wake, trim-code deck) | 0.62 V or more | 0.6854 V | 0.6962 V | 0.6795 V |
-| Trim range, scaled to 0.600 V (wake, trim-code deck) | 150 mV or more | 153.9 mV | 155.2 mV | 154.0 mV |
+| Trim range, scaled to 0.600 V (wake, trim-code deck) | 150 mV or more | 153.9 mV | 155.1 mV | 154.0 mV |
 | Trim step at mid-code from the span, scaled to 0.600 V (wake, trim-code deck) | 0.3 mV or less | 0.2966 mV | 0.2982 mV | 0.2967 mV |
-| Major carry, OUT(256) - OUT(255) in mean steps (wake, trim-code deck) | 0.5 to 1.5 | 1.009 | 1.000 | 1.004 |
+| Major carry, OUT(256) - OUT(255) in mean steps (wake, trim-code deck) | 0.5 to 1.5 | 1.011 | 1.002 | 1.004 |
 | OUT(0)/OUT(256) (wake, trim-code deck) | 0.889 or less | 0.8877 | 0.8880 | 0.8877 |
 | OUT(511)/OUT(256) (wake, trim-code deck) | 1.143 or more | 1.1443 | 1.1466 | 1.1443 |
-| TRIM 0 to 511 with READY high, against the same run two conversions earlier (wake, trim-code deck) | 1 mV or less | 0.005 mV | 0.005 mV | 0.003 mV |
+| TRIM 0 to 511 with READY high, against the same run two conversions earlier (wake, trim-code deck) | 1 mV or less | 0.004 mV | 0.005 mV | 0.004 mV |
 | Boundary order and trim latch order (phases) | both 1 | 1, 1 | 1, 1 | 1, 1 |
 | Latched-code and VZ errors on stand-in enables (latch) | 0 | 0 | 0 | 0 |
 | Model's 512-code transfer, least and largest step over the mean step (model_steps) | 0.5 or more, 1.5 or less | 0.776, 1.289 | 0.776, 1.289 | 0.776, 1.289 |
@@ -89,24 +91,24 @@ Planted faults, each a patch applied to a copy: refgen_wrong_branch (a B switch 
 | Model bench (model, extracted refgen) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Model OUT at 0, 27, 70 C | 0.597151, 0.597544, 0.598968 V | 0.604722, 0.604880, 0.605855 V | 0.589846, 0.590652, 0.592848 V |
-| Transistor OUT at 0, 27, 70 C | 0.597149, 0.597542, 0.598965 V | 0.604718, 0.604880, 0.605868 V | 0.589843, 0.590647, 0.592840 V |
-| error_mv (row model_agreement, 2 mV or less) | 0.003 mV | 0.013 mV | 0.008 mV |
-| OUT's box TC from the three transistor conversions | 43.4 ppm/C | 27.2 ppm/C | 72.5 ppm/C |
+| Transistor OUT at 0, 27, 70 C | 0.597146, 0.597539, 0.598969 V | 0.604747, 0.604859, 0.605839 V | 0.589841, 0.590647, 0.592841 V |
+| error_mv (row model_agreement, 2 mV or less) | 0.005 mV | 0.026 mV | 0.007 mV |
+| OUT's box TC from the three transistor conversions | 43.6 ppm/C | 25.8 ppm/C | 72.6 ppm/C |
 | Summing-node term -Cp·VCM/Ci at 0 and 70 C | -4.33, -3.54 mV | -3.78, -3.13 mV | -4.98, -4.06 mV |
 | Kick term at 27 C, offset term at 27 C | -1.92 mV, +0.81 mV | -2.93 mV, +0.82 mV | -1.26 mV, +0.82 mV |
 
-At tt the core's 16-state mean drifts 25.5 ppm/C; the summing-node term rises by 0.78 mV over 0 C to 70 C as VCM falls, which adds about 18.6 ppm/C, and the other terms add under 1 ppm/C. The model's long records, on the parameters of this run's tt model bench (`make model-records MODEL_PARAMS=...`, 2026-12-24, model figures): the 512-code transfer steps from 0.263 mV to 0.339 mV scaled to a part trimmed at its code (0.297 mV at 256); OUT over 0 C to 70 C gives 43.4 ppm/C; a thousand power-down and wake cycles gave READY at its count and OUT within its band every time.
+At tt the core's 16-state mean drifts 25.5 ppm/C; the summing-node term rises by 0.78 mV over 0 C to 70 C as VCM falls, which adds about 18.6 ppm/C, and the other terms add under 1 ppm/C. The model's long records, on the parameters of this run's tt model bench (`make model-records MODEL_PARAMS=...`, 2026-12-27, model figures): the 512-code transfer steps from 0.263 mV to 0.339 mV scaled to a part trimmed at its code (0.297 mV at 256); OUT over 0 C to 70 C gives 43.4 ppm/C; a thousand power-down and wake cycles gave READY at its count and OUT within its band every time.
 
 | Sequencer, routed by the stock flow (flow) | Value |
 |---|---|
-| Cells, area | 593 cells, 5770.5 um2 |
+| Cells, area | 622 cells, 6019.5 um2 |
 | Violations (routing DRC and antenna) | 0 |
-| Worst setup slack, slow and fast, 5% derate | 24409.58 ns |
-| Worst hold slack, slow and fast, 5% derate | 0.103 ns |
+| Worst setup slack, slow and fast, 5% derate | 24409.85 ns |
+| Worst hold slack, slow and fast, 5% derate | 0.107 ns |
 | Current from VDD at 32.768 kHz (tt Liberty) | 0.35 uA |
-| Leakage, ff_100C_1v95 Liberty, an upper bound for 70 C | 3.88 uA |
+| Leakage, ff_100C_1v95 Liberty, an upper bound for 70 C | 3.87 uA |
 
-The transistor benches simulate the sequencer as a d_cosim view that draws no current. The VDD pin's active current is therefore the analog macro's 3.07 uA at tt plus the sequencer's 0.35 uA, 3.42 uA in all. In power-down the pin draws the analog macro's 0.61 nA at fast_hot plus the sequencer's leakage, at most 3.88 uA by the kit's 100 C ff Liberty.
+The transistor benches simulate the sequencer as a d_cosim view that draws no current. The VDD pin's active current is therefore the analog macro's 3.07 uA at tt plus the sequencer's 0.35 uA, 3.42 uA in all. In power-down the pin draws the analog macro's 0.51 nA at fast_hot plus the sequencer's leakage, at most 3.87 uA by the kit's 100 C ff Liberty.
 
 Every whole-macro bench reads the trim code latched on B0..B8 and VZ at every conversion, against the code that the sequencer released on TQ0..TQ8, and gives no figure when either is wrong. Each also checks that its own stimulus landed (the holds, READY, the codes, the PD entry periods, each start-up event's final level), so a figure above is one whose run went as planned.
 
@@ -162,7 +164,7 @@ One conversion takes 18 clock periods and exactly 16 samples. Cs (100 unit cells
 
 VZ and the trim code change only at phasegen's delayed edges. Each is held in a static latch of clocked inverters, whose input and feedback conduct on opposite phases of a local enable pair, so neither edge has a fight, and whose outputs are buffered apart from the storage nodes.
 
-Wake-up counts from the rising edge that samples PD low. The start-up pulse SU is high in cycles 1 and 2, OUT and Ch are precharged towards VCORE through 3.6 MOhm in cycles 2 to 14, Ci is held in reset from cycle 0 to 14, the first conversion runs in cycles 15 to 32, and READY rises at cycle 33. A level-sensing injector also starts the core whenever a copy of the unit current falls below about a fifth of nominal, so a supply dip or a slow ramp needs no pulse.
+Wake-up counts from the rising edge that samples PD low. The start-up pulse SU is high in cycles 1 and 2, OUT and Ch are precharged towards VCORE through 3.6 MOhm in cycles 2 to 14, Ci is held in reset from cycle 0 to 14, the first conversion runs in cycles 15 to 32, and READY rises at cycle 33. A level-sensing injector also restarts the core after a supply dip or a slow ramp, so neither needs a pulse. Its sensor is fed by a copy of the unit current, so a core whose current has collapsed to zero while the supply is steady and PD is low stays off until a power-down and wake-up, and READY, which is a cycle count, does not show it.
 
 ## Blocks
 
@@ -174,7 +176,7 @@ Wake-up counts from the rising edge that samples PD low. The start-up pulse SU i
 | cdac | analog/cdac.sp | 9-bit binary array of unit MIM cells and their switches |
 | integrator | analog/integrator.sp | Cs, fixed part of Ci, sampling, reset, REF, hold, current-limited precharge and clear switches, Ch |
 | phasegen | analog/phasegen.sp | non-overlapping phases from CLK, the REF-step latch VZ (clocked inverters on P1R, cleared by CLR) and the power-down order |
-| swdrv | analog/swdrv.sp | rotation line drivers and the nine trim latches, clocked-inverter latches with a local enable pair each and buffered outputs |
+| swdrv | analog/swdrv.sp | one long-channel inverter a rotation line (the sequencer drives RA, RB and RC active high), and the nine trim latches, clocked-inverter latches with a local enable pair each and buffered outputs |
 | sequencer | rtl/coeta_sequencer.sv, analog/sequencer.sp | the logic, and its d_cosim view for ngspice at the macro's own supply |
 | coeta | analog/coeta.sp | the top level, with estimated loads on the wires between blocks |
 | model | model/coeta_model.sv | the real-number model around the RTL sequencer, with parameters from block simulations (benches/model.py) |
@@ -194,7 +196,7 @@ Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran
 
 The bound was 0.1 us before commit a99685c. Between the clock edges the bound sets the step, and at 0.2 us the wake deck at tt took 65,252 time points and 15.2 minutes against 74,671 and 22.2 minutes at 0.1 us, both started together on one machine, and moved settled OUT by -4 uV, the ripple by +0.6 uV, the summing node by -1 uV and the sensor margin by -0.12 mV (`WAKE_DECKS=wake signoff sim signoff/coeta.toml wake --corner tt` on two clones of 979b974, one with the bound at 0.2 us, 2026-12-25, refgen extracted). The minutes overstate the saving, since runs side by side on this machine differ in speed by up to a third: the same deck cut to 0.7 ms took 102,012 Newton iterations against 108,158, 6% fewer (doc/design_notes.md, CI time).
 
-The trim bench runs Gear at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17); at Gear all 20 held their codes and VZ in the CI runs of 3ce97f8, 058a474 and f4d4741. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
+The trim bench runs Gear at trtol=1 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17). At Gear and trtol=3 all 20 held their codes and VZ in the CI runs of 3ce97f8, 058a474 and f4d4741, but in the run of 335cf60, whose samples are other draws, sample 19's closed VZ latch took its other state in one 77 ns step at 0 C. Replayed at trtol=1, VZ held and OUT moved by 10 uV; at trtol=1 all 20 samples of dbef551's run held. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
 
 The trim bench's two seeds at the reference settings (benches/trim_reference.inc: reltol=1e-4, trtol=1, Gear, chgtol=1e-15, a 0.1 us bound; `TRIM_SETTINGS=benches/trim_reference.inc signoff sim signoff/coeta.toml trim --corner tt --samples 2`, 2026-12-24, design of f7cd76e, which the later commits leave unchanged) against samples 1 and 2 of the CI run of 3ce97f8 (Gear, trtol=3):
 
@@ -238,37 +240,37 @@ Every block worked and every row was met. The tc stretch goal (60 ppm/C) is miss
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of a99685c took 9688 s (161.5 minutes): 29 s to install, build and test, 99 s for signoff/refgen.toml and 159.3 minutes for signoff/coeta.toml, of which 9.8 minutes were the planted faults' reruns. That is over the 120 minutes that CI allows. The table gives each bench's wall time a run, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside those of the clean-clone run of f4d4741 (155.7 minutes). Nothing else heavy ran on the machine during either run, and its other load is unknown.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of dbef551 (started 02:17 UTC on 2026-12-27) took 9081 s (151.4 minutes): 36 s to install, build and test, 113 s for signoff/refgen.toml, 138.2 minutes for the specification rows of signoff/coeta.toml and 10.7 minutes for its planted faults' reruns. That is over the 120 minutes that CI allows. The table gives each run's wall time, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside those of the clean-clone run of 335cf60 (started 21:43 UTC on 2026-12-26, 112.2 minutes). 335cf60 has the same netlists and decks but runs the trim deck at trtol=3 and the model bench's two sessions in turn. Nothing else heavy ran on the machine during either run, and its other load is unknown.
 
-| Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, f4d4741 |
+| Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, 335cf60 |
 |---|---|---|---|---|---|
-| wake, with the trim-code deck, and the entry deck beside them at tt and slow_cold | 3 | 73 periods, then 182; 126 beside | 102.2 to 107.7 min (wake-up deck 30.8 to 33.2, trim-code deck 68.9 to 76.8; entry deck under 58) | 313.8, and under 116 of the entry deck beside | 257.5 |
-| trim (Gear, chgtol=1e-15) | 20 | five conversions a sample | 19.1 to 25.5 min | 447.5 | 359.8 |
-| powerdown | 1 (3 in f4d4741) | 126 periods | 49.8 min | 49.8 | 109.9 |
-| startup | 3 | 72 periods, macro and core alone | 40.5 to 43.8 min | 126.6 | 93.4 |
-| line | 3 | 76 periods | 27.8 to 32.8 min | 91.8 | 69.6 |
-| model | 3 | block runs, three macro conversions | 27.9 to 28.9 min | 85.6 | 52.3 |
-| latch | 3 | 27 periods on stand-ins | 5.4 to 6.9 min | 18.8 | 12.0 |
-| phases | 3 | | 1.8 to 2.9 min | 7.2 | 5.3 |
-| tc | 3 | | 1.7 to 1.8 min | 5.2 | 4.0 |
-| ota | 3 | | 1.0 to 1.2 min | 3.2 | 2.7 |
-| flow | 1 | stock OpenROAD flow | 2.6 min | 2.6 | 2.3 |
-| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.4 min | 1.8 | 1.7 |
-| Total | | | | 1154, and under 116 beside | 970 |
+| wake: wake-up, trim-code and, at tt and slow_cold, entry decks side by side | 3 | 73, 182 and 126 periods | 86.3 to 87.9 min (wake-up deck 44.7 to 46.8, trim-code deck 86.3 to 87.9, entry deck 65.9 and 68.1) | 261.0 | 196.1 |
+| trim (Gear, chgtol=1e-15, trtol=1) | 20 | three conversions and 32 operating points a sample | 15.4 to 35.7 min (ngspice CPU 15.4 to 22.2) | 486.0 | 299.8 (trtol=3) |
+| powerdown | 1 | 126 periods | 48.3 min | 48.3 | 35.2 |
+| startup: macro and core alone side by side | 3 | 72 periods | 34.1 to 35.4 min | 103.8 | 71.6 |
+| line | 3 | 76 periods | 25.6 to 33.9 min | 86.9 | 66.4 |
+| model: block runs beside three macro conversions | 3 | | 15.5 to 19.3 min | 53.3 | 57.1 (in turn) |
+| latch | 3 | 27 periods on stand-ins | 5.1 to 6.2 min | 16.7 | 11.0 |
+| tc | 3 | | 3.7 to 4.7 min | 12.8 | 9.8 |
+| phases | 3 | | 2.6 to 3.9 min | 9.5 | 4.6 |
+| flow | 1 | stock OpenROAD flow | 5.0 min | 5.0 | 2.8 |
+| ota | 3 | | 0.9 to 1.2 min | 3.2 | 2.9 |
+| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.5 min | 2.0 | 1.7 |
+| Total | | | | 1089 | 759 |
 
-The entry deck's two ngspice processes had ended 58 minutes into the run, after about 42 CPU-minutes each; their wall time counts in no run folder, so it is given apart.
+The machine was slower than in 335cf60's run: the same wake-up deck took 44.7 to 46.8 minutes against 36.5 to 36.8, and the long benches that did not change (wake, powerdown, startup, line) took 31% to 45% more job-minutes. The run is bound by its total work: for the first 66 minutes 13 ngspice processes shared the eight cores, and fewer than eight ran only in the last 5 minutes of the specification rows, which the latch bench ended. The trim bench at trtol=1 took 15.4 to 22.2 ngspice CPU-minutes a sample against 8.0 to 12.7 at trtol=3 in 335cf60's run; sample 19's replay at 0 C gave 17% more time on the same machine, so most of that difference is the machine. The model bench's two sessions, run side by side, took 15.5 minutes at tt against 19.7 in turn in 335cf60's run, on the slower machine.
 
-In a99685c the whole-macro decks take a 0.2 us step bound instead of 0.1 us (Simulator settings), and the wake bench's worker runs the power-down entry deck (benches/powerdown.sp) beside its wake-up and trim-code decks at tt and slow_cold, so that those two runs, which only the project's rows ask for, start with the first specification rows instead of 105 minutes in; the powerdown bench now runs at fast_hot alone, for the power-down current. The machine was slower throughout this run than in the first hour of f4d4741's: the trim samples took 16.5 to 22.7 CPU-minutes each against 12.2 to 21.6, on the same decks, and eight copies of one trim conversion run side by side took 158 s to 200 s each against 84 s alone, since the runs are bound by the shared cache and memory rather than by the cores (doc/design_notes.md, CI time). The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, trtol=7 in the trim bench moved its error figures by up to 0.055 points, and no chgtol between 1e-15 and the default was shown latch-safe (doc/design_notes.md, CI time and Cheaper settings tried).
+The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, trtol=7 in the trim bench moved its error figures by up to 0.055 points, and no chgtol between 1e-15 and the default was shown latch-safe. Device bypass took 19% off a wake run cut to its first conversion but moved the first held OUT by 0.30 mV, and a 0.5 us bound took 1% off. Device evaluation is most of the time; the macro has 638 MOS devices, and a settled period at tt takes about 916 time points, most of them after the clock's and phasegen's edges (doc/design_notes.md, CI time, Cheaper settings tried and Where a whole-macro time point goes).
 
 ## Open items
 
-signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8, 058a474, f4d4741 and a99685c ended SIGNOFF PASS on both configurations. These items are open outside signoff:
+signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8, 058a474, f4d4741, a99685c, fac4a81 and dbef551 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
 
-- CI time. The clean-clone CI runs of a99685c, f4d4741 and 058a474 took 161.5, 155.7 and 127.9 minutes, over the 45-minute bound, the 30-minute aim and the 120 minutes that CI allows; a trim sample's CPU time ranged from 12.2 to 22.7 minutes over the last two runs on the same decks, so the machine's speed decides how far over 120 a run ends. Most of the job-minutes are the trim bench (448 in this run) and the whole-macro decks, and no latch-safe integration setting cheaper than Gear at chgtol=1e-15 has been found (Bench times).
+- CI time. The clean-clone CI run of dbef551 (02:17 UTC on 2026-12-27) took 151.4 minutes and 1,089 job-minutes, and that of 335cf60, with the same netlists and decks but the trim deck at trtol=3, 112.2 minutes and 759 job-minutes the evening before; earlier builds took 107.9 to 204.5 minutes. All are over the 45-minute bound, the 30-minute aim, and most over the 120 minutes that CI allows. The machine's speed, which changes from day to day, decides how far over a run ends, and the run is bound by its total work, not by its longest job (Bench times). Most of it is the trim bench (486 job-minutes in dbef551's run) and the whole-macro decks. No latch-safe setting cheaper than Gear at chgtol=1e-15 and trtol=1 has been found: at trtol=3, trim sample 19 of 335cf60's run took its closed VZ latch to the other state within one time step at 0 C.
 - `make reference` has been run for the wake deck at fast_hot only, on a10cdfc at the old 0.1 us bound (settled OUT within 8 uV; this build's CI figure at 0.2 us is within 1 uV of that reference, Simulator settings), and for the trim bench's two seeds; line, startup, powerdown, the trim-code deck and the other corners have not been compared at reltol=1e-4.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge against the end of phase 2 (startup bench, `kick_residue_mv`), and VCORE stands 1.6 mV to 3.7 mV below its static level at the sampling edges (model bench), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the model carries the rest as its kick term.
-- The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.88 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.
-- OUT drifts more than the core: 43.4, 27.2 and 72.5 ppm/C at tt, slow_cold and fast_hot against 25.5, 12.4 and 48.7 ppm/C for the core (model bench), because the summing node's share of VCM falls with VCM. The stretch row of 60 ppm/C is judged on the core's 16-state mean.
+- The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.87 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.
+- OUT drifts more than the core: 43.6, 25.8 and 72.6 ppm/C at tt, slow_cold and fast_hot against 25.5, 12.4 and 48.7 ppm/C for the core (model bench), because the summing node's share of VCM falls with VCM. The stretch row of 60 ppm/C is judged on the core's 16-state mean.
 - The noise stretch row is missed, 28.7 uVrms against 15 (an estimate from .noise); the unit PMOS need about four times their gate area.
 - The model's integrator terms (Cp, the kick and the switch charge) come from a block run of the integrator path on the core frozen in state 0, so its agreement with the macro, tens of microvolts, checks the rotation, the sequencing and the core's 16-state model rather than the integrator's physics on their own.
 - The latch bench's enable overlap is 0.81 ns at slow_cold against the 1 ns bound, with no mismatch run.

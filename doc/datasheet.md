@@ -43,33 +43,33 @@ A weak-inversion core (refgen) adds the PTAT difference of two nfet_01v8 devices
 
 ## Electrical characteristics
 
-Unless stated, each figure comes from the clean-clone CI run of commit a99685c (`.ci/run`, started 09:25 UTC on 2026-12-25, SIGNOFF PASS), whose whole-macro decks ran at a 0.2 us step bound and moved OUT by 10 uV or less against the 0.1 us of the run of f4d4741, with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
+Unless stated, each figure comes from the clean-clone CI run of commit dbef551 (`.ci/run`, started 02:17 UTC on 2026-12-27, SIGNOFF PASS), with refgen simulated as its extracted layout and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
 
 | Parameter | Condition | Min | Typ | Max | Source |
 |---|---|---|---|---|---|
 | OUT, untrimmed, code 256 | corners | 0.5938 V | 0.5990 V | 0.6072 V | wake bench, extracted refgen |
-| OUT, untrimmed, code 256, mismatch | tt, 3 sigma about the mean | -2.02% | -0.32% | | trim bench, 20 samples |
-| OUT error after trim at 27 C | 0 C, mismatch, mean and 3 sigma | -0.12% | -0.066% | | trim bench, 20 samples |
-| OUT error after trim at 27 C | 70 C, mismatch, mean and 3 sigma | | 0.242% | 0.32% | trim bench, 20 samples |
-| OUT error after trim, DEM off | 70 C, mismatch, mean and 3 sigma | | 0.237% | 0.32% | trim bench, 20 samples |
-| OUT temperature coefficient, box, 0 C to 70 C | corners, code 256 | 27.2 ppm/C | 43.4 ppm/C | 72.5 ppm/C | model bench, three transistor conversions |
+| OUT, untrimmed, code 256, mismatch | tt, 3 sigma about the mean | -1.99% | -0.13% | | trim bench, 20 samples |
+| OUT error after trim at 27 C | 0 C, mismatch, mean and 3 sigma | -0.12% | -0.063% | | trim bench, 20 samples |
+| OUT error after trim at 27 C | 70 C, mismatch, mean and 3 sigma | | 0.247% | 0.31% | trim bench, 20 samples |
+| OUT error after trim, DEM off | 70 C, mismatch, mean and 3 sigma | | 0.244% | 0.31% | trim bench, 20 samples, static core states, refgen extracted |
+| OUT temperature coefficient, box, 0 C to 70 C | corners, code 256 | 25.8 ppm/C | 43.6 ppm/C | 72.6 ppm/C | model bench, three transistor conversions |
 | Core temperature coefficient, mean of 16 states | corners | 12.4 ppm/C | 25.5 ppm/C | 48.7 ppm/C | tc bench, extracted refgen |
 | Active current, analog macro | corners, one conversion | 2.58 uA | 3.07 uA | 3.88 uA | wake bench |
 | Active current, sequencer | 32.768 kHz, tt Liberty | | 0.35 uA | | flow power report |
 | Active current, VDD pin | tt | | 3.42 uA | | analog plus sequencer |
-| Power-down current, analog macro | corners, CLK running | 0.15 nA | 0.24 nA | 0.61 nA | powerdown deck (powerdown bench at fast_hot, wake bench at tt and slow_cold) |
-| Power-down current, sequencer leakage | ff_100C_1v95 Liberty | | | 3.88 uA | flow bench, an upper bound for 70 C |
-| Line regulation, 1.62 V to 1.98 V | corners | 0.18 mV/V | 0.48 mV/V | 1.00 mV/V | line bench |
+| Power-down current, analog macro | corners, CLK running | 0.14 nA | 0.20 nA | 0.51 nA | powerdown deck (powerdown bench at fast_hot, wake bench at tt and slow_cold) |
+| Power-down current, sequencer leakage | ff_100C_1v95 Liberty | | | 3.87 uA | flow bench, an upper bound for 70 C |
+| Line regulation, 1.62 V to 1.98 V | corners | 0.17 mV/V | 0.48 mV/V | 1.00 mV/V | line bench |
 | Held OUT moved by a 0.36 V supply step, until the next refresh | corners, 1 pF PMOS gate load to VDD | 80 mV | | 100 mV | line bench waveform |
 | Ripple at OUT, peak to peak | corners, one settled conversion | 0.18 mV | 0.22 mV | 0.33 mV | wake bench |
 | Noise, 0.1 Hz to 10 Hz | tt | | 28.7 uVrms | | noise bench, an estimate from .noise of refgen |
 | Wake-up, PD sampled low to READY | every corner | 33 cycles | 33 cycles | 33 cycles | wake bench |
-| OUT at READY against settled | corners | 0.0003% | | 0.017% | wake bench |
+| OUT at READY against settled | corners | 0.0001% | | 0.017% | wake bench |
 | Core start-up, worst event | corners | 234.9 us | 265.5 us | 265.5 us | startup bench |
-| Trim range, scaled to 0.600 V | corners | 153.9 mV | 153.9 mV | 155.2 mV | wake bench, trim-code deck |
+| Trim range, scaled to 0.600 V | corners | 153.9 mV | 153.9 mV | 155.1 mV | wake bench, trim-code deck |
 | Trim step at mid-code, scaled to 0.600 V | corners | 0.2966 mV | 0.2966 mV | 0.2982 mV | wake bench, trim-code deck |
 | Trim step over the code range, trimmed part | tt | 0.263 mV | 0.297 mV | 0.339 mV | model, `make model-records` |
-| Major carry, 255 to 256 | corners | 1.000 steps | 1.009 steps | 1.004 steps | wake bench, trim-code deck |
+| Major carry, 255 to 256 | corners | 1.002 steps | 1.011 steps | 1.011 steps | wake bench, trim-code deck |
 | First result after a 0 to 511 move | corners, against the second | -0.159% | 0.002% | 0.002% | wake bench, trim-code deck |
 | Load on OUT | | | | 1 pF | gate load in every bench |
 
@@ -126,8 +126,8 @@ scripts/plot_datasheet.py draws these from the run folders of the CI run above (
 
 ## Open items
 
-- The sequencer's current (0.35 uA) is over its 0.1 uA budget, and its leakage bound (3.88 uA at the kit's 100 C ff view) dominates the VDD pin in power-down.
-- OUT's temperature coefficient at fast_hot, 72.5 ppm/C, is above the 60 ppm/C stretch goal that the specification sets for the core.
+- The sequencer's current (0.35 uA) is over its 0.1 uA budget, and its leakage bound (3.87 uA at the kit's 100 C ff view) dominates the VDD pin in power-down.
+- OUT's temperature coefficient at fast_hot, 72.6 ppm/C, is above the 60 ppm/C stretch goal that the specification sets for the core.
 - The noise estimate, 28.7 uVrms, misses the 15 uVrms stretch goal.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge, against a budget of 50 uV; the trim removes its common part.
 - A supply step reaches the held OUT until the next refresh: in the line bench's waveforms (CI run of f7cd76e, extracted refgen) the 0.36 V step moved OUT by 80 mV to 100 mV at the three corners through the 1 pF PMOS gate load, which couples OUT to VDD, for up to one conversion (549 us). The line regulation figure is read after the next hold and does not show it.
