@@ -11,13 +11,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.trimcode import MID_CODE, capacitor_units, frozen_output, predicted_output, trim_code  # noqa: E402
-from measure.trimrun import TrimError, check_conversion, check_printed, measures, value  # noqa: E402
+from measure.trimrun import LatchError, TrimError, check_conversion, check_printed, measures, value  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 from scripts.gen_trim_sequencer import ROTATION  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = Path(os.environ.get("TRIM_SETTINGS", ROOT / "benches" / "trim_settings.inc")).resolve()
 TARGET = 0.600
+# trtol of a conversion rerun after a latch took its other state
+LATCH_SAFE_TRTOL = 1
 # Rotation states, one a period
 STATES = 16
 PERIOD = 30.5176e-6
@@ -108,25 +110,48 @@ def tran_step():
     return found[1]
 
 
+def trtol():
+    """The truncation tolerance of benches/trim_settings.inc."""
+    found = re.search(r"(?mi)^\.options?\b.*\btrtol\s*=\s*([0-9.]+)", SETTINGS.read_text())
+    if not found:
+        raise TrimError(f"{SETTINGS} sets no trtol")
+    return float(found[1])
+
+
 def set_code(session, code, vdd):
     for bit in range(9):
         session.send(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}")
     print(f"trim code {code}", flush=True)
 
 
-def conversion(session, temp, step, vdd, code, label, rotating):
-    """One conversion from an active operating point; OUT after the hold has opened."""
+def conversion(session, temp, step, vdd, code, label, rotating, tolerance):
+    """One conversion from an active operating point; OUT after the hold has opened.
+
+    A conversion in which VZ or a latched bit took its other state is run again at
+    LATCH_SAFE_TRTOL, and fails if it moves there too.
+    """
     start = time.monotonic()
     session.send(f"option temp={temp}")
-    session.send(f"tran {step} {STOP:.6e}")
-    commands, names = measures(READ_AT, LAST_SAMPLE, LAT_CLOSE)
-    for command in commands:
-        session.send(command)
-    values = {name: session.value(name) for name in names}
-    vout = check_conversion(values, vdd, code, rotating, f"{temp} C, {label}, code {code}")
-    print(f"OUT at {temp} C, {label}, code {code}: {vout:.6f} V, latched code and VZ held "
-          f"({time.monotonic() - start:.0f} s)", flush=True)
-    return vout
+    tolerances = [tolerance] + ([LATCH_SAFE_TRTOL] if tolerance > LATCH_SAFE_TRTOL else [])
+    for attempt, trtol_now in enumerate(tolerances):
+        session.send(f"option trtol={trtol_now:g}")
+        session.send(f"tran {step} {STOP:.6e}")
+        commands, names = measures(READ_AT, LAST_SAMPLE, LAT_CLOSE)
+        for command in commands:
+            session.send(command)
+        values = {name: session.value(name) for name in names}
+        try:
+            vout = check_conversion(values, vdd, code, rotating,
+                                    f"{temp} C, {label}, code {code}, trtol={trtol_now:g}")
+        except LatchError as jump:
+            if attempt == len(tolerances) - 1:
+                raise
+            print(f"{jump}; the conversion runs again at trtol={LATCH_SAFE_TRTOL}", flush=True)
+            continue
+        print(f"OUT at {temp} C, {label}, code {code}: {vout:.6f} V at trtol={trtol_now:g}, latched code and VZ "
+              f"held ({time.monotonic() - start:.0f} s)", flush=True)
+        return vout
+    raise TrimError(f"no conversion at {temp} C, code {code}")
 
 
 def rotation_held(session, state, vdd):
@@ -161,13 +186,14 @@ def error(vout):
     return (vout - TARGET) / TARGET * 100
 
 
-def trimmed_path(session, temp, step, vdd, label, rotating, trimmed_temps):
+def trimmed_path(session, temp, step, vdd, label, rotating, trimmed_temps, tolerance):
     """Untrimmed at mid-code and room temperature, then trimmed at each of trimmed_temps."""
     set_code(session, MID_CODE, vdd)
-    out_mid = conversion(session, temp, step, vdd, MID_CODE, label, rotating)
+    out_mid = conversion(session, temp, step, vdd, MID_CODE, label, rotating, tolerance)
     code, _ = trim_code(out_mid, TARGET, MID_CODE)
     set_code(session, code, vdd)
-    trimmed = [conversion(session, trim_temp, step, vdd, code, label, rotating) for trim_temp in trimmed_temps]
+    trimmed = [conversion(session, trim_temp, step, vdd, code, label, rotating, tolerance)
+               for trim_temp in trimmed_temps]
     return out_mid, code, trimmed
 
 
@@ -176,6 +202,7 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     step = tran_step()
+    tolerance = trtol()
     trim_lines = "\n".join(f"vtrim{bit} trim{bit}_src 0 0\nrtrim{bit} trim{bit}_src trim{bit} 1k" for bit in range(9))
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                        settings=SETTINGS, half=f"{PERIOD / 2:.6e}", low=f"{PERIOD / 2 - 3e-9:.6e}",
@@ -185,7 +212,8 @@ def main():
         cs_units = capacitor_units(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "integrator", "CR", "CL")
     except MeasureError as problem:
         raise TrimError(str(problem)) from None
-    print(f"sample seed {os.environ.get('SIGNOFF_SEED', '')} in {folder}, tran step {step}", flush=True)
+    print(f"sample seed {os.environ.get('SIGNOFF_SEED', '')} in {folder}, tran step {step}, trtol {tolerance:g}",
+          flush=True)
 
     session = Session(folder, folder / "trim.log")
     try:
@@ -193,7 +221,8 @@ def main():
         session.send(SAVED)
 
         # DEM on, trimmed at 0 C and 70 C
-        on_mid, on_code, (on_cold, on_hot) = trimmed_path(session, temp, step, vdd, "DEM on", True, (0, 70))
+        on_mid, on_code, (on_cold, on_hot) = trimmed_path(session, temp, step, vdd, "DEM on", True, (0, 70),
+                                                             tolerance)
 
         # Rotation frozen in state 0, as with DEM_EN low, from the static core states
         # Each conversion samples VCORE in every state once, so freezing the rotation moves OUT by

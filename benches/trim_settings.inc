@@ -1,9 +1,11 @@
 * Trim bench simulator settings
 
 * The trim deck has no XSPICE device, so ngspice would keep trtol=7, which moved OUT by
-* 2.2 mV at 27 C (seed 1, tt). It runs at trtol=1, as the whole-macro decks do: at trtol=3
-* the closed VZ latch of sample 19 took its other state in one 77 ns step at 0 C (CI run of
-* 335cf60); at trtol=1 it held, OUT moved by 10 uV and the conversion took 17% longer.
+* 2.2 mV at 27 C (seed 1, tt). It runs at trtol=3, which against trtol=1 moved the DEM-on
+* error figures of seeds 1 and 3 by 0.027 points or less; trtol=1 took 17% longer on one.
+* At trtol=3 the closed VZ latch of sample 19 took its other state in one 77 ns step at 0 C
+* (CI run of 335cf60), so benches/trim.py runs any conversion whose VZ or trim bits moved
+* again at trtol=1, where that one held.
 * Gear with chgtol at 1e-15 C, as in the whole-macro decks, because a minimum latch node
 * holds less charge than the default chgtol of 1e-14 C, so the truncation check did not
 * watch it. Trim and VZ latches took their other state within one step with every input
@@ -11,7 +13,7 @@
 * at the default chgtol), and samples 7 and 17 of the clean-clone CI run of f7cd76e
 * (trapezoidal rule at chgtol=1e-15). gmin is 1e-15 S as in the whole-macro decks, since
 * 1e-12 S across every junction moved the held OUT by -37 uV a period at slow_cold.
-.option klu trtol=1 method=gear chgtol=1e-15 gmin=1e-15
+.option klu trtol=3 method=gear chgtol=1e-15 gmin=1e-15
 
 * The step is a bound only, since the truncation error sets the step. At 0.5 us and 1 us
 * OUT moved by 9 uV and 16 uV against 0.2 us and the conversion took no less time.

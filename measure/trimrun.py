@@ -17,6 +17,10 @@ class TrimError(RuntimeError):
     """A conversion whose result cannot be used."""
 
 
+class LatchError(TrimError):
+    """A conversion in which VZ or a latched trim bit took its other state."""
+
+
 def check_printed(command, printed):
     """Raise on an ngspice error, a transient operating point, or a stepping search that ended failed."""
     found = FAILURES.search(printed)
@@ -60,14 +64,14 @@ def check_conversion(values, vdd, code, rotating, label):
         raise TrimError(f"the hold never closed ({label})")
     # A VZ latch that flips in a sampling period costs Cs*VCM of charge, about 2.5% of OUT
     if values["vz_early"] > half:
-        raise TrimError(f"VZ rose before the REF step ({label})")
+        raise LatchError(f"VZ rose before the REF step ({label})")
     if (values["rotation"] > half) != rotating:
         raise TrimError(f"the rotation {'stood still' if rotating else 'ran'} ({label})")
     for bit in range(BITS):
         low, high = values[f"b{bit}_min"], values[f"b{bit}_max"]
         if code >> bit & 1:
             if low < half:
-                raise TrimError(f"B{bit} fell to {low:.3g} V with code {code} latched ({label})")
+                raise LatchError(f"B{bit} fell to {low:.3g} V with code {code} latched ({label})")
         elif high > half:
-            raise TrimError(f"B{bit} rose to {high:.3g} V with code {code} latched ({label})")
+            raise LatchError(f"B{bit} rose to {high:.3g} V with code {code} latched ({label})")
     return values["vout"]

@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(firstword $(PYTHON_EXE) $(wildcard /opt/eda/bin/python3) $(H
 
 .PHONY: layout layout-png
 all: layout
-layout: build/gds/refgen.gds
+layout: build/gds/refgen.gds build/layout/refgen_pex.spice
 
 # Magic reads the script from build/layout, where it also leaves the .mag cells
 build/gds/refgen.gds: layout/refgen.tcl
@@ -14,6 +14,15 @@ build/gds/refgen.gds: layout/refgen.tcl
 	rm -f build/layout/*.mag $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/refgen.tcl </dev/null
 	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
+
+# Extraction that the macro benches simulate
+# signoff extract gives Magic's flat extraction with the schematic's net names, which the
+# benches probe (xref.y, ao); pex_netlist.py thins it.
+build/layout/refgen_pex.spice: build/gds/refgen.gds analog/refgen.sp signoff/refgen.toml scripts/pex_netlist.py
+	@mkdir -p build/layout
+	rm -f build/extracted/refgen.spice $@
+	signoff extract signoff/refgen.toml refgen
+	$(HOST_PYTHON) scripts/pex_netlist.py build/extracted/refgen.spice $@
 
 # Picture of the layout for the documents
 layout-png: build/gds/refgen.gds
