@@ -44,12 +44,12 @@ test: setup rtl
 
 # Wake-up of the whole macro at typical, with a plot
 # WAKE_DECKS=wake leaves out the trim-code deck that the wake bench runs after the wake-up
-wake: tools rtl layout
+wake: tools rtl layout pex
 	WAKE_DECKS=wake signoff sim $(CONFIG) wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/coeta.sim.wake/spec/wake/tt/wake.dat build/wake.png
 
 # Every check of the sign-off
-signoff: tools rtl layout
+signoff: tools rtl layout pex
 	signoff run $(CONFIG)
 
 clean:
@@ -60,7 +60,7 @@ clean:
 # from PLOT_RUNS, which can also be the output folder of a whole sign-off run.
 PLOT_RUNS ?= build/plots/corners build/plots/tt
 TRANSFER ?= build/model/transfer.txt
-plot-runs: tools rtl layout
+plot-runs: tools rtl layout pex
 	signoff sim $(CONFIG) tc line --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/plots/corners
 	WAKE_DECKS=wake signoff sim $(CONFIG) noise wake --corner tt -j $(JOBS) --out build/plots/tt
 plots: setup

@@ -158,12 +158,13 @@ built yet.
      - high
      - Every whole-macro deck takes its settings from
        ``benches/macro_settings.inc``: a 0.2 us bound, the default reltol and
-       gmin=1e-15. The trim bench has its own settings file, with trtol=1 and
-       0.2 us from a comparison against 0.1 us. ``make reference`` reruns the
+       gmin=1e-15. The trim bench has its own settings file, with trtol=3 and
+       0.2 us from a comparison against 0.1 us, and runs a conversion whose
+       latches moved again at trtol=1. ``make reference`` reruns the
        whole-macro benches at reltol=1e-4 and compares.
      - ``make reference``; the README's accuracy section gives the runs that
-       were made and those that were not. The trim bench runs at trtol=1
-       with Gear integration (M2, P5 and D9)
+       were made and those that were not. The trim bench runs at trtol=3,
+       with that rerun, and Gear integration (M2, P5 and D9)
    * - Q5, P1
      - Power-down entered after k samples took SUM about 33 mV lower for each
        sample, and to about -0.53 V from the hold.
@@ -250,8 +251,10 @@ built yet.
      - The 27 C check conversion and the DEM-off 0 C conversion, which no row
        reads, are dropped, and the bench ran at trtol=3 (error figures moved
        by 0.027 points or less on two samples) with Gear integration, until
-       a VZ jump at trtol=3 put it back at trtol=1 (D9). The whole CI is
-       still over the 45-minute bound; this finding stays open.
+       a VZ jump at trtol=3 put it back at trtol=1 (D9). It runs at trtol=3
+       again, and a conversion whose VZ or trim bits moved runs again at
+       trtol=1. The whole CI is still over the 45-minute bound; this finding
+       stays open.
      - CI time in the README
 
 Review of the merged build
@@ -413,14 +416,17 @@ stays open with its reason.
        slow_cold; the trim bench takes its DEM-off figures from operating
        points; the wake bench's decks run side by side; each rotation line
        has one inverter; the core alone runs in a deck of its own; the
-       model bench runs its macro conversions beside its block runs. Open:
+       model bench runs its macro conversions beside its block runs; the
+       macro benches simulate refgen's extraction without its coupling
+       under 0.1 fF and its shorted dummies, about a fifth less time. Open:
        the clean-clone runs from 3ce97f8 to dbef551 took 107.9 to 204.5
        minutes, bound by their total work, as the machine's speed varied,
        since Gear integration at chgtol=1e-15, which D2 needs, costs about
        75% more time points, and the trim bench alone takes 243 to 514
        job-minutes. trtol=3 in the whole-macro decks let VZ jump, and in
-       the trim deck it let sample 19's VZ jump, so the trim deck runs at
-       trtol=1; trtol=7 in the trim bench moved its figures; no chgtol
+       the trim deck it let sample 19's VZ jump, so the trim deck runs such
+       a conversion again at trtol=1; trtol=7 in the trim bench moved its
+       figures; no chgtol
        between 1e-15 and the default held the latch bench's latches;
        device bypass moved the first held OUT by 0.30 mV.
      - the clean-clone CI run in the README; doc/design_notes.md, CI time

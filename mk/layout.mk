@@ -4,9 +4,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The venv has no klayout, so the picture is drawn by the python that has it
 KLAYOUT_PYTHON ?= $(firstword $(PYTHON_EXE) $(wildcard /opt/eda/bin/python3) $(HOST_PYTHON))
 
-.PHONY: layout layout-png
-all: layout
-layout: build/gds/refgen.gds build/layout/refgen_pex.spice
+.PHONY: layout pex layout-png
+all: layout pex
+layout: build/gds/refgen.gds
+
+# The extraction is no part of layout, because the layout fault's build must give a GDS that
+# only LVS refuses, and signoff extract refuses it first.
+pex: build/layout/refgen_pex.spice
 
 # Magic reads the script from build/layout, where it also leaves the .mag cells
 build/gds/refgen.gds: layout/refgen.tcl

@@ -16,7 +16,7 @@ $(MODEL_BUILD)/coeta_model_tb.vvp: $(MODEL_SOURCES)
 	iverilog -g2012 -Wall -s coeta_model_tb -o $@ $(MODEL_SOURCES)
 
 # Block simulations at tt through the model bench
-$(MODEL_BENCH_OUT)/spec/model/tt/coeta_params.txt: | tools rtl layout
+$(MODEL_BENCH_OUT)/spec/model/tt/coeta_params.txt: | tools rtl layout pex
 	signoff sim $(CONFIG) model --corner tt --out $(MODEL_BENCH_OUT)
 
 model-params: $(MODEL_PARAMS)

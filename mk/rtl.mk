@@ -18,7 +18,7 @@ rtl-test: $(RTL_SOURCES)
 	bash tests/rtl/run_sequencer.sh
 
 # Model parameters of the self-checking bench, from the model bench at tt
-sequencer-params: tools layout
+sequencer-params: tools layout pex
 	rm -rf build/sequencer_params
 	signoff sim $(CONFIG) model --corner tt --out build/sequencer_params
 	@test -f build/sequencer_params/spec/model/tt/coeta_params.txt || { echo "sequencer-params: the model bench wrote no parameter file"; exit 1; }

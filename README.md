@@ -2,7 +2,7 @@
 
 Coeta is a MOS-only voltage reference hard macro in SKY130 for the always-on domain of a chip. It gives 0.600 V after a single-point trim on a gate load of up to 1 pF, draws under 4 uA, and returns from power-down with READY at a fixed 33 cycles of its 32.768 kHz clock.
 
-A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequal current density, taken across a high-resistance poly resistor, to the Vgs of an output transistor. Its PTAT current comes from 16 matched pfet_01v8 units in a 1:10:5 ratio, which rotate one position every clock cycle (dynamic element matching, DEM), so their mismatch becomes a ripple at the clock rate. A switched-capacitor integrator samples the core once in each of the 16 rotation states, sums the samples on Ci, and hands G times their mean to a hold capacitor that drives OUT. The core is flat in temperature at its own level of about 0.761 V, and G = 16 Cs / Ci = 1600/2021 = 0.792 at mid-code takes that to 0.600 V, less about 3 mV that the summing node's parasitic carries in. Ci includes a 9-bit CDAC of 9.25 fF unit cells, which is the trim. A SystemVerilog sequencer steps the rotation, the integrator's phases and power-down. The core, refgen, is drawn in Magic and every macro bench simulates its extracted layout. A real-number model in SystemVerilog wraps the RTL sequencer and takes its parameters from block simulations.
+A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequal current density, taken across a high-resistance poly resistor, to the Vgs of an output transistor. Its PTAT current comes from 16 matched pfet_01v8 units in a 1:10:5 ratio, which rotate one position every clock cycle (dynamic element matching, DEM), so their mismatch becomes a ripple at the clock rate. A switched-capacitor integrator samples the core once in each of the 16 rotation states, sums the samples on Ci, and hands G times their mean to a hold capacitor that drives OUT. The core is flat in temperature at its own level of about 0.761 V, and G = 16 Cs / Ci = 1600/2021 = 0.792 at mid-code takes that to 0.600 V, less about 3 mV that the summing node's parasitic carries in. Ci includes a 9-bit CDAC of 9.25 fF unit cells, which is the trim. A SystemVerilog sequencer steps the rotation, the integrator's phases and power-down. The core, refgen, is drawn in Magic and every macro bench simulates its extracted layout (Layout). A real-number model in SystemVerilog wraps the RTL sequencer and takes its parameters from block simulations.
 
 ```
                                  VCORE                                        OUT
@@ -188,6 +188,8 @@ The refgen layout keeps the estimated loads of analog/coeta.sp on VCORE (200 fF)
 
 layout/refgen.tcl places the kit's own device generators in Magic and draws the straps. The 16 units with their switches sit common-centroid in a 4 by 4 array inside a ring of dummy units. The eleven core devices form one common-centroid row with M1 at the centre and dummies at both ends. Rptat and Rout are interleaved from 179 equal segments (w = 0.35 um, l = 10 um) with dummies at the ends. Ports are labelled on metal in the top cell. doc/design_notes.md describes the layout and its failures.
 
+signoff/refgen.toml signs the layout off on Magic's whole extraction. The benches of signoff/coeta.toml simulate build/layout/refgen_pex.spice, which `make layout` writes from the same extraction (`signoff extract`, which keeps the schematic's net names) less its 916 coupling capacitors under 0.1 fF, 30 fF of its 3.0 pF, and its 28 shorted dummy devices (scripts/pex_netlist.py). One trim conversion at tt took 167.1 s without the capacitors against 207.6 s with them, with OUT 4.5 uV higher, and 153.5 s without the dummies too (seed 1, five `ngspice -b` runs side by side on copies of a trim folder of 18a6a6b, 2026-12-27). A dummy's four terminals share one net, so it moves no node, but it draws mismatch, and the trim samples are other draws without the dummies.
+
 ![refgen layout](doc/refgen_layout.png)
 
 ## Simulator settings
@@ -196,7 +198,7 @@ Every whole-macro deck takes its settings from benches/macro_settings.inc: `tran
 
 The bound was 0.1 us before commit a99685c. Between the clock edges the bound sets the step, and at 0.2 us the wake deck at tt took 65,252 time points and 15.2 minutes against 74,671 and 22.2 minutes at 0.1 us, both started together on one machine, and moved settled OUT by -4 uV, the ripple by +0.6 uV, the summing node by -1 uV and the sensor margin by -0.12 mV (`WAKE_DECKS=wake signoff sim signoff/coeta.toml wake --corner tt` on two clones of 979b974, one with the bound at 0.2 us, 2026-12-25, refgen extracted). The minutes overstate the saving, since runs side by side on this machine differ in speed by up to a third: the same deck cut to 0.7 ms took 102,012 Newton iterations against 108,158, 6% fewer (doc/design_notes.md, CI time).
 
-The trim bench runs Gear at trtol=1 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17). At Gear and trtol=3 all 20 held their codes and VZ in the CI runs of 3ce97f8, 058a474 and f4d4741, but in the run of 335cf60, whose samples are other draws, sample 19's closed VZ latch took its other state in one 77 ns step at 0 C. Replayed at trtol=1, VZ held and OUT moved by 10 uV; at trtol=1 all 20 samples of dbef551's run held. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
+The trim bench runs Gear at trtol=3 and chgtol=1e-15, at a 0.2 us bound (benches/trim_settings.inc), and the model bench Gear at trtol=3 and chgtol=1e-15 (benches/model_settings.inc); neither deck has an XSPICE device, so each sets trtol itself. At the trapezoidal rule with chgtol=1e-15 two of the 20 samples in the CI run of f7cd76e lost a latch (B3 rose with code 263 latched in sample 7; VZ rose before the REF step in sample 17). At Gear and trtol=3 all 20 held their codes and VZ in the CI runs of 3ce97f8, 058a474 and f4d4741, but in the run of 335cf60, whose samples are other draws, sample 19's closed VZ latch took its other state in one 77 ns step at 0 C. Replayed at trtol=1, VZ held and OUT moved by 10 uV; at trtol=1 all 20 samples of dbef551's run held. So benches/trim.py runs any conversion whose VZ rose before the REF step or whose latched bits moved again at trtol=1, and stops the sample if they move there too. Both benches stop a sample whose operating-point search ends on a failed route or falls back to a transient start.
 
 The trim bench's two seeds at the reference settings (benches/trim_reference.inc: reltol=1e-4, trtol=1, Gear, chgtol=1e-15, a 0.1 us bound; `TRIM_SETTINGS=benches/trim_reference.inc signoff sim signoff/coeta.toml trim --corner tt --samples 2`, 2026-12-24, design of f7cd76e, which the later commits leave unchanged) against samples 1 and 2 of the CI run of 3ce97f8 (Gear, trtol=3):
 

@@ -98,22 +98,19 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | trtol=7 in the trim bench took 23% off a sample (10.5 against 13.6 CPU-minutes) | A looser truncation check after each clock edge, where most time points lie | Not used: the error figures of samples 1 and 2 moved by up to 0.055 points (sample 2's trim one code off), over the 50 uV agreement | `signoff sim signoff/coeta.toml trim --corner tt --samples 2`, TRIM_SETTINGS at trtol=7, 2026-12-24 |
 | Device bypass (`.option bypass=1`) took 30% off a wake run but moved VCORE at the end of phase 2 by up to 0.87 mV | Bypassed devices keep stale currents through the core's slow settling | Not used | wake cut to 0.6 ms at tt |
 | All runs of 3ce97f8's CI but latch, phases and droop ran ngspice on two threads, sixteen on eight cores | The OpenMP build uses two unless num_threads is set; the second spins | `set num_threads=1` in every deck and the trim and model benches' sessions | wake at tt to 0.25 ms: 62.5 s CPU, 63.5 s wall against 118.6 s and 64.9 s, same 8,004 points |
-| CI took 127.9 minutes on one thread a run (2026-12-24), over CI's 120 | A slower machine: the long decks took 13% to 24% more job-minutes than in 3ce97f8 | Open: halve the job-minutes | clean-clone CI of 058a474 |
-| CI took 155.7 minutes (2026-12-25) | A slower machine (970 job-minutes); powerdown at tt and slow_cold ended the runs | The entry deck runs in the wake worker (below) | clean-clone CI of f4d4741 |
-| CI took 161.5 minutes | A slower machine: unchanged benches took 24% to 64% more job-minutes than in f4d4741's run | Open: halve the job-minutes | clean-clone CI of a99685c |
+| CI took 127.9 to 204.5 minutes, SIGNOFF PASS (clean-clone runs of 058a474 to dbef551, 2026-12-24 to 27); the landing runs of these builds passed in 92 minutes or timed out at 120 | The machine's speed: unchanged benches took 13% to 64% more job-minutes from one run to the next, and the runs are bound by their total work | Halve the job-minutes (refgen's extraction, below) | clean-clone CI runs |
 | codes started 72 minutes into the run of 058a474 and ended the bench runs 45 minutes later | signoff starts runs in row order | benches/wake.py runs the trim-code deck in the wake worker, which holds the first row | clean-clone CI of f4d4741: every figure as in 058a474 |
 | Powerdown at tt and slow_cold started 105 minutes into the run of f4d4741 and ended it | Only a project row asks for them | benches/wake.py runs benches/powerdown.sp beside its decks at tt and slow_cold (row powerdown_entry_sum_wake); the powerdown bench keeps fast_hot (powerdown_entry_sum) | clean-clone CI of a99685c |
 | At the 0.1 us bound about 29% of a settled period's accepted points lay between the clock edges (wake at tt, f4d4741: 275 of 945) | The bound, not the truncation error, sets the step there | 0.2 us bound in benches/macro_settings.inc: OUT moved -4 uV in wake at tt; cut to 0.7 ms it took 6% fewer Newton iterations (102,012 against 108,158) | two clones of 979b974 side by side, 2026-12-25, refgen extracted |
 | Trim sample 1's conversion at 27 C took 242 s in f4d4741's CI run and 84 s alone | Eight copies took 158 s to 200 s each; on 2026-12-26, 278 s alone and 314 s to 323 s as eight: the machine's speed sets most of a run's time | None | `ngspice -b` copies of that deck |
-| CI took 190.0 minutes (CI of a99685c's benches, 2026-12-25); its landing CI passed 120 | Same benches as a99685c, whose landing CI (of b2464b3) took 92 minutes: the machines' speed | The trim bench's two DEM-off conversions, about 30% of a sample, give way to 16 rotation states solved as operating points (README, Results) | 20 samples against that run's DEM-off conversions: 0.21 mV or less, one code a step off, 2026-12-26 |
-| CI took 204.5 minutes (CI of a1eec14's benches, 2026-12-26), SIGNOFF PASS; its landing CI passed 120 | The machine: trim samples took 19.9 to 23.3 CPU-minutes a sample | Open: halve the job-minutes | clean-clone CI |
+| The trim bench's two DEM-off conversions took about 30% of a sample | They ran only for the reported DEM-off row | 16 rotation states solved as operating points (README, Results) | 20 samples of a CI run of a99685c's benches against its DEM-off conversions: 0.21 mV or less, one code a step off, 2026-12-26 |
 | The wake worker was the longest job, 136 minutes (CI of a1eec14's benches) | Its wake-up and trim-code decks ran in turn; the entry deck's time was read at collection | benches/wake.py starts every deck at once and finishes each as it ends | CI of fac4a81: worker 92 minutes, values unchanged; the run, 156.0 minutes, is bound by its total work |
 | A first static DEM-off estimate of sample 1 missed by 9.3 mV | ngspice ran without signoff's `.spiceinit` (`set ngbehavior=hsa`), and the same deck then gives other core voltages | SPICE_USERINIT_DIR names a folder with that line; the miss fell to 4 uV | sample 1 of a CI run of a99685c's benches, 2026-12-26 |
 | phases and latch at slow_cold timed out (a CI run of 2026-12-26) | Eight runs on a slow machine; elsewhere phases took 4.8 of 5 minutes, latch 9.8 of 10 | `patience = 2` | both rerun at slow_cold: about 4 and 9 minutes, flags 1, no code errors |
 | Each time point evaluated 734 MOS devices, and the startup deck solved a second refgen at every edge of the macro | Two inverters a rotation line only kept the sequencer's active-low polarity; the core alone shared the macro's deck | Active-high RA, RB and RC with one sd_rot a line (NMOS at L = 2 um for the switch order: at tt a unit's closing gate falls through 0.5 V 0.4 ns to 2.2 ns after its opening gate rises through it, though they overlap by up to 2 ns at VDD/2), and the core alone as a deck of its own (benches/startup.py) | wake to 1.16 ms beside the old netlist: 11% to 17% less time, first held OUT within 3 uV; wake at tt to 0.4 ms on dbef551, 27 line changes, 2026-12-27; CI of 335cf60: 112.2 minutes |
-| Trim sample 19 in the CI of 335cf60, 0 C: the closed VZ latch took its other state in one 77 ns step at 122.3 us, P1R, VCMZ_EN and CLR low | The trim deck ran at trtol=3 | trtol=1 in benches/trim_settings.inc: the replay held VZ, OUT moved 10 uV, 17% more time | clean-clone CI of dbef551: all 20 samples held |
+| Trim sample 19 in the CI of 335cf60, 0 C: the closed VZ latch took its other state in one 77 ns step at 122.3 us, P1R, VCMZ_EN and CLR low | The trim deck ran at trtol=3 | benches/trim.py runs such a conversion again at trtol=1, where the replay held VZ (OUT 10 uV off, 17% more time) | tests/test_trim_bench.py; CI of dbef551 at trtol=1: all 20 samples held |
+| A trim conversion at tt took 207.6 s (seed 1, five runs side by side) | 916 of refgen's 1964 extracted capacitors, each under 0.1 fF (30 fF of 3.0 pF), and 28 shorted dummies cost load time at every point | coeta's benches take build/layout/refgen_pex.spice (scripts/pex_netlist.py), without both: 167.1 s without the capacitors (OUT +4.5 uV), 153.5 s without both; wake at tt to 0.25 ms took 15% less | `ngspice -b` copies of trim and wake folders of 18a6a6b, 2026-12-27 |
 | The model bench's block runs and macro conversions ran in turn, 18.4 to 19.7 minutes a corner | One session after the other | The macro conversions run beside the block runs | `signoff sim` of model at tt, 2026-12-27: 13 minutes, every figure as in 335cf60's CI |
-| CI of dbef551 took 151.4 minutes and 1,089 job-minutes (2026-12-27), SIGNOFF PASS | A slower machine: the same wake-up deck took 44.7 to 46.8 minutes against 36.5 to 36.8 in 335cf60's run | Open: halve the job-minutes | clean-clone CI |
 
 ## Sequencer flow
 
