@@ -419,15 +419,15 @@ stays open with its reason.
        model bench runs its macro conversions beside its block runs; the
        macro benches simulate refgen's extraction without its coupling
        under 0.1 fF and its shorted dummies, about a fifth less time. Open:
-       the clean-clone runs from 3ce97f8 to dbef551 took 107.9 to 204.5
-       minutes, bound by their total work, as the machine's speed varied,
-       since Gear integration at chgtol=1e-15, which D2 needs, costs about
-       75% more time points, and the trim bench alone takes 243 to 514
-       job-minutes. trtol=3 in the whole-macro decks let VZ jump, and in
-       the trim deck it let sample 19's VZ jump, so the trim deck runs such
-       a conversion again at trtol=1; trtol=7 in the trim bench moved its
-       figures; no chgtol
-       between 1e-15 and the default held the latch bench's latches;
+       the clean-clone run of 4a4f1d2 took 85.2 minutes and 576
+       job-minutes, under CI's 120 but over the 45-minute bound; the runs
+       from 3ce97f8 to dbef551 took 107.9 to 204.5 minutes, bound by their
+       total work, as the machine's speed varied. Gear integration at
+       chgtol=1e-15, which D2 needs, costs about 75% more time points.
+       trtol=3 in the whole-macro decks let VZ jump, and in the trim deck it
+       let sample 19's VZ jump, so the trim deck runs such a conversion
+       again at trtol=1; trtol=7 in the trim bench moved its figures; no
+       chgtol between 1e-15 and the default held the latch bench's latches;
        device bypass moved the first held OUT by 0.30 mV.
      - the clean-clone CI run in the README; doc/design_notes.md, CI time
    * - D10

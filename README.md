@@ -20,22 +20,22 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit dbef551, started at 02:17 UTC on 2026-12-27, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 9081 s (151.4 minutes) on eight cores, over the 120 minutes that CI allows (Bench times). refgen was simulated as its extracted layout and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
+The figures below come from `.ci/run` on a clean clone of commit 4a4f1d2, started at 07:59 UTC on 2026-12-27, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 5112 s (85.2 minutes) on eight cores, under the 120 minutes that CI allows but over the specification's 45 (Bench times). refgen was simulated as its extracted layout, less its coupling capacitors under 0.1 fF and its shorted dummies (Layout), and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Settled OUT at code 256 (wake) | 0.57 V to 0.63 V at tt, 0.545 V to 0.655 V | 0.5990 V | 0.6072 V | 0.5938 V |
 | READY after PD release (wake) | 48 cycles or fewer | 33 | 33 | 33 |
-| OUT at READY against settled (wake) | 0.5% or less | 0.0001% | 0.017% | 0.005% |
+| OUT at READY against settled (wake) | 0.5% or less | 0.000005% | 0.017% | 0.005% |
 | Supply current of the analog macro, one conversion (wake) | 4 uA or less at tt | 3.07 uA | 2.58 uA | 3.88 uA |
 | Ripple at OUT (wake) | 1 mV p-p or less at tt | 0.22 mV | 0.18 mV | 0.33 mV |
 | Box TC, mean of 16 states, 0 C to 70 C (tc, extracted refgen) | 150 ppm/C or less (stretch 60) | 25.5 ppm/C | 12.4 ppm/C | 48.7 ppm/C |
 | Line regulation, 1.62 V to 1.98 V (line) | 20 mV/V or less | 0.48 mV/V | 1.00 mV/V | 0.17 mV/V |
 | Power-down current of the analog macro, CLK running (powerdown deck: powerdown at fast_hot, wake at tt and slow_cold) | 100 nA or less at fast_hot | 0.20 nA | 0.14 nA | 0.51 nA |
 | Core start-up, worst event (startup) | 300 us or less | 265.5 us | 265.5 us | 234.9 us |
-| Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 59.5 | 67.8 | 50.1 |
+| Core loop phase margin, worst of 16 states (loop) | 45 degrees or more | 59.5 | 67.9 | 50.2 |
 | OTA phase margin, worst of 8 configurations (ota) | 60 degrees or more | 81.9 | 80.2 | 79.8 |
-| Model against transistors, settled OUT at 0, 27 and 70 C (model) | 2 mV or less | 0.005 mV | 0.026 mV | 0.007 mV |
+| Model against transistors, settled OUT at 0, 27 and 70 C (model) | 2 mV or less | 0.006 mV | 0.026 mV | 0.007 mV |
 | Sequencer bench around the model (sequencer, Icarus) | 0 failures | 0 | | |
 | Sequencer outputs unknown after reset (sequencer, Icarus) | 0 | 0 | | |
 | Routed sequencer: violations, worst setup and hold slack at slow and fast with a 5% derate (flow) | 0, and no negative slack | 0; 24409.85 ns; 0.107 ns | | |
@@ -48,21 +48,21 @@ The figures below come from `.ci/run` on a clean clone of commit dbef551, starte
 | PD release | 204.4 us | 173.9 us | 173.9 us |
 | Core alone, SU and PD low: 1.5 ms ramp, from its end | 43.0 us | 62.0 us | 50.0 us |
 | Core alone, SU and PD low: dip to 0 V, from the supply's rise | 167.5 us | 149.5 us | 142.5 us |
-| Cs kick residue at the sampling edge | 0.79 mV | 0.93 mV | 0.85 mV |
+| Cs kick residue at the sampling edge | 0.77 mV | 0.92 mV | 0.83 mV |
 
 The times from RST_N's release include the reset synchroniser's two edges.
 
-The trim bench ran 20 fixed-seed mismatch samples at tt, at Gear integration with chgtol=1e-15 and trtol=1. Each is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C. Every sample held its latched code and VZ in each of its three conversions. The samples are other draws than those of earlier builds' runs, since the mismatch draws follow the netlist's device order and this build has one inverter a rotation line.
+The trim bench ran 20 fixed-seed mismatch samples at tt, at Gear integration with chgtol=1e-15 and trtol=3. Each is converted at code 256 from an active operating point at 27 C, trimmed by the ratio of Ci, and converted again at 0 C and 70 C. Every sample held its latched code and VZ in each of its three conversions at trtol=3, so none ran again at trtol=1 (Simulator settings). The samples are other draws than those of earlier builds' runs, since the mismatch draws follow the netlist's device order and the benches' refgen has no shorted dummies.
 
 The DEM-off figures come from no conversion of their own; the two that a99685c's bench ran took about 30% of a sample's time. Each conversion samples VCORE once in each of the 16 rotation states, so freezing the rotation moves OUT by 16·Cs/Ci(code) times state 0's VCORE less the mean of the states. The bench solves the 16 states as operating points at 27 C and 70 C in the sample's own session, moves the DEM-on results at 27 C and 70 C by that amount, trims at 27 C by the ratio of Ci and reads the 70 C output at the new code. Against the DEM-off conversions of the 20 samples of a clean-clone CI run of a99685c's benches (2026-12-25), the estimate differed by 0.21 mV or less at 27 C and 70 C; it gave the same trim code in 19 samples and one step higher in sample 20, and moved the DEM-off error at 70 C by 0.034 points or less (the same 32 operating points as the bench's, solved on copies of that run's 20 sample decks with signoff's ngspice settings, 2026-12-26). That comparison was made on a99685c's samples; the table's DEM-off figures come from this estimate in the run above.
 
 | Figure (trim, 20 samples) | Limit | Mean and 3 sigma, worse side | Mean | 3 sigma | Range |
 |---|---|---|---|---|---|
-| Error at 0 C after trim | within 1.0% | -0.12% | -0.063% | 0.05% | -0.091% to -0.035% |
-| Error at 70 C after trim | within 1.0% | 0.31% | 0.247% | 0.07% | 0.212% to 0.287% |
-| Untrimmed error at 27 C | reported only | -1.99% | -0.131% | 1.86% | -1.485% to 0.802% |
-| Untrimmed error at 27 C, DEM off | reported only | -3.26% | -0.507% | 2.75% | -1.888% to 1.765% |
-| Error at 70 C after trim, DEM off | reported only | 0.31% | 0.244% | 0.07% | 0.213% to 0.281% |
+| Error at 0 C after trim | within 1.0% | -0.11% | -0.065% | 0.05% | -0.090% to -0.033% |
+| Error at 70 C after trim | within 1.0% | 0.31% | 0.250% | 0.06% | 0.214% to 0.284% |
+| Untrimmed error at 27 C | reported only | -2.56% | -0.541% | 2.02% | -1.732% to 0.569% |
+| Untrimmed error at 27 C, DEM off | reported only | -4.84% | -0.880% | 3.96% | -2.692% to 2.302% |
+| Error at 70 C after trim, DEM off | reported only | 0.30% | 0.250% | 0.05% | 0.222% to 0.286% |
 
 | Project row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -74,12 +74,12 @@ The DEM-off figures come from no conversion of their own; the two that a99685c's
 | Lowest summing node, first conversion at 511 after a change from 0 (wake, trim-code deck) | -0.2 V or higher | -0.052 V | -0.040 V | -0.058 V |
 | OUT at code 0 (wake, trim-code deck) | 0.58 V or less | 0.5317 V | 0.5392 V | 0.5271 V |
 | OUT at code 511 (wake, trim-code deck) | 0.62 V or more | 0.6854 V | 0.6962 V | 0.6795 V |
-| Trim range, scaled to 0.600 V (wake, trim-code deck) | 150 mV or more | 153.9 mV | 155.1 mV | 154.0 mV |
+| Trim range, scaled to 0.600 V (wake, trim-code deck) | 150 mV or more | 153.9 mV | 155.2 mV | 154.0 mV |
 | Trim step at mid-code from the span, scaled to 0.600 V (wake, trim-code deck) | 0.3 mV or less | 0.2966 mV | 0.2982 mV | 0.2967 mV |
-| Major carry, OUT(256) - OUT(255) in mean steps (wake, trim-code deck) | 0.5 to 1.5 | 1.011 | 1.002 | 1.004 |
+| Major carry, OUT(256) - OUT(255) in mean steps (wake, trim-code deck) | 0.5 to 1.5 | 1.015 | 1.001 | 1.008 |
 | OUT(0)/OUT(256) (wake, trim-code deck) | 0.889 or less | 0.8877 | 0.8880 | 0.8877 |
 | OUT(511)/OUT(256) (wake, trim-code deck) | 1.143 or more | 1.1443 | 1.1466 | 1.1443 |
-| TRIM 0 to 511 with READY high, against the same run two conversions earlier (wake, trim-code deck) | 1 mV or less | 0.004 mV | 0.005 mV | 0.004 mV |
+| TRIM 0 to 511 with READY high, against the same run two conversions earlier (wake, trim-code deck) | 1 mV or less | 0.005 mV | 0.005 mV | 0.006 mV |
 | Boundary order and trim latch order (phases) | both 1 | 1, 1 | 1, 1 | 1, 1 |
 | Latched-code and VZ errors on stand-in enables (latch) | 0 | 0 | 0 | 0 |
 | Model's 512-code transfer, least and largest step over the mean step (model_steps) | 0.5 or more, 1.5 or less | 0.776, 1.289 | 0.776, 1.289 | 0.776, 1.289 |
@@ -90,10 +90,10 @@ Planted faults, each a patch applied to a copy: refgen_wrong_branch (a B switch 
 
 | Model bench (model, extracted refgen) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Model OUT at 0, 27, 70 C | 0.597151, 0.597544, 0.598968 V | 0.604722, 0.604880, 0.605855 V | 0.589846, 0.590652, 0.592848 V |
-| Transistor OUT at 0, 27, 70 C | 0.597146, 0.597539, 0.598969 V | 0.604747, 0.604859, 0.605839 V | 0.589841, 0.590647, 0.592841 V |
-| error_mv (row model_agreement, 2 mV or less) | 0.005 mV | 0.026 mV | 0.007 mV |
-| OUT's box TC from the three transistor conversions | 43.6 ppm/C | 25.8 ppm/C | 72.6 ppm/C |
+| Model OUT at 0, 27, 70 C | 0.597157, 0.597549, 0.598974 V | 0.604727, 0.604885, 0.605861 V | 0.589852, 0.590658, 0.592854 V |
+| Transistor OUT at 0, 27, 70 C | 0.597151, 0.597544, 0.598975 V | 0.604753, 0.604866, 0.605843 V | 0.589846, 0.590653, 0.592847 V |
+| error_mv (row model_agreement, 2 mV or less) | 0.006 mV | 0.026 mV | 0.007 mV |
+| OUT's box TC from the three transistor conversions | 43.6 ppm/C | 25.7 ppm/C | 72.6 ppm/C |
 | Summing-node term -Cp·VCM/Ci at 0 and 70 C | -4.33, -3.54 mV | -3.78, -3.13 mV | -4.98, -4.06 mV |
 | Kick term at 27 C, offset term at 27 C | -1.92 mV, +0.81 mV | -2.93 mV, +0.82 mV | -1.26 mV, +0.82 mV |
 
@@ -118,14 +118,14 @@ The datasheet, doc/datasheet.md, gives the figures over corners and mismatch for
 
 ## Set-up and use
 
-You need the SKY130 kit in $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts in $FLOW_HOME, a python3 with its venv module, and `signoff`, the project's sign-off command. Only `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. The commands below make a venv in build/venv from the first python3 on PATH and install numpy, pytest and matplotlib into it (requirements.txt), so they work on a fresh machine and with an empty HOME. Every target that simulates the macro builds the refgen layout first.
+You need the SKY130 kit in $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts in $FLOW_HOME, a python3 with its venv module, and `signoff`, the project's sign-off command. Only `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason. The commands below make a venv in build/venv from the first python3 on PATH and install numpy, pytest and matplotlib into it (requirements.txt), so they work on a fresh machine and with an empty HOME. Every target that simulates the macro builds the refgen layout and its extraction first.
 
 | Command | What it does |
 |---|---|
 | `make wake` | the main job: checks the tools, builds the sequencer and the refgen layout, runs the whole macro from power-down release at tt, prints READY's cycle and OUT, and writes build/wake.png; it sets WAKE_DECKS=wake, so the wake bench leaves out the trim-code deck (benches/codes.sp) that it runs after the wake-up in sign-off |
 | `make test` | passes the tests: the measurement code's tests, the model's tests in Icarus, and the sequencer's reset test and self-checking bench around the model |
 | `make signoff` | `signoff run signoff/coeta.toml`, every bench at every corner; `signoff run signoff/refgen.toml` signs off the drawn core |
-| `make layout`, `make layout-png` | build/gds/refgen.gds from layout/refgen.tcl, and doc/refgen_layout.png from it with the python that has klayout (KLAYOUT_PYTHON) |
+| `make layout`, `make pex`, `make layout-png` | build/gds/refgen.gds from layout/refgen.tcl; build/layout/refgen_pex.spice, the extraction that the macro benches simulate (Layout); and doc/refgen_layout.png with the python that has klayout (KLAYOUT_PYTHON) |
 | `make model-records` | the model's long records: the 512-code transfer, OUT over 0 C to 70 C and a thousand power-down and wake cycles (MODEL_PARAMS names a parameter file of a model bench run; without it the model bench runs at tt first) |
 | `make sequencer-params` | tests/cases/sequencer_params.txt, the sequencer bench's model parameters, from the model bench at tt |
 | `make plot-runs`, `make plots` | the bench runs that the datasheet plots need, and the plots themselves from PLOT_RUNS (which can be a whole sign-off run's folder) |
@@ -188,7 +188,7 @@ The refgen layout keeps the estimated loads of analog/coeta.sp on VCORE (200 fF)
 
 layout/refgen.tcl places the kit's own device generators in Magic and draws the straps. The 16 units with their switches sit common-centroid in a 4 by 4 array inside a ring of dummy units. The eleven core devices form one common-centroid row with M1 at the centre and dummies at both ends. Rptat and Rout are interleaved from 179 equal segments (w = 0.35 um, l = 10 um) with dummies at the ends. Ports are labelled on metal in the top cell. doc/design_notes.md describes the layout and its failures.
 
-signoff/refgen.toml signs the layout off on Magic's whole extraction. The benches of signoff/coeta.toml simulate build/layout/refgen_pex.spice, which `make layout` writes from the same extraction (`signoff extract`, which keeps the schematic's net names) less its 916 coupling capacitors under 0.1 fF, 30 fF of its 3.0 pF, and its 28 shorted dummy devices (scripts/pex_netlist.py). One trim conversion at tt took 167.1 s without the capacitors against 207.6 s with them, with OUT 4.5 uV higher, and 153.5 s without the dummies too (seed 1, five `ngspice -b` runs side by side on copies of a trim folder of 18a6a6b, 2026-12-27). A dummy's four terminals share one net, so it moves no node, but it draws mismatch, and the trim samples are other draws without the dummies.
+signoff/refgen.toml signs the layout off on Magic's whole extraction. The benches of signoff/coeta.toml simulate build/layout/refgen_pex.spice, which `make pex` writes from the same extraction (`signoff extract`, which keeps the schematic's net names) less its 916 coupling capacitors under 0.1 fF, 30 fF of its 3.0 pF, and its 28 shorted dummy devices (scripts/pex_netlist.py). One trim conversion at tt took 167.1 s without the capacitors against 207.6 s with them, with OUT 4.5 uV higher, and 153.5 s without the dummies too (seed 1, five `ngspice -b` runs side by side on copies of a trim folder of 18a6a6b, 2026-12-27). A dummy's four terminals share one net, so it moves no node, but it draws mismatch, and the trim samples are other draws without the dummies.
 
 ![refgen layout](doc/refgen_layout.png)
 
@@ -242,33 +242,33 @@ Every block worked and every row was met. The tc stretch goal (60 ppm/C) is miss
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of dbef551 (started 02:17 UTC on 2026-12-27) took 9081 s (151.4 minutes): 36 s to install, build and test, 113 s for signoff/refgen.toml, 138.2 minutes for the specification rows of signoff/coeta.toml and 10.7 minutes for its planted faults' reruns. That is over the 120 minutes that CI allows. The table gives each run's wall time, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside those of the clean-clone run of 335cf60 (started 21:43 UTC on 2026-12-26, 112.2 minutes). 335cf60 has the same netlists and decks but runs the trim deck at trtol=3 and the model bench's two sessions in turn. Nothing else heavy ran on the machine during either run, and its other load is unknown.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of 4a4f1d2 (started 07:59 UTC on 2026-12-27) took 5112 s (85.2 minutes): 34 s to install, build and test, 98 s for signoff/refgen.toml, 75.3 minutes for the specification rows of signoff/coeta.toml and 7.7 minutes for its planted faults' reruns. That is under the 120 minutes that CI allows. The table gives each run's wall time, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside those of the clean-clone run of dbef551 (started 02:17 UTC the same day, 151.4 minutes). dbef551 simulated Magic's whole extraction of refgen and ran the trim deck at trtol=1; the other decks are the same. Nothing else heavy ran on the machine during either run, and its other load is unknown.
 
-| Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, 335cf60 |
+| Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, dbef551 |
 |---|---|---|---|---|---|
-| wake: wake-up, trim-code and, at tt and slow_cold, entry decks side by side | 3 | 73, 182 and 126 periods | 86.3 to 87.9 min (wake-up deck 44.7 to 46.8, trim-code deck 86.3 to 87.9, entry deck 65.9 and 68.1) | 261.0 | 196.1 |
-| trim (Gear, chgtol=1e-15, trtol=1) | 20 | three conversions and 32 operating points a sample | 15.4 to 35.7 min (ngspice CPU 15.4 to 22.2) | 486.0 | 299.8 (trtol=3) |
-| powerdown | 1 | 126 periods | 48.3 min | 48.3 | 35.2 |
-| startup: macro and core alone side by side | 3 | 72 periods | 34.1 to 35.4 min | 103.8 | 71.6 |
-| line | 3 | 76 periods | 25.6 to 33.9 min | 86.9 | 66.4 |
-| model: block runs beside three macro conversions | 3 | | 15.5 to 19.3 min | 53.3 | 57.1 (in turn) |
-| latch | 3 | 27 periods on stand-ins | 5.1 to 6.2 min | 16.7 | 11.0 |
-| tc | 3 | | 3.7 to 4.7 min | 12.8 | 9.8 |
-| phases | 3 | | 2.6 to 3.9 min | 9.5 | 4.6 |
-| flow | 1 | stock OpenROAD flow | 5.0 min | 5.0 | 2.8 |
-| ota | 3 | | 0.9 to 1.2 min | 3.2 | 2.9 |
-| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.5 min | 2.0 | 1.7 |
-| Total | | | | 1089 | 759 |
+| wake: wake-up, trim-code and, at tt and slow_cold, entry decks side by side | 3 | 73, 182 and 126 periods | 46.8 to 50.0 min (wake-up deck 25.7 to 27.0, trim-code deck 46.8 to 50.0, entry deck 37.5 and 37.9) | 146.6 | 261.0 |
+| trim (Gear, chgtol=1e-15, trtol=3) | 20 | three conversions and 32 operating points a sample | 6.9 to 15.9 min (ngspice CPU 6.9 to 9.6) | 229.3 | 486.0 (trtol=1) |
+| powerdown | 1 | 126 periods | 29.1 min | 29.1 | 48.3 |
+| startup: macro and core alone side by side | 3 | 72 periods | 18.4 to 19.3 min | 56.6 | 103.8 |
+| line | 3 | 76 periods | 17.3 to 18.5 min | 53.8 | 86.9 |
+| model: block runs beside three macro conversions | 3 | | 8.2 to 10.8 min | 28.0 | 53.3 |
+| latch | 3 | 27 periods on stand-ins | 3.9 to 4.4 min | 12.4 | 16.7 |
+| phases | 3 | | 1.9 to 2.4 min | 6.4 | 9.5 |
+| tc | 3 | | 1.9 to 2.0 min | 5.8 | 12.8 |
+| flow | 1 | stock OpenROAD flow | 3.9 min | 3.9 | 5.0 |
+| ota | 3 | | 0.6 to 0.7 min | 2.0 | 3.2 |
+| loop, model_steps, noise, sequencer | 3, 3, 1, 1 | | under 0.5 min | 1.6 | 2.0 |
+| Total | | | | 576 | 1089 |
 
-The machine was slower than in 335cf60's run: the same wake-up deck took 44.7 to 46.8 minutes against 36.5 to 36.8, and the long benches that did not change (wake, powerdown, startup, line) took 31% to 45% more job-minutes. The run is bound by its total work: for the first 66 minutes 13 ngspice processes shared the eight cores, and fewer than eight ran only in the last 5 minutes of the specification rows, which the latch bench ended. The trim bench at trtol=1 took 15.4 to 22.2 ngspice CPU-minutes a sample against 8.0 to 12.7 at trtol=3 in 335cf60's run; sample 19's replay at 0 C gave 17% more time on the same machine, so most of that difference is the machine. The model bench's two sessions, run side by side, took 15.5 minutes at tt against 19.7 in turn in 335cf60's run, on the slower machine.
+Part of the saving is the machine's: latch and phases, which simulate no refgen and did not change, took 26% and 33% fewer job-minutes than in dbef551's run, and refgen's signoff run took 98 s against 113 s. Against runs side by side on one machine, the thinned extraction took about a fifth off a trim conversion and 15% off the wake deck at tt cut to 0.25 ms (Layout), and trtol=3 about a seventh off a trim conversion. The specification rows ended 77 minutes into the run with the powerdown bench at fast_hot, which starts after every trim sample in row order.
 
-The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, trtol=7 in the trim bench moved its error figures by up to 0.055 points, and no chgtol between 1e-15 and the default was shown latch-safe. Device bypass took 19% off a wake run cut to its first conversion but moved the first held OUT by 0.30 mV, and a 0.5 us bound took 1% off. Device evaluation is most of the time; the macro has 638 MOS devices, and a settled period at tt takes about 916 time points, most of them after the clock's and phasegen's edges (doc/design_notes.md, CI time, Cheaper settings tried and Where a whole-macro time point goes).
+The whole-macro benches run Gear at chgtol=1e-15 and trtol=1; trtol=3 took a third off their time points but let VZ jump in wake at slow_cold, trtol=7 in the trim bench moved its error figures by up to 0.055 points, and no chgtol between 1e-15 and the default was shown latch-safe. Device bypass took 19% off a wake run cut to its first conversion but moved the first held OUT by 0.30 mV, and a 0.5 us bound took 1% off. Device evaluation is most of the time; the macro has 610 MOS devices, and a settled period at tt takes about 916 time points, most of them after the clock's and phasegen's edges (doc/design_notes.md, CI time, Cheaper settings tried and Where a whole-macro time point goes).
 
 ## Open items
 
-signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8, 058a474, f4d4741, a99685c, fac4a81 and dbef551 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
+signoff/pending is empty: every row and part of the specification is built, and the clean-clone CI runs of 3ce97f8, 058a474, f4d4741, a99685c, fac4a81, dbef551 and 4a4f1d2 ended SIGNOFF PASS on both configurations. These items are open outside signoff:
 
-- CI time. The clean-clone CI run of dbef551 (02:17 UTC on 2026-12-27) took 151.4 minutes and 1,089 job-minutes, and that of 335cf60, with the same netlists and decks but the trim deck at trtol=3, 112.2 minutes and 759 job-minutes the evening before; earlier builds took 107.9 to 204.5 minutes. All are over the 45-minute bound, the 30-minute aim, and most over the 120 minutes that CI allows. The machine's speed, which changes from day to day, decides how far over a run ends, and the run is bound by its total work, not by its longest job (Bench times). Most of it is the trim bench (486 job-minutes in dbef551's run) and the whole-macro decks. No latch-safe setting cheaper than Gear at chgtol=1e-15 and trtol=1 has been found: at trtol=3, trim sample 19 of 335cf60's run took its closed VZ latch to the other state within one time step at 0 C.
+- CI time. The clean-clone CI run of 4a4f1d2 (07:59 UTC on 2026-12-27) took 85.2 minutes and 576 job-minutes, under the 120 minutes that CI allows but over the 45-minute bound and the 30-minute aim. The run of dbef551 the same morning, with Magic's whole extraction of refgen and the trim deck at trtol=1, took 151.4 minutes and 1,089 job-minutes, and earlier builds took 107.9 to 204.5 minutes. The machine's speed changes from day to day, and the run is bound by its total work (Bench times). Most of it is the trim bench (229 job-minutes) and the whole-macro decks. No setting cheaper than Gear at chgtol=1e-15 and trtol=1 has been shown latch-safe in the whole-macro decks; the trim deck runs at trtol=3 and reruns a conversion whose latches moved.
 - `make reference` has been run for the wake deck at fast_hot only, on a10cdfc at the old 0.1 us bound (settled OUT within 8 uV; this build's CI figure at 0.2 us is within 1 uV of that reference, Simulator settings), and for the trim bench's two seeds; line, startup, powerdown, the trim-code deck and the other corners have not been compared at reltol=1e-4.
 - The Cs kick leaves 0.8 mV to 0.9 mV on VCORE at the sampling edge against the end of phase 2 (startup bench, `kick_residue_mv`), and VCORE stands 1.6 mV to 3.7 mV below its static level at the sampling edges (model bench), against the architecture's budget of 50 uV. Periods 1 to 15 each follow a sample and carry about the same residue, while period 0 follows none. The trim removes the common part, and the model carries the rest as its kick term.
 - The sequencer draws about 0.35 uA at typical (flow power report) against the budget's 0.1 uA, and the kit's ff_100C_1v95 Liberty puts its leakage at up to 3.87 uA, many times the analog macro's power-down current. The power-down row is the analog macro's, as the specification words it; the VDD pin's total in power-down is dominated by the sequencer. Fewer flip-flops (48 of 118 register the rotation lines) and a real minimum input delay in the SDC would lower both.

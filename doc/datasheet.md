@@ -43,16 +43,16 @@ A weak-inversion core (refgen) adds the PTAT difference of two nfet_01v8 devices
 
 ## Electrical characteristics
 
-Unless stated, each figure comes from the clean-clone CI run of commit dbef551 (`.ci/run`, started 02:17 UTC on 2026-12-27, SIGNOFF PASS), with refgen simulated as its extracted layout, less its coupling capacitors under 0.1 fF and its shorted dummies, and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
+Unless stated, each figure comes from the clean-clone CI run of commit 4a4f1d2 (`.ci/run`, started 07:59 UTC on 2026-12-27, SIGNOFF PASS), with refgen simulated as its extracted layout, less its coupling capacitors under 0.1 fF and its shorted dummies, and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
 
 | Parameter | Condition | Min | Typ | Max | Source |
 |---|---|---|---|---|---|
 | OUT, untrimmed, code 256 | corners | 0.5938 V | 0.5990 V | 0.6072 V | wake bench, extracted refgen |
-| OUT, untrimmed, code 256, mismatch | tt, 3 sigma about the mean | -1.99% | -0.13% | | trim bench, 20 samples |
-| OUT error after trim at 27 C | 0 C, mismatch, mean and 3 sigma | -0.12% | -0.063% | | trim bench, 20 samples |
-| OUT error after trim at 27 C | 70 C, mismatch, mean and 3 sigma | | 0.247% | 0.31% | trim bench, 20 samples |
-| OUT error after trim, DEM off | 70 C, mismatch, mean and 3 sigma | | 0.244% | 0.31% | trim bench, 20 samples, static core states, refgen extracted |
-| OUT temperature coefficient, box, 0 C to 70 C | corners, code 256 | 25.8 ppm/C | 43.6 ppm/C | 72.6 ppm/C | model bench, three transistor conversions |
+| OUT, untrimmed, code 256, mismatch | tt, 3 sigma about the mean | -2.56% | -0.54% | | trim bench, 20 samples |
+| OUT error after trim at 27 C | 0 C, mismatch, mean and 3 sigma | -0.11% | -0.065% | | trim bench, 20 samples |
+| OUT error after trim at 27 C | 70 C, mismatch, mean and 3 sigma | | 0.250% | 0.31% | trim bench, 20 samples |
+| OUT error after trim, DEM off | 70 C, mismatch, mean and 3 sigma | | 0.250% | 0.30% | trim bench, 20 samples, static core states, refgen extracted |
+| OUT temperature coefficient, box, 0 C to 70 C | corners, code 256 | 25.7 ppm/C | 43.6 ppm/C | 72.6 ppm/C | model bench, three transistor conversions |
 | Core temperature coefficient, mean of 16 states | corners | 12.4 ppm/C | 25.5 ppm/C | 48.7 ppm/C | tc bench, extracted refgen |
 | Active current, analog macro | corners, one conversion | 2.58 uA | 3.07 uA | 3.88 uA | wake bench |
 | Active current, sequencer | 32.768 kHz, tt Liberty | | 0.35 uA | | flow power report |
@@ -64,12 +64,12 @@ Unless stated, each figure comes from the clean-clone CI run of commit dbef551 (
 | Ripple at OUT, peak to peak | corners, one settled conversion | 0.18 mV | 0.22 mV | 0.33 mV | wake bench |
 | Noise, 0.1 Hz to 10 Hz | tt | | 28.7 uVrms | | noise bench, an estimate from .noise of refgen |
 | Wake-up, PD sampled low to READY | every corner | 33 cycles | 33 cycles | 33 cycles | wake bench |
-| OUT at READY against settled | corners | 0.0001% | | 0.017% | wake bench |
+| OUT at READY against settled | corners | 0.000005% | | 0.017% | wake bench |
 | Core start-up, worst event | corners | 234.9 us | 265.5 us | 265.5 us | startup bench |
-| Trim range, scaled to 0.600 V | corners | 153.9 mV | 153.9 mV | 155.1 mV | wake bench, trim-code deck |
+| Trim range, scaled to 0.600 V | corners | 153.9 mV | 153.9 mV | 155.2 mV | wake bench, trim-code deck |
 | Trim step at mid-code, scaled to 0.600 V | corners | 0.2966 mV | 0.2966 mV | 0.2982 mV | wake bench, trim-code deck |
 | Trim step over the code range, trimmed part | tt | 0.263 mV | 0.297 mV | 0.339 mV | model, `make model-records` |
-| Major carry, 255 to 256 | corners | 1.002 steps | 1.011 steps | 1.011 steps | wake bench, trim-code deck |
+| Major carry, 255 to 256 | corners | 1.001 steps | 1.015 steps | 1.015 steps | wake bench, trim-code deck |
 | First result after a 0 to 511 move | corners, against the second | -0.159% | 0.002% | 0.002% | wake bench, trim-code deck |
 | Load on OUT | | | | 1 pF | gate load in every bench |
 

@@ -74,7 +74,7 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | The trim bench's stand-in drove its enables without their 2 kOhm | Source nodes named like the ports (rst_en, RST_EN), which ngspice joins | Source nodes named drive_* | trim |
 | The trim bench's first conversion was 16 mV high | The operating point left the OTA saturated | The deck starts CLK high, so the operating point lies in period 0, Ci in reset | trim |
 | trim_change read the ripple as well as the code change | A plain peak-to-peak over a hold and a droop | OUT minus OUT two conversions earlier, cancelling the ripple | tests/test_trimchange.py |
-| The trim deck ran at trtol=7 and moved OUT by 2.2 mV | It has no XSPICE device | trtol=3 (seeds 1 and 3 at tt within 0.027 points of trtol=1), then trtol=1 after a VZ jump (CI time) | trim |
+| The trim deck ran at trtol=7 and moved OUT by 2.2 mV | It has no XSPICE device | trtol=3 (seeds 1 and 3 at tt within 0.027 points of trtol=1), and a conversion whose latches moved again at trtol=1 (CI time) | trim |
 | Trim samples 2 and 15 stopped on a VZ flip with its inputs idle (clean-clone CI of e44ee95) | The trapezoidal rule at 0.2 us left point-to-point ringing on the SR latch | Gear in benches/trim_settings.inc | trim, 20 samples in the clean-clone CI of 91aabd7 |
 | A merged codes and codes_change deck read OUT(511)/OUT(256) as 1.1416 at slow_cold, under 1.143 | Its 511 result was the first after a move from 0, 3.1 mV low, the trim latch still opening before the reset | 511 read from a second conversion; the first checked against the level codes 0 and 256 predict | codes at three corners |
 | The line, startup, powerdown and codes_change figures passed when their stimulus missed (a missed conversion read 0.005 mV/V, a core stuck at 0.70 V passed) | No bench checked its stimulus | measure.line, .startup, .powerdown and .codes check the holds, READY, codes, entry periods and final levels, and print no figure otherwise | tests/test_line.py, test_startup.py, test_powerdown.py, test_codes.py |
@@ -98,7 +98,7 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | trtol=7 in the trim bench took 23% off a sample (10.5 against 13.6 CPU-minutes) | A looser truncation check after each clock edge, where most time points lie | Not used: the error figures of samples 1 and 2 moved by up to 0.055 points (sample 2's trim one code off), over the 50 uV agreement | `signoff sim signoff/coeta.toml trim --corner tt --samples 2`, TRIM_SETTINGS at trtol=7, 2026-12-24 |
 | Device bypass (`.option bypass=1`) took 30% off a wake run but moved VCORE at the end of phase 2 by up to 0.87 mV | Bypassed devices keep stale currents through the core's slow settling | Not used | wake cut to 0.6 ms at tt |
 | All runs of 3ce97f8's CI but latch, phases and droop ran ngspice on two threads, sixteen on eight cores | The OpenMP build uses two unless num_threads is set; the second spins | `set num_threads=1` in every deck and the trim and model benches' sessions | wake at tt to 0.25 ms: 62.5 s CPU, 63.5 s wall against 118.6 s and 64.9 s, same 8,004 points |
-| CI took 127.9 to 204.5 minutes, SIGNOFF PASS (clean-clone runs of 058a474 to dbef551, 2026-12-24 to 27); the landing runs of these builds passed in 92 minutes or timed out at 120 | The machine's speed: unchanged benches took 13% to 64% more job-minutes from one run to the next, and the runs are bound by their total work | Halve the job-minutes (refgen's extraction, below) | clean-clone CI runs |
+| CI took 127.9 to 204.5 minutes, SIGNOFF PASS (clean-clone runs of 058a474 to dbef551, 2026-12-24 to 27); the landing runs of these builds passed in 92 minutes or timed out at 120 | The machine's speed: unchanged benches took 13% to 64% more job-minutes from one run to the next, and the runs are bound by their total work | Halve the job-minutes: refgen's extraction and the trim rerun (below) | clean-clone CI of 4a4f1d2: 85.2 minutes, 576 job-minutes, SIGNOFF PASS |
 | codes started 72 minutes into the run of 058a474 and ended the bench runs 45 minutes later | signoff starts runs in row order | benches/wake.py runs the trim-code deck in the wake worker, which holds the first row | clean-clone CI of f4d4741: every figure as in 058a474 |
 | Powerdown at tt and slow_cold started 105 minutes into the run of f4d4741 and ended it | Only a project row asks for them | benches/wake.py runs benches/powerdown.sp beside its decks at tt and slow_cold (row powerdown_entry_sum_wake); the powerdown bench keeps fast_hot (powerdown_entry_sum) | clean-clone CI of a99685c |
 | At the 0.1 us bound about 29% of a settled period's accepted points lay between the clock edges (wake at tt, f4d4741: 275 of 945) | The bound, not the truncation error, sets the step there | 0.2 us bound in benches/macro_settings.inc: OUT moved -4 uV in wake at tt; cut to 0.7 ms it took 6% fewer Newton iterations (102,012 against 108,158) | two clones of 979b974 side by side, 2026-12-25, refgen extracted |
@@ -108,8 +108,8 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | A first static DEM-off estimate of sample 1 missed by 9.3 mV | ngspice ran without signoff's `.spiceinit` (`set ngbehavior=hsa`), and the same deck then gives other core voltages | SPICE_USERINIT_DIR names a folder with that line; the miss fell to 4 uV | sample 1 of a CI run of a99685c's benches, 2026-12-26 |
 | phases and latch at slow_cold timed out (a CI run of 2026-12-26) | Eight runs on a slow machine; elsewhere phases took 4.8 of 5 minutes, latch 9.8 of 10 | `patience = 2` | both rerun at slow_cold: about 4 and 9 minutes, flags 1, no code errors |
 | Each time point evaluated 734 MOS devices, and the startup deck solved a second refgen at every edge of the macro | Two inverters a rotation line only kept the sequencer's active-low polarity; the core alone shared the macro's deck | Active-high RA, RB and RC with one sd_rot a line (NMOS at L = 2 um for the switch order: at tt a unit's closing gate falls through 0.5 V 0.4 ns to 2.2 ns after its opening gate rises through it, though they overlap by up to 2 ns at VDD/2), and the core alone as a deck of its own (benches/startup.py) | wake to 1.16 ms beside the old netlist: 11% to 17% less time, first held OUT within 3 uV; wake at tt to 0.4 ms on dbef551, 27 line changes, 2026-12-27; CI of 335cf60: 112.2 minutes |
-| Trim sample 19 in the CI of 335cf60, 0 C: the closed VZ latch took its other state in one 77 ns step at 122.3 us, P1R, VCMZ_EN and CLR low | The trim deck ran at trtol=3 | benches/trim.py runs such a conversion again at trtol=1, where the replay held VZ (OUT 10 uV off, 17% more time) | tests/test_trim_bench.py; CI of dbef551 at trtol=1: all 20 samples held |
-| A trim conversion at tt took 207.6 s (seed 1, five runs side by side) | 916 of refgen's 1964 extracted capacitors, each under 0.1 fF (30 fF of 3.0 pF), and 28 shorted dummies cost load time at every point | coeta's benches take build/layout/refgen_pex.spice (scripts/pex_netlist.py), without both: 167.1 s without the capacitors (OUT +4.5 uV), 153.5 s without both; wake at tt to 0.25 ms took 15% less | `ngspice -b` copies of trim and wake folders of 18a6a6b, 2026-12-27 |
+| Trim sample 19 in the CI of 335cf60, 0 C: the closed VZ latch took its other state in one 77 ns step at 122.3 us, P1R, VCMZ_EN and CLR low | The trim deck ran at trtol=3 | benches/trim.py runs such a conversion again at trtol=1, where the replay held VZ (OUT 10 uV off, 17% more time) | tests/test_trim_bench.py; CI of 4a4f1d2: all 60 conversions held at trtol=3 |
+| A trim conversion at tt took 207.6 s (seed 1, five runs side by side) | 916 of refgen's 1964 extracted capacitors, each under 0.1 fF (30 fF of 3.0 pF), and 28 shorted dummies cost load time at every point | coeta's benches take build/layout/refgen_pex.spice (scripts/pex_netlist.py), without both: 167.1 s without the capacitors (OUT +4.5 uV), 153.5 s without both; wake at tt to 0.25 ms took 15% less | `ngspice -b` copies of trim and wake folders of 18a6a6b, 2026-12-27; CI of 4a4f1d2 |
 | The model bench's block runs and macro conversions ran in turn, 18.4 to 19.7 minutes a corner | One session after the other | The macro conversions run beside the block runs | `signoff sim` of model at tt, 2026-12-27: 13 minutes, every figure as in 335cf60's CI |
 
 ## Sequencer flow
@@ -193,12 +193,12 @@ In the macro conversion at fast_hot, 27 C, code 256 (model bench deck at the tri
 
 ### Records on the model
 
-`make model-records` runs three records on the model alone and writes them to build/model/; `MODEL_PARAMS=PATH` names a model bench run's parameters, and without it the model bench runs at tt first. On the parameters of the tt model bench of dbef551's clean-clone CI run (2026-12-27):
+`make model-records` runs three records on the model alone and writes them to build/model/; `MODEL_PARAMS=PATH` names a model bench run's parameters, and without it the model bench runs at tt first. On the parameters of the tt model bench of 4a4f1d2's clean-clone CI run (2026-12-27):
 
 | Record | Result |
 |---|---|
-| transfer, 512 codes | OUT 0.530423 V at code 0, 0.597544 V at 256, 0.683746 V at 511; each step, scaled to a part trimmed at its own code, from 0.263 mV to 0.339 mV, 0.297 mV at code 256; steps from 0.776 to 1.289 mean steps |
-| temperature, 0 C to 70 C in 1 C steps | 0.597151 V at 0 C, 0.597543 V at 27 C, 0.598966 V at 70 C, 43.4 ppm/C |
+| transfer, 512 codes | OUT 0.530427 V at code 0, 0.597549 V at 256, 0.683751 V at 511; each step, scaled to a part trimmed at its own code, from 0.263 mV to 0.339 mV, 0.297 mV at code 256; steps from 0.776 to 1.289 mean steps |
+| temperature, 0 C to 70 C in 1 C steps | 0.597157 V at 0 C, 0.597548 V at 27 C, 0.598971 V at 70 C, 43.4 ppm/C |
 | power-down and wake cycles | 1000 cycles, PD held 2 to 8 periods from 0 to 22 periods into a conversion; READY 33 rising edges after the one that samples PD low, and OUT at READY within 0.5% of its settled value, every time |
 
 The model's first conversion after a wake-up is already settled, so the cycle record checks READY's count, the precharge, the hold and the clear, not the core.
