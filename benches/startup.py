@@ -24,43 +24,6 @@ DECKS = (("macro", "startup.sp", ".", True), ("core", "startup_core.sp", "core",
 POLL = 5
 
 
-class Run:
-    """One deck's ngspice process in its own folder."""
-
-    def __init__(self, name, deck, sub, sequencer, run_folder, header, netlist):
-        self.name = name
-        self.folder = (run_folder / sub).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        if sequencer:
-            link = self.folder / wake.VVP_LINK
-            if link.is_symlink() or link.exists():
-                link.unlink()
-            link.symlink_to(wake.VVP)
-        (self.folder / "run.sp").write_text(wake.compose(BENCHES / deck, header, netlist))
-        print(f"{name} deck: ngspice in {self.folder}", flush=True)
-        self.start = time.monotonic()
-        self.log = open(self.folder / "run.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder, stdout=self.log,
-                                        stderr=subprocess.STDOUT)
-
-    def stop(self):
-        """End the process if it still runs, as after the other deck has failed."""
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-        self.log.close()
-
-    def finish(self):
-        """Check the ended run's exit status and log."""
-        status = self.process.wait()
-        self.log.close()
-        minutes = (time.monotonic() - self.start) / 60
-        wake.check_log(self.name, (self.folder / "run.log").read_text(errors="replace"))
-        if status != 0:
-            raise wake.BenchError(f"{self.name} deck: ngspice exited {status} after {minutes:.1f} min")
-        print(f"{self.name} deck: simulated in {minutes:.1f} min", flush=True)
-
-
 def main():
     run_folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -72,11 +35,11 @@ def main():
     runs = []
     try:
         for name, deck, sub, sequencer in DECKS:
-            runs.append(Run(name, deck, sub, sequencer, run_folder, header, netlist))
+            runs.append(wake.DeckRun(name, BENCHES / deck, run_folder / sub, header, netlist, sequencer))
         running = list(runs)
         while running:
             for run in [run for run in running if run.process.poll() is not None]:
-                run.finish()
+                run.ended((time.monotonic() - run.start) / 60)
                 running.remove(run)
             if running:
                 time.sleep(POLL)

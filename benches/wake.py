@@ -79,19 +79,19 @@ def check_log(name, log):
         raise BenchError(str(problem)) from None
 
 
-class Deck:
+class DeckRun:
     """One deck's ngspice process in its own folder, started at once and finished later."""
 
-    def __init__(self, name, run_folder, header, netlist):
-        deck_file, sub, self.post, self.prefix = DECKS[name]
+    def __init__(self, name, deck_file, folder, header, netlist, sequencer=True):
         self.name = name
-        self.folder = (run_folder / sub).resolve()
+        self.folder = folder.resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        link = self.folder / VVP_LINK
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(VVP)
-        (self.folder / "run.sp").write_text(compose(BENCHES / deck_file, header, netlist))
+        if sequencer:
+            link = self.folder / VVP_LINK
+            if link.is_symlink() or link.exists():
+                link.unlink()
+            link.symlink_to(VVP)
+        (self.folder / "run.sp").write_text(compose(deck_file, header, netlist))
         print(f"{name} deck: ngspice in {self.folder}", flush=True)
         self.start = time.monotonic()
         self.log = open(self.folder / "run.log", "w")
@@ -105,14 +105,26 @@ class Deck:
             self.process.wait()
         self.log.close()
 
-    def finish(self, vdd, minutes):
-        """Check the ended run's log and print its post script's figures."""
+    def ended(self, minutes):
+        """Check the ended run's exit status and log."""
         status = self.process.wait()
         self.log.close()
         check_log(self.name, (self.folder / "run.log").read_text(errors="replace"))
         if status != 0:
             raise BenchError(f"{self.name} deck: ngspice exited {status} after {minutes:.1f} min")
         print(f"{self.name} deck: simulated in {minutes:.1f} min", flush=True)
+
+
+class Deck(DeckRun):
+    """One of the wake bench's decks, with the post script that reads its records."""
+
+    def __init__(self, name, run_folder, header, netlist):
+        deck_file, sub, self.post, self.prefix = DECKS[name]
+        super().__init__(name, BENCHES / deck_file, run_folder / sub, header, netlist)
+
+    def finish(self, vdd, minutes):
+        """Check the ended run and print its post script's figures."""
+        self.ended(minutes)
         arguments = [argument.format(vdd=vdd) for argument in self.post]
         result = subprocess.run([sys.executable, *arguments], cwd=self.folder,
                                 env=dict(os.environ, PYTHONPATH=str(ROOT)),

@@ -39,12 +39,13 @@ def _stand_in_runs(monkeypatch, tmp_path, looks, failing=()):
     finished, made = [], {}
 
     class Run:
-        def __init__(self, name, deck, sub, sequencer, run_folder, header, netlist):
+        def __init__(self, name, deck_file, folder, header, netlist, sequencer):
             self.name = name
+            self.start = 0.0
             self.process = _Process(looks[name], 1 if name in failing else 0)
             made[name] = self
 
-        def finish(self):
+        def ended(self, minutes):
             finished.append(self.name)
             if self.process.wait():
                 raise bench.wake.BenchError(f"{self.name} deck: ngspice exited 1")
@@ -53,7 +54,7 @@ def _stand_in_runs(monkeypatch, tmp_path, looks, failing=()):
             if self.process.poll() is None:
                 self.process.kill()
 
-    monkeypatch.setattr(bench, "Run", Run)
+    monkeypatch.setattr(bench.wake, "DeckRun", Run)
     monkeypatch.setattr(bench, "POLL", 0)
     monkeypatch.setattr(bench.wake, "VVP", tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
