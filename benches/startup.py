@@ -4,7 +4,6 @@ import importlib.util
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,16 +35,11 @@ def main():
     try:
         for name, deck, sub, sequencer in DECKS:
             runs.append(wake.DeckRun(name, BENCHES / deck, run_folder / sub, header, netlist, sequencer))
-        running = list(runs)
-        while running:
-            for run in [run for run in running if run.process.poll() is not None]:
-                run.ended((time.monotonic() - run.start) / 60)
-                running.remove(run)
-            if running:
-                time.sleep(POLL)
-    finally:
+    except BaseException:
         for run in runs:
             run.stop()
+        raise
+    wake.finish_as_they_end(runs, lambda run, minutes: run.ended(minutes), POLL)
 
     # Figures from both records
     arguments = ["-m", "measure.startup", "startup.dat", "--core", "core/core.dat", "--vdd", vdd,

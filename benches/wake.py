@@ -134,6 +134,21 @@ class Deck(DeckRun):
             raise BenchError(f"{self.name} deck: {' '.join(arguments[:2])} gave no figures")
 
 
+def finish_as_they_end(runs, finish, poll):
+    """Call finish(run, minutes) as each run's process ends; a failure stops the runs still going."""
+    try:
+        running = list(runs)
+        while running:
+            for run in [run for run in running if run.process.poll() is not None]:
+                finish(run, (time.monotonic() - run.start) / 60)
+                running.remove(run)
+            if running:
+                time.sleep(poll)
+    finally:
+        for run in runs:
+            run.stop()
+
+
 def prefixed(text, prefix):
     """A post script's output with the prefix put before each figure's name."""
     return re.sub(r"(?m)^(\w+ = )", lambda found: prefix + found[1], text)
@@ -170,17 +185,7 @@ def main():
     # of the run; side by side, the trim-code deck alone sets its length. Each deck is
     # finished as it ends, so a failed one stops the others at once.
     decks = [Deck(name, run_folder, header, netlist) for name in chosen]
-    try:
-        running = list(decks)
-        while running:
-            for deck in [deck for deck in running if deck.process.poll() is not None]:
-                deck.finish(vdd, (time.monotonic() - deck.start) / 60)
-                running.remove(deck)
-            if running:
-                time.sleep(POLL)
-    finally:
-        for deck in decks:
-            deck.stop()
+    finish_as_they_end(decks, lambda deck, minutes: deck.finish(vdd, minutes), POLL)
 
 
 if __name__ == "__main__":
