@@ -242,7 +242,7 @@ Every block worked and every row was met. The tc stretch goal (60 ppm/C) is miss
 
 ## Bench times
 
-CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of 4a4f1d2 (started 07:59 UTC on 2026-12-27) took 5112 s (85.2 minutes): 34 s to install, build and test, 98 s for signoff/refgen.toml, 75.3 minutes for the specification rows of signoff/coeta.toml and 7.7 minutes for its planted faults' reruns. That is under the 120 minutes that CI allows. The table gives each run's wall time, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside those of the clean-clone run of dbef551 (started 02:17 UTC the same day, 151.4 minutes). dbef551 simulated Magic's whole extraction of refgen and ran the trim deck at trtol=1; the other decks are the same. Nothing else heavy ran on the machine during either run, and its other load is unknown.
+CI aims at 30 minutes of wall time on 8 cores and must stay under 45; it does not. The clean-clone run of 4a4f1d2 (started 07:59 UTC on 2026-12-27) took 5112 s (85.2 minutes): 34 s to install, build and test, 98 s for signoff/refgen.toml, 75.3 minutes for the specification rows of signoff/coeta.toml and 7.7 minutes for its planted faults' reruns. That is under the 120 minutes that CI allows. A clean-clone run of 23cadf6, whose later commits change only documents and the bench scripts' deck launcher, started at 09:35 UTC the same day, took 5308 s (88.5 minutes), ended SIGNOFF PASS on both configurations and printed every figure exactly as the run of 4a4f1d2. The table gives each run's wall time, read from its run folder by `python3 scripts/bench_times.py`, and its job-minutes, beside those of the clean-clone run of dbef551 (started 02:17 UTC the same day, 151.4 minutes). dbef551 simulated Magic's whole extraction of refgen and ran the trim deck at trtol=1; the other decks are the same. Nothing else heavy ran on the machine during either run, and its other load is unknown.
 
 | Bench | Runs | Length | Wall time a run | Job-minutes | Job-minutes, dbef551 |
 |---|---|---|---|---|---|
