@@ -98,7 +98,7 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | trtol=7 in the trim bench took 23% off a sample (10.5 against 13.6 CPU-minutes) | A looser truncation check after each clock edge, where most time points lie | Not used: the error figures of samples 1 and 2 moved by up to 0.055 points (sample 2's trim one code off), over the 50 uV agreement | `signoff sim signoff/coeta.toml trim --corner tt --samples 2`, TRIM_SETTINGS at trtol=7, 2026-12-24 |
 | Device bypass (`.option bypass=1`) took 30% off a wake run but moved VCORE at the end of phase 2 by up to 0.87 mV | Bypassed devices keep stale currents through the core's slow settling | Not used | wake cut to 0.6 ms at tt |
 | All runs of 3ce97f8's CI but latch, phases and droop ran ngspice on two threads, sixteen on eight cores | The OpenMP build uses two unless num_threads is set; the second spins | `set num_threads=1` in every deck and the trim and model benches' sessions | wake at tt to 0.25 ms: 62.5 s CPU, 63.5 s wall against 118.6 s and 64.9 s, same 8,004 points |
-| CI took 127.9 to 204.5 minutes, SIGNOFF PASS (clean-clone runs of 058a474 to dbef551, 2026-12-24 to 27); the landing runs of these builds passed in 92 minutes or timed out at 120 | The machine's speed: unchanged benches took 13% to 64% more job-minutes from one run to the next, and the runs are bound by their total work | Halve the job-minutes: refgen's extraction and the trim rerun (below) | clean-clone CI of 4a4f1d2: 85.2 minutes, 576 job-minutes, SIGNOFF PASS |
+| CI took 127.9 to 204.5 minutes, SIGNOFF PASS (clean-clone runs of 058a474 to dbef551, 2026-12-24 to 27); the landing runs of these builds passed in 92 minutes or timed out at 120 | The machine's speed: unchanged benches took 13% to 64% more job-minutes between runs, which are bound by their total work | refgen's extraction and the trim rerun (below) | CI of 4a4f1d2: 85.2 minutes, 576 job-minutes |
 | codes started 72 minutes into the run of 058a474 and ended the bench runs 45 minutes later | signoff starts runs in row order | benches/wake.py runs the trim-code deck in the wake worker, which holds the first row | clean-clone CI of f4d4741: every figure as in 058a474 |
 | Powerdown at tt and slow_cold started 105 minutes into the run of f4d4741 and ended it | Only a project row asks for them | benches/wake.py runs benches/powerdown.sp beside its decks at tt and slow_cold (row powerdown_entry_sum_wake); the powerdown bench keeps fast_hot (powerdown_entry_sum) | clean-clone CI of a99685c |
 | At the 0.1 us bound about 29% of a settled period's accepted points lay between the clock edges (wake at tt, f4d4741: 275 of 945) | The bound, not the truncation error, sets the step there | 0.2 us bound in benches/macro_settings.inc: OUT moved -4 uV in wake at tt; cut to 0.7 ms it took 6% fewer Newton iterations (102,012 against 108,158) | two clones of 979b974 side by side, 2026-12-25, refgen extracted |
@@ -109,7 +109,8 @@ The extracted tc is about 4.5 ppm/C lower than the schematic's at every corner. 
 | phases and latch at slow_cold timed out (a CI run of 2026-12-26) | Eight runs on a slow machine; elsewhere phases took 4.8 of 5 minutes, latch 9.8 of 10 | `patience = 2` | both rerun at slow_cold: about 4 and 9 minutes, flags 1, no code errors |
 | Each time point evaluated 734 MOS devices, and the startup deck solved a second refgen at every edge of the macro | Two inverters a rotation line only kept the sequencer's active-low polarity; the core alone shared the macro's deck | Active-high RA, RB and RC with one sd_rot a line (NMOS at L = 2 um for the switch order: at tt a unit's closing gate falls through 0.5 V 0.4 ns to 2.2 ns after its opening gate rises through it, though they overlap by up to 2 ns at VDD/2), and the core alone as a deck of its own (benches/startup.py) | wake to 1.16 ms beside the old netlist: 11% to 17% less time, first held OUT within 3 uV; wake at tt to 0.4 ms on dbef551, 27 line changes, 2026-12-27; CI of 335cf60: 112.2 minutes |
 | Trim sample 19 in the CI of 335cf60, 0 C: the closed VZ latch took its other state in one 77 ns step at 122.3 us, P1R, VCMZ_EN and CLR low | The trim deck ran at trtol=3 | benches/trim.py runs such a conversion again at trtol=1, where the replay held VZ (OUT 10 uV off, 17% more time) | tests/test_trim_bench.py; CI of 4a4f1d2: all 60 conversions held at trtol=3 |
-| A trim conversion at tt took 207.6 s (seed 1, five runs side by side) | 916 of refgen's 1964 extracted capacitors, each under 0.1 fF (30 fF of 3.0 pF), and 28 shorted dummies cost load time at every point | coeta's benches take build/layout/refgen_pex.spice (scripts/pex_netlist.py), without both: 167.1 s without the capacitors (OUT +4.5 uV), 153.5 s without both; wake at tt to 0.25 ms took 15% less | `ngspice -b` copies of trim and wake folders of 18a6a6b, 2026-12-27; CI of 4a4f1d2 |
+| A trim conversion at tt took 207.6 s (seed 1, five runs side by side) | 916 extracted capacitors under 0.1 fF (30 fF of refgen's 3.0 pF) and 28 shorted dummies cost load time at every point | coeta's benches take build/layout/refgen_pex.spice (scripts/pex_netlist.py): 167.1 s without the capacitors (OUT +4.5 uV), 153.5 s without both; wake at tt to 0.25 ms 15% less | `ngspice -b` on copies of 18a6a6b's trim and wake folders, 2026-12-27; CI of 4a4f1d2 |
+| refgen_wrong_branch's build failed in the first CI of 3f36876 | `make layout` ran `signoff extract`, which refuses the faulty layout before LVS does | The extraction is a target of its own, `make pex` | CI of 4a4f1d2 |
 | The model bench's block runs and macro conversions ran in turn, 18.4 to 19.7 minutes a corner | One session after the other | The macro conversions run beside the block runs | `signoff sim` of model at tt, 2026-12-27: 13 minutes, every figure as in 335cf60's CI |
 
 ## Sequencer flow
