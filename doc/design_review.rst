@@ -417,7 +417,7 @@ stays open with its reason.
        points; the wake bench's decks run side by side; each rotation line
        has one inverter; the core alone runs in a deck of its own; the
        model bench runs its macro conversions beside its block runs; the
-       macro benches simulate refgen's extraction without its coupling
+       macro benches simulate refgen's extraction without its capacitors
        under 0.1 fF and its shorted dummies, about a fifth less time. Open:
        the clean-clone run of 4a4f1d2 took 85.2 minutes and 576
        job-minutes, under CI's 120 but over the 45-minute bound; the runs

@@ -6,7 +6,7 @@ import sys
 
 DEVICE = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-# Coupling under this is left out
+# Capacitors under this are left out
 THRESHOLD = 0.1e-15
 
 
@@ -66,7 +66,7 @@ def main(argv):
         print(f"pex_netlist: {args.extraction}: {problem}", file=sys.stderr)
         return 1
     header = [f"* Written by scripts/pex_netlist.py from {args.extraction}",
-              f"* Coupling capacitors under {THRESHOLD * 1e15:g} fF ({dropped[0]}, {dropped[1] * 1e15:.1f} fF) and "
+              f"* Capacitors under {THRESHOLD * 1e15:g} fF ({dropped[0]}, {dropped[1] * 1e15:.1f} fF) and "
               f"{dummies} shorted dummy devices are left out; {kept[0]} capacitors ({kept[1] * 1e15:.0f} fF) stay."]
     with open(args.output, "w") as target:
         target.write("\n".join(header + lines) + "\n")

@@ -20,7 +20,7 @@ A weak-inversion core adds the PTAT difference of two nfet_01v8 devices at unequ
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 4a4f1d2, started at 07:59 UTC on 2026-12-27, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 5112 s (85.2 minutes) on eight cores, under the 120 minutes that CI allows but over the specification's 45 (Bench times). refgen was simulated as its extracted layout, less its coupling capacitors under 0.1 fF and its shorted dummies (Layout), and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
+The figures below come from `.ci/run` on a clean clone of commit 4a4f1d2, started at 07:59 UTC on 2026-12-27, with an empty HOME. It ran `signoff run signoff/refgen.toml` and then `signoff run signoff/coeta.toml` whole; both ended SIGNOFF PASS, with every row met and every planted fault caught, and signoff/pending was empty. The whole run took 5112 s (85.2 minutes) on eight cores, under the 120 minutes that CI allows but over the specification's 45 (Bench times). refgen was simulated as its extracted layout, less its capacitors under 0.1 fF and its shorted dummies (Layout), and every other block as its schematic, with the estimated wire loads of analog/coeta.sp; figures marked as the model's come from the real-number model. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). Only SIGNOFF PASS, `signoff`'s last line, is a sign-off.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -188,7 +188,7 @@ The refgen layout keeps the estimated loads of analog/coeta.sp on VCORE (200 fF)
 
 layout/refgen.tcl places the kit's own device generators in Magic and draws the straps. The 16 units with their switches sit common-centroid in a 4 by 4 array inside a ring of dummy units. The eleven core devices form one common-centroid row with M1 at the centre and dummies at both ends. Rptat and Rout are interleaved from 179 equal segments (w = 0.35 um, l = 10 um) with dummies at the ends. Ports are labelled on metal in the top cell. doc/design_notes.md describes the layout and its failures.
 
-signoff/refgen.toml signs the layout off on Magic's whole extraction. The benches of signoff/coeta.toml simulate build/layout/refgen_pex.spice, which `make pex` writes from the same extraction (`signoff extract`, which keeps the schematic's net names) less its 916 coupling capacitors under 0.1 fF, 30 fF of its 3.0 pF, and its 28 shorted dummy devices (scripts/pex_netlist.py). One trim conversion at tt took 167.1 s without the capacitors against 207.6 s with them, with OUT 4.5 uV higher, and 153.5 s without the dummies too (seed 1, five `ngspice -b` runs side by side on copies of a trim folder of 18a6a6b, 2026-12-27). A dummy's four terminals share one net, so it moves no node, but it draws mismatch, and the trim samples are other draws without the dummies.
+signoff/refgen.toml signs the layout off on Magic's whole extraction. The benches of signoff/coeta.toml simulate build/layout/refgen_pex.spice, which `make pex` writes from the same extraction (`signoff extract`, which keeps the schematic's net names) less its 916 capacitors under 0.1 fF (all but one of them between signal nets, 30 fF of its 3.0 pF) and its 28 shorted dummy devices (scripts/pex_netlist.py). One trim conversion at tt took 167.1 s without the capacitors against 207.6 s with them, with OUT 4.5 uV higher, and 153.5 s without the dummies too (seed 1, five `ngspice -b` runs side by side on copies of a trim folder of 18a6a6b, 2026-12-27). A dummy's four terminals share one net, so it moves no node, but it draws mismatch, and the trim samples are other draws without the dummies.
 
 ![refgen layout](doc/refgen_layout.png)
 

@@ -43,7 +43,7 @@ A weak-inversion core (refgen) adds the PTAT difference of two nfet_01v8 devices
 
 ## Electrical characteristics
 
-Unless stated, each figure comes from the clean-clone CI run of commit 4a4f1d2 (`.ci/run`, started 07:59 UTC on 2026-12-27, SIGNOFF PASS), with refgen simulated as its extracted layout, less its coupling capacitors under 0.1 fF and its shorted dummies, and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
+Unless stated, each figure comes from the clean-clone CI run of commit 4a4f1d2 (`.ci/run`, started 07:59 UTC on 2026-12-27, SIGNOFF PASS), with refgen simulated as its extracted layout, less its capacitors under 0.1 fF and its shorted dummies, and every other block as its schematic with estimated wire loads. Minimum and maximum are over the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, passives high) and fast_hot (ff, 1.98 V, 70 C, passives low). Mismatch figures come from 20 fixed-seed samples at tt, given as the mean and three standard deviations.
 
 | Parameter | Condition | Min | Typ | Max | Source |
 |---|---|---|---|---|---|
